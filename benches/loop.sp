@@ -1,0 +1,23 @@
+whisper_drive open-loop response at the quiescent point
+.include ../ip/whisper_drive.spice
+
+vsupply vdd 0 {vdd}
+vsource source 0 1.2
+rsource source inp 1k
+xdut vdd 0 vdd inp inn out whisper_drive
+cload out 0 {cload}
+
+* loop opened at inn, closed for dc through the inductor
+lbreak out inn 1G
+cinject inn stimulus 1
+vstimulus stimulus 0 dc 0 ac 1
+
+.nodeset v(xdut.ib)=0.7
+.control
+set num_threads=1
+ac dec 40 10m 100meg
+set wr_singlescale
+set wr_vecnames
+wrdata loop.dat v(out) v(inn)
+.endc
+.end

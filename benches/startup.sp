@@ -1,0 +1,26 @@
+whisper_drive start-up on a supply ramp with en tied high
+.include ../ip/whisper_drive.spice
+
+vsupply supply 0 pwl(0 0 {tramp} {vdd})
+rsupply supply vdd 1
+
+* input follows the supply up to 1.2 V
+vsource source 0 pwl(0 0 {tramp*1.2/vdd} 1.2)
+rsource source inp 1k
+xdut vdd 0 vdd inp out out whisper_drive
+
+.options method=gear reltol=1e-4
+.tran 0.1u {tramp+300u}
+.control
+set num_threads=1
+save v(out) v(inp) @n.xdut.xbias.xmn1.nsg13_hv_nmos[ids] @n.xdut.xbias.xmst.nsg13_hv_nmos[ids]
+run
+set wr_singlescale
+set wr_vecnames
+let iref = @n.xdut.xbias.xmn1.nsg13_hv_nmos[ids]
+let istart = @n.xdut.xbias.xmst.nsg13_hv_nmos[ids]
+let vout = v(out)
+let vinp = v(inp)
+wrdata startup.dat vout vinp iref istart
+.endc
+.end

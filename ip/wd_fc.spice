@@ -1,0 +1,71 @@
+* wd_fc: pmos-input folded cascode with its bias lines
+
+.subckt wd_fc vdd vss inp inn ib pd pdb a b la lb iabp iabn
+
+* nmos bias line
+xmnb ib ib vss vss sg13_hv_nmos w=4u l=10u ng=1
+* long l keeps the bias line mirrors at low vdsat spread
+
+* pmos bias line
+xmnbp vbp ib vss vss sg13_hv_nmos w=4u l=10u ng=1
+xmpb vbp vbp vdd vdd sg13_hv_pmos w=2u l=4u ng=1
+
+* cascode bias
+xmpcn vcn vbp vdd vdd sg13_hv_pmos w=1u l=4u ng=1
+* half a unit, 0.25 uA
+xmncb vcn vcn vss vss sg13_hv_nmos w=1u l=20u ng=1
+* weak diode lifts vcn above the cascode vgs by the sink headroom
+xmncp vcp ib vss vss sg13_hv_nmos w=2u l=10u ng=1
+* half a unit, 0.25 uA
+xmpcb vcp vcp vdd vdd sg13_hv_pmos w=1u l=20u ng=1
+* weak diode drops vcp below the cascode vsg by the mirror headroom
+
+* tail
+xmpt tail vbp vdd vdd sg13_hv_pmos w=8u l=4u ng=4
+* four units, 2 uA
+
+* input pair, four units a side for the common-centroid array
+xm1a fr inp tail tail sg13_hv_pmos w=6u l=2u ng=1
+xm1b fr inp tail tail sg13_hv_pmos w=6u l=2u ng=1
+xm1c fr inp tail tail sg13_hv_pmos w=6u l=2u ng=1
+xm1d fr inp tail tail sg13_hv_pmos w=6u l=2u ng=1
+xm2a fl inn tail tail sg13_hv_pmos w=6u l=2u ng=1
+xm2b fl inn tail tail sg13_hv_pmos w=6u l=2u ng=1
+xm2c fl inn tail tail sg13_hv_pmos w=6u l=2u ng=1
+xm2d fl inn tail tail sg13_hv_pmos w=6u l=2u ng=1
+* 48 um2 a side holds the pair's offset share near 0.9 mV
+
+* fold sinks
+xmn3 fl ib vss vss sg13_hv_nmos w=18u l=10u ng=2
+xmn4 fr ib vss vss sg13_hv_nmos w=18u l=10u ng=2
+* 4.5 units, 2.25 uA; 180 um2 cuts their offset share without degeneration
+
+* nmos cascodes
+xmn5 lb vcn fl vss sg13_hv_nmos w=4u l=1u ng=1
+xmn6 b vcn fr vss sg13_hv_nmos w=4u l=1u ng=1
+
+* top mirror, degenerated
+xrm3 vdd sm3 vss rppd w=0.5u l=154u b=0
+xrm4 vdd sm4 vss rppd w=0.5u l=154u b=0
+* 80 kohm, 0.1 V at 1.25 uA
+xmp3 dm3 la sm3 vdd sg13_hv_pmos w=4u l=4u ng=1
+xmp4 dm4 la sm4 vdd sg13_hv_pmos w=4u l=4u ng=1
+
+* pmos cascodes
+xmp5 la vcp dm3 vdd sg13_hv_pmos w=6u l=1u ng=1
+xmp6 a vcp dm4 vdd sg13_hv_pmos w=6u l=1u ng=1
+
+* class-ab stack currents
+xmnab iabp ib vss vss sg13_hv_nmos w=4u l=10u ng=1
+xmpab iabn vbp vdd vdd sg13_hv_pmos w=2u l=4u ng=1
+
+* power down
+xmpd1 ib pd vss vss sg13_hv_nmos w=1u l=1u ng=1
+xmpd2 vcn pd vss vss sg13_hv_nmos w=1u l=1u ng=1
+xmpd3 iabn pd vss vss sg13_hv_nmos w=1u l=1u ng=1
+xmpd4 vbp pdb vdd vdd sg13_hv_pmos w=1u l=1u ng=1
+xmpd5 vcp pdb vdd vdd sg13_hv_pmos w=1u l=1u ng=1
+xmpd6 la pdb vdd vdd sg13_hv_pmos w=1u l=1u ng=1
+xmpd7 iabp pdb vdd vdd sg13_hv_pmos w=1u l=1u ng=1
+
+.ends wd_fc

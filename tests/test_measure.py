@@ -1,0 +1,546 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from whisper_drive import measure
+from whisper_drive.measure import GateError, MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+# helpers
+
+def write_dat(path, names, columns):
+    """Write a wrdata-style file. Complex columns repeat their name, as ngspice 45 does."""
+    header = []
+    data = []
+    for name, column in zip(names, columns):
+        column = np.asarray(column)
+        if np.iscomplexobj(column):
+            header += [name, name]
+            data += [column.real, column.imag]
+        else:
+            header.append(name)
+            data.append(column)
+    lines = [" ".join(f"{name:<15}" for name in header)]
+    for row in np.column_stack(data):
+        lines.append(" ".join(f"{value: .8e}" for value in row))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run_cli(bench, folder, *arguments, **environment):
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    env["SIGNOFF_DIR"] = str(folder)
+    env.update(environment)
+    return subprocess.run(
+        [sys.executable, "-m", "whisper_drive.measure", bench, *arguments],
+        cwd=ROOT, env=env, capture_output=True, text=True, timeout=60,
+    )
+
+
+def figures(stdout):
+    result = {}
+    for line in stdout.splitlines():
+        name, value = line.split("=")
+        result[name.strip()] = float(value)
+    return result
+
+
+def run_ngspice(deck, folder):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    shutil.copy(CASES / deck, folder / deck)
+    result = subprocess.run(
+        ["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=60,
+    )
+    assert result.returncode == 0, result.stdout + result.stderr
+    return result.stdout
+
+
+def simulator_time(stop, points, seed=1):
+    rng = np.random.default_rng(seed)
+    return np.concatenate(([0.0], np.sort(rng.uniform(0.0, stop, points)), [stop]))
+
+
+def sine(time, harmonics_dbc=(), amplitude=0.5, offset=1.2, frequency=1e3):
+    phase = 2 * np.pi * frequency * time
+    signal = offset + amplitude * np.sin(phase)
+    for order, level in harmonics_dbc:
+        signal += amplitude * 10 ** (level / 20) * np.sin(order * phase + 0.3 * order)
+    return signal
+
+
+def dbc_sum(*levels):
+    return 10 * np.log10(sum(10 ** (level / 10) for level in levels))
+
+
+# distortion
+
+def test_thd_known_harmonics_on_simulator_steps():
+    time = simulator_time(7e-3, 2800)
+    signal = sine(time, [(2, -60), (3, -70)])
+    assert dbc_sum(-60, -70) == pytest.approx(-59.586, abs=0.001)
+    assert measure.thd_dbc(time, signal) == pytest.approx(dbc_sum(-60, -70), abs=0.1)
+
+
+def test_thd_uses_last_five_periods():
+    time = simulator_time(7e-3, 2800)
+    signal = sine(time, [(2, -60)])
+    early = time < 2e-3
+    signal[early] += 0.2 * np.sin(2 * np.pi * 2.5e3 * time[early])
+    assert measure.thd_dbc(time, signal) == pytest.approx(-60, abs=0.1)
+
+
+def test_thd_matches_ngspice_fourier(tmp_path):
+    log = run_ngspice("four.cir", tmp_path)
+    found = re.search(r"No\. Harmonics:\s*(\d+),\s*THD:\s*([-+\d.eE]+)\s*%", log)
+    assert found, log
+    harmonics = int(found.group(1)) - 1
+    fourier_dbc = 20 * np.log10(float(found.group(2)) / 100)
+
+    table = measure.read_wrdata(tmp_path / "four.dat")
+    time = measure.time_scale(table)
+    result = measure.thd_dbc(time, measure.vector(table, "vout"), harmonics=harmonics)
+    assert harmonics == 10
+    assert -45 < fourier_dbc < -30
+    assert result == pytest.approx(fourier_dbc, abs=0.5)
+
+    (tmp_path / "four.dat").rename(tmp_path / "thd.dat")
+    cli = run_cli("thd", tmp_path)
+    assert cli.returncode == 0, cli.stderr
+    found = figures(cli.stdout)
+    assert found["thd_dbc"] == pytest.approx(fourier_dbc, abs=0.5)
+    assert found["floor_dbc"] < -100
+
+
+def test_floor_value_and_gate():
+    time = simulator_time(7e-3, 2800)
+    vout = sine(time, [(2, -60)])
+    vlin = sine(time, [(2, -90), (3, -95), (7, -110)])
+    result = measure.thd_figures(time, vout, vlin)
+    assert result["floor_dbc"] == pytest.approx(dbc_sum(-90, -95, -110), abs=0.1)
+    assert result["thd_dbc"] == pytest.approx(-60, abs=0.1)
+
+    with pytest.raises(GateError):
+        measure.thd_figures(time, vout, sine(time, [(2, -70)]))
+
+
+def test_thd_rejects_short_or_coarse_data():
+    time = simulator_time(4e-3, 2000)
+    with pytest.raises(MeasureError):
+        measure.thd_dbc(time, sine(time))
+    time = np.linspace(0, 7e-3, 60)
+    with pytest.raises(MeasureError):
+        measure.thd_dbc(time, sine(time))
+
+
+# slew
+
+def pulse_response(rise, fall):
+    time = np.linspace(0, 60e-6, 6001)
+    vin = np.interp(time, [0, 10e-6, 10.001e-6, 30e-6, 30.001e-6, 60e-6],
+                    [0.7, 0.7, 1.7, 1.7, 0.7, 0.7])
+    rise_end = 10e-6 + 1.0 / rise * 1e-6
+    fall_end = 30e-6 + 1.0 / fall * 1e-6
+    vout = np.interp(time, [0, 10e-6, rise_end, 30e-6, fall_end, 60e-6],
+                     [0.7, 0.7, 1.7, 1.7, 0.7, 0.7])
+    return time, vin, vout
+
+
+@pytest.mark.parametrize("rise, fall", [(0.25, 0.125), (0.125, 0.25)])
+def test_slew_rates_both_orders(rise, fall):
+    time, vin, vout = pulse_response(rise, fall)
+    measured_rise, measured_fall = measure.slew_rates(time, vin, vout)
+    assert measured_rise == pytest.approx(rise, rel=0.01)
+    assert measured_fall == pytest.approx(fall, rel=0.01)
+
+
+def test_slew_fails_when_edge_is_incomplete():
+    time, vin, vout = pulse_response(0.25, 0.125)
+    with pytest.raises(MeasureError):
+        measure.slew_rates(time, vin, np.minimum(vout, 1.4))
+    with pytest.raises(MeasureError):
+        measure.slew_rates(time, vin, np.maximum(vout, 1.0))
+    with pytest.raises(MeasureError):
+        measure.slew_rates(time, vin, np.full_like(vout, 0.7))
+
+
+# loop
+
+FREQUENCY = np.logspace(-2, 8, 201)
+
+
+def two_pole(margin_deg, ugf=1e6, first_pole=10.0, frequency=FREQUENCY):
+    second_pole = ugf * np.tan(np.radians(margin_deg) - np.arctan(first_pole / ugf))
+    gain0 = np.hypot(1, ugf / first_pole) * np.hypot(1, ugf / second_pole)
+    s = 1j * frequency
+    return gain0 / ((1 + s / first_pole) * (1 + s / second_pole)), second_pole
+
+
+def as_bench(loop_gain):
+    inn = 2e-3 * np.exp(0.4j) * np.ones_like(loop_gain)
+    return -loop_gain * inn, inn
+
+
+@pytest.mark.parametrize("margin", [30.0, 70.0])
+def test_phase_margin_two_pole(margin):
+    gain, _ = two_pole(margin)
+    out, inn = as_bench(gain)
+    result = measure.loop_figures(FREQUENCY, out, inn)
+    assert result["pm_deg"] == pytest.approx(margin, abs=1.0)
+    assert result["ugf_hz"] == pytest.approx(1e6, rel=0.03)
+    assert result["gain_db"] == pytest.approx(20 * np.log10(abs(gain[0])), abs=0.01)
+
+
+def test_gain_at_first_point():
+    gain, _ = two_pole(60.0)
+    out, inn = as_bench(gain)
+    expected = 20 * np.log10(abs(gain[0]))
+    assert expected > 100
+    assert measure.loop_figures(FREQUENCY, out, inn)["gain_db"] == pytest.approx(expected, abs=0.01)
+
+
+def test_loop_sign_is_checked():
+    gain, _ = two_pole(60.0)
+    out, inn = as_bench(gain)
+    with pytest.raises(GateError):
+        measure.loop_figures(FREQUENCY, -out, inn)
+
+
+def test_loop_with_two_crossings_fails():
+    gain, _ = two_pole(60.0)
+    bump = 1 + 300 * np.exp(-((np.log10(FREQUENCY) - 7.0) / 0.15) ** 2)
+    out, inn = as_bench(gain * bump)
+    with pytest.raises(GateError):
+        measure.loop_figures(FREQUENCY, out, inn)
+
+
+def test_loop_with_negative_margin_fails():
+    s = 1j * FREQUENCY
+    gain = 1e5 / ((1 + s / 10.0) * (1 + s / 1e5) ** 2)
+    out, inn = as_bench(gain)
+    with pytest.raises(GateError):
+        measure.loop_figures(FREQUENCY, out, inn)
+
+
+def test_loop_matches_ngspice_two_pole(tmp_path):
+    run_ngspice("loop.cir", tmp_path)
+    table = measure.read_wrdata(tmp_path / "loop.dat")
+    assert np.iscomplexobj(table["out"]) and np.iscomplexobj(table["inn"])
+
+    poles = 2 * np.pi * np.array([100.0, 1e6])
+
+    def loop_gain(frequency):
+        s = 2j * np.pi * frequency
+        return 1e4 / ((1 + s / poles[0]) * (1 + s / poles[1]))
+
+    ugf = brentq(lambda frequency: abs(loop_gain(frequency)) - 1, 1e3, 1e8)
+    margin = 180 + np.degrees(np.angle(loop_gain(ugf)))
+    result = measure.loop_figures(table["frequency"], table["out"], table["inn"])
+    assert result["gain_db"] == pytest.approx(80.0, abs=0.01)
+    assert result["pm_deg"] == pytest.approx(margin, abs=0.5)
+    assert result["ugf_hz"] == pytest.approx(ugf, rel=0.02)
+
+
+# start-up
+
+def startup_case(error_points, iref=-0.5e-6, istart=0.02e-6):
+    time = np.linspace(0, 300e-6, 3001)
+    vinp = np.full_like(time, 1.2)
+    vout = vinp + np.interp(time, *zip(*error_points))
+    return time, vout, vinp, np.full_like(time, iref), np.full_like(time, istart)
+
+
+def test_settle_never_settles():
+    case = startup_case([(0, 0.5), (300e-6, 0.05)])
+    with pytest.raises(GateError):
+        measure.startup_figures(*case, tramp=1e-6, temp_c=27)
+
+
+def test_settle_during_ramp_is_zero():
+    case = startup_case([(0, 0.5), (5e-6, 0.0), (300e-6, 0.0)])
+    result = measure.startup_figures(*case, tramp=10e-6, temp_c=27)
+    assert result["settle_us"] == 0.0
+
+
+def test_settle_takes_the_last_exit():
+    case = startup_case([(0, 0.1), (20e-6, 0.0), (50e-6, 0.0), (60e-6, -0.04),
+                         (80e-6, 0.0), (300e-6, 0.0)])
+    result = measure.startup_figures(*case, tramp=10e-6, temp_c=27)
+    assert result["settle_us"] == pytest.approx(60.0, abs=0.1)
+
+
+def test_settle_counts_from_start_offset():
+    case = startup_case([(0, 0.1), (20e-6, 0.0), (300e-6, 0.0)])
+    result = measure.startup_figures(*case, tramp=1e-6, temp_c=27, start=5e-6)
+    assert result["settle_us"] == pytest.approx(10.0, abs=0.1)
+
+
+def test_startup_current_gates():
+    settled = [(0, 0.1), (20e-6, 0.0), (300e-6, 0.0)]
+    result = measure.startup_figures(*startup_case(settled), tramp=1e-6, temp_c=27)
+    assert result["iref_ua"] == pytest.approx(0.5)
+    assert result["istart_ua"] == pytest.approx(0.02)
+
+    with pytest.raises(GateError):
+        measure.startup_figures(*startup_case(settled, iref=-0.2e-6), tramp=1e-6, temp_c=27)
+    with pytest.raises(GateError):
+        measure.startup_figures(*startup_case(settled, iref=1.2e-6), tramp=1e-6, temp_c=27)
+    with pytest.raises(GateError):
+        measure.startup_figures(*startup_case(settled, istart=-0.2e-6), tramp=1e-6, temp_c=27)
+
+    # the reference window follows absolute temperature
+    hot = measure.startup_figures(*startup_case(settled, iref=1.2e-6), tramp=1e-6, temp_c=125)
+    assert hot["iref_ua"] == pytest.approx(1.2)
+    with pytest.raises(GateError):
+        measure.startup_figures(*startup_case(settled, iref=0.3e-6), tramp=1e-6, temp_c=125)
+
+
+# function and supply
+
+def function_case(errors, disabled=-0.02e-6):
+    time = np.arange(0, 1301) * 1e-6
+    vinp = np.select([time < 320e-6, time < 620e-6, time < 920e-6], [1.2, 0.7, 1.7], 1.2)
+    error = np.zeros_like(time)
+    for (start, stop), value in zip([(0, 320e-6), (320e-6, 620e-6), (620e-6, 920e-6),
+                                     (920e-6, 1220e-6)], errors):
+        error[(time >= start) & (time < stop)] = value
+    isupply = np.where(time < 1230e-6, -11e-6, disabled)
+    return time, vinp + error, vinp, isupply
+
+
+@pytest.mark.parametrize("errors", [
+    (0.003, -0.045, 0.0, 0.0),
+    (-0.045, 0.003, 0.0, 0.0),
+    (0.045, -0.003, 0.0, 0.0),
+    (0.0, 0.0, -0.003, 0.045),
+])
+def test_settled_error_takes_largest_magnitude(errors):
+    result = measure.function_figures(*function_case(errors))
+    assert result["error_mv"] == pytest.approx(45.0, abs=1e-6)
+    assert result["disabled_ua"] == pytest.approx(0.02, rel=1e-6)
+
+
+def test_disabled_current_gate():
+    with pytest.raises(GateError) as failure:
+        measure.function_figures(*function_case((0.003, 0, 0, 0), disabled=-0.5e-6))
+    assert failure.value.figures == {"disabled_ua": pytest.approx(0.5)}
+
+
+def test_supply_average_and_end_gate():
+    time = np.linspace(0, 300e-6, 1201)
+    vinp = np.full_like(time, 1.2)
+    isupply = -12e-6 + 1e-6 * np.sin(2 * np.pi * time / 10e-6)
+    result = measure.iq_figures(time, vinp + 0.001, vinp, isupply)
+    assert result["supply_ua"] == pytest.approx(12.0, rel=1e-3)
+    with pytest.raises(GateError):
+        measure.iq_figures(time, vinp + 0.03, vinp, isupply)
+
+
+def test_window_average_on_uneven_steps():
+    time = np.array([0.0, 1.0, 1.5, 4.0, 10.0])
+    values = np.array([0.0, 1.0, 1.5, 4.0, 10.0])
+    assert measure.window_average(time, values, 2.0, 6.0) == pytest.approx(4.0)
+    with pytest.raises(MeasureError):
+        measure.window_average(time, values, 2.0, 12.0)
+
+
+# reader
+
+def test_spice_numbers():
+    assert measure.spice_number("1u") == pytest.approx(1e-6)
+    assert measure.spice_number("1m") == pytest.approx(1e-3)
+    assert measure.spice_number("1meg") == pytest.approx(1e6)
+    assert measure.spice_number("2.5k") == pytest.approx(2.5e3)
+    assert measure.spice_number("10p") == pytest.approx(1e-11)
+    assert measure.spice_number("-40") == -40
+    assert measure.spice_number("3f") == pytest.approx(3e-15)
+    with pytest.raises(MeasureError):
+        measure.spice_number("fast")
+
+
+def test_reader_names_and_complex_pairs(tmp_path):
+    path = tmp_path / "ac.dat"
+    path.write_text(
+        " frequency  V(OUT)  V(OUT)  inn  inn  g\n"
+        + "".join(f" {f:e} {f:e} -1.0 1.0 0.0 3.0\n" for f in (1.0, 2.0, 3.0, 4.0))
+    )
+    table = measure.read_wrdata(path)
+    assert table["out"][1] == 2.0 - 1.0j
+    assert table["inn"][0] == 1.0
+    assert table["g"][0] == 3.0
+
+    path.write_text(
+        "frequency v(out) inn\n"
+        + "".join(f"{f:e} {f:e} -1.0 1.0 0.0\n" for f in (1.0, 2.0, 3.0, 4.0))
+    )
+    table = measure.read_wrdata(path)
+    assert table["out"][3] == 4.0 - 1.0j
+    assert measure.vector(table, "v(out)", real=False)[0] == 1.0 - 1.0j
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "time vout vinp isupply\n",
+    "time vout vinp isupply\n0 1 1 1\n1 1 1 1\n",
+    "time vout vinp isupply\n" + "0 1 1 1\n" * 3 + "1 1 x 1\n",
+    "time vout vinp isupply\n" + "0 1 1 1\n" * 3 + "1 1 1\n",
+    "time vout vinp isupply\n" + "0 1 1 1\n" * 3 + "1 1 nan 1\n",
+    "time vout vinp\n" + "0 1 1\n" * 6,
+    "0 1 1 1\n" * 6,
+])
+def test_reader_rejects_bad_files(tmp_path, text):
+    path = tmp_path / "bad.dat"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        table = measure.read_wrdata(path)
+        measure.vector(table, "isupply")
+
+
+# command line
+
+def thd_bench(folder, floor_level):
+    time = simulator_time(7e-3, 2800)
+    write_dat(folder / "thd.dat", ["time", "v(vout)", "vlin"],
+              [time, sine(time, [(2, -60), (3, -70)]), sine(time, [(2, floor_level)])])
+
+
+def test_cli_thd(tmp_path):
+    thd_bench(tmp_path, -90)
+    result = run_cli("thd", tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert set(found) == {"thd_dbc", "floor_dbc"}
+    assert found["thd_dbc"] == pytest.approx(-59.586, abs=0.1)
+    assert found["floor_dbc"] == pytest.approx(-90, abs=0.1)
+
+
+def test_cli_thd_floor_gate(tmp_path):
+    thd_bench(tmp_path, -70)
+    result = run_cli("thd", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "floor" in result.stderr
+
+
+def test_cli_slew(tmp_path):
+    time, vin, vout = pulse_response(0.25, 0.125)
+    write_dat(tmp_path / "slew.dat", ["time", "vout", "vin"], [time, vout, vin])
+    result = run_cli("slew", tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["rise_v_per_us"] == pytest.approx(0.25, rel=0.01)
+    assert found["fall_v_per_us"] == pytest.approx(0.125, rel=0.01)
+
+
+def test_cli_loop(tmp_path):
+    gain, _ = two_pole(70.0)
+    out, inn = as_bench(gain)
+    write_dat(tmp_path / "loop.dat", ["frequency", "out", "inn"], [FREQUENCY, out, inn])
+    result = run_cli("loop", tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert set(found) == {"gain_db", "pm_deg", "ugf_hz"}
+    assert found["pm_deg"] == pytest.approx(70.0, abs=1.0)
+    assert found["ugf_hz"] == pytest.approx(1e6, rel=0.03)
+
+
+def test_cli_loop_gate(tmp_path):
+    s = 1j * FREQUENCY
+    out, inn = as_bench(1e5 / ((1 + s / 10.0) * (1 + s / 1e5) ** 2))
+    write_dat(tmp_path / "loop.dat", ["frequency", "out", "inn"], [FREQUENCY, out, inn])
+    result = run_cli("loop", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("tramp, settle", [("1u", 39.0), ("30u", 10.0), ("1m", 0.0)])
+def test_cli_startup(tmp_path, tramp, settle):
+    time = np.linspace(0, 1.2e-3, 2401)
+    vout = 1.2 + np.interp(time, [0, 50e-6, 1.2e-3], [0.1, 0.0, 0.0])
+    write_dat(tmp_path / "startup.dat", ["time", "vout", "vinp", "iref", "istart"],
+              [time, vout, np.full_like(time, 1.2), np.full_like(time, -0.6e-6),
+               np.full_like(time, 1e-9)])
+    result = run_cli("startup", tmp_path, SIGNOFF_TRAMP=tramp, SIGNOFF_TEMP="27")
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["settle_us"] == pytest.approx(settle, abs=0.1)
+    assert found["iref_ua"] == pytest.approx(0.6)
+    assert found["istart_ua"] == pytest.approx(0.001)
+
+
+def test_cli_startup_needs_ramp(tmp_path):
+    time = np.linspace(0, 300e-6, 301)
+    write_dat(tmp_path / "startup.dat", ["time", "vout", "vinp", "iref", "istart"],
+              [time, np.full_like(time, 1.2), np.full_like(time, 1.2),
+               np.full_like(time, 0.5e-6), np.zeros_like(time)])
+    result = run_cli("startup", tmp_path, SIGNOFF_TEMP="27")
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_cli_function(tmp_path):
+    write_dat(tmp_path / "function.dat", ["time", "vout", "vinp", "isupply"],
+              function_case((0.003, -0.012, 0.0, 0.0)))
+    result = run_cli("function", tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["error_mv"] == pytest.approx(12.0, abs=1e-3)
+    assert found["disabled_ua"] == pytest.approx(0.02, rel=1e-3)
+
+
+def test_cli_function_gate_prints_only_disabled_current(tmp_path):
+    write_dat(tmp_path / "function.dat", ["time", "vout", "vinp", "isupply"],
+              function_case((0.003, -0.012, 0.0, 0.0), disabled=-0.3e-6))
+    result = run_cli("function", tmp_path)
+    assert result.returncode != 0
+    assert figures(result.stdout) == {"disabled_ua": pytest.approx(0.3, rel=1e-3)}
+
+
+def test_cli_iq_with_window(tmp_path):
+    time = np.linspace(0, 300e-6, 601)
+    isupply = np.where(time < 100e-6, -30e-6, -12e-6)
+    write_dat(tmp_path / "iq.dat", ["time", "v(vout)", "v(vinp)", "isupply"],
+              [time, np.full_like(time, 1.201), np.full_like(time, 1.2), isupply])
+    result = run_cli("iq", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout) == {"supply_ua": pytest.approx(12.0, rel=1e-6)}
+
+    result = run_cli("iq", tmp_path, "--window", "50u", "150u")
+    assert figures(result.stdout) == {"supply_ua": pytest.approx(21.0, abs=0.1)}
+
+
+@pytest.mark.parametrize("text", [
+    None,
+    "",
+    "time vout vinp isupply\n" + "0 1.2 1.2 -1e-5\n" * 3 + "1e-4 1.2 abc -1e-5\n",
+    "time vout vinp isupply\n" + "0 1.2 1.2 -1e-5\n" * 3 + "1e-4 1.2 -1e-5\n",
+    "time vout vinp isupply\n" + "0 1.2 1.2 -1e-5\n" * 3 + "1e-4 1.2 NaN -1e-5\n",
+    "time vout vinp isupply\n0 1.2 1.2 -1e-5\n",
+    "time vout isupply\n" + "".join(f"{t}e-5 1.2 -1e-5\n" for t in range(30)),
+])
+def test_cli_rejects_bad_input(tmp_path, text):
+    if text is not None:
+        (tmp_path / "iq.dat").write_text(text)
+    result = run_cli("iq", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert result.stderr.strip()
+
+
+def test_cli_needs_run_folder():
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run(
+        [sys.executable, "-m", "whisper_drive.measure", "iq"],
+        cwd=ROOT, env=env, capture_output=True, text=True, timeout=60,
+    )
+    assert result.returncode != 0
+    assert result.stdout == ""

@@ -1,0 +1,534 @@
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+BAND = 0.02
+IREF_NOMINAL = 0.5e-6
+ISTART_LIMIT = 0.1e-6
+DISABLED_LIMIT_UA = 0.1
+FLOOR_LIMIT_DBC = -75.0
+MIN_ROWS = 4
+MIN_POINTS_PER_PERIOD = 16
+
+FUNCTION_SAMPLES = (319e-6, 619e-6, 919e-6, 1219e-6)
+FUNCTION_WINDOW = (1265e-6, 1275e-6)
+IQ_WINDOW = (150e-6, 200e-6)
+
+NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
+SPICE_NUMBER = re.compile(
+    r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*", re.IGNORECASE
+)
+SPICE_SCALES = {
+    None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6,
+    "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
+}
+
+
+class MeasureError(Exception):
+    pass
+
+
+class GateError(MeasureError):
+    """A gate failed. Figures that are not gated by it are kept for printing."""
+
+    def __init__(self, message, figures=None):
+        super().__init__(message)
+        self.figures = dict(figures or {})
+
+
+def spice_number(text):
+    match = SPICE_NUMBER.fullmatch(str(text).strip())
+    if not match:
+        raise MeasureError(f"not a number: {text!r}")
+    suffix = match.group(2).lower() if match.group(2) else None
+    return float(match.group(1)) * SPICE_SCALES[suffix]
+
+
+def vector_key(name):
+    name = name.strip().lower()
+    match = re.fullmatch(r"v\(([^,()]+)\)", name)
+    return match.group(1).strip() if match else name
+
+
+# wrdata reader
+
+def read_wrdata(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    Returns a dict from vector name to array, keyed by vector_key, with
+    complex vectors joined from their real and imaginary columns.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    text = path.read_text(errors="replace")
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+
+    header = lines[0]
+    if any(NUMBER.fullmatch(name) for name in header):
+        raise MeasureError(f"{path}: first line is not a header of vector names")
+    rows = lines[1:]
+    if len(rows) < MIN_ROWS:
+        raise MeasureError(f"{path}: {len(rows)} data rows, at least {MIN_ROWS} needed")
+
+    width = len(rows[0])
+    for number, row in enumerate(rows, start=2):
+        if len(row) != width:
+            raise MeasureError(f"{path}:{number}: {len(row)} columns, expected {width}")
+        for field in row:
+            if not NUMBER.fullmatch(field):
+                raise MeasureError(f"{path}:{number}: not a number: {field!r}")
+    data = np.array(rows, dtype=float)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: data contains NaN or infinity")
+
+    return _assign_columns(path, header, data)
+
+
+def _assign_columns(path, header, data):
+    names = [vector_key(name) for name in header]
+    width = data.shape[1]
+    table = {}
+
+    # ngspice 45 repeats a complex vector's name over its two columns
+    if width == len(names):
+        column = 0
+        while column < width:
+            name = names[column]
+            if column > 0 and column + 1 < width and names[column + 1] == name:
+                value = data[:, column] + 1j * data[:, column + 1]
+                column += 2
+            else:
+                value = data[:, column]
+                column += 1
+            table.setdefault(name, value)
+
+    # other writers give each complex name once over two columns
+    elif width == 2 * len(names) - 1:
+        table[names[0]] = data[:, 0]
+        for index, name in enumerate(names[1:]):
+            value = data[:, 1 + 2 * index] + 1j * data[:, 2 + 2 * index]
+            table.setdefault(name, value)
+
+    else:
+        raise MeasureError(
+            f"{path}: {width} data columns do not match header {' '.join(header)}"
+        )
+    return table
+
+
+def vector(table, name, real=True):
+    key = vector_key(name)
+    if key not in table:
+        found = ", ".join(sorted(table))
+        raise MeasureError(f"vector {name} not in data (found: {found})")
+    value = table[key]
+    if real:
+        if np.iscomplexobj(value):
+            raise MeasureError(f"vector {name} is complex, a real vector is needed")
+        return np.asarray(value, dtype=float)
+    return np.asarray(value, dtype=complex)
+
+
+def time_scale(table, name="time"):
+    time = vector(table, name)
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{name} is not monotonic")
+    if time[-1] <= time[0]:
+        raise MeasureError(f"{name} does not advance")
+    return time
+
+
+def _strictly_increasing(time, values):
+    # drop repeated breakpoint samples, keeping the later value
+    keep = np.append(np.diff(time) > 0, True)
+    return time[keep], values[keep]
+
+
+def _crossings(time, values, level, rising):
+    offset = values - level
+    if rising:
+        index = np.nonzero((offset[:-1] < 0) & (offset[1:] >= 0))[0]
+    else:
+        index = np.nonzero((offset[:-1] > 0) & (offset[1:] <= 0))[0]
+    fraction = -offset[index] / (offset[index + 1] - offset[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def window_average(time, values, start, stop):
+    """Time-weighted mean of values between start and stop."""
+    if stop <= start:
+        raise MeasureError(f"empty window {start:g} to {stop:g} s")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(
+            f"window {start:g} to {stop:g} s is outside the data ({time[0]:g} to {time[-1]:g} s)"
+        )
+    time, values = _strictly_increasing(time, values)
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    level = np.interp(grid, time, values)
+    area = np.sum(0.5 * (level[1:] + level[:-1]) * np.diff(grid))
+    return area / (stop - start)
+
+
+def sample_at(time, values, instants):
+    instants = np.atleast_1d(np.asarray(instants, dtype=float))
+    if np.any(instants < time[0]) or np.any(instants > time[-1]):
+        raise MeasureError(
+            f"sample times {instants} are outside the data ({time[0]:g} to {time[-1]:g} s)"
+        )
+    time, values = _strictly_increasing(time, values)
+    return np.interp(instants, time, values)
+
+
+# distortion
+
+def harmonic_amplitudes(time, signal, fundamental=1e3, periods=5, harmonics=10,
+                        stop=None, points_per_period=4096):
+    """Amplitudes of harmonics 1 to `harmonics` over the last whole periods.
+
+    The waveform is resampled on a uniform grid with a cubic spline, then
+    transformed over exactly `periods` periods with a rectangular window.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    span = periods / fundamental
+
+    # wrdata keeps 9 digits, so near-coincident breakpoint samples carry a large
+    # slope error that a cubic spline turns into ringing. they are dropped.
+    if stop is None:
+        stop = time[-1]
+    start = stop - span
+    gap = 1e-5 * span / periods
+    keep = np.append(True, np.diff(time) > gap)
+    time, signal = time[keep], signal[keep]
+    if start < time[0] - gap or stop > time[-1] + gap:
+        raise MeasureError(
+            f"data ({time[0]:g} to {time[-1]:g} s) do not cover {periods} periods "
+            f"ending at {stop:g} s"
+        )
+    inside = np.count_nonzero((time >= start) & (time <= stop))
+    if inside < MIN_POINTS_PER_PERIOD * periods:
+        raise MeasureError(
+            f"{inside} points in the analysis window, at least "
+            f"{MIN_POINTS_PER_PERIOD * periods} needed"
+        )
+
+    count = periods * points_per_period
+    grid = start + np.arange(count) * (span / count)
+    samples = CubicSpline(time, signal)(grid)
+    spectrum = np.fft.rfft(samples) * (2.0 / count)
+    return np.abs(spectrum[periods * np.arange(1, harmonics + 1)])
+
+
+def thd_dbc(time, signal, **options):
+    """THD in dBc over harmonics 2 to `harmonics` (default 10)."""
+    amplitudes = harmonic_amplitudes(time, signal, **options)
+    if amplitudes[0] <= 0:
+        raise MeasureError("no fundamental")
+    distortion = np.sqrt(np.sum(amplitudes[1:] ** 2))
+    if distortion <= 0:
+        return -np.inf
+    return 20 * np.log10(distortion / amplitudes[0])
+
+
+def file_thd_dbc(path, name="vout", **options):
+    table = read_wrdata(path)
+    return thd_dbc(time_scale(table), vector(table, name), **options)
+
+
+def thd_figures(time, vout, vlin, floor_limit=FLOOR_LIMIT_DBC, **options):
+    floor = thd_dbc(time, vlin, **options)
+    if not floor < floor_limit:
+        raise GateError(
+            f"analysis floor {floor:.2f} dBc on vlin is not below {floor_limit:g} dBc"
+        )
+    return {"thd_dbc": thd_dbc(time, vout, **options), "floor_dbc": floor}
+
+
+# slew
+
+def slew_rates(time, vin, vout):
+    """Rising and falling 20 to 80 % slew of vout in V/us, as magnitudes.
+
+    Levels are the input's minimum and maximum. The first input pulse
+    frames the edges, and each output edge must start from its settled side.
+    """
+    time = np.asarray(time, dtype=float)
+    vin = np.asarray(vin, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    low, high = float(np.min(vin)), float(np.max(vin))
+    swing = high - low
+    if swing <= 0:
+        raise MeasureError("input has no pulse")
+
+    rising = _crossings(time, vin, low + 0.05 * swing, True)
+    if rising.size == 0:
+        raise MeasureError("input never rises")
+    rise_start = rising[0]
+    falling = _crossings(time, vin, high - 0.05 * swing, False)
+    falling = falling[falling > rise_start]
+    if falling.size == 0:
+        raise MeasureError("input never falls after its rising edge")
+    fall_start = falling[0]
+    later = rising[rising > fall_start]
+    fall_stop = later[0] if later.size else time[-1]
+
+    level20 = low + 0.2 * swing
+    level80 = low + 0.8 * swing
+    rise = _edge_rate(time, vout, rise_start, fall_start, level20, level80, True)
+    fall = _edge_rate(time, vout, fall_start, fall_stop, level80, level20, False)
+    return rise, fall
+
+
+def _edge_rate(time, vout, start, stop, first_level, second_level, rising):
+    edge = "rising" if rising else "falling"
+    begin = np.interp(start, time, vout)
+    if (rising and begin >= first_level) or (not rising and begin <= first_level):
+        raise MeasureError(f"output is not settled before the {edge} edge ({begin:.4g} V)")
+
+    first = _crossings(time, vout, first_level, rising)
+    first = first[(first >= start) & (first <= stop)]
+    if first.size == 0:
+        raise MeasureError(f"{edge} output never crosses {first_level:.4g} V")
+    second = _crossings(time, vout, second_level, rising)
+    second = second[(second >= first[0]) & (second <= stop)]
+    if second.size == 0:
+        raise MeasureError(f"{edge} output never crosses {second_level:.4g} V")
+
+    duration = second[0] - first[0]
+    if duration <= 0:
+        raise MeasureError(f"{edge} edge is faster than the time step")
+    return abs(second_level - first_level) / duration * 1e-6
+
+
+# loop
+
+def loop_figures(frequency, out, inn):
+    """Open-loop gain, phase margin and unity-gain frequency from A = -out/inn."""
+    frequency = np.asarray(frequency, dtype=float)
+    out = np.asarray(out, dtype=complex)
+    inn = np.asarray(inn, dtype=complex)
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequency must be positive and increasing")
+    if np.any(inn == 0) or np.any(out == 0):
+        raise MeasureError("zero response, loop gain is undefined")
+
+    gain = -out / inn
+    magnitude_db = 20 * np.log10(np.abs(gain))
+    phase_deg = np.degrees(np.unwrap(np.angle(gain)))
+
+    above = magnitude_db > 0
+    changes = np.nonzero(above[:-1] != above[1:])[0]
+    if changes.size != 1:
+        raise GateError(f"loop gain crosses 0 dB {changes.size} times, exactly one needed")
+    index = changes[0]
+    if not above[index]:
+        raise GateError("loop gain rises through 0 dB")
+
+    fraction = magnitude_db[index] / (magnitude_db[index] - magnitude_db[index + 1])
+    log_frequency = np.log10(frequency[index]) + fraction * (
+        np.log10(frequency[index + 1]) - np.log10(frequency[index])
+    )
+    phase = phase_deg[index] + fraction * (phase_deg[index + 1] - phase_deg[index])
+    margin = 180.0 + phase
+    if not 0.0 < margin < 180.0:
+        raise GateError(f"phase margin {margin:.1f} deg is outside 0 to 180 deg")
+    return {"gain_db": magnitude_db[0], "pm_deg": margin, "ugf_hz": 10.0 ** log_frequency}
+
+
+# start-up
+
+def settle_time(time, error, ramp_end, band=BAND):
+    """Seconds from ramp_end until |error| last leaves the band, at least 0."""
+    time = np.asarray(time, dtype=float)
+    magnitude = np.abs(np.asarray(error, dtype=float))
+    outside = magnitude >= band
+    if outside[-1]:
+        raise GateError(f"output error {magnitude[-1] * 1e3:.2f} mV at the end, not settled")
+    if not outside.any():
+        return 0.0
+    index = np.nonzero(outside)[0][-1]
+    step = magnitude[index] - magnitude[index + 1]
+    fraction = (magnitude[index] - band) / step if step > 0 else 0.0
+    leaves = time[index] + fraction * (time[index + 1] - time[index])
+    return max(0.0, leaves - ramp_end)
+
+
+def startup_figures(time, vout, vinp, iref, istart, tramp, temp_c, start=0.0):
+    time = np.asarray(time, dtype=float)
+    ramp_end = start + tramp
+    if time[-1] <= ramp_end:
+        raise MeasureError(f"run ends at {time[-1]:g} s, before the ramp ends at {ramp_end:g} s")
+    error = np.asarray(vout, dtype=float) - np.asarray(vinp, dtype=float)
+    settle = settle_time(time, error, ramp_end)
+
+    reference = abs(float(iref[-1]))
+    nominal = IREF_NOMINAL * (temp_c + 273.15) / 300.0
+    if not 0.5 * nominal <= reference <= 2.0 * nominal:
+        raise GateError(
+            f"reference current {reference * 1e6:.4g} uA is outside "
+            f"{0.5 * nominal * 1e6:.4g} to {2.0 * nominal * 1e6:.4g} uA"
+        )
+    injection = abs(float(istart[-1]))
+    if not injection < ISTART_LIMIT:
+        raise GateError(f"start-up current {injection * 1e6:.4g} uA is still flowing at the end")
+    return {"settle_us": settle * 1e6, "iref_ua": reference * 1e6, "istart_ua": injection * 1e6}
+
+
+# function and supply
+
+def settled_error_mv(time, vout, vinp, instants=FUNCTION_SAMPLES):
+    """Largest |vout - vinp| at the sample instants, in mV."""
+    time = np.asarray(time, dtype=float)
+    error = np.asarray(vout, dtype=float) - np.asarray(vinp, dtype=float)
+    return float(np.max(np.abs(sample_at(time, error, instants)))) * 1e3
+
+
+def function_figures(time, vout, vinp, isupply, instants=FUNCTION_SAMPLES,
+                     window=FUNCTION_WINDOW):
+    time = np.asarray(time, dtype=float)
+    disabled = window_average(time, np.abs(np.asarray(isupply, dtype=float)), *window) * 1e6
+    figures = {"disabled_ua": disabled}
+    if not disabled < DISABLED_LIMIT_UA:
+        raise GateError(
+            f"disabled supply current {disabled:.4g} uA is not below {DISABLED_LIMIT_UA:g} uA",
+            figures,
+        )
+    return {"error_mv": settled_error_mv(time, vout, vinp, instants), "disabled_ua": disabled}
+
+
+def iq_figures(time, vout, vinp, isupply, window=IQ_WINDOW):
+    time = np.asarray(time, dtype=float)
+    error = abs(float(vout[-1]) - float(vinp[-1]))
+    if not error < BAND:
+        raise GateError(f"output error {error * 1e3:.2f} mV at the end, not settled")
+    supply = window_average(time, np.abs(np.asarray(isupply, dtype=float)), *window)
+    return {"supply_ua": supply * 1e6}
+
+
+# benches
+
+def _environment(name):
+    value = os.environ.get(name)
+    if value is None or not value.strip():
+        raise MeasureError(f"{name} is not set")
+    return value
+
+
+def bench_thd(table, options):
+    time = time_scale(table)
+    return thd_figures(time, vector(table, "vout"), vector(table, "vlin"))
+
+
+def bench_slew(table, options):
+    time = time_scale(table)
+    rise, fall = slew_rates(time, vector(table, "vin"), vector(table, "vout"))
+    return {"rise_v_per_us": rise, "fall_v_per_us": fall}
+
+
+def bench_loop(table, options):
+    frequency = vector(table, "frequency")
+    return loop_figures(
+        frequency, vector(table, "out", real=False), vector(table, "inn", real=False)
+    )
+
+
+def bench_startup(table, options):
+    time = time_scale(table)
+    tramp = spice_number(_environment("SIGNOFF_TRAMP"))
+    temp_c = spice_number(_environment("SIGNOFF_TEMP"))
+    start = options.start if options.start is not None else 0.0
+    return startup_figures(
+        time, vector(table, "vout"), vector(table, "vinp"), vector(table, "iref"),
+        vector(table, "istart"), tramp, temp_c, start,
+    )
+
+
+def bench_function(table, options):
+    time = time_scale(table)
+    return function_figures(
+        time, vector(table, "vout"), vector(table, "vinp"), vector(table, "isupply"),
+        instants=options.samples or FUNCTION_SAMPLES,
+        window=options.window or FUNCTION_WINDOW,
+    )
+
+
+def bench_iq(table, options):
+    time = time_scale(table)
+    return iq_figures(
+        time, vector(table, "vout"), vector(table, "vinp"), vector(table, "isupply"),
+        window=options.window or IQ_WINDOW,
+    )
+
+
+BENCHES = {
+    "thd": bench_thd,
+    "slew": bench_slew,
+    "loop": bench_loop,
+    "startup": bench_startup,
+    "function": bench_function,
+    "iq": bench_iq,
+}
+
+
+def format_figure(value):
+    return np.format_float_positional(
+        float(value), precision=6, unique=False, fractional=False, trim="-"
+    )
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {format_figure(value)}")
+
+
+def _spice_argument(text):
+    try:
+        return spice_number(text)
+    except MeasureError as error:
+        raise argparse.ArgumentTypeError(str(error))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m whisper_drive.measure",
+        description="Measure figures from $SIGNOFF_DIR/BENCH.dat.",
+    )
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--start", type=_spice_argument,
+                        help="start of the supply ramp (startup), default 0")
+    parser.add_argument("--window", type=_spice_argument, nargs=2, metavar=("FROM", "TO"),
+                        help="averaging window for the supply current (function, iq)")
+    parser.add_argument("--samples", type=_spice_argument, nargs="+", metavar="TIME",
+                        help="instants of the settled error samples (function)")
+    options = parser.parse_args(argv)
+
+    try:
+        run_folder = _environment("SIGNOFF_DIR")
+        table = read_wrdata(Path(run_folder) / f"{options.bench}.dat")
+        figures = BENCHES[options.bench](table, options)
+    except GateError as error:
+        print_figures(error.figures)
+        print(f"{options.bench}: {error}", file=sys.stderr)
+        return 1
+    except MeasureError as error:
+        print(f"{options.bench}: {error}", file=sys.stderr)
+        return 2
+
+    if not all(np.isfinite(value) for value in figures.values()):
+        print(f"{options.bench}: a figure is not finite", file=sys.stderr)
+        return 2
+    print_figures(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
