@@ -13,18 +13,20 @@ iload out 0 dc 0
 .control
 set num_threads=1
 dc iload -100u 100u 5u
-meas dc vrest find v(out) at=0
-meas dc vsource_full find v(out) at=100u
-meas dc vsink_full find v(out) at=-100u
-let source_shift_mv = 1000*abs(vsource_full-vrest)
-let sink_shift_mv = 1000*abs(vsink_full-vrest)
+
+* sweep points 0, 20 and 40 are -100, 0 and +100 uA
+let vout = v(out)
+let source_shift_mv = 1000*abs(vout[40]-vout[20])
+let sink_shift_mv = 1000*abs(vout[0]-vout[20])
 echo "source_shift_mv = $&source_shift_mv"
 echo "sink_shift_mv = $&sink_shift_mv"
 
-* top headroom while sinking
+* headroom at full drive
 let top = v(vdd)-v(xdut.xcore.a)
 let bottom = v(xdut.xcore.b)
-meas dc vdd_minus_a_sink_v find top at=-100u
-meas dc b_source_v find bottom at=100u
+let vdd_minus_a_sink_v = top[0]
+let b_source_v = bottom[40]
+echo "vdd_minus_a_sink_v = $&vdd_minus_a_sink_v"
+echo "b_source_v = $&b_source_v"
 .endc
 .end

@@ -260,9 +260,25 @@ def startup_case(error_points, iref=-0.5e-6, istart=0.02e-6):
 
 
 def test_settle_never_settles():
-    case = startup_case([(0, 0.5), (300e-6, 0.05)])
-    with pytest.raises(GateError):
-        measure.startup_figures(*case, tramp=1e-6, temp_c=27)
+    case = startup_case([(0, 0.5), (300e-6, 0.05)], iref=0.0, istart=0.0)
+    result = measure.startup_figures(*case, tramp=1e-6, temp_c=27)
+    assert result["settled"] == 0.0
+    assert result["settle_us"] == pytest.approx(299.0)
+    assert result["settle_us"] > 100
+
+    # an output that leaves the band in its last step is not settled either
+    case = startup_case([(0, 0.0), (299.9e-6, 0.0), (300e-6, -0.03)])
+    result = measure.startup_figures(*case, tramp=1e-6, temp_c=27)
+    assert result["settled"] == 0.0
+    assert result["settle_us"] == pytest.approx(299.0)
+
+
+def test_settle_needs_a_long_run():
+    time, vout, vinp, iref, istart = startup_case([(0, 0.5), (300e-6, 0.05)])
+    keep = time <= 150e-6
+    with pytest.raises(MeasureError):
+        measure.startup_figures(time[keep], vout[keep], vinp[keep], iref[keep], istart[keep],
+                                tramp=1e-6, temp_c=27)
 
 
 def test_settle_during_ramp_is_zero():
@@ -464,8 +480,8 @@ def test_cli_loop_gate(tmp_path):
 
 @pytest.mark.parametrize("tramp, settle", [("1u", 39.0), ("30u", 10.0), ("1m", 0.0)])
 def test_cli_startup(tmp_path, tramp, settle):
-    time = np.linspace(0, 1.2e-3, 2401)
-    vout = 1.2 + np.interp(time, [0, 50e-6, 1.2e-3], [0.1, 0.0, 0.0])
+    time = np.linspace(0, 1.3e-3, 2601)
+    vout = 1.2 + np.interp(time, [0, 50e-6, 1.3e-3], [0.1, 0.0, 0.0])
     write_dat(tmp_path / "startup.dat", ["time", "vout", "vinp", "iref", "istart"],
               [time, vout, np.full_like(time, 1.2), np.full_like(time, -0.6e-6),
                np.full_like(time, 1e-9)])
@@ -475,6 +491,19 @@ def test_cli_startup(tmp_path, tramp, settle):
     assert found["settle_us"] == pytest.approx(settle, abs=0.1)
     assert found["iref_ua"] == pytest.approx(0.6)
     assert found["istart_ua"] == pytest.approx(0.001)
+
+
+def test_cli_startup_not_settled(tmp_path):
+    time = np.linspace(0, 301e-6, 302)
+    write_dat(tmp_path / "startup.dat", ["time", "vout", "vinp", "iref", "istart"],
+              [time, np.zeros_like(time), np.full_like(time, 1.2), np.zeros_like(time),
+               np.zeros_like(time)])
+    result = run_cli("startup", tmp_path, SIGNOFF_TRAMP="1u", SIGNOFF_TEMP="-40")
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["settle_us"] == pytest.approx(300.0)
+    assert found["settled"] == 0
+    assert "outside the band" in result.stderr
 
 
 def test_cli_startup_needs_ramp(tmp_path):

@@ -10,6 +10,10 @@ from scipy.interpolate import CubicSpline
 BAND = 0.02
 IREF_NOMINAL = 0.5e-6
 ISTART_LIMIT = 0.1e-6
+
+# an unsettled output is given the run's length past the ramp, so the run
+# must outlast the start-up limit of 100 us by a margin
+AFTER_RAMP_MIN = 200e-6
 DISABLED_LIMIT_UA = 0.1
 FLOOR_LIMIT_DBC = -75.0
 MIN_ROWS = 4
@@ -347,40 +351,53 @@ def loop_figures(frequency, out, inn):
 # start-up
 
 def settle_time(time, error, ramp_end, band=BAND):
-    """Seconds from ramp_end until |error| last leaves the band, at least 0."""
+    """Seconds from ramp_end until |error| last leaves the band, at least 0.
+
+    An output still outside the band at the end of the run gets the run's
+    length past the ramp, a lower bound that fails any limit shorter than
+    the run.
+    """
     time = np.asarray(time, dtype=float)
     magnitude = np.abs(np.asarray(error, dtype=float))
     outside = magnitude >= band
     if outside[-1]:
-        raise GateError(f"output error {magnitude[-1] * 1e3:.2f} mV at the end, not settled")
+        return max(0.0, time[-1] - ramp_end), False
     if not outside.any():
-        return 0.0
+        return 0.0, True
     index = np.nonzero(outside)[0][-1]
     step = magnitude[index] - magnitude[index + 1]
     fraction = (magnitude[index] - band) / step if step > 0 else 0.0
     leaves = time[index] + fraction * (time[index + 1] - time[index])
-    return max(0.0, leaves - ramp_end)
+    return max(0.0, leaves - ramp_end), True
 
 
 def startup_figures(time, vout, vinp, iref, istart, tramp, temp_c, start=0.0):
     time = np.asarray(time, dtype=float)
     ramp_end = start + tramp
-    if time[-1] <= ramp_end:
-        raise MeasureError(f"run ends at {time[-1]:g} s, before the ramp ends at {ramp_end:g} s")
+    if time[-1] - ramp_end < AFTER_RAMP_MIN:
+        raise MeasureError(
+            f"run ends at {time[-1]:g} s, less than {AFTER_RAMP_MIN * 1e6:g} us "
+            f"after the ramp ends at {ramp_end:g} s"
+        )
     error = np.asarray(vout, dtype=float) - np.asarray(vinp, dtype=float)
-    settle = settle_time(time, error, ramp_end)
-
+    settle, settled = settle_time(time, error, ramp_end)
     reference = abs(float(iref[-1]))
+    injection = abs(float(istart[-1]))
+    figures = {"settle_us": settle * 1e6, "settled": float(settled),
+               "iref_ua": reference * 1e6, "istart_ua": injection * 1e6}
+
+    # the current gates judge only a reference that has started
+    if not settled:
+        return figures
     nominal = IREF_NOMINAL * (temp_c + 273.15) / 300.0
     if not 0.5 * nominal <= reference <= 2.0 * nominal:
         raise GateError(
             f"reference current {reference * 1e6:.4g} uA is outside "
             f"{0.5 * nominal * 1e6:.4g} to {2.0 * nominal * 1e6:.4g} uA"
         )
-    injection = abs(float(istart[-1]))
     if not injection < ISTART_LIMIT:
         raise GateError(f"start-up current {injection * 1e6:.4g} uA is still flowing at the end")
-    return {"settle_us": settle * 1e6, "iref_ua": reference * 1e6, "istart_ua": injection * 1e6}
+    return figures
 
 
 # function and supply
@@ -446,10 +463,14 @@ def bench_startup(table, options):
     tramp = spice_number(_environment("SIGNOFF_TRAMP"))
     temp_c = spice_number(_environment("SIGNOFF_TEMP"))
     start = options.start if options.start is not None else 0.0
-    return startup_figures(
+    figures = startup_figures(
         time, vector(table, "vout"), vector(table, "vinp"), vector(table, "iref"),
         vector(table, "istart"), tramp, temp_c, start,
     )
+    if not figures["settled"]:
+        print("startup: output is outside the band at the end of the run, so settle_us "
+              "is the run's length past the ramp", file=sys.stderr)
+    return figures
 
 
 def bench_function(table, options):
