@@ -2,23 +2,25 @@
 
 .subckt wd_ab vdd vss a b la lb iabp iabn
 
-* floating pair
+* floating pair, l of 2 um holds dibl low at a - b near 2 V
+* widths set from a typical operating point at out = 1.2 V for 4.8 uA in the output
 xmabp b iabp a a sg13_hv_pmos w=5u l=2u ng=1
 xmabn a iabn b vss sg13_hv_nmos w=2u l=2u ng=1
-* l of 2 um holds dibl low at a - b near 1.9 V
 
-* replica in the mirror diode branch
+* replica in the mirror diode branch, equal to the pair
 xmabpr lb iabp la la sg13_hv_pmos w=5u l=2u ng=1
 xmabnr la iabn lb vss sg13_hv_nmos w=2u l=2u ng=1
 
 * pmos loop
-xd1 abp1 abp1 vdd vdd sg13_hv_pmos w=8u l=1u ng=1
 * one 8 um2 unit of the pmos output device
+xd1 abp1 abp1 vdd vdd sg13_hv_pmos w=8u l=1u ng=1
+* 0.8 of the floating pmos, the ratio of 0.5 uA to its 0.625 uA at rest
 xd2 iabp iabp abp1 abp1 sg13_hv_pmos w=4u l=2u ng=1
 
 * nmos loop
-xd3 abn1 abn1 vss vss sg13_hv_nmos w=4.5u l=1.8u ng=1
 * one 8.1 um2 unit of the nmos output device
+xd3 abn1 abn1 vss vss sg13_hv_nmos w=4.5u l=1.8u ng=1
+* equal to the floating nmos, set from the operating point
 xd4 iabn iabn abn1 vss sg13_hv_nmos w=2u l=2u ng=1
 
 .ends wd_ab

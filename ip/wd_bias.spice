@@ -1,61 +1,46 @@
+* wd_bias: beta-multiplier reference, start-up and enable inverters
+
 .subckt wd_bias vdd vss en ib pd pdb
 
-* enable inverters
-* long l keeps shoot-through small while en slews
+* enable inverters, long l limits the crowbar current while en slews
 xmip1 pd en vdd vdd sg13_hv_pmos w=0.5u l=2u
-* long l keeps shoot-through small while en slews
 xmin1 pd en vss vss sg13_hv_nmos w=0.5u l=2u
-* long l keeps shoot-through small while pd slews
 xmip2 pdb pd vdd vdd sg13_hv_pmos w=0.5u l=2u
-* long l keeps shoot-through small while pd slews
 xmin2 pdb pd vss vss sg13_hv_nmos w=0.5u l=2u
 
-* pmos mirror
-* long l for output resistance and mirror matching
+* pmos mirror, long l for output resistance and a matched 1:1 ratio
 xmp1 ng pg vdd vdd sg13_hv_pmos w=4u l=10u
-* same size as xmp1 for a 1:1 branch ratio
 xmp2 pg pg vdd vdd sg13_hv_pmos w=4u l=10u
 
 * nmos pair
-* 40 um2 unit keeps the pair offset small, w/l of 10 for weak inversion
+* 40 um2 unit for a small pair offset, w/l of 10 keeps it in weak inversion
 xmn1 ng ng vss vss sg13_hv_nmos w=20u l=2u
-* eight fingers of the xmn1 unit give the 1:8 ratio
+* eight units of xmn1 for the 1:8 ratio
 xmn8 pg ng ns vss sg13_hv_nmos w=160u l=2u ng=8
 
-* ptat resistor
-* 1 um width keeps edge and head spread low
+* ptat resistor, about 123 kohm of 1 um rppd, set from a typical run for 0.5 uA
 xr1 ns r1 vss rppd w=1u l=119u b=0
-* equal segment, sets ut*ln(8)/r with the others
 xr2 r1 r2 vss rppd w=1u l=119u b=0
-* equal segment, sets ut*ln(8)/r with the others
 xr3 r2 r3 vss rppd w=1u l=119u b=0
-* equal segment, sets ut*ln(8)/r with the others
 xr4 r3 vss vss rppd w=1u l=119u b=0
 
-* output mirror
-* same size as xmp2 so ib copies the branch current
+* output, same size as xmp2 so ib copies the branch current
 xmpo ib pg vdd vdd sg13_hv_pmos w=4u l=10u
 
 * start-up
-* long narrow stack limits the sense pull-up below 0.1 ua
+* four long narrow devices in series hold the sense pull-up below 0.1 uA
 xmsp1 sp1 pd vdd vdd sg13_hv_pmos w=0.4u l=130u
-* long narrow stack limits the sense pull-up below 0.1 ua
 xmsp2 sp2 pd sp1 vdd sg13_hv_pmos w=0.4u l=130u
-* long narrow stack limits the sense pull-up below 0.1 ua
 xmsp3 sp3 pd sp2 vdd sg13_hv_pmos w=0.4u l=130u
-* long narrow stack limits the sense pull-up below 0.1 ua
 xmsp4 su pd sp3 vdd sg13_hv_pmos w=0.4u l=130u
-* xmn1 copy sinks several times the pull-up current once running
+* copy of xmn1, sinks far more than the pull-up once the reference runs
 xmsn su ng vss vss sg13_hv_nmos w=20u l=2u
-* weak device limits the start-up kick to a few ua
+* weak injection device, a wider one overshoots the reference on a fast ramp
 xmst pg su vss vss sg13_hv_nmos w=0.5u l=4u
 
-* disable clamps
-* small switch, only holds pg at vdd
+* disable clamps, minimum switches that only hold their lines
 xmpd pg pdb vdd vdd sg13_hv_pmos w=1u l=1u
-* small switch, only holds ng at vss
 xmnd ng pd vss vss sg13_hv_nmos w=1u l=1u
-* small switch, keeps the injection device off
 xmsd su pd vss vss sg13_hv_nmos w=1u l=1u
 
-.ends
+.ends wd_bias

@@ -2,29 +2,30 @@
 
 .subckt wd_fc vdd vss inp inn ib pd pdb a b la lb iabp iabn
 
-* nmos bias line
+* nmos bias diode, l of 10 um like every nmos copy of ib
 xmnb ib ib vss vss sg13_hv_nmos w=4u l=10u ng=1
-* long l keeps the bias line mirrors at low vdsat spread
 
 * pmos bias line
+* one nmos unit, 0.5 uA into the pmos diode
 xmnbp vbp ib vss vss sg13_hv_nmos w=4u l=10u ng=1
+* pmos unit for the tail and the nmos stack current
 xmpb vbp vbp vdd vdd sg13_hv_pmos w=2u l=4u ng=1
 
 * cascode bias
+* half a pmos unit, 0.25 uA
 xmpcn vcn vbp vdd vdd sg13_hv_pmos w=1u l=4u ng=1
-* half a unit, 0.25 uA
-xmncb vcn vcn vss vss sg13_hv_nmos w=1u l=20u ng=1
 * weak diode lifts vcn above the cascode vgs by the sink headroom
+xmncb vcn vcn vss vss sg13_hv_nmos w=1u l=20u ng=1
+* half an nmos unit, 0.25 uA
 xmncp vcp ib vss vss sg13_hv_nmos w=2u l=10u ng=1
-* half a unit, 0.25 uA
-xmpcb vcp vcp vdd vdd sg13_hv_pmos w=1u l=20u ng=1
 * weak diode drops vcp below the cascode vsg by the mirror headroom
+xmpcb vcp vcp vdd vdd sg13_hv_pmos w=1u l=20u ng=1
 
-* tail
+* tail, four pmos units for 2 uA
 xmpt tail vbp vdd vdd sg13_hv_pmos w=8u l=4u ng=4
-* four units, 2 uA
 
-* input pair, four units a side for the common-centroid array
+* input pair, four 12 um2 units a side for the common-centroid array
+* 48 um2 a side holds the pair's offset share near 0.9 mV
 xm1a fr inp tail tail sg13_hv_pmos w=6u l=2u ng=1
 xm1b fr inp tail tail sg13_hv_pmos w=6u l=2u ng=1
 xm1c fr inp tail tail sg13_hv_pmos w=6u l=2u ng=1
@@ -33,33 +34,34 @@ xm2a fl inn tail tail sg13_hv_pmos w=6u l=2u ng=1
 xm2b fl inn tail tail sg13_hv_pmos w=6u l=2u ng=1
 xm2c fl inn tail tail sg13_hv_pmos w=6u l=2u ng=1
 xm2d fl inn tail tail sg13_hv_pmos w=6u l=2u ng=1
-* 48 um2 a side holds the pair's offset share near 0.9 mV
 
 * fold sinks
+* 4.5 nmos units for 2.25 uA, 180 um2 cuts their offset share without degeneration
 xmn3 fl ib vss vss sg13_hv_nmos w=18u l=10u ng=2
 xmn4 fr ib vss vss sg13_hv_nmos w=18u l=10u ng=2
-* 4.5 units, 2.25 uA; 180 um2 cuts their offset share without degeneration
 
-* nmos cascodes
+* nmos cascodes, short l for a high pole at the fold node
 xmn5 lb vcn fl vss sg13_hv_nmos w=4u l=1u ng=1
 xmn6 b vcn fr vss sg13_hv_nmos w=4u l=1u ng=1
 
-* top mirror, degenerated
+* top mirror
+* 80 kohm degeneration, 0.1 V at 1.25 uA in place of a large vdsat
 xrm3 vdd sm3 vss rppd w=0.5u l=154u b=0
 xrm4 vdd sm4 vss rppd w=0.5u l=154u b=0
-* 80 kohm, 0.1 V at 1.25 uA
+* moderate inversion keeps vdsat small under node a
 xmp3 dm3 la sm3 vdd sg13_hv_pmos w=4u l=4u ng=1
 xmp4 dm4 la sm4 vdd sg13_hv_pmos w=4u l=4u ng=1
 
-* pmos cascodes
+* pmos cascodes, wide and short for a small vdsat
 xmp5 la vcp dm3 vdd sg13_hv_pmos w=6u l=1u ng=1
 xmp6 a vcp dm4 vdd sg13_hv_pmos w=6u l=1u ng=1
 
-* class-ab stack currents
+* class-ab stack currents, one unit each for 0.5 uA
 xmnab iabp ib vss vss sg13_hv_nmos w=4u l=10u ng=1
 xmpab iabn vbp vdd vdd sg13_hv_pmos w=2u l=4u ng=1
 
-* power down
+* power down, minimum switches
+* iabp and iabn are clamped too, so the floating pair turns off with the stage
 xmpd1 ib pd vss vss sg13_hv_nmos w=1u l=1u ng=1
 xmpd2 vcn pd vss vss sg13_hv_nmos w=1u l=1u ng=1
 xmpd3 iabn pd vss vss sg13_hv_nmos w=1u l=1u ng=1
