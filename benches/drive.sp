@@ -1,7 +1,8 @@
 whisper_drive output shift while sourcing and sinking 100 uA
 .include ../ip/whisper_drive.spice
 
-vsupply vdd 0 {vdd}
+vsupply supply 0 {vdd}
+rsupply supply vdd 1
 vsource source 0 1.2
 rsource source inp 1k
 xdut vdd 0 vdd inp out out whisper_drive

@@ -1,7 +1,8 @@
 whisper_drive slew on a 0.7 to 1.7 V step
 .include ../ip/whisper_drive.spice
 
-vsupply vdd 0 {vdd}
+vsupply supply 0 {vdd}
+rsupply supply vdd 1
 vsource source 0 pulse(0.7 1.7 40u 10n 10n 60u 200u)
 rsource source inp 1k
 xdut vdd 0 vdd inp out out whisper_drive

@@ -1,7 +1,8 @@
 whisper_drive distortion at 1 kHz, 1 Vpp about 1.2 V
 .include ../ip/whisper_drive.spice
 
-vsupply vdd 0 {vdd}
+vsupply supply 0 {vdd}
+rsupply supply vdd 1
 vsource source 0 sin(1.2 0.5 1k)
 rsource source inp 1k
 xdut vdd 0 vdd inp out out whisper_drive

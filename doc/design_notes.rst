@@ -11,7 +11,7 @@ The first beta-multiplier pair used 5/5 um units. At 0.5 uA a branch these run i
 Start-up kick
 -------------
 
-A 1/1 um injection device pulled 13 uA out of the PMOS mirror gate on a 1 us supply ramp, far past the reference's own current. The injection device became 0.5/4 um. It now kicks the reference to its operating point without the overshoot, and draws under 1 pA once the reference runs.
+A 1/1 um injection device pulled 13 uA out of the PMOS mirror gate on a 1 us supply ramp, far past the reference's own current. The injection device became 0.5/4 um. It now kicks the reference to its operating point without the overshoot, and draws at most 4.4 pA (at ff_3v6_125c) once the reference runs.
 
 Drive bench measures at the sweep ends
 --------------------------------------
@@ -22,6 +22,11 @@ An unsettled start-up gave no figure
 ------------------------------------
 
 The start-up measure first gave no value when the output was still outside the 20 mV band at the end of the run. With the start-up injection opened, the row then had no value at ss_3v0_m40c, which signoff counts as an error and not as a caught fault. An unsettled output now gets the run's length past the ramp as its settle time, a lower bound that the measure only gives for runs of at least 200 us past the ramp, so it always fails the 100 us limit. The current gates still apply to every settled run.
+
+Time step failures on the supply ramp
+-------------------------------------
+
+Once the reference got its estimated wire loads and every bench fed its supply through 1 Ohm, ngspice stopped with "timestep too small" at node vdd in two runs: mismatch sample 2 of iq, with vdd at 0.79 V on its ramp, and function at ff_3v6_125c at the enable edge. On the iq run, neither maxord=2, rshunt, a larger gmin nor trapezoidal integration helped, and a 100 pF decoupling capacitor at vdd moved the failure to sample 9. A tighter charge tolerance (chgtol=1e-16, against the default 1e-14) in the configuration's simulator options cleared every run, including 300 mismatch samples of iq. The device that stalls the step was not isolated.
 
 Top of the output branch at the fast corner
 -------------------------------------------

@@ -16,7 +16,7 @@ The plan was reviewed before design work by working concrete cases through it. R
      - The class-AB loops ignore the drain voltages of their devices and the mismatch of small units, so Iq_out and the supply current rise past the budget in most mismatch samples.
      - serious
      - Loop devices have L of 1 um or more (2 um for the floating pair, D2 and D4), D1 and D3 are 8 um2 units of their output devices, and the stack ratios are set from a typical operating point at out = 1.2 V.
-     - The iq bench prints the output device current (4.81 uA at tt) and each loop device's Vds. supply_current is 13.05 uA and the worst of 10 mismatch samples 13.83 uA in signoff run. Still to come: iq with 100 samples and at 3.0 and 3.6 V, outside CI.
+     - The iq bench prints the output device current (4.81 uA at tt) and each loop device's Vds. supply_current is 13.05 uA and the worst of 10 mismatch samples 13.83 uA in signoff run. Outside CI, ``signoff sim`` of iq at tt_3v3_27c gave a worst of 14.76 uA over 300 mismatch samples (sigma 0.43 uA), and 12.80 uA at 3.0 V and 13.33 uA at 3.6 V.
    * - R2
      - The model divides every harmonic by the loop gain at the fundamental, so its THD is 10 dB optimistic.
      - serious
@@ -26,12 +26,12 @@ The plan was reviewed before design work by working concrete cases through it. R
      - A circuit that never starts passes the start-up row, because its output sits inside the band at t = 0, and the iq bench reads leakage.
      - serious
      - The settle time is the last time the error leaves the band, less the end of the ramp. An output still outside the band at the end of the run is given the run's length past the ramp (at least 200 us, against the 100 us limit), so it fails. A settled run gives no value unless the reference current lies within 0.5 to 2 times 0.5 uA T / 300 K and the start-up branch draws under 0.1 uA. iq gives no value unless out is within 20 mV of its input.
-     - pytest cases that never settle, settle during the ramp, and settle then leave the band. The planted fault open_startup is caught by spec:startup in signoff run (300 us at ss_3v0_m40c, 232 us at tt_3v3_27c with the 1 us ramp). With the fault, iq gives no value at ss_3v0_m40c, but at tt_3v3_27c the reference starts from leakage within about 230 us and iq reads 13.05 uA, so supply_current is not voided there. That item is listed as open.
+     - pytest cases that never settle, settle during the ramp, and settle then leave the band. The planted fault open_startup is caught by spec:startup in signoff run (300 us at ss_3v0_m40c with both ramps, 155 us at tt_3v3_27c with the 1 us ramp). With the fault, iq gives no value at ss_3v0_m40c, but at tt_3v3_27c the reference starts from leakage before the end of the 200 us iq run and iq reads 13.05 uA, so supply_current is not voided there. That item is listed as open.
    * - R4
      - The transistor THD sits near the simulator's numerical floor, so the model agreement row cannot be judged.
      - serious
      - The thd bench runs with maxstep 0.2 us, reltol 1e-5 and vntol 1e-8, and measures the THD of a linear RC node driven by the same source as its floor. It gives no value unless the floor is below -75 dBc.
-     - pytest of the floor check with a -90 dBc harmonic and spurs at -95 and -110 dBc. The floor reads -228 to -230 dBc at the three corners in signoff run. Still to come: the thd bench with maxstep and reltol divided by ten at each corner, outside CI, and the model bench's 20 dB floor rule.
+     - pytest of the floor check with a -90 dBc harmonic and spurs at -95 and -110 dBc. The floor reads -208 to -234 dBc at the three corners in signoff run. Still to come: the thd bench with maxstep and reltol divided by ten at each corner, outside CI, and the model bench's 20 dB floor rule.
    * - R5
      - A phase margin printed in the wrong frame reads 253 deg, and a function error taken as the largest signed value hides a -45 mV step.
      - serious

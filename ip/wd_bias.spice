@@ -43,4 +43,11 @@ xmpd pg pdb vdd vdd sg13_hv_pmos w=1u l=1u
 xmnd ng pd vss vss sg13_hv_nmos w=1u l=1u
 xmsd su pd vss vss sg13_hv_nmos w=1u l=1u
 
+* estimated wire loads until the block is drawn
+xcw_pg pg vss cparasitic c=10f
+xcw_ng ng vss cparasitic c=10f
+xcw_ib ib vss cparasitic c=20f
+xcw_pd pd vss cparasitic c=10f
+xcw_pdb pdb vss cparasitic c=10f
+
 .ends wd_bias

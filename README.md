@@ -57,7 +57,7 @@ All figures below come from one run of `signoff run signoff/whisper_drive.toml`,
 | falling slew (V/us) | at least 0.1 | 0.203 | 0.134 | 0.292 |
 | THD, 1 kHz, 1 Vpp (dBc) | at most -55 | -74.6 | -71.5 | -59.3 |
 | function, largest settled error (mV) | at most 20 | 0.007 | 0.002 | 0.147 |
-| start-up settle after a 1 us ramp (us) | at most 100 | 8.6 | 8.0 | 5.4 |
+| start-up settle after a 1 us ramp (us) | at most 100 | 8.6 | 8.0 | 5.1 |
 | start-up settle after a 1 ms ramp (us) | at most 100 | 0 | 0 | 0 |
 | offset sigma, 30 mismatch samples (mV), stretch | at most 2 | 1.14 | | |
 | THD at typical (dBc), stretch | at most -65 | -74.6 | | |
