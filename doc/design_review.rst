@@ -56,7 +56,7 @@ The plan was reviewed before design work by working concrete cases through it. R
      - With en low the floating pair's gate lines are held only by their own diodes, so microamps flow from vdd through a, the pair and b, while disabled_ua gates nothing.
      - serious
      - wd_fc clamps iabp to vdd and iabn to vss when disabled, and the function bench gives no error_mv unless disabled_ua, averaged from 45 to 55 us after en falls, is below 0.1 uA.
-     - pytest of the disabled-current gate. disabled_ua is 0.58 nA at tt, 0.53 nA at ss and 7.0 nA at ff in signoff run. The circuit without the clamps was not measured, because its function run at ss_3v0_m40c aborted on a time step error at the enable edge.
+     - pytest of the disabled-current gate, and the configuration's own row disabled_current at every corner. disabled_ua is 0.58 nA at tt, 0.53 nA at ss and 7.0 nA at ff in signoff run. The circuit without the clamps was not measured, because its function run at ss_3v0_m40c aborted on a time step error at the enable edge.
    * - C2
      - The model's THD error has no defined sign and its row has only an upper limit, so a model 18 dB optimistic passes.
      - serious

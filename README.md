@@ -59,6 +59,7 @@ All figures below come from one run of `signoff run signoff/whisper_drive.toml`,
 | function, largest settled error (mV) | at most 20 | 0.007 | 0.002 | 0.147 |
 | start-up settle after a 1 us ramp (us) | at most 100 | 8.6 | 8.0 | 5.1 |
 | start-up settle after a 1 ms ramp (us) | at most 100 | 0 | 0 | 0 |
+| disabled supply current (nA), own row | at most 100 | 0.58 | 0.53 | 7.0 |
 | offset sigma, 30 mismatch samples (mV), stretch | at most 2 | 1.14 | | |
 | THD at typical (dBc), stretch | at most -65 | -74.6 | | |
 
