@@ -18,7 +18,6 @@ rbottom tap 0 12k
 ctap tap 0 1p
 cload out 0 10p
 
-.options method=gear reltol=1e-4
 .control
 set num_threads=1
 tran 0.1u 1300u

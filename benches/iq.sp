@@ -9,7 +9,6 @@ rsource source inp 1k
 
 xdut vdd 0 vdd inp out out whisper_drive
 
-.options method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(out) v(inp) i(vsupply) v(vdd) v(xdut.xcore.a) v(xdut.xcore.b) v(xdut.xcore.iabp) v(xdut.xcore.iabn) v(xdut.xcore.xab.abp1) v(xdut.xcore.xab.abn1) @n.xdut.xcore.xout.xmpout.nsg13_hv_pmos[ids]
@@ -22,9 +21,8 @@ let isupply = i(vsupply)
 wrdata iq.dat vout vinp isupply
 
 * output stage and loop operating point, printed
-let iout = @n.xdut.xcore.xout.xmpout.nsg13_hv_pmos[ids]
-meas tran iout_a avg iout from=150u to=200u
-let iout_ua = iout_a*1e6
+let iout_ua = 1e6*@n.xdut.xcore.xout.xmpout.nsg13_hv_pmos[ids]
+meas tran output_device_ua avg iout_ua from=150u to=200u
 let vds_mpout = v(vdd)-v(out)
 let vds_mnout = v(out)
 let vds_d1 = v(vdd)-v(xdut.xcore.xab.abp1)
@@ -39,6 +37,5 @@ meas tran vds_d3_v avg vds_d3 from=150u to=200u
 meas tran vds_pair_v avg vds_pair from=150u to=200u
 meas tran vds_d2_v avg vds_d2 from=150u to=200u
 meas tran vds_d4_v avg vds_d4 from=150u to=200u
-echo "output_device_ua = $&iout_ua"
 .endc
 .end

@@ -13,7 +13,6 @@ rload out mid 20k
 vmid mid 0 1.2
 
 .nodeset v(xdut.ib)=0.7
-.options method=gear reltol=1e-4
 .control
 set num_threads=1
 tran 20n 140u

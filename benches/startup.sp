@@ -9,7 +9,6 @@ vsource source 0 pwl(0 0 {tramp*1.2/vdd} 1.2)
 rsource source inp 1k
 xdut vdd 0 vdd inp out out whisper_drive
 
-.options method=gear reltol=1e-4
 .tran 0.1u {tramp+300u}
 .control
 set num_threads=1

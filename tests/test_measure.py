@@ -294,12 +294,6 @@ def test_settle_takes_the_last_exit():
     assert result["settle_us"] == pytest.approx(60.0, abs=0.1)
 
 
-def test_settle_counts_from_start_offset():
-    case = startup_case([(0, 0.1), (20e-6, 0.0), (300e-6, 0.0)])
-    result = measure.startup_figures(*case, tramp=1e-6, temp_c=27, start=5e-6)
-    assert result["settle_us"] == pytest.approx(10.0, abs=0.1)
-
-
 def test_startup_current_gates():
     settled = [(0, 0.1), (20e-6, 0.0), (300e-6, 0.0)]
     result = measure.startup_figures(*startup_case(settled), tramp=1e-6, temp_c=27)
@@ -534,7 +528,7 @@ def test_cli_function_gate_prints_only_disabled_current(tmp_path):
     assert figures(result.stdout) == {"disabled_ua": pytest.approx(0.3, rel=1e-3)}
 
 
-def test_cli_iq_with_window(tmp_path):
+def test_cli_iq(tmp_path):
     time = np.linspace(0, 300e-6, 601)
     isupply = np.where(time < 100e-6, -30e-6, -12e-6)
     write_dat(tmp_path / "iq.dat", ["time", "v(vout)", "v(vinp)", "isupply"],
@@ -542,9 +536,6 @@ def test_cli_iq_with_window(tmp_path):
     result = run_cli("iq", tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout) == {"supply_ua": pytest.approx(12.0, rel=1e-6)}
-
-    result = run_cli("iq", tmp_path, "--window", "50u", "150u")
-    assert figures(result.stdout) == {"supply_ua": pytest.approx(21.0, abs=0.1)}
 
 
 @pytest.mark.parametrize("text", [

@@ -243,11 +243,6 @@ def thd_dbc(time, signal, **options):
     return 20 * np.log10(distortion / amplitudes[0])
 
 
-def file_thd_dbc(path, name="vout", **options):
-    table = read_wrdata(path)
-    return thd_dbc(time_scale(table), vector(table, name), **options)
-
-
 def thd_figures(time, vout, vlin, floor_limit=FLOOR_LIMIT_DBC, **options):
     floor = thd_dbc(time, vlin, **options)
     if not floor < floor_limit:
@@ -371,9 +366,9 @@ def settle_time(time, error, ramp_end, band=BAND):
     return max(0.0, leaves - ramp_end), True
 
 
-def startup_figures(time, vout, vinp, iref, istart, tramp, temp_c, start=0.0):
+def startup_figures(time, vout, vinp, iref, istart, tramp, temp_c):
     time = np.asarray(time, dtype=float)
-    ramp_end = start + tramp
+    ramp_end = tramp
     if time[-1] - ramp_end < AFTER_RAMP_MIN:
         raise MeasureError(
             f"run ends at {time[-1]:g} s, less than {AFTER_RAMP_MIN * 1e6:g} us "
@@ -440,32 +435,31 @@ def _environment(name):
     return value
 
 
-def bench_thd(table, options):
+def bench_thd(table):
     time = time_scale(table)
     return thd_figures(time, vector(table, "vout"), vector(table, "vlin"))
 
 
-def bench_slew(table, options):
+def bench_slew(table):
     time = time_scale(table)
     rise, fall = slew_rates(time, vector(table, "vin"), vector(table, "vout"))
     return {"rise_v_per_us": rise, "fall_v_per_us": fall}
 
 
-def bench_loop(table, options):
+def bench_loop(table):
     frequency = vector(table, "frequency")
     return loop_figures(
         frequency, vector(table, "out", real=False), vector(table, "inn", real=False)
     )
 
 
-def bench_startup(table, options):
+def bench_startup(table):
     time = time_scale(table)
     tramp = spice_number(_environment("SIGNOFF_TRAMP"))
     temp_c = spice_number(_environment("SIGNOFF_TEMP"))
-    start = options.start if options.start is not None else 0.0
     figures = startup_figures(
         time, vector(table, "vout"), vector(table, "vinp"), vector(table, "iref"),
-        vector(table, "istart"), tramp, temp_c, start,
+        vector(table, "istart"), tramp, temp_c,
     )
     if not figures["settled"]:
         print("startup: output is outside the band at the end of the run, so settle_us "
@@ -473,20 +467,17 @@ def bench_startup(table, options):
     return figures
 
 
-def bench_function(table, options):
+def bench_function(table):
     time = time_scale(table)
     return function_figures(
-        time, vector(table, "vout"), vector(table, "vinp"), vector(table, "isupply"),
-        instants=options.samples or FUNCTION_SAMPLES,
-        window=options.window or FUNCTION_WINDOW,
+        time, vector(table, "vout"), vector(table, "vinp"), vector(table, "isupply")
     )
 
 
-def bench_iq(table, options):
+def bench_iq(table):
     time = time_scale(table)
     return iq_figures(
-        time, vector(table, "vout"), vector(table, "vinp"), vector(table, "isupply"),
-        window=options.window or IQ_WINDOW,
+        time, vector(table, "vout"), vector(table, "vinp"), vector(table, "isupply")
     )
 
 
@@ -511,31 +502,18 @@ def print_figures(figures):
         print(f"{name} = {format_figure(value)}")
 
 
-def _spice_argument(text):
-    try:
-        return spice_number(text)
-    except MeasureError as error:
-        raise argparse.ArgumentTypeError(str(error))
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m whisper_drive.measure",
         description="Measure figures from $SIGNOFF_DIR/BENCH.dat.",
     )
     parser.add_argument("bench", choices=sorted(BENCHES))
-    parser.add_argument("--start", type=_spice_argument,
-                        help="start of the supply ramp (startup), default 0")
-    parser.add_argument("--window", type=_spice_argument, nargs=2, metavar=("FROM", "TO"),
-                        help="averaging window for the supply current (function, iq)")
-    parser.add_argument("--samples", type=_spice_argument, nargs="+", metavar="TIME",
-                        help="instants of the settled error samples (function)")
     options = parser.parse_args(argv)
 
     try:
         run_folder = _environment("SIGNOFF_DIR")
         table = read_wrdata(Path(run_folder) / f"{options.bench}.dat")
-        figures = BENCHES[options.bench](table, options)
+        figures = BENCHES[options.bench](table)
     except GateError as error:
         print_figures(error.figures)
         print(f"{options.bench}: {error}", file=sys.stderr)
