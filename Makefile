@@ -6,15 +6,17 @@ STAMP = $(VENV)/installed
 # the post scripts run as python3, so the environment goes first on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test pytest signoff function sim venv
+.PHONY: test pytest signoff function sim venv layout rules
 
 test: pytest signoff
+
+GDS = build/gds/wd_core.gds
 
 venv: $(STAMP)
 
 $(STAMP):
 	python3 -m venv $(VENV)
-	$(VENV)/bin/python3 -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+	$(VENV)/bin/python3 -m pip install --quiet --disable-pip-version-check numpy scipy pytest klayout
 	touch $@
 
 pytest: $(STAMP)
@@ -29,3 +31,12 @@ function: $(STAMP)
 # one bench at one corner, for example make sim BENCH=loop CORNER=ss_3v0_m40c
 sim: $(STAMP)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the core's drawing, built from its script and never committed
+layout: $(STAMP)
+	mkdir -p build/gds
+	python3 layout/wd_core.py $(GDS)
+
+# own measurement of LU.b and the wide-line spacing on the drawn core
+rules: layout
+	python3 layout/rules.py $(GDS)
