@@ -7,9 +7,10 @@
 xmabp b iabp a a sg13_hv_pmos w=5u l=2u ng=1
 xmabn a iabn b vss sg13_hv_nmos w=2u l=2u ng=1
 
-* replica in the mirror diode branch, equal to the pair
-xmabpr lb iabp la la sg13_hv_pmos w=5u l=2u ng=1
-xmabnr la iabn lb vss sg13_hv_nmos w=2u l=2u ng=1
+* replica in the mirror's diode branch. a pmos sourced at la would stay off,
+* since la sits a cascode's vsd below the mirror gate, so one nmos twice as wide
+* as xmabn carries the whole branch at xmabn's vgs and holds lb at b
+xmabnr la iabn lb vss sg13_hv_nmos w=4u l=2u ng=1
 
 * pmos loop
 * one 8 um2 unit of the pmos output device

@@ -2,24 +2,29 @@
 
 .subckt wd_fc vdd vss inp inn ib pd pdb a b la lb iabp iabn
 
-* nmos bias diode, l of 10 um like every nmos copy of ib
-xmnb ib ib vss vss sg13_hv_nmos w=4u l=10u ng=1
+* nmos bias diode, l of 7 um like every nmos copy of ib
+xmnb ib ib vss vss sg13_hv_nmos w=11.2u l=7u ng=1
 
 * pmos bias line
 * one nmos unit, 0.5 uA into the pmos diode
-xmnbp vbp ib vss vss sg13_hv_nmos w=4u l=10u ng=1
+xmnbp vbp ib vss vss sg13_hv_nmos w=11.2u l=7u ng=1
 * pmos unit for the tail and the nmos stack current
 xmpb vbp vbp vdd vdd sg13_hv_pmos w=2u l=4u ng=1
 
 * cascode bias
 * half a pmos unit, 0.25 uA
 xmpcn vcn vbp vdd vdd sg13_hv_pmos w=1u l=4u ng=1
-* weak diode lifts vcn above the cascode vgs by the sink headroom
-xmncb vcn vcn vss vss sg13_hv_nmos w=1u l=20u ng=1
+* replica of the nmos cascodes at their current density, lifted by 0.25 uA
+* in 0.8 mohm, which sets the fold nodes near 0.2 V. the drop is ib times an
+* rppd ratio, so it is ptat like the vdsat it must cover
+xmncb vcn vcn scn vss sg13_hv_nmos w=1.6u l=1u ng=1
+xrcb scn vss vss rppd w=0.5u l=1500u b=0
 * half an nmos unit, 0.25 uA
-xmncp vcp ib vss vss sg13_hv_nmos w=2u l=10u ng=1
-* weak diode drops vcp below the cascode vsg by the mirror headroom
-xmpcb vcp vcp vdd vdd sg13_hv_pmos w=1u l=20u ng=1
+xmncp vcp ib vss vss sg13_hv_nmos w=5.6u l=7u ng=1
+* replica of the pmos cascodes, dropped by 0.25 uA in 0.9 mohm, which holds
+* the mirror's vds plus degeneration near 0.2 V at 27 C
+xmpcb vcp vcp scp vdd sg13_hv_pmos w=4.8u l=1u ng=1
+xrpb vdd scp vss rppd w=0.5u l=1650u b=0
 
 * tail, four pmos units for 2 uA
 xmpt tail vbp vdd vdd sg13_hv_pmos w=8u l=4u ng=4
@@ -36,28 +41,30 @@ xm2c fl inn tail tail sg13_hv_pmos w=6u l=2u ng=1
 xm2d fl inn tail tail sg13_hv_pmos w=6u l=2u ng=1
 
 * fold sinks
-* 4.5 nmos units for 2.25 uA, 180 um2 cuts their offset share without degeneration
-xmn3 fl ib vss vss sg13_hv_nmos w=18u l=10u ng=2
-xmn4 fr ib vss vss sg13_hv_nmos w=18u l=10u ng=2
+* 4.7 nmos units for 2.3 uA at the 0.2 V fold node, 188 um2 cuts their offset
+* share, w/l of 7.5 keeps vdsat near 0.13 V
+xmn3 fl ib vss vss sg13_hv_nmos w=52.6u l=7u ng=4
+xmn4 fr ib vss vss sg13_hv_nmos w=52.6u l=7u ng=4
 
-* nmos cascodes, short l for a high pole at the fold node
-xmn5 lb vcn fl vss sg13_hv_nmos w=4u l=1u ng=1
-xmn6 b vcn fr vss sg13_hv_nmos w=4u l=1u ng=1
+* nmos cascodes, short l for a high pole at the fold node, wide for a small vdsat
+xmn5 lb vcn fl vss sg13_hv_nmos w=8u l=1u ng=2
+xmn6 b vcn fr vss sg13_hv_nmos w=8u l=1u ng=2
 
 * top mirror
-* 80 kohm degeneration, 0.1 V at 1.25 uA in place of a large vdsat
-xrm3 vdd sm3 vss rppd w=0.5u l=154u b=0
-xrm4 vdd sm4 vss rppd w=0.5u l=154u b=0
-* moderate inversion keeps vdsat small under node a
-xmp3 dm3 la sm3 vdd sg13_hv_pmos w=4u l=4u ng=1
-xmp4 dm4 la sm4 vdd sg13_hv_pmos w=4u l=4u ng=1
+* 15 kohm degeneration, 20 mV at 1.25 uA, halves the mirror's offset share
+xrm3 vdd sm3 vss rppd w=0.5u l=30u b=0
+xrm4 vdd sm4 vss rppd w=0.5u l=30u b=0
+* weak inversion, since the mirror and its cascode must fit under the vsg of
+* the output device, 0.49 V at 125 C fast
+xmp3 dm3 la sm3 vdd sg13_hv_pmos w=48u l=3u ng=4
+xmp4 dm4 la sm4 vdd sg13_hv_pmos w=48u l=3u ng=4
 
 * pmos cascodes, wide and short for a small vdsat
-xmp5 la vcp dm3 vdd sg13_hv_pmos w=6u l=1u ng=1
-xmp6 a vcp dm4 vdd sg13_hv_pmos w=6u l=1u ng=1
+xmp5 la vcp dm3 vdd sg13_hv_pmos w=24u l=1u ng=2
+xmp6 a vcp dm4 vdd sg13_hv_pmos w=24u l=1u ng=2
 
 * class-ab stack currents, one unit each for 0.5 uA
-xmnab iabp ib vss vss sg13_hv_nmos w=4u l=10u ng=1
+xmnab iabp ib vss vss sg13_hv_nmos w=11.2u l=7u ng=1
 xmpab iabn vbp vdd vdd sg13_hv_pmos w=2u l=4u ng=1
 
 * power down, minimum switches
