@@ -6,7 +6,7 @@ STAMP = $(VENV)/installed
 # the post scripts run as python3, so the environment goes first on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test pytest signoff function sim venv layout rules
+.PHONY: test pytest signoff function sim venv layout rules crossings thd_fine
 
 test: pytest signoff
 
@@ -40,3 +40,11 @@ layout: $(STAMP)
 # own measurement of LU.b and the wide-line spacing on the drawn core
 rules: layout
 	python3 layout/rules.py $(GDS)
+
+# shortest bench of each block at the crossings of the ranges, outside CI
+crossings: $(STAMP)
+	records/crossings.sh
+
+# the thd bench with tenfold tolerances against the bench as it stands, outside CI
+thd_fine: $(STAMP)
+	records/thd_fine.sh

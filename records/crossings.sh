@@ -1,0 +1,61 @@
+#!/usr/bin/env bash
+# Runs the shortest bench of each block at the crossings of the specification's
+# ranges and writes build/crossings/table.md with the figures that signoff sim
+# printed for each run.
+set -euo pipefail
+cd "$(dirname "$0")/.."
+out=build/records/crossings
+rm -rf "$out"
+mkdir -p "$out"
+
+# name, configuration, corner, moved value
+crossings=(
+    "slow_cold signoff/whisper_drive.toml ss_3v0_m40c -"
+    "fast_hot_3v0 signoff/whisper_drive.toml ff_3v6_125c vdd=3.0"
+    "typical_125c signoff/whisper_drive.toml tt_3v3_27c temp=125"
+    "slow_125c signoff/whisper_drive.toml ss_3v0_m40c temp=125"
+    "fast_m40c_3v6 signoff/whisper_drive.toml ff_3v6_125c temp=-40"
+    "slow_m40c_3v6 signoff/whisper_drive.toml ss_3v0_m40c vdd=3.6"
+    "slow_fast_passives records/passives.toml ss_3v0_m40c_bcs -"
+    "fast_slow_passives records/passives.toml ff_3v6_125c_wcs -"
+)
+
+# bench and its own setting: the reference, the signal path, the compensation
+# at both load ends, the whole amplifier
+benches=(
+    "startup tramp=1u"
+    "drive -"
+    "loop cload=2p,20p"
+    "iq -"
+)
+
+table="$out/table.md"
+{
+    echo "| Crossing | Run | Figures |"
+    echo "|---|---|---|"
+} > "$table"
+status=0
+for crossing in "${crossings[@]}"; do
+    read -r name config corner moved <<< "$crossing"
+    for entry in "${benches[@]}"; do
+        read -r bench setting <<< "$entry"
+        arguments=(--corner "$corner" --samples 0 --out "$out/$name.$bench")
+        [ "$moved" = - ] || arguments+=(--at "$moved")
+        [ "$setting" = - ] || arguments+=(--at "$setting")
+        log="$out/$name.$bench.log"
+        if ! signoff sim "$config" "$bench" "${arguments[@]}" > "$log" 2>&1; then
+            status=1
+        fi
+        found=0
+        while IFS= read -r line; do
+            echo "| $name | ${line%%: *} | ${line#*: } |" >> "$table"
+            found=1
+        done < <(grep "^$bench $corner" "$log" || true)
+        if [ "$found" = 0 ]; then
+            echo "| $name | $bench $corner | no figures, see $log |" >> "$table"
+            status=1
+        fi
+    done
+done
+cat "$table"
+exit "$status"
