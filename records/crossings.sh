@@ -8,25 +8,26 @@ out=build/records/crossings
 rm -rf "$out"
 mkdir -p "$out"
 
-# name, configuration, corner, moved value
+# name, corner, moved value
 crossings=(
-    "slow_cold signoff/whisper_drive.toml ss_3v0_m40c -"
-    "fast_hot_3v0 signoff/whisper_drive.toml ff_3v6_125c vdd=3.0"
-    "typical_125c signoff/whisper_drive.toml tt_3v3_27c temp=125"
-    "slow_125c signoff/whisper_drive.toml ss_3v0_m40c temp=125"
-    "fast_m40c_3v6 signoff/whisper_drive.toml ff_3v6_125c temp=-40"
-    "slow_m40c_3v6 signoff/whisper_drive.toml ss_3v0_m40c vdd=3.6"
-    "slow_fast_passives records/passives.toml ss_3v0_m40c_bcs -"
-    "fast_slow_passives records/passives.toml ff_3v6_125c_wcs -"
+    "slow_cold ss_3v0_m40c -"
+    "fast_hot_3v0 ff_3v6_125c vdd=3.0"
+    "typical_125c tt_3v3_27c temp=125"
+    "slow_125c ss_3v0_m40c temp=125"
+    "fast_m40c_3v6 ff_3v6_125c temp=-40"
+    "slow_m40c_3v6 ss_3v0_m40c vdd=3.6"
+    "slow_fast_passives ss_3v0_m40c_bcs -"
+    "fast_slow_passives ff_3v6_125c_wcs -"
 )
 
-# bench and its own setting: the reference, the signal path, the compensation
-# at both load ends, the whole amplifier
+# bench, its own setting and flag: the reference, the signal path and the
+# headroom of its devices, the compensation at both load ends, the whole
 benches=(
-    "startup tramp=1u"
-    "drive -"
-    "loop cload=2p,20p"
-    "iq -"
+    "startup tramp=1u -"
+    "drive - -"
+    "headroom - --schematic"
+    "loop cload=2p,20p -"
+    "iq - -"
 )
 
 table="$out/table.md"
@@ -36,14 +37,15 @@ table="$out/table.md"
 } > "$table"
 status=0
 for crossing in "${crossings[@]}"; do
-    read -r name config corner moved <<< "$crossing"
+    read -r name corner moved <<< "$crossing"
     for entry in "${benches[@]}"; do
-        read -r bench setting <<< "$entry"
+        read -r bench setting flag <<< "$entry"
         arguments=(--corner "$corner" --samples 0 --out "$out/$name.$bench")
         [ "$moved" = - ] || arguments+=(--at "$moved")
         [ "$setting" = - ] || arguments+=(--at "$setting")
+        [ "$flag" = - ] || arguments+=("$flag")
         log="$out/$name.$bench.log"
-        if ! signoff sim "$config" "$bench" "${arguments[@]}" > "$log" 2>&1; then
+        if ! signoff sim records/records.toml "$bench" "${arguments[@]}" > "$log" 2>&1; then
             status=1
         fi
         found=0

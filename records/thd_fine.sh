@@ -11,5 +11,5 @@ if cmp -s benches/thd.sp "$out/thd_fine.sp" || [ "$(diff benches/thd.sp "$out/th
     echo "the thd deck no longer has the include, reltol and maxstep lines that this run edits" >&2
     exit 1
 fi
-signoff sim records/review.toml thd thd_fine --corner tt_3v3_27c,ss_3v0_m40c,ff_3v6_125c \
+signoff sim records/records.toml thd thd_fine --corner tt_3v3_27c,ss_3v0_m40c,ff_3v6_125c \
     --out "$out/thd_fine" | tee "$out/thd_fine.log"

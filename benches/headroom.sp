@@ -1,0 +1,177 @@
+whisper_drive headroom of every signal-path device, schematic only
+.include ../ip/whisper_drive.spice
+
+vsupply supply 0 {vdd}
+rsupply supply vdd 1
+vsource source 0 1.2
+rsource source inp 1k
+xdut vdd 0 vdd inp out out whisper_drive
+
+* positive load current is drawn from out
+iload out 0 dc 0
+
+.nodeset v(xdut.ib)=0.7
+.control
+set num_threads=1
+save v(out) v(vdd) v(xdut.xcore.a) v(xdut.xcore.b) v(xdut.xcore.lb)
++ v(xdut.xcore.iabp) v(xdut.xcore.iabn) v(xdut.xcore.xab.abp1) v(xdut.xcore.xab.abn1)
++ @n.xdut.xcore.xout.xmpout.nsg13_hv_pmos[ids]
++ @n.xdut.xcore.xfc.xm1a.nsg13_hv_pmos[vds] @n.xdut.xcore.xfc.xm1a.nsg13_hv_pmos[vdss]
++ @n.xdut.xcore.xfc.xm2a.nsg13_hv_pmos[vds] @n.xdut.xcore.xfc.xm2a.nsg13_hv_pmos[vdss]
++ @n.xdut.xcore.xfc.xmpt.nsg13_hv_pmos[vds] @n.xdut.xcore.xfc.xmpt.nsg13_hv_pmos[vdss]
++ @n.xdut.xcore.xfc.xmn3.nsg13_hv_nmos[vds] @n.xdut.xcore.xfc.xmn3.nsg13_hv_nmos[vdss]
++ @n.xdut.xcore.xfc.xmn4.nsg13_hv_nmos[vds] @n.xdut.xcore.xfc.xmn4.nsg13_hv_nmos[vdss]
++ @n.xdut.xcore.xfc.xmn5.nsg13_hv_nmos[vds] @n.xdut.xcore.xfc.xmn5.nsg13_hv_nmos[vdss]
++ @n.xdut.xcore.xfc.xmn6.nsg13_hv_nmos[vds] @n.xdut.xcore.xfc.xmn6.nsg13_hv_nmos[vdss]
++ @n.xdut.xcore.xfc.xmp3.nsg13_hv_pmos[vds] @n.xdut.xcore.xfc.xmp3.nsg13_hv_pmos[vdss]
++ @n.xdut.xcore.xfc.xmp4.nsg13_hv_pmos[vds] @n.xdut.xcore.xfc.xmp4.nsg13_hv_pmos[vdss]
++ @n.xdut.xcore.xfc.xmp5.nsg13_hv_pmos[vds] @n.xdut.xcore.xfc.xmp5.nsg13_hv_pmos[vdss]
++ @n.xdut.xcore.xfc.xmp6.nsg13_hv_pmos[vds] @n.xdut.xcore.xfc.xmp6.nsg13_hv_pmos[vdss]
++ @n.xdut.xcore.xab.xmabp.nsg13_hv_pmos[vds] @n.xdut.xcore.xab.xmabp.nsg13_hv_pmos[vdss]
++ @n.xdut.xcore.xab.xmabn.nsg13_hv_nmos[vds] @n.xdut.xcore.xab.xmabn.nsg13_hv_nmos[vdss]
++ @n.xdut.xcore.xab.xmabnr.nsg13_hv_nmos[vds] @n.xdut.xcore.xab.xmabnr.nsg13_hv_nmos[vdss]
++ @n.xdut.xcore.xout.xmpout.nsg13_hv_pmos[vds] @n.xdut.xcore.xout.xmpout.nsg13_hv_pmos[vdss]
++ @n.xdut.xcore.xout.xmnout.nsg13_hv_nmos[vds] @n.xdut.xcore.xout.xmnout.nsg13_hv_nmos[vdss]
+dc iload -100u 100u 5u
+
+* sweep points 0, 20 and 40 are -100, 0 and +100 uA
+* output device current and class-ab loop vds at rest
+let iout = @n.xdut.xcore.xout.xmpout.nsg13_hv_pmos[ids]
+let output_device_ua = 1e6*abs(iout[20])
+echo "output_device_ua = $&output_device_ua"
+let d1 = v(vdd)-v(xdut.xcore.xab.abp1)
+let d2 = v(xdut.xcore.xab.abp1)-v(xdut.xcore.iabp)
+let d3 = v(xdut.xcore.xab.abn1)
+let d4 = v(xdut.xcore.iabn)-v(xdut.xcore.xab.abn1)
+let pair = v(xdut.xcore.a)-v(xdut.xcore.b)
+let vds_d1_v = d1[20]
+let vds_d2_v = d2[20]
+let vds_d3_v = d3[20]
+let vds_d4_v = d4[20]
+let vds_pair_v = pair[20]
+echo "vds_d1_v = $&vds_d1_v"
+echo "vds_d2_v = $&vds_d2_v"
+echo "vds_d3_v = $&vds_d3_v"
+echo "vds_d4_v = $&vds_d4_v"
+echo "vds_pair_v = $&vds_pair_v"
+
+* replica branch against the output branch at rest
+let lb_minus_b = v(xdut.xcore.lb)-v(xdut.xcore.b)
+let lb_minus_b_mv = 1000*lb_minus_b[20]
+echo "lb_minus_b_mv = $&lb_minus_b_mv"
+
+* vds - vdsat of each signal-path device while sinking, at rest and while sourcing
+let m1a = abs(@n.xdut.xcore.xfc.xm1a.nsg13_hv_pmos[vds])-abs(@n.xdut.xcore.xfc.xm1a.nsg13_hv_pmos[vdss])
+let m1a_sink_v = m1a[0]
+echo "margin_m1a_sink_v = $&m1a_sink_v"
+let m1a_rest_v = m1a[20]
+echo "margin_m1a_rest_v = $&m1a_rest_v"
+let m1a_source_v = m1a[40]
+echo "margin_m1a_source_v = $&m1a_source_v"
+let m2a = abs(@n.xdut.xcore.xfc.xm2a.nsg13_hv_pmos[vds])-abs(@n.xdut.xcore.xfc.xm2a.nsg13_hv_pmos[vdss])
+let m2a_sink_v = m2a[0]
+echo "margin_m2a_sink_v = $&m2a_sink_v"
+let m2a_rest_v = m2a[20]
+echo "margin_m2a_rest_v = $&m2a_rest_v"
+let m2a_source_v = m2a[40]
+echo "margin_m2a_source_v = $&m2a_source_v"
+let mpt = abs(@n.xdut.xcore.xfc.xmpt.nsg13_hv_pmos[vds])-abs(@n.xdut.xcore.xfc.xmpt.nsg13_hv_pmos[vdss])
+let mpt_sink_v = mpt[0]
+echo "margin_mpt_sink_v = $&mpt_sink_v"
+let mpt_rest_v = mpt[20]
+echo "margin_mpt_rest_v = $&mpt_rest_v"
+let mpt_source_v = mpt[40]
+echo "margin_mpt_source_v = $&mpt_source_v"
+let mn3 = abs(@n.xdut.xcore.xfc.xmn3.nsg13_hv_nmos[vds])-abs(@n.xdut.xcore.xfc.xmn3.nsg13_hv_nmos[vdss])
+let mn3_sink_v = mn3[0]
+echo "margin_mn3_sink_v = $&mn3_sink_v"
+let mn3_rest_v = mn3[20]
+echo "margin_mn3_rest_v = $&mn3_rest_v"
+let mn3_source_v = mn3[40]
+echo "margin_mn3_source_v = $&mn3_source_v"
+let mn4 = abs(@n.xdut.xcore.xfc.xmn4.nsg13_hv_nmos[vds])-abs(@n.xdut.xcore.xfc.xmn4.nsg13_hv_nmos[vdss])
+let mn4_sink_v = mn4[0]
+echo "margin_mn4_sink_v = $&mn4_sink_v"
+let mn4_rest_v = mn4[20]
+echo "margin_mn4_rest_v = $&mn4_rest_v"
+let mn4_source_v = mn4[40]
+echo "margin_mn4_source_v = $&mn4_source_v"
+let mn5 = abs(@n.xdut.xcore.xfc.xmn5.nsg13_hv_nmos[vds])-abs(@n.xdut.xcore.xfc.xmn5.nsg13_hv_nmos[vdss])
+let mn5_sink_v = mn5[0]
+echo "margin_mn5_sink_v = $&mn5_sink_v"
+let mn5_rest_v = mn5[20]
+echo "margin_mn5_rest_v = $&mn5_rest_v"
+let mn5_source_v = mn5[40]
+echo "margin_mn5_source_v = $&mn5_source_v"
+let mn6 = abs(@n.xdut.xcore.xfc.xmn6.nsg13_hv_nmos[vds])-abs(@n.xdut.xcore.xfc.xmn6.nsg13_hv_nmos[vdss])
+let mn6_sink_v = mn6[0]
+echo "margin_mn6_sink_v = $&mn6_sink_v"
+let mn6_rest_v = mn6[20]
+echo "margin_mn6_rest_v = $&mn6_rest_v"
+let mn6_source_v = mn6[40]
+echo "margin_mn6_source_v = $&mn6_source_v"
+let mp3 = abs(@n.xdut.xcore.xfc.xmp3.nsg13_hv_pmos[vds])-abs(@n.xdut.xcore.xfc.xmp3.nsg13_hv_pmos[vdss])
+let mp3_sink_v = mp3[0]
+echo "margin_mp3_sink_v = $&mp3_sink_v"
+let mp3_rest_v = mp3[20]
+echo "margin_mp3_rest_v = $&mp3_rest_v"
+let mp3_source_v = mp3[40]
+echo "margin_mp3_source_v = $&mp3_source_v"
+let mp4 = abs(@n.xdut.xcore.xfc.xmp4.nsg13_hv_pmos[vds])-abs(@n.xdut.xcore.xfc.xmp4.nsg13_hv_pmos[vdss])
+let mp4_sink_v = mp4[0]
+echo "margin_mp4_sink_v = $&mp4_sink_v"
+let mp4_rest_v = mp4[20]
+echo "margin_mp4_rest_v = $&mp4_rest_v"
+let mp4_source_v = mp4[40]
+echo "margin_mp4_source_v = $&mp4_source_v"
+let mp5 = abs(@n.xdut.xcore.xfc.xmp5.nsg13_hv_pmos[vds])-abs(@n.xdut.xcore.xfc.xmp5.nsg13_hv_pmos[vdss])
+let mp5_sink_v = mp5[0]
+echo "margin_mp5_sink_v = $&mp5_sink_v"
+let mp5_rest_v = mp5[20]
+echo "margin_mp5_rest_v = $&mp5_rest_v"
+let mp5_source_v = mp5[40]
+echo "margin_mp5_source_v = $&mp5_source_v"
+let mp6 = abs(@n.xdut.xcore.xfc.xmp6.nsg13_hv_pmos[vds])-abs(@n.xdut.xcore.xfc.xmp6.nsg13_hv_pmos[vdss])
+let mp6_sink_v = mp6[0]
+echo "margin_mp6_sink_v = $&mp6_sink_v"
+let mp6_rest_v = mp6[20]
+echo "margin_mp6_rest_v = $&mp6_rest_v"
+let mp6_source_v = mp6[40]
+echo "margin_mp6_source_v = $&mp6_source_v"
+let mabp = abs(@n.xdut.xcore.xab.xmabp.nsg13_hv_pmos[vds])-abs(@n.xdut.xcore.xab.xmabp.nsg13_hv_pmos[vdss])
+let mabp_sink_v = mabp[0]
+echo "margin_mabp_sink_v = $&mabp_sink_v"
+let mabp_rest_v = mabp[20]
+echo "margin_mabp_rest_v = $&mabp_rest_v"
+let mabp_source_v = mabp[40]
+echo "margin_mabp_source_v = $&mabp_source_v"
+let mabn = abs(@n.xdut.xcore.xab.xmabn.nsg13_hv_nmos[vds])-abs(@n.xdut.xcore.xab.xmabn.nsg13_hv_nmos[vdss])
+let mabn_sink_v = mabn[0]
+echo "margin_mabn_sink_v = $&mabn_sink_v"
+let mabn_rest_v = mabn[20]
+echo "margin_mabn_rest_v = $&mabn_rest_v"
+let mabn_source_v = mabn[40]
+echo "margin_mabn_source_v = $&mabn_source_v"
+let mabnr = abs(@n.xdut.xcore.xab.xmabnr.nsg13_hv_nmos[vds])-abs(@n.xdut.xcore.xab.xmabnr.nsg13_hv_nmos[vdss])
+let mabnr_sink_v = mabnr[0]
+echo "margin_mabnr_sink_v = $&mabnr_sink_v"
+let mabnr_rest_v = mabnr[20]
+echo "margin_mabnr_rest_v = $&mabnr_rest_v"
+let mabnr_source_v = mabnr[40]
+echo "margin_mabnr_source_v = $&mabnr_source_v"
+let mpout = abs(@n.xdut.xcore.xout.xmpout.nsg13_hv_pmos[vds])-abs(@n.xdut.xcore.xout.xmpout.nsg13_hv_pmos[vdss])
+let mpout_sink_v = mpout[0]
+echo "margin_mpout_sink_v = $&mpout_sink_v"
+let mpout_rest_v = mpout[20]
+echo "margin_mpout_rest_v = $&mpout_rest_v"
+let mpout_source_v = mpout[40]
+echo "margin_mpout_source_v = $&mpout_source_v"
+let mnout = abs(@n.xdut.xcore.xout.xmnout.nsg13_hv_nmos[vds])-abs(@n.xdut.xcore.xout.xmnout.nsg13_hv_nmos[vdss])
+let mnout_sink_v = mnout[0]
+echo "margin_mnout_sink_v = $&mnout_sink_v"
+let mnout_rest_v = mnout[20]
+echo "margin_mnout_rest_v = $&mnout_rest_v"
+let mnout_source_v = mnout[40]
+echo "margin_mnout_source_v = $&mnout_source_v"
+.endc
+.end
