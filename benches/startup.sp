@@ -12,14 +12,15 @@ xdut vdd 0 vdd inp out out whisper_drive
 .tran 0.1u {tramp+300u}
 .control
 set num_threads=1
-save v(out) v(inp) @n.xdut.xbias.xmn1.nsg13_hv_nmos[ids] @n.xdut.xbias.xmst.nsg13_hv_nmos[ids]
+save v(out) v(inp) @n.xdut.xbias.xmn1.nsg13_hv_nmos[ids] @n.xdut.xbias.xmst.nsg13_hv_nmos[ids] @n.xdut.xbias.xmsn.nsg13_hv_nmos[ids]
 run
 set wr_singlescale
 set wr_vecnames
 let iref = @n.xdut.xbias.xmn1.nsg13_hv_nmos[ids]
 let istart = @n.xdut.xbias.xmst.nsg13_hv_nmos[ids]
+let isense = @n.xdut.xbias.xmsn.nsg13_hv_nmos[ids]
 let vout = v(out)
 let vinp = v(inp)
-wrdata startup.dat vout vinp iref istart
+wrdata startup.dat vout vinp iref istart isense
 .endc
 .end

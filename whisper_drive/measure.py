@@ -9,11 +9,11 @@ from scipy.interpolate import CubicSpline
 
 BAND = 0.02
 IREF_NOMINAL = 0.5e-6
-ISTART_LIMIT = 0.1e-6
+SENSE_LIMIT = 0.1e-6
 
-# an unsettled output is given the run's length past the ramp, so the run
-# must outlast the start-up limit of 100 us by a margin
-AFTER_RAMP_MIN = 200e-6
+# a settle time is read only from a run that outlasts the 100 us limit
+# after the ramp or the enable edge by a margin
+AFTER_EDGE_MIN = 200e-6
 DISABLED_LIMIT_UA = 0.1
 FLOOR_LIMIT_DBC = -75.0
 MIN_ROWS = 4
@@ -366,20 +366,26 @@ def settle_time(time, error, ramp_end, band=BAND):
     return max(0.0, leaves - ramp_end), True
 
 
-def startup_figures(time, vout, vinp, iref, istart, tramp, temp_c):
+def _check_run_length(time, start, event):
+    if time[-1] - start < AFTER_EDGE_MIN:
+        raise MeasureError(
+            f"run ends at {time[-1]:g} s, less than {AFTER_EDGE_MIN * 1e6:g} us "
+            f"after {event} at {start:g} s"
+        )
+
+
+def startup_figures(time, vout, vinp, iref, istart, isense, tramp, temp_c):
     time = np.asarray(time, dtype=float)
     ramp_end = tramp
-    if time[-1] - ramp_end < AFTER_RAMP_MIN:
-        raise MeasureError(
-            f"run ends at {time[-1]:g} s, less than {AFTER_RAMP_MIN * 1e6:g} us "
-            f"after the ramp ends at {ramp_end:g} s"
-        )
+    _check_run_length(time, ramp_end, "the ramp ends")
     error = np.asarray(vout, dtype=float) - np.asarray(vinp, dtype=float)
     settle, settled = settle_time(time, error, ramp_end)
     reference = abs(float(iref[-1]))
     injection = abs(float(istart[-1]))
+    sense = abs(float(isense[-1]))
     figures = {"settle_us": settle * 1e6, "settled": float(settled),
-               "iref_ua": reference * 1e6, "istart_ua": injection * 1e6}
+               "iref_ua": reference * 1e6, "istart_ua": injection * 1e6,
+               "isense_ua": sense * 1e6}
 
     # the current gates judge only a reference that has started
     if not settled:
@@ -390,8 +396,11 @@ def startup_figures(time, vout, vinp, iref, istart, tramp, temp_c):
             f"reference current {reference * 1e6:.4g} uA is outside "
             f"{0.5 * nominal * 1e6:.4g} to {2.0 * nominal * 1e6:.4g} uA"
         )
-    if not injection < ISTART_LIMIT:
-        raise GateError(f"start-up current {injection * 1e6:.4g} uA is still flowing at the end")
+    if not sense < SENSE_LIMIT:
+        raise GateError(
+            f"start-up sense chain draws {sense * 1e6:.4g} uA, not below "
+            f"{SENSE_LIMIT * 1e6:g} uA"
+        )
     return figures
 
 
@@ -459,7 +468,7 @@ def bench_startup(table):
     temp_c = spice_number(_environment("SIGNOFF_TEMP"))
     figures = startup_figures(
         time, vector(table, "vout"), vector(table, "vinp"), vector(table, "iref"),
-        vector(table, "istart"), tramp, temp_c,
+        vector(table, "istart"), vector(table, "isense"), tramp, temp_c,
     )
     if not figures["settled"]:
         print("startup: output is outside the band at the end of the run, so settle_us "
