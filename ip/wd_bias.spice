@@ -28,11 +28,13 @@ xr4 r3 vss vss rppd w=1u l=119u b=0
 xmpo ib pg vdd vdd sg13_hv_pmos w=4u l=10u
 
 * start-up
-* four long narrow devices in series hold the sense pull-up below 0.1 uA
-xmsp1 sp1 pd vdd vdd sg13_hv_pmos w=0.4u l=130u
-xmsp2 sp2 pd sp1 vdd sg13_hv_pmos w=0.4u l=130u
-xmsp3 sp3 pd sp2 vdd sg13_hv_pmos w=0.4u l=130u
-xmsp4 su pd sp3 vdd sg13_hv_pmos w=0.4u l=130u
+* one long device and not a series chain, because the model's channel charge
+* pulls inner nodes that have only pmos junctions volts below vss on a supply ramp.
+* 0.4 x 910 um holds the sense pull-up under 0.07 uA at 3.6 V and -40 C
+xmsp sb vss vdd vdd sg13_hv_pmos w=0.4u l=910u
+* pass switch below the pull-up, which stays charged to vdd while disabled,
+* so no gate under its channel moves on the enable edges
+xmss su pdb sb vss sg13_hv_nmos w=1u l=1u
 * copy of xmn1, sinks far more than the pull-up once the reference runs
 xmsn su ng vss vss sg13_hv_nmos w=20u l=2u
 * weak injection device, a wider one overshoots the reference on a fast ramp
