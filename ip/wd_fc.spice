@@ -70,4 +70,13 @@ xmpd5 vcp pdb vdd vdd sg13_hv_pmos w=1u l=1u ng=1
 xmpd6 la pdb vdd vdd sg13_hv_pmos w=1u l=1u ng=1
 xmpd7 iabp pdb vdd vdd sg13_hv_pmos w=1u l=1u ng=1
 
+* the pair's sources go to vss with the fold nodes, so the pair stays off
+* whatever the input, and the mirror's inner nodes go to vdd
+xmpd8 tail pd vss vss sg13_hv_nmos w=1u l=1u ng=1
+xmpd9 fl pd vss vss sg13_hv_nmos w=1u l=1u ng=1
+xmpd10 fr pd vss vss sg13_hv_nmos w=1u l=1u ng=1
+xmpd11 lb pd vss vss sg13_hv_nmos w=1u l=1u ng=1
+xmpd12 dm3 pdb vdd vdd sg13_hv_pmos w=1u l=1u ng=1
+xmpd13 dm4 pdb vdd vdd sg13_hv_pmos w=1u l=1u ng=1
+
 .ends wd_fc
