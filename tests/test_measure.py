@@ -328,6 +328,63 @@ def test_startup_reference_window_follows_temperature():
         measure.startup_figures(*startup_case(settled, iref=0.3e-6), tramp=1e-6, temp_c=125)
 
 
+# second enable
+
+def reenable_case(error_points, edges=(20e-6, 200e-6, 300e-6), stop=550e-6):
+    time = np.linspace(0, stop, int(round(stop / 0.1e-6)) + 1)
+    level = np.zeros_like(time)
+    for index, edge in enumerate(edges):
+        level = np.where(time >= edge, 3.3 if index % 2 == 0 else 0.0, level)
+    vinp = np.full_like(time, 1.2)
+    vout = vinp + np.interp(time, *zip(*error_points))
+    return time, vout, vinp, level
+
+
+# disabled from 200 to 300 us, then back within 40 us of the second edge
+SECOND_ENABLE = [(0, -1.2), (60e-6, 0.0), (200e-6, 0.0), (201e-6, -1.2), (300e-6, -1.2),
+                 (340e-6, -0.02), (345e-6, 0.0), (550e-6, 0.0)]
+
+
+def test_reenable_settles_after_second_edge():
+    result = measure.reenable_figures(*reenable_case(SECOND_ENABLE))
+    assert result == {"settle_us": pytest.approx(40.0, abs=0.1)}
+
+
+def test_reenable_uses_the_second_rising_edge():
+    # a later second edge shortens the figure by the same amount
+    case = reenable_case(SECOND_ENABLE, edges=(20e-6, 200e-6, 310e-6))
+    assert measure.reenable_figures(*case)["settle_us"] == pytest.approx(30.0, abs=0.1)
+
+    # an output that comes back before the edge reads zero
+    early = [(0, -1.2), (60e-6, 0.0), (550e-6, 0.0)]
+    assert measure.reenable_figures(*reenable_case(early))["settle_us"] == 0.0
+
+    # a glitch after the edge counts, one before it does not
+    glitch = [(0, -1.2), (60e-6, 0.0), (250e-6, 0.0), (260e-6, 0.05), (270e-6, 0.0),
+              (370e-6, 0.0), (380e-6, -0.05), (390e-6, 0.0), (550e-6, 0.0)]
+    result = measure.reenable_figures(*reenable_case(glitch))
+    assert result["settle_us"] == pytest.approx(86.0, abs=0.1)
+
+
+def test_reenable_gives_no_value_unless_settled():
+    unsettled = [(0, -1.2), (60e-6, 0.0), (200e-6, 0.0), (201e-6, -1.2), (550e-6, -1.2)]
+    with pytest.raises(GateError):
+        measure.reenable_figures(*reenable_case(unsettled))
+
+    leaves = SECOND_ENABLE[:-1] + [(549.9e-6, 0.0), (550e-6, 0.03)]
+    with pytest.raises(GateError):
+        measure.reenable_figures(*reenable_case(leaves))
+
+
+def test_reenable_needs_two_edges_and_a_long_run():
+    with pytest.raises(MeasureError):
+        measure.reenable_figures(*reenable_case(SECOND_ENABLE, edges=(20e-6,)))
+    with pytest.raises(MeasureError):
+        measure.reenable_figures(*reenable_case(SECOND_ENABLE, edges=()))
+    with pytest.raises(MeasureError):
+        measure.reenable_figures(*reenable_case(SECOND_ENABLE, edges=(20e-6, 200e-6, 400e-6)))
+
+
 # function and supply
 
 def function_case(errors, disabled=-0.02e-6):
@@ -545,6 +602,33 @@ def test_cli_startup_needs_ramp(tmp_path):
     result = run_cli("startup", tmp_path, SIGNOFF_TEMP="27")
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+def test_cli_reenable(tmp_path):
+    write_dat(tmp_path / "reenable.dat", ["time", "vout", "vinp", "ven"],
+              reenable_case(SECOND_ENABLE))
+    result = run_cli("reenable", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout) == {"settle_us": pytest.approx(40.0, abs=0.1)}
+
+
+def test_cli_reenable_not_settled_prints_nothing(tmp_path):
+    time, vout, vinp, ven = reenable_case(SECOND_ENABLE)
+    write_dat(tmp_path / "reenable.dat", ["time", "vout", "vinp", "ven"],
+              [time, np.minimum(vout, 1.15), vinp, ven])
+    result = run_cli("reenable", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "not settled" in result.stderr
+
+
+def test_cli_reenable_needs_enable(tmp_path):
+    time, vout, vinp, _ = reenable_case(SECOND_ENABLE)
+    write_dat(tmp_path / "reenable.dat", ["time", "vout", "vinp"], [time, vout, vinp])
+    result = run_cli("reenable", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "ven" in result.stderr
 
 
 def test_cli_function(tmp_path):

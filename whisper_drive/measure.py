@@ -404,6 +404,38 @@ def startup_figures(time, vout, vinp, iref, istart, isense, tramp, temp_c):
     return figures
 
 
+# second enable
+
+def rising_edges(time, signal):
+    """Times where signal rises through half its largest value."""
+    signal = np.asarray(signal, dtype=float)
+    high = float(np.max(signal))
+    if not high > 0:
+        raise MeasureError("enable never goes high")
+    return _crossings(np.asarray(time, dtype=float), signal, 0.5 * high, True)
+
+
+def reenable_figures(time, vout, vinp, ven):
+    """Settle time in us after the second rising edge of ven.
+
+    There is no value unless the output ends within the band.
+    """
+    time = np.asarray(time, dtype=float)
+    edges = rising_edges(time, ven)
+    if edges.size < 2:
+        raise MeasureError(f"enable rises {edges.size} times, at least 2 needed")
+    edge = edges[1]
+    _check_run_length(time, edge, "the second enable")
+    error = np.asarray(vout, dtype=float) - np.asarray(vinp, dtype=float)
+    settle, settled = settle_time(time, error, edge)
+    if not settled:
+        raise GateError(
+            f"output error {abs(error[-1]) * 1e3:.2f} mV at the end, not settled "
+            f"after the second enable"
+        )
+    return {"settle_us": settle * 1e6}
+
+
 # function and supply
 
 def settled_error_mv(time, vout, vinp, instants=FUNCTION_SAMPLES):
@@ -476,6 +508,13 @@ def bench_startup(table):
     return figures
 
 
+def bench_reenable(table):
+    time = time_scale(table)
+    return reenable_figures(
+        time, vector(table, "vout"), vector(table, "vinp"), vector(table, "ven")
+    )
+
+
 def bench_function(table):
     time = time_scale(table)
     return function_figures(
@@ -495,6 +534,7 @@ BENCHES = {
     "slew": bench_slew,
     "loop": bench_loop,
     "startup": bench_startup,
+    "reenable": bench_reenable,
     "function": bench_function,
     "iq": bench_iq,
 }
