@@ -398,7 +398,7 @@ def startup_figures(time, vout, vinp, iref, istart, isense, tramp, temp_c):
         )
     if not sense < SENSE_LIMIT:
         raise GateError(
-            f"start-up sense chain draws {sense * 1e6:.4g} uA, not below "
+            f"start-up sense branch draws {sense * 1e6:.4g} uA, not below "
             f"{SENSE_LIMIT * 1e6:g} uA"
         )
     return figures
