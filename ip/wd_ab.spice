@@ -1,6 +1,6 @@
 * wd_ab: floating class-ab pair, its replica and the two diode loops
 
-.subckt wd_ab vdd vss a b la lb iabp iabn
+.subckt wd_ab vdd vss a b la lb iabp iabn pd pdb
 
 * floating pair, l of 2 um holds dibl low at a - b near 2 V
 * widths set from a typical operating point at out = 1.2 V for 4.8 uA in the output
@@ -23,5 +23,9 @@ xd2 iabp iabp abp1 abp1 sg13_hv_pmos w=4u l=2u ng=1
 xd3 abn1 abn1 vss vss sg13_hv_nmos w=4.5u l=1.8u ng=1
 * equal to the floating nmos, set from the operating point
 xd4 iabn iabn abn1 vss sg13_hv_nmos w=2u l=2u ng=1
+
+* power down, minimum switches for the nodes between the stacked diodes
+xmpdn abn1 pd vss vss sg13_hv_nmos w=1u l=1u ng=1
+xmpdp abp1 pdb vdd vdd sg13_hv_pmos w=1u l=1u ng=1
 
 .ends wd_ab
