@@ -6,7 +6,7 @@ STAMP = $(VENV)/installed
 # the post scripts run as python3, so the environment goes first on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test pytest signoff function sim venv layout rules crossings thd_fine
+.PHONY: test pytest signoff function sim venv layout rules crossings thd_fine mismatch
 
 test: pytest signoff
 
@@ -48,3 +48,9 @@ crossings: $(STAMP)
 # the thd bench with tenfold tolerances against the bench as it stands, outside CI
 thd_fine: $(STAMP)
 	records/thd_fine.sh
+
+# 100 mismatch samples of the offset (schematic, as the specification asks)
+# and of the supply current, outside CI
+mismatch: $(STAMP)
+	signoff sim $(CONFIG) offset --corner tt_3v3_27c --samples 100 --schematic --out build/records/offset100 | tee build/records/offset100.log
+	signoff sim $(CONFIG) iq --corner tt_3v3_27c --samples 100 --out build/records/iq100 | tee build/records/iq100.log
