@@ -52,5 +52,6 @@ thd_fine: $(STAMP)
 # 100 mismatch samples of the offset (schematic, as the specification asks)
 # and of the supply current, outside CI
 mismatch: $(STAMP)
-	signoff sim $(CONFIG) offset --corner tt_3v3_27c --samples 100 --schematic --out build/records/offset100 | tee build/records/offset100.log
-	signoff sim $(CONFIG) iq --corner tt_3v3_27c --samples 100 --out build/records/iq100 | tee build/records/iq100.log
+	mkdir -p build/records
+	signoff sim $(CONFIG) offset --corner tt_3v3_27c --samples 100 --schematic --out build/records/offset100
+	signoff sim $(CONFIG) iq --corner tt_3v3_27c --samples 100 --out build/records/iq100
