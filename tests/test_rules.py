@@ -1,0 +1,290 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "layout" / "rules.py"
+
+ACTIV, PSD, NWELL = (1, 0), (14, 0), (31, 0)
+METAL1, METAL2, METAL3, TOPMETAL2 = (8, 0), (10, 0), (30, 0), (134, 0)
+
+
+# helpers
+
+def write_gds(path, shapes, cell_name="top", child=None):
+    """shapes: (layer, left, bottom, right, top) in um. child: (shapes, dx, dy)
+    places a second cell holding those shapes once, moved by dx, dy."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(cell_name)
+    for layer, left, bottom, right, top in shapes:
+        cell.shapes(layout.layer(*layer)).insert(db.DBox(left, bottom, right, top))
+    if child is not None:
+        child_shapes, dx, dy = child
+        inner = layout.create_cell("inner")
+        for layer, left, bottom, right, top in child_shapes:
+            inner.shapes(layout.layer(*layer)).insert(db.DBox(left, bottom, right, top))
+        cell.insert(db.DCellInstArray(inner.cell_index(), db.DTrans(db.DVector(dx, dy))))
+    layout.write(str(path))
+    return path
+
+
+def tie(left, bottom, right, top):
+    return [(ACTIV, left, bottom, right, top), (PSD, left - 0.18, bottom - 0.18, right + 0.18, top + 0.18)]
+
+
+# an N+ strip 1 um from a tie, for layouts that test the metal
+BASE = tie(0, 0, 1, 1) + [(ACTIV, 2, 0, 3, 1)]
+
+
+def run(path, *arguments):
+    return subprocess.run([sys.executable, str(SCRIPT), str(path), *arguments],
+                          cwd=ROOT, capture_output=True, text=True, timeout=120)
+
+
+def measured(path, *arguments):
+    result = run(path, *arguments)
+    assert result.returncode == 0, result.stderr
+    figures, plain = {}, {}
+    for line in result.stdout.splitlines():
+        if line.startswith("#"):
+            continue
+        if " = " in line:
+            name, rest = line.split(" = ", 1)
+            figures[name] = (float(rest.split()[0]), rest)
+        else:
+            name, text = line.split(":", 1)
+            plain[name] = text
+    return figures, plain
+
+
+def located(rest):
+    inside = rest[rest.rindex("(") + 1:rest.rindex(")")]
+    return tuple(float(value) for value in inside.split(","))
+
+
+# lu.b
+
+def test_far_end_of_strip(tmp_path):
+    path = write_gds(tmp_path / "far.gds", tie(0, 0, 1, 1) + [(ACTIV, 1.5, 0, 26, 1)])
+    figures, _ = measured(path)
+    value, rest = figures["lu_b_max_um"]
+    assert value == pytest.approx(25.0, abs=0.02)
+    assert "not met" in rest
+    x, y = located(rest)
+    assert x == pytest.approx(26.0, abs=0.02)
+
+
+def test_ties_on_both_sides_give_midpoint(tmp_path):
+    shapes = tie(0, 0, 1, 1) + tie(29, 0, 30, 1) + [(ACTIV, 1.5, 0, 28.5, 1)]
+    figures, _ = measured(write_gds(tmp_path / "mid.gds", shapes))
+    value, rest = figures["lu_b_max_um"]
+    assert value == pytest.approx(14.0, abs=0.02)
+    assert "met" in rest and "not met" not in rest
+    assert located(rest)[0] == pytest.approx(15.0, abs=0.05)
+
+
+def test_ridge_between_offset_ties(tmp_path):
+    shapes = tie(0, 0, 1, 1) + tie(29, 0, 30, 1) + [(ACTIV, 1.5, 3, 28.5, 4)]
+    figures, _ = measured(write_gds(tmp_path / "ridge.gds", shapes))
+    value, rest = figures["lu_b_max_um"]
+    assert value == pytest.approx((14**2 + 3**2) ** 0.5, abs=0.02)
+    assert located(rest) == pytest.approx((15.0, 4.0), abs=0.05)
+
+
+def test_diagonal_corner(tmp_path):
+    shapes = tie(0, 0, 1, 1) + [(ACTIV, 4, 5, 7, 9)]
+    figures, _ = measured(write_gds(tmp_path / "corner.gds", shapes))
+    assert figures["lu_b_max_um"][0] == pytest.approx((6**2 + 8**2) ** 0.5, abs=0.02)
+
+
+@pytest.mark.parametrize("order", [(12, 18), (18, 12)])
+def test_farther_strip_wins_in_either_order(tmp_path, order):
+    shapes = tie(0, 0, 1, 40)
+    for y, reach in zip((5, 30), order):
+        shapes.append((ACTIV, 2, y, 1 + reach, y + 1))
+    figures, _ = measured(write_gds(tmp_path / "two.gds", shapes))
+    value, rest = figures["lu_b_max_um"]
+    assert value == pytest.approx(18.0, abs=0.02)
+    assert located(rest)[1] == pytest.approx(5.0 if order[0] == 18 else 30.0, abs=1.0)
+
+
+def test_well_hides_far_active_and_tie(tmp_path):
+    shapes = tie(0, 0, 1, 1) + [(ACTIV, 2, 0, 5, 1), (ACTIV, 2, 10, 40, 11), (NWELL, 1.5, 9, 41, 12)]
+    shapes += tie(50, 0, 51, 1) + [(NWELL, 49, -1, 52, 2)]
+    figures, _ = measured(write_gds(tmp_path / "well.gds", shapes))
+    assert figures["lu_b_max_um"][0] == pytest.approx(4.0, abs=0.02)
+
+
+def test_cell_hierarchy_is_flattened(tmp_path):
+    path = write_gds(tmp_path / "child.gds", tie(0, 0, 1, 1), child=([(ACTIV, 0, 0, 3, 1)], 10, 0))
+    figures, _ = measured(path)
+    assert figures["lu_b_max_um"][0] == pytest.approx(12.0, abs=0.02)
+
+
+# wide-line spacing
+
+def pair(layer, space, run, width=0.5):
+    return [(layer, 0, 5, 10, 5 + width), (layer, 4, 5 + width + space, 4 + run, 5.2 + width + space)]
+
+
+def test_wide_metal2_space(tmp_path):
+    figures, plain = measured(write_gds(tmp_path / "m2.gds", BASE + pair(METAL2, 0.23, 2.0)))
+    value, rest = figures["metal2_wide_space_um"]
+    assert value == pytest.approx(0.23, abs=0.001)
+    assert "not met" in rest
+    x, y = located(rest)
+    assert 4 <= x <= 6 and y == pytest.approx(5.5, abs=0.001)
+    assert "metal2_wide10_space_um" in plain
+    assert "metal1_wide_space_um" in plain
+
+
+def test_space_between_two_wide_lines(tmp_path):
+    shapes = BASE + [(METAL2, 0, 5, 10, 5.5), (METAL2, 0, 5.72, 10, 6.22)]
+    figures, _ = measured(write_gds(tmp_path / "twowide.gds", shapes))
+    value, rest = figures["metal2_wide_space_um"]
+    assert value == pytest.approx(0.22, abs=0.001)
+    assert "not met" in rest
+
+
+def test_short_run_is_not_counted(tmp_path):
+    figures, plain = measured(write_gds(tmp_path / "short.gds", BASE + pair(METAL2, 0.23, 0.8)))
+    assert "metal2_wide_space_um" not in figures
+    assert "no space" in plain["metal2_wide_space_um"]
+
+
+def test_line_at_width_limit_is_not_wide(tmp_path):
+    figures, plain = measured(write_gds(tmp_path / "narrow.gds", BASE + pair(METAL2, 0.23, 2.0, width=0.39)))
+    assert "metal2_wide_space_um" not in figures
+    assert "no Metal2 line" in plain["metal2_wide_space_um"]
+
+
+def test_metal1_is_not_read_as_metal2(tmp_path):
+    figures, plain = measured(write_gds(tmp_path / "m1.gds", BASE + pair(METAL1, 0.23, 2.0)))
+    value, rest = figures["metal1_wide_space_um"]
+    assert value == pytest.approx(0.23, abs=0.001)
+    assert "not met" not in rest
+    for name in ("metal2_wide_space_um", "metal3_wide_space_um", "topmetal2_wide_space_um"):
+        assert name not in figures
+        assert "no " in plain[name]
+
+
+@pytest.mark.parametrize("above, below", [(0.25, 0.3), (0.3, 0.25)])
+def test_smaller_of_two_sides(tmp_path, above, below):
+    shapes = BASE + [(METAL2, 0, 5, 10, 5.5),
+                     (METAL2, 2, 5.5 + above, 6, 5.7 + above),
+                     (METAL2, 3, 4.8 - below, 8, 5 - below)]
+    figures, _ = measured(write_gds(tmp_path / "sides.gds", shapes))
+    value, rest = figures["metal2_wide_space_um"]
+    assert value == pytest.approx(0.25, abs=0.001)
+    assert located(rest)[1] == pytest.approx(5.5 if above < below else 5.0, abs=0.001)
+
+
+@pytest.mark.parametrize("left, right", [(0.25, 0.3), (0.3, 0.25)])
+def test_smaller_of_two_along_one_side(tmp_path, left, right):
+    shapes = BASE + [(METAL2, 0, 5, 20, 5.5),
+                     (METAL2, 2, 5.5 + left, 5, 5.7 + left),
+                     (METAL2, 10, 5.5 + right, 13, 5.7 + right)]
+    figures, _ = measured(write_gds(tmp_path / "along.gds", shapes))
+    value, rest = figures["metal2_wide_space_um"]
+    assert value == pytest.approx(0.25, abs=0.001)
+    x = located(rest)[0]
+    assert (2 <= x <= 5) if left < right else (10 <= x <= 13)
+
+
+@pytest.mark.parametrize("first, second", [(0.26, 0.3), (0.3, 0.26)])
+def test_jogged_neighbour_is_held_to_its_far_part(tmp_path, first, second):
+    # two 0.8 um steps of one neighbour: the run above 1 um sees the larger space
+    shapes = BASE + [(METAL2, 0, 5, 10, 5.5),
+                     (METAL2, 3, 5.5 + first, 3.8, 6),
+                     (METAL2, 3.8, 5.5 + second, 4.6, 6)]
+    figures, _ = measured(write_gds(tmp_path / "jog.gds", shapes))
+    assert figures["metal2_wide_space_um"][0] == pytest.approx(0.3, abs=0.001)
+
+
+def test_very_wide_metal3(tmp_path):
+    shapes = BASE + [(METAL3, 0, 0, 20, 12), (METAL3, 2, 12.5, 17, 13)]
+    figures, _ = measured(write_gds(tmp_path / "m3.gds", shapes))
+    value, rest = figures["metal3_wide10_space_um"]
+    assert value == pytest.approx(0.5, abs=0.001)
+    assert "not met" in rest
+    assert figures["metal3_wide_space_um"][0] == pytest.approx(0.5, abs=0.001)
+    assert "not met" not in figures["metal3_wide_space_um"][1]
+
+
+def test_very_wide_run_below_ten_is_not_counted(tmp_path):
+    shapes = BASE + [(METAL3, 0, 0, 20, 12), (METAL3, 2, 12.5, 11, 13)]
+    figures, plain = measured(write_gds(tmp_path / "m3short.gds", shapes))
+    assert "metal3_wide10_space_um" not in figures
+    assert figures["metal3_wide_space_um"][0] == pytest.approx(0.5, abs=0.001)
+
+
+@pytest.mark.parametrize("run, expected", [(55, 4.0), (45, None)])
+def test_topmetal2(tmp_path, run, expected):
+    shapes = BASE + [(TOPMETAL2, 0, 0, 60, 6), (TOPMETAL2, 2, 10, 2 + run, 12)]
+    figures, plain = measured(write_gds(tmp_path / "tm2.gds", shapes))
+    if expected is None:
+        assert "topmetal2_wide_space_um" not in figures
+        assert "no space" in plain["topmetal2_wide_space_um"]
+    else:
+        value, rest = figures["topmetal2_wide_space_um"]
+        assert value == pytest.approx(expected, abs=0.001)
+        assert "not met" in rest
+
+
+# inputs that must fail
+
+def failed(result, text):
+    assert result.returncode != 0
+    assert text in result.stderr
+    assert " = " not in result.stdout
+
+
+def test_no_active_layer_fails(tmp_path):
+    failed(run(write_gds(tmp_path / "metal.gds", pair(METAL2, 0.3, 2.0))), "no N+ active")
+
+
+def test_no_tie_fails(tmp_path):
+    failed(run(write_gds(tmp_path / "untied.gds", [(ACTIV, 0, 0, 5, 1)])), "no substrate tie")
+
+
+def test_tie_inside_well_is_no_tie(tmp_path):
+    shapes = tie(0, 0, 1, 1) + [(NWELL, -1, -1, 2, 2), (ACTIV, 3, 0, 5, 1)]
+    failed(run(write_gds(tmp_path / "welltie.gds", shapes)), "no substrate tie")
+
+
+def test_empty_gds_fails(tmp_path):
+    layout = db.Layout()
+    layout.write(str(tmp_path / "empty.gds"))
+    failed(run(tmp_path / "empty.gds"), "no cell")
+
+
+def test_empty_cell_fails(tmp_path):
+    failed(run(write_gds(tmp_path / "blank.gds", [])), "empty")
+
+
+def test_missing_cell_fails(tmp_path):
+    failed(run(write_gds(tmp_path / "named.gds", BASE), "wd_core"), "no cell wd_core")
+
+
+def test_named_cell_is_read(tmp_path):
+    figures, _ = measured(write_gds(tmp_path / "named.gds", BASE, cell_name="wd_core"), "wd_core")
+    assert figures["lu_b_max_um"][0] == pytest.approx(2.0, abs=0.02)
+
+
+def test_several_top_cells_fail(tmp_path):
+    layout = db.Layout()
+    for name in ("one", "two"):
+        layout.create_cell(name).shapes(layout.layer(*ACTIV)).insert(db.DBox(0, 0, 1, 1))
+    layout.write(str(tmp_path / "two.gds"))
+    failed(run(tmp_path / "two.gds"), "several top cells")
+
+
+def test_missing_and_garbled_files_fail(tmp_path):
+    failed(run(tmp_path / "absent.gds"), "no file")
+    (tmp_path / "garbled.gds").write_bytes(b"\x00\x06\x00\x02garbled" * 10)
+    result = run(tmp_path / "garbled.gds")
+    assert result.returncode != 0 and "rules:" in result.stderr
