@@ -7,13 +7,4 @@ xab vdd vss a b la lb iabp iabn wd_ab
 xout vdd vss a b out pd pdb wd_out
 xcomp a b out vss wd_comp
 
-* estimated wire loads until the core is drawn
-xcw_a a vss cparasitic c=20f
-xcw_b b vss cparasitic c=20f
-xcw_la la vss cparasitic c=10f
-xcw_lb lb vss cparasitic c=10f
-xcw_out out vss cparasitic c=30f
-xcw_inp inp vss cparasitic c=10f
-xcw_inn inn vss cparasitic c=10f
-
 .ends wd_core
