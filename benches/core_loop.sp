@@ -1,0 +1,32 @@
+wd_core open-loop response at the quiescent point, the core alone
+.include ../ip/wd_core.spice
+
+vsupply supply 0 {vdd}
+rsupply supply vdd 1
+vsource source 0 1.2
+rsource source inp 1k
+
+* 0.5 uA into the bias diode at the typical corner, from a 10 Mohm source
+vbias bias 0 5.73
+rbias bias ib 10meg
+
+xdut vdd 0 inp inn out ib 0 vdd wd_core
+cload out 0 {cload}
+
+* loop opened at inn, closed for dc through the inductor
+lbreak out inn 1G
+cinject inn stimulus 1
+vstimulus stimulus 0 dc 0 ac 1
+
+.nodeset v(ib)=0.7
+.control
+set num_threads=1
+op
+let ib_ua = 1e6*(v(bias)-v(ib))/10meg
+print ib_ua
+ac dec 40 10m 100meg
+set wr_singlescale
+set wr_vecnames
+wrdata loop.dat v(out) v(inn)
+.endc
+.end
