@@ -7,7 +7,7 @@ vsource source 0 1.2
 rsource source inp 1k
 
 * 0.5 uA into the bias diode at the typical corner, from a 10 Mohm source
-vbias bias 0 5.73
+vbias bias 0 5.62
 rbias bias ib 10meg
 
 xdut vdd 0 inp inn out ib 0 vdd wd_core

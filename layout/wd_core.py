@@ -11,13 +11,13 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 # device sizes and nets, typed from ip/wd_fc, wd_ab, wd_out and wd_comp
 # name: (kind, drain, gate, source, bulk, w, l, fingers)
 MOS = {
-    "xmnb": ("n", "ib", "ib", "vss", "vss", 4, 10, 1),
-    "xmnbp": ("n", "vbp", "ib", "vss", "vss", 4, 10, 1),
+    "xmnb": ("n", "ib", "ib", "vss", "vss", 11.2, 7, 1),
+    "xmnbp": ("n", "vbp", "ib", "vss", "vss", 11.2, 7, 1),
     "xmpb": ("p", "vbp", "vbp", "vdd", "vdd", 2, 4, 1),
     "xmpcn": ("p", "vcn", "vbp", "vdd", "vdd", 1, 4, 1),
-    "xmncb": ("n", "vcn", "vcn", "vss", "vss", 1, 20, 1),
-    "xmncp": ("n", "vcp", "ib", "vss", "vss", 2, 10, 1),
-    "xmpcb": ("p", "vcp", "vcp", "vdd", "vdd", 1, 20, 1),
+    "xmncb": ("n", "vcn", "vcn", "scn", "vss", 1.6, 1, 1),
+    "xmncp": ("n", "vcp", "ib", "vss", "vss", 5.6, 7, 1),
+    "xmpcb": ("p", "vcp", "vcp", "scp", "vdd", 4.8, 1, 1),
     "xmpt": ("p", "tail", "vbp", "vdd", "vdd", 8, 4, 4),
     "xm1a": ("p", "fr", "inp", "tail", "tail", 6, 2, 1),
     "xm1b": ("p", "fr", "inp", "tail", "tail", 6, 2, 1),
@@ -27,15 +27,15 @@ MOS = {
     "xm2b": ("p", "fl", "inn", "tail", "tail", 6, 2, 1),
     "xm2c": ("p", "fl", "inn", "tail", "tail", 6, 2, 1),
     "xm2d": ("p", "fl", "inn", "tail", "tail", 6, 2, 1),
-    "xmn3": ("n", "fl", "ib", "vss", "vss", 18, 10, 2),
-    "xmn4": ("n", "fr", "ib", "vss", "vss", 18, 10, 2),
-    "xmn5": ("n", "lb", "vcn", "fl", "vss", 4, 1, 1),
-    "xmn6": ("n", "b", "vcn", "fr", "vss", 4, 1, 1),
-    "xmp3": ("p", "dm3", "la", "sm3", "vdd", 4, 4, 1),
-    "xmp4": ("p", "dm4", "la", "sm4", "vdd", 4, 4, 1),
-    "xmp5": ("p", "la", "vcp", "dm3", "vdd", 6, 1, 1),
-    "xmp6": ("p", "a", "vcp", "dm4", "vdd", 6, 1, 1),
-    "xmnab": ("n", "iabp", "ib", "vss", "vss", 4, 10, 1),
+    "xmn3": ("n", "fl", "ib", "vss", "vss", 52.6, 7, 4),
+    "xmn4": ("n", "fr", "ib", "vss", "vss", 52.6, 7, 4),
+    "xmn5": ("n", "lb", "vcn", "fl", "vss", 8, 1, 2),
+    "xmn6": ("n", "b", "vcn", "fr", "vss", 8, 1, 2),
+    "xmp3": ("p", "dm3", "la", "sm3", "vdd", 48, 3, 4),
+    "xmp4": ("p", "dm4", "la", "sm4", "vdd", 48, 3, 4),
+    "xmp5": ("p", "la", "vcp", "dm3", "vdd", 24, 1, 2),
+    "xmp6": ("p", "a", "vcp", "dm4", "vdd", 24, 1, 2),
+    "xmnab": ("n", "iabp", "ib", "vss", "vss", 11.2, 7, 1),
     "xmpab": ("p", "iabn", "vbp", "vdd", "vdd", 2, 4, 1),
     "xmpd1": ("n", "ib", "pd", "vss", "vss", 1, 1, 1),
     "xmpd2": ("n", "vcn", "pd", "vss", "vss", 1, 1, 1),
@@ -46,8 +46,7 @@ MOS = {
     "xmpd7": ("p", "iabp", "pdb", "vdd", "vdd", 1, 1, 1),
     "xmabp": ("p", "b", "iabp", "a", "a", 5, 2, 1),
     "xmabn": ("n", "a", "iabn", "b", "vss", 2, 2, 1),
-    "xmabpr": ("p", "lb", "iabp", "la", "la", 5, 2, 1),
-    "xmabnr": ("n", "la", "iabn", "lb", "vss", 2, 2, 1),
+    "xmabnr": ("n", "la", "iabn", "lb", "vss", 4, 2, 1),
     "xd1": ("p", "abp1", "abp1", "vdd", "vdd", 8, 1, 1),
     "xd2": ("p", "iabp", "iabp", "abp1", "abp1", 4, 2, 1),
     "xd3": ("n", "abn1", "abn1", "vss", "vss", 4.5, 1.8, 1),
@@ -60,8 +59,10 @@ MOS = {
 
 # rppd: (end, end, w, l), body on the substrate
 RESISTORS = {
-    "xrm3": ("vdd", "sm3", 0.5, 154),
-    "xrm4": ("vdd", "sm4", 0.5, 154),
+    "xrcb": ("scn", "vss", 0.5, 1500),
+    "xrpb": ("vdd", "scp", 0.5, 1650),
+    "xrm3": ("vdd", "sm3", 0.5, 30),
+    "xrm4": ("vdd", "sm4", 0.5, 30),
     "xrzp": ("out", "zp", 0.5, 29),
     "xrzn": ("out", "zn", 0.5, 29),
 }
@@ -84,12 +85,12 @@ ROWS = [
     ("n", ["xd4", "xmabn", "xmabn", "xd4", "xmabnr"]
           + ["xmnout"] * 5 + ["xd3"] + ["xmnout"] * 5),
     ("p", ["xmpda"] + ["xmpout"] * 5 + ["xd1"] + ["xmpout"] * 5
-          + ["xd2", "xmabp", "xd2", "xmabpr"]),
+          + ["xd2", "xmabp", "xd2"]),
     ("p", ["xmp5", "xmp3", "xmp4", "xmp4", "xmp3", "xmp6", "xmpt", "xmpb", "xmpab",
            "xmpcn", "xmpcb", "xmpd4", "xmpd5", "xmpd6", "xmpd7"]),
     ("p", ["dpin", "xm1a", "xm2a", "xm2b", "xm1b", "dpin"]),
     ("p", ["dpin", "xm2c", "xm1c", "xm1d", "xm2d", "dpin"]),
-    ("r", ["xrm3", "xrm4", "xrzp", "xrzn"]),
+    ("r", ["xrcb", "xrpb", "xrm3", "xrm4", "xrzp", "xrzn"]),
 ]
 CAPACITOR_ROW = ["xccp", "xccn"]
 
@@ -142,8 +143,8 @@ TIE_STRAP_OFFSET = 0.9
 GATE_BAR = (0.18, 0.5)        # above the finger's top edge
 WELL_MARGIN = 1.0
 GROUP_GAP = WELL_SPACE_OTHER_NET + TIE_OVERHANG + 2 * WELL_MARGIN + 0.2
-RES_SEGMENT = 22.0
-RES_PITCH = 2.0
+RES_SEGMENT = 40.0
+RES_PITCH = 1.4
 RES_CHAIN_GAP = 3.0
 CAP_GAP = 3.0
 CHANNEL_MARGIN = 1.0
@@ -280,8 +281,9 @@ class Core:
         top = y
         for name in names:
             end_a, end_b, w, l = RESISTORS[name]
-            count = max(1, math.ceil(l / RES_SEGMENT - 1e-9))
-            cell = self.pcell("rppd", {"w": um(w), "l": um(round(l / count, 3)), "b": 0})
+            # two segments at least, so that no strap runs over its own far end
+            count = max(2, math.ceil(l / RES_SEGMENT - 1e-9))
+            cell = self.pcell("rppd", {"w": um(w), "l": um(round(l / count, 2)), "b": 0})
             heads = self.shapes_of(cell, METAL1)
             low, high = heads[0], heads[-1]
             for index in range(count):
