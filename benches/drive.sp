@@ -14,8 +14,6 @@ iload out 0 dc 0
 .control
 set num_threads=1
 save v(out) v(vdd) v(xdut.xcore.a) v(xdut.xcore.b)
-+ @n.xdut.xcore.xfc.xmp4.nsg13_hv_pmos[vds] @n.xdut.xcore.xfc.xmp4.nsg13_hv_pmos[vdss]
-+ @n.xdut.xcore.xfc.xmp6.nsg13_hv_pmos[vds] @n.xdut.xcore.xfc.xmp6.nsg13_hv_pmos[vdss]
 dc iload -100u 100u 5u
 
 * sweep points 0, 20 and 40 are -100, 0 and +100 uA
@@ -37,16 +35,5 @@ echo "vdd_minus_a_source_v = $&vdd_minus_a_source_v"
 echo "b_source_v = $&b_source_v"
 echo "b_sink_v = $&b_sink_v"
 
-* top mirror and cascode margin while sinking
-let mirror = abs(@n.xdut.xcore.xfc.xmp4.nsg13_hv_pmos[vds])-abs(@n.xdut.xcore.xfc.xmp4.nsg13_hv_pmos[vdss])
-let cascode = abs(@n.xdut.xcore.xfc.xmp6.nsg13_hv_pmos[vds])-abs(@n.xdut.xcore.xfc.xmp6.nsg13_hv_pmos[vdss])
-let mirror_margin_sink_v = mirror[0]
-let cascode_margin_sink_v = cascode[0]
-echo "mirror_margin_sink_v = $&mirror_margin_sink_v"
-echo "cascode_margin_sink_v = $&cascode_margin_sink_v"
-let mirror_margin_rest_v = mirror[20]
-let cascode_margin_rest_v = cascode[20]
-echo "mirror_margin_rest_v = $&mirror_margin_rest_v"
-echo "cascode_margin_rest_v = $&cascode_margin_rest_v"
 .endc
 .end
