@@ -28,7 +28,22 @@ A PMOS-input folded cascode drives a common-source push-pull output stage throug
 | core, blocks 2 to 5 | ip/wd_core.spice | vdd vss inp inn out ib pd pdb |
 | top | ip/whisper_drive.spice | vdd vss en inp inn out |
 
-Every block is transistors and kit passives (rppd, cap_cmim). The core is not drawn yet, so its schematic carries estimated wire loads as cparasitic capacitors.
+Every block is transistors and kit passives (rppd, cap_cmim). The core is drawn, and every row of signoff/whisper_drive.toml simulates its extracted netlist (capacitance only).
+
+## Layout
+
+layout/wd_core.py draws wd_core as one cell from the kit's PCells and writes its GDS (`make layout`, build/gds/wd_core.gds, never committed). The devices are placed in rows, each NMOS row above a ptap strip and each PMOS group in its own NWell above an ntap strip. Every terminal is strapped on Metal2 to a Metal3 lane of its net in the channel above its row, and nets that reach more than one channel join on Metal4 trunks at the right. The two MIM capacitors sit side by side at the top.
+
+| Structure | Arrangement |
+|---|---|
+| input pair | 2 x 4 common centroid of 6u/2u units, one dummy at each end of both rows |
+| fold sinks xmn3, xmn4 and top mirror xmp3, xmp4 | ABBA halves |
+| D1 and MPout, D3 and MNout | the diode among the ten output units |
+| D2 and the floating PMOS | D2 halves on both sides, each in a well of its own bulk |
+| D4 and the floating NMOS | ABBA halves |
+| rppd | straight segments in series, at most 40 um each |
+
+signoff/wd_core.toml checks DRC, LVS and the phase margin of the extracted core alone. doc/wd_core_layout.png is generated from the GDS by `python3 layout/picture.py build/gds/wd_core.gds doc/wd_core_layout.png`.
 
 ## Pins
 
