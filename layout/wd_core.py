@@ -126,7 +126,6 @@ M1_MIN_AREA_PAD = 0.31        # M1.d, a lone pad
 TOPVIA1_SIZE = 0.42           # TV1.a
 TOPVIA1_M5_PAD = 1.0          # TV1.c 0.1
 TOPVIA1_TM1_ENCLOSURE = 0.42  # TV1.d
-WELL_TO_PACTIV = 0.62         # NW.c1 in ThickGateOx
 WELL_SPACE_OTHER_NET = 1.8    # NW.b1
 WIDE_SPACE = 0.6              # Mn.f beside plates wider than 10 um
 
@@ -140,7 +139,7 @@ TIE_WIDTH = 1.0               # ntap1 below 1 um fails NBL.a
 TIE_GAP = 1.0
 TIE_OVERHANG = 1.2
 TIE_STRAP_OFFSET = 0.9
-GATE_BAR = (0.18, 0.5)        # above the finger's top edge
+GATE_END = 0.18               # the PCell's poly end past Activ
 WELL_MARGIN = 1.0
 GROUP_GAP = WELL_SPACE_OTHER_NET + TIE_OVERHANG + 2 * WELL_MARGIN + 0.2
 RES_SEGMENT = 40.0
@@ -228,10 +227,10 @@ class Core:
             cx = strip.center().x + dx
             self.via1(cx, top - M1_VIA_PAD / 2)
             self.straps.append((source if index % 2 == 0 else drain, cx, top - M1_VIA_PAD / 2))
-        bar0, bar1 = top + GATE_BAR[0], top + GATE_BAR[1]
-        self.box(GATPOLY, gates[0].left + dx, bar0, gates[-1].right + dx, bar1)
+        gy = top + max(CONT_TO_ACTIV, GATE_END + POLY_OVER_CONT) + CONT_SIZE / 2
+        self.box(GATPOLY, gates[0].left + dx, top + GATE_END, gates[-1].right + dx,
+                 gy + CONT_SIZE / 2 + POLY_OVER_CONT)
         gx = gates[0].center().x + dx
-        gy = (bar0 + bar1) / 2
         self.gate_contact(gx, gy)
         self.straps.append((gate, gx, gy))
         return activ.width()
@@ -273,7 +272,7 @@ class Core:
         self.box(THICKGATEOX, -TIE_OVERHANG - WELL_MARGIN - 0.5, tie_y - WELL_MARGIN - 0.5,
                  x + WELL_MARGIN + 0.5, y + tallest + WELL_MARGIN + 0.5)
         self.extent_x = max(self.extent_x, x + WELL_MARGIN + 0.5)
-        return y + tallest + GATE_BAR[1]
+        return y + tallest + WELL_MARGIN
 
     # rppd chains, straight segments in series
     def resistor_row(self, names, y):
