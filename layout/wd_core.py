@@ -73,20 +73,25 @@ CAPACITORS = {
     "xccn": ("b", "zn", 51.6, 51.6),
 }
 
-# dummies have every terminal on the bulk net
+# dummies: every terminal on one net, one finger of the array beside them
 DUMMIES = {
-    "dpin": ("p", "tail", 6, 2),
+    "dpin": ("tail", "xm1a"),
+    "dsink": ("vss", "xmn3"),
+    "dmirror": ("vdd", "xmp3"),
+    "dnout": ("vss", "xmnout"),
+    "dpout": ("vdd", "xmpout"),
 }
 
 # placement rows from the bottom, each name once per drawn piece
 ROWS = [
     ("n", ["xmncb", "xmnb", "xmnbp", "xmnab", "xmncp", "xmpd1", "xmpd2", "xmpd3", "xmpdb"]),
-    ("n", ["xmn5", "xmn3", "xmn4", "xmn4", "xmn3", "xmn6"]),
+    ("n", ["xmn5", "dsink", "xmn3", "xmn4", "xmn4", "xmn3", "dsink", "xmn6"]),
     ("n", ["xd4", "xmabn", "xmabn", "xd4", "xmabnr"]
-          + ["xmnout"] * 5 + ["xd3"] + ["xmnout"] * 5),
-    ("p", ["xmpda"] + ["xmpout"] * 5 + ["xd1"] + ["xmpout"] * 5
+          + ["dnout"] + ["xmnout"] * 5 + ["xd3"] + ["xmnout"] * 5 + ["dnout"]),
+    ("p", ["xmpda"] + ["dpout"] + ["xmpout"] * 5 + ["xd1"] + ["xmpout"] * 5 + ["dpout"]
           + ["xd2", "xmabp", "xd2"]),
-    ("p", ["xmp5", "xmp3", "xmp4", "xmp4", "xmp3", "xmp6", "xmpt", "xmpb", "xmpab",
+    ("p", ["xmp5", "dmirror", "xmp3", "xmp4", "xmp4", "xmp3", "dmirror", "xmp6",
+           "xmpt", "xmpb", "xmpab",
            "xmpcn", "xmpcb", "xmpd4", "xmpd5", "xmpd6", "xmpd7"]),
     ("p", ["dpin", "xm1a", "xm2a", "xm2b", "xm1b", "dpin"]),
     ("p", ["dpin", "xm2c", "xm1c", "xm1d", "xm2d", "dpin"]),
@@ -354,16 +359,20 @@ def expand(names):
     counts = {}
     for name in names:
         counts[name] = counts.get(name, 0) + 1
+    def piece(name):
+        kind, drain, gate, source, bulk, w, l, fingers = MOS[name]
+        split = counts.get(name, 1)
+        each = fingers // split if fingers % split == 0 else 1
+        return (kind, drain, gate, source, bulk, round(w / split, 3), l, each)
+
     pieces = []
     for name in names:
         if name in DUMMIES:
-            kind, net, w, l = DUMMIES[name]
-            pieces.append((kind, net, net, net, net, w, l, 1))
-            continue
-        kind, drain, gate, source, bulk, w, l, fingers = MOS[name]
-        split = counts[name]
-        each = fingers // split if fingers % split == 0 else 1
-        pieces.append((kind, drain, gate, source, bulk, round(w / split, 3), l, each))
+            net, like = DUMMIES[name]
+            kind, *_, w, l, fingers = piece(like)
+            pieces.append((kind, net, net, net, net, round(w / fingers, 3), l, 1))
+        else:
+            pieces.append(piece(name))
     return pieces
 
 
