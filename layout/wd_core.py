@@ -131,6 +131,7 @@ M1_MIN_AREA_PAD = 0.31        # M1.d, a lone pad
 TOPVIA1_SIZE = 0.42           # TV1.a
 TOPVIA1_M5_PAD = 1.0          # TV1.c 0.1
 TOPVIA1_TM1_ENCLOSURE = 0.42  # TV1.d
+TOPMETAL1_TAB = 2.0           # TM1.a 1.64
 WELL_SPACE_OTHER_NET = 1.8    # NW.b1
 WIDE_SPACE = 0.6              # Mn.f beside plates wider than 10 um
 
@@ -143,6 +144,7 @@ PIECE_GAP = 1.0
 TIE_WIDTH = 1.0               # ntap1 below 1 um fails NBL.a
 TIE_GAP = 1.0
 TIE_OVERHANG = 1.2
+TIE_END = 0.2
 TIE_STRAP_OFFSET = 0.9
 GATE_END = 0.18               # the PCell's poly end past Activ
 WELL_MARGIN = 1.0
@@ -166,8 +168,8 @@ class Core:
         self.top = self.layout.create_cell("wd_core")
         self.cells = {}
         self.layers = {}
-        self.straps = []  # (net, x, y_from, channel)
-        self.stubs = []   # (net, x, y_from), Metal4 into the top channel
+        self.straps = []  # (net, x, y from), Metal2 up to the channel above
+        self.stubs = []   # (net, x, y from), Metal4 down to the top channel
         self.extent_x = 0.0
 
     def layer(self, spec):
@@ -268,10 +270,10 @@ class Core:
 
         tie_y = y - TIE_GAP - TIE_WIDTH
         if kind == "n":
-            self.tie("n", groups[0][1] - TIE_OVERHANG, x + TIE_OVERHANG - 1.0, tie_y, "vss")
+            self.tie("n", groups[0][1] - TIE_OVERHANG, x + TIE_END, tie_y, "vss")
         else:
             for bulk, x0, x1 in groups:
-                self.tie("p", x0 - TIE_OVERHANG, x1 + TIE_OVERHANG - 1.0, tie_y, bulk)
+                self.tie("p", x0 - TIE_OVERHANG, x1 + TIE_END, tie_y, bulk)
                 self.box(NWELL, x0 - TIE_OVERHANG - WELL_MARGIN, tie_y - WELL_MARGIN,
                          x1 + WELL_MARGIN, y + tallest + WELL_MARGIN)
         self.box(THICKGATEOX, -TIE_OVERHANG - WELL_MARGIN - 0.5, tie_y - WELL_MARGIN - 0.5,
@@ -334,7 +336,8 @@ class Core:
             self.square(METAL5, tx, ty, TOPVIA1_M5_PAD)
             self.square(TOPVIA1, tx, ty, TOPVIA1_SIZE)
             reach = TOPVIA1_SIZE / 2 + TOPVIA1_TM1_ENCLOSURE + 0.2
-            self.box(TOPMETAL1, tx - 1.0, ty - reach, tx + 1.0, cap_y + 2.0)
+            self.box(TOPMETAL1, tx - TOPMETAL1_TAB / 2, ty - reach, tx + TOPMETAL1_TAB / 2,
+                     cap_y + TOPMETAL1_TAB)
             self.square(VIA4, tx, ty, VIA_SIZE)
             self.stubs.append((top_net, tx, ty))
             x += w + 2 * margin + CAP_GAP
@@ -359,6 +362,7 @@ def expand(names):
     counts = {}
     for name in names:
         counts[name] = counts.get(name, 0) + 1
+
     def piece(name):
         kind, drain, gate, source, bulk, w, l, fingers = MOS[name]
         split = counts.get(name, 1)
@@ -431,7 +435,7 @@ def build(path):
     for (index, net), (low, high) in spans.items():
         center, width = channels[index][0][net]
         if net in trunks:
-            tx, trunk_width = trunks[net]
+            tx, _ = trunks[net]
             high = tx
             core.square(VIA3, tx, center, VIA_SIZE)
         core.box(METAL3, low - STRAP / 2, center - width / 2, high + STRAP / 2, center + width / 2)
