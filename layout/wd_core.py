@@ -149,7 +149,9 @@ TIE_STRAP_OFFSET = 0.9
 GATE_END = 0.18               # the PCell's poly end past Activ
 WELL_MARGIN = 1.0
 GROUP_GAP = WELL_SPACE_OTHER_NET + TIE_OVERHANG + 2 * WELL_MARGIN + 0.2
-RES_SEGMENT = 40.0
+# long rppd segments keep the chains' inner nodes few: with 40 um segments the
+# operating point of some mismatch samples stopped on a false solution
+RES_SEGMENT = 150.0
 RES_PITCH = 1.4
 RES_CHAIN_GAP = 3.0
 CAP_GAP = 3.0

@@ -41,7 +41,7 @@ layout/wd_core.py draws wd_core as one cell from the kit's PCells and writes its
 | D1 and MPout, D3 and MNout | the diode among the ten output units |
 | D2 and the floating PMOS | D2 halves on both sides, each in a well of its own bulk |
 | D4 and the floating NMOS | ABBA halves |
-| rppd | straight segments in series, at most 40 um each |
+| rppd | straight segments in series, at most 150 um each |
 
 signoff/wd_core.toml checks DRC, LVS and the phase margin of the extracted core alone. doc/wd_core_layout.png is generated from the GDS by `python3 layout/picture.py build/gds/wd_core.gds doc/wd_core_layout.png`.
 
