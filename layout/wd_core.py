@@ -44,6 +44,12 @@ MOS = {
     "xmpd5": ("p", "vcp", "pdb", "vdd", "vdd", 1, 1, 1),
     "xmpd6": ("p", "la", "pdb", "vdd", "vdd", 1, 1, 1),
     "xmpd7": ("p", "iabp", "pdb", "vdd", "vdd", 1, 1, 1),
+    "xmpd8": ("n", "tail", "pd", "vss", "vss", 1, 1, 1),
+    "xmpd9": ("n", "fl", "pd", "vss", "vss", 1, 1, 1),
+    "xmpd10": ("n", "fr", "pd", "vss", "vss", 1, 1, 1),
+    "xmpd11": ("n", "lb", "pd", "vss", "vss", 1, 1, 1),
+    "xmpd12": ("p", "dm3", "pdb", "vdd", "vdd", 1, 1, 1),
+    "xmpd13": ("p", "dm4", "pdb", "vdd", "vdd", 1, 1, 1),
     "xmabp": ("p", "b", "iabp", "a", "a", 5, 2, 1),
     "xmabn": ("n", "a", "iabn", "b", "vss", 2, 2, 1),
     "xmabnr": ("n", "la", "iabn", "lb", "vss", 4, 2, 1),
@@ -51,6 +57,8 @@ MOS = {
     "xd2": ("p", "iabp", "iabp", "abp1", "abp1", 4, 2, 1),
     "xd3": ("n", "abn1", "abn1", "vss", "vss", 4.5, 1.8, 1),
     "xd4": ("n", "iabn", "iabn", "abn1", "vss", 2, 2, 1),
+    "xmpdn": ("n", "abn1", "pd", "vss", "vss", 1, 1, 1),
+    "xmpdp": ("p", "abp1", "pdb", "vdd", "vdd", 1, 1, 1),
     "xmpout": ("p", "out", "a", "vdd", "vdd", 80, 1, 10),
     "xmnout": ("n", "out", "b", "vss", "vss", 45, 1.8, 10),
     "xmpda": ("p", "a", "pdb", "vdd", "vdd", 1, 1, 1),
@@ -84,7 +92,8 @@ DUMMIES = {
 
 # placement rows from the bottom, each name once per drawn piece
 ROWS = [
-    ("n", ["xmncb", "xmnb", "xmnbp", "xmnab", "xmncp", "xmpd1", "xmpd2", "xmpd3", "xmpdb"]),
+    ("n", ["xmncb", "xmnb", "xmnbp", "xmnab", "xmncp", "xmpd1", "xmpd2", "xmpd3", "xmpd8",
+           "xmpd9", "xmpd10", "xmpd11", "xmpdn", "xmpdb"]),
     ("n", ["xmn5", "dsink", "xmn3", "xmn4", "xmn4", "xmn3", "dsink", "xmn6"]),
     ("n", ["xd4", "xmabn", "xmabn", "xd4", "xmabnr"]
           + ["dnout"] + ["xmnout"] * 5 + ["xd3"] + ["xmnout"] * 5 + ["dnout"]),
@@ -92,7 +101,7 @@ ROWS = [
           + ["xd2", "xmabp", "xd2"]),
     ("p", ["xmp5", "dmirror", "xmp3", "xmp4", "xmp4", "xmp3", "dmirror", "xmp6",
            "xmpt", "xmpb", "xmpab",
-           "xmpcn", "xmpcb", "xmpd4", "xmpd5", "xmpd6", "xmpd7"]),
+           "xmpcn", "xmpcb", "xmpd4", "xmpd5", "xmpd6", "xmpd7", "xmpd12", "xmpd13", "xmpdp"]),
     ("p", ["dpin", "xm1a", "xm2a", "xm2b", "xm1b", "dpin"]),
     ("p", ["dpin", "xm2c", "xm1c", "xm1d", "xm2d", "dpin"]),
     ("r", ["xrcb", "xrpb", "xrm3", "xrm4", "xrzp", "xrzn"]),
