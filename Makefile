@@ -16,20 +16,24 @@ venv: $(STAMP)
 
 $(STAMP):
 	python3 -m venv $(VENV)
-	$(VENV)/bin/python3 -m pip install --quiet --disable-pip-version-check numpy scipy pytest klayout
+	$(VENV)/bin/python3 -m pip install --quiet --disable-pip-version-check numpy scipy pytest klayout psutil
 	touch $@
 
 pytest: $(STAMP)
 	python3 -m pytest -q tests
 
-signoff: $(STAMP)
-	signoff run $(CONFIG)
+# the amplifier simulates the drawn core extracted, so the GDS comes first
+signoff: $(STAMP) layout
+	status=0; \
+	signoff run $(CONFIG) || status=1; \
+	signoff run signoff/wd_core.toml || status=1; \
+	exit $$status
 
-function: $(STAMP)
+function: $(STAMP) layout
 	signoff sim $(CONFIG) function --corner $(CORNER)
 
 # one bench at one corner, for example make sim BENCH=loop CORNER=ss_3v0_m40c
-sim: $(STAMP)
+sim: $(STAMP) layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # the core's drawing, built from its script and never committed
@@ -42,16 +46,16 @@ rules: layout
 	python3 layout/rules.py $(GDS)
 
 # shortest bench of each block at the crossings of the ranges, outside CI
-crossings: $(STAMP)
+crossings: $(STAMP) layout
 	records/crossings.sh
 
 # the thd bench with tenfold tolerances against the bench as it stands, outside CI
-thd_fine: $(STAMP)
+thd_fine: $(STAMP) layout
 	records/thd_fine.sh
 
 # 100 mismatch samples of the offset (schematic, as the specification asks)
 # and of the supply current, outside CI
-mismatch: $(STAMP)
+mismatch: $(STAMP) layout
 	mkdir -p build/records
 	signoff sim $(CONFIG) offset --corner tt_3v3_27c --samples 100 --schematic --out build/records/offset100
 	signoff sim $(CONFIG) iq --corner tt_3v3_27c --samples 100 --out build/records/iq100
