@@ -51,7 +51,7 @@ xmn5 lb vcn fl vss sg13_hv_nmos w=8u l=1u ng=2
 xmn6 b vcn fr vss sg13_hv_nmos w=8u l=1u ng=2
 
 * top mirror
-* 15 kohm degeneration, 20 mV at 1.25 uA, halves the mirror's offset share
+* 15 kohm degeneration, 20 mV at 1.25 uA, takes a quarter off the mirror's offset share
 xrm3 vdd sm3 vss rppd w=0.5u l=30u b=0
 xrm4 vdd sm4 vss rppd w=0.5u l=30u b=0
 * weak inversion, since the mirror and its cascode must fit under the vsg of

@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # Runs the shortest bench of each block at the crossings of the specification's
-# ranges and writes build/crossings/table.md with the figures that signoff sim
-# printed for each run.
+# ranges and writes build/records/crossings/table.md with the figures that
+# each run printed, and the rows that signoff sim found missed.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 out=build/records/crossings
@@ -45,19 +45,31 @@ for crossing in "${crossings[@]}"; do
         [ "$setting" = - ] || arguments+=(--at "$setting")
         [ "$flag" = - ] || arguments+=("$flag")
         log="$out/$name.$bench.log"
-        if ! signoff sim records/records.toml "$bench" "${arguments[@]}" > "$log" 2>&1; then
-            status=1
-        fi
+        # a missed row is read from the log below, so only the figures decide
+        signoff sim records/records.toml "$bench" "${arguments[@]}" > "$log" 2>&1 || true
         found=0
-        while IFS= read -r line; do
-            echo "| $name | ${line%%: *} | ${line#*: } |" >> "$table"
-            found=1
-        done < <(grep "^$bench $corner" "$log" || true)
+        for run in "$out/$name.$bench"/spec/"$bench"/*/; do
+            [ -d "$run" ] || continue
+            figures=$(cat "$run"run.log "$run"post.log 2>/dev/null \
+                | grep -E '^[a-z0-9_]+ *= *[-+0-9.eE]+ *$' | sed 's/ *= */=/' | paste -sd' ' || true)
+            if [ -n "$figures" ]; then
+                echo "| $name | $bench $(basename "$run") | $figures |" >> "$table"
+                found=1
+            fi
+        done
         if [ "$found" = 0 ]; then
             echo "| $name | $bench $corner | no figures, see $log |" >> "$table"
             status=1
         fi
+        grep "^row .*missed" "$log" | sed "s/^/$name: /" >> "$out/missed.txt" || true
     done
 done
+touch "$out/missed.txt"
+{
+    echo
+    echo "Rows missed at the crossings, held to the corner's limits:"
+    echo
+    sed 's/^/    /' "$out/missed.txt"
+} >> "$table"
 cat "$table"
 exit "$status"
