@@ -8,7 +8,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: test pytest signoff function sim venv layout rules crossings thd_fine mismatch
 
-test: pytest signoff
+test: layout pytest signoff
 
 GDS = build/gds/wd_core.gds
 

@@ -48,28 +48,43 @@ The first step toward smaller fold-sink vdsat kept their 180 um2 and raised W/L 
 Headroom left at 125 C while driving
 ------------------------------------
 
-The design target is 50 mV of vds - vdsat for every signal-path device at the corners and crossings. Two devices miss it at 125 C with the output at full drive, where the output device's Vsg has fallen to its minimum current.
+The design target is 50 mV of vds - vdsat for every signal-path device at the corners and crossings. The headroom bench (benches/headroom.sp, schematic) finds these misses, all at 125 C or with the passives against the transistors. With the output at full drive, the output device's Vsg has fallen toward its minimum current, and the cascode under it has no more room.
 
 .. list-table::
    :header-rows: 1
 
    * - Device
      - Case
-     - vds - vdsat
+     - vds - vdsat (mV)
    * - xmp6, PMOS cascode under node a
      - ff_3v6_125c, sinking 100 uA
-     - -32 mV
+     - -32
    * - xmp6
-     - ff MOS, 3.6 V, 125 C, wcs passives, sinking 100 uA
-     - -34 mV
+     - ff, 3.0 V, 125 C, sinking 100 uA
+     - -27
    * - xmp6
-     - tt MOS, 3.3 V, 125 C, sinking 100 uA
-     - 18 mV
+     - ff, 3.6 V, 125 C, wcs passives, sinking 100 uA
+     - -34
+   * - xmp6
+     - ff, 3.6 V, 125 C, wcs passives, at rest
+     - 45
+   * - xmp6
+     - tt, 3.3 V, 125 C, sinking 100 uA
+     - 18
    * - xmn6, NMOS cascode under node b
      - ff_3v6_125c, sourcing 100 uA
-     - 7 mV
+     - 7
+   * - xmn6
+     - ff, 3.0 V, 125 C, sourcing 100 uA
+     - 11
+   * - xmn6
+     - ff, 3.6 V, 125 C, wcs passives, sourcing 100 uA
+     - 4
+   * - xmn3, xmn4, fold sinks
+     - ss, 3.0 V, -40 C, bcs passives, at rest and driving
+     - 49 to 50
 
-The rows that these cases move are source_shift and sink_shift at ff_3v6_125c, which read 0.05 and 0.04 mV against 20 mV. At rest every device keeps 58 mV or more.
+The rows that these cases move are source_shift and sink_shift at ff_3v6_125c, which read 0.055 and 0.042 mV against 20 mV in signoff run. At the three corners every device keeps 53 mV or more at rest.
 
 Start-up sense current at cold, high supply
 -------------------------------------------
@@ -85,3 +100,68 @@ A chain of long PMOS devices in the kit's model
 -----------------------------------------------
 
 With their gates at vss, the inner nodes of a chain of four 0.4/130 um PMOS devices fell to -9.7 V while vdd passed 0.7 to 0.86 V on a 10 us supply ramp at ss_3v0_m40c, and the run stopped. Those nodes touch only p+ to NWell junctions, so nothing holds them above vss. In an isolated deck the chain did this from L of 30 um up, but not at 10 um, and the non-quasi-static mode did not help. A single long device, whose bottom node sits on an NMOS junction, dips only to about -0.5 V on the same ramp, so the sense pull-up is one device. The earlier time step failure on the supply ramp in mismatch sample 2 of iq may have had the same cause. That was not tested.
+
+Short rppd segments in the drawn core
+-------------------------------------
+
+The first drawing cut the long rppd resistors (the cascode bias drops of 1500 and 1650 um, the degeneration and the nulling resistors) into straight 40 um segments in series. On the extracted core, 3 of 30 offset mismatch samples stopped on a false operating point, with offsets up to 25.7 mV and a sigma of 6.25 mV against 1.63 mV on the schematic. Each inner node of a chain adds an unknown that only two resistors hold. The segments are now up to 150 um long, and the sigma over 30 samples is 1.43 mV in signoff run. A bent rppd PCell would have no inner nodes, but Magic extracts it about 3 % longer than its l (1543.5 against 1500 um), and LVS refuses it.
+
+Records
+=======
+
+The runs below are too long for CI or lie outside its corners. Each is a make target, and each ran on the circuit and layout of the commit that adds this record.
+
+Crossings of the ranges
+-----------------------
+
+``make crossings`` runs startup (1 us ramp), drive, headroom (schematic), loop at 2 and 20 pF, and iq at each crossing and writes build/records/crossings/table.md. The crossings of passives against transistors use two corners of records/records.toml, which CI does not run. Every block works at every crossing. The supply current is judged at 3.3 V, 27 C and typical process only, and it reads 16.6 uA at tt and 125 C and 18.3 uA at ff, 3.0 V and 125 C, where the reference current has grown with absolute temperature.
+
+CROSSINGS
+
+Tenfold tolerances on the THD bench
+-----------------------------------
+
+``make thd_fine`` ran the thd bench as it stands (maxstep 0.2 us, reltol 1e-5) and a copy with maxstep 0.02 us and reltol 1e-6 at the three corners, on the repaired schematic before the core was drawn. THD was -74.816, -71.874 and -77.902 dBc at tt_3v3_27c, ss_3v0_m40c and ff_3v6_125c in both runs, so the change is under 0.001 dB. The floor on the linear RC node was -209 to -231 dBc.
+
+Mismatch, 100 samples
+---------------------
+
+``make mismatch`` ran 100 samples at tt_3v3_27c. On the schematic, the offset sigma is 1.54 mV, with samples from -3.63 to 4.21 mV. The supply current on the repaired schematic (before the core was drawn) has a mean of 13.16 uA, a sigma of 0.47 uA and a worst sample of 14.68 uA, against the 16 uA limit.
+
+Large loads
+-----------
+
+``signoff sim signoff/whisper_drive.toml loop --corner tt_3v3_27c,ss_3v0_m40c,ff_3v6_125c --at cload=50p,100p,200p,500p`` on the extracted core gave these phase margins, nominal and worst of 10 mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load
+     - tt_3v3_27c (deg)
+     - ss_3v0_m40c (deg)
+     - ff_3v6_125c (deg)
+   * - 50 pF
+     - 58.6, 55.9
+     - 60.5, 57.1
+     - 55.9, 52.5
+   * - 100 pF
+     - 45.1, 42.6
+     - 46.9, 43.7
+     - 42.6, 34.8
+   * - 200 pF
+     - 33.1, 31.1
+     - 34.6, 32.0
+     - 31.1, 29.7
+   * - 500 pF
+     - 21.4, 20.1
+     - 22.4, 20.6
+     - 20.0, 19.0
+
+The margin holds 50 deg to 50 pF at every corner and in every sample. It holds 45 deg to 100 pF at tt_3v3_27c and ss_3v0_m40c nominally, but not at ff_3v6_125c.
+
+Layout rules
+------------
+
+``make rules`` measures the drawn core with layout/rules.py. The kit's DRC deck, which signoff runs, judges the same rules, but it passes an N+ strip whose near end touches a tie region however far its other end lies (LU.b), and it misses the space between two wide lines, because the wide line's own edge shields its check (M1.e, Mn.e, Mn.f, TM2.bR). Both were shown on small test layouts run through the deck alone. The script measures the real figures.
+
+RULES

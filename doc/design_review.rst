@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it. R1 to R8 are its findings. C1 and C2 come from a second reading of the plan and the specification. Each line gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Figures named "signoff run" come from ``signoff run signoff/whisper_drive.toml``, the models configuration on the schematic, at the three corners.
+The plan was reviewed before design work by working concrete cases through it. R1 to R8 are its findings. C1 and C2 come from a second reading of the plan and the specification. F1 to F7 come from a review of the first cut on transistors, which read the netlists and simulated them at the corners and crossings. Each line gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Figures named "signoff run" come from ``signoff run signoff/whisper_drive.toml``, the models configuration with the drawn core extracted, at the three corners. Figures named "make crossings", "make thd_fine", "make mismatch" and "make rules" come from those targets, whose results doc/design_notes.rst records.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before design work by working concrete cases through it. R
      - The class-AB loops ignore the drain voltages of their devices and the mismatch of small units, so Iq_out and the supply current rise past the budget in most mismatch samples.
      - serious
      - Loop devices have L of 1 um or more (2 um for the floating pair, D2 and D4), D1 and D3 are 8 um2 units of their output devices, and the stack ratios are set from a typical operating point at out = 1.2 V.
-     - The iq bench prints the output device current (4.81 uA at tt) and each loop device's Vds. supply_current is 13.05 uA and the worst of 10 mismatch samples 13.83 uA in signoff run. Outside CI, ``signoff sim`` of iq at tt_3v3_27c gave a worst of 14.76 uA over 300 mismatch samples (sigma 0.43 uA), and 12.80 uA at 3.0 V and 13.33 uA at 3.6 V.
+     - The headroom bench prints the output device current (4.87 uA at tt) and each loop device's Vds on the schematic, since the extracted core renames its devices. supply_current is 13.12 uA and the worst of 10 mismatch samples 14.03 uA in signoff run. make mismatch gave a worst of 14.68 uA over 100 samples (sigma 0.47 uA) on the repaired schematic.
    * - R2
      - The model divides every harmonic by the loop gain at the fundamental, so its THD is 10 dB optimistic.
      - serious
@@ -25,13 +25,13 @@ The plan was reviewed before design work by working concrete cases through it. R
    * - R3
      - A circuit that never starts passes the start-up row, because its output sits inside the band at t = 0, and the iq bench reads leakage.
      - serious
-     - The settle time is the last time the error leaves the band, less the end of the ramp. An output still outside the band at the end of the run is given the run's length past the ramp (at least 200 us, against the 100 us limit), so it fails. A settled run gives no value unless the reference current lies within 0.5 to 2 times 0.5 uA T / 300 K and the start-up branch draws under 0.1 uA. iq gives no value unless out is within 20 mV of its input.
-     - pytest cases that never settle, settle during the ramp, and settle then leave the band. The planted fault open_startup is caught by spec:startup in signoff run (300 us at ss_3v0_m40c with both ramps, 155 us at tt_3v3_27c with the 1 us ramp). With the fault, iq gives no value at ss_3v0_m40c, but at tt_3v3_27c the reference starts from leakage before the end of the 200 us iq run and iq reads 13.05 uA, so supply_current is not voided there. That item is listed as open.
+     - The settle time is the last time the error leaves the band, less the end of the ramp. An output still outside the band at the end of the run is given the run's length past the ramp (at least 200 us, against the 100 us limit), so it fails. A settled run gives no value unless the reference current lies within 0.5 to 2 times 0.5 uA T / 300 K and the start-up sense branch draws under 0.1 uA (see F3). iq gives no value unless out is within 20 mV of its input.
+     - pytest cases that never settle, settle during the ramp, and settle then leave the band. The planted fault open_startup is caught by spec:startup in signoff run (300 us at ss_3v0_m40c with both ramps). With the fault, iq gives no value at ss_3v0_m40c, but at tt_3v3_27c the reference starts from leakage 11.8 us after a 1 us ramp, so iq reads 13.13 uA and supply_current is not voided there. That item is listed as open.
    * - R4
      - The transistor THD sits near the simulator's numerical floor, so the model agreement row cannot be judged.
      - serious
      - The thd bench runs with maxstep 0.2 us, reltol 1e-5 and vntol 1e-8, and measures the THD of a linear RC node driven by the same source as its floor. It gives no value unless the floor is below -75 dBc.
-     - pytest of the floor check with a -90 dBc harmonic and spurs at -95 and -110 dBc. The floor reads -208 to -234 dBc at the three corners in signoff run. Still to come: the thd bench with maxstep and reltol divided by ten at each corner, outside CI, and the model bench's 20 dB floor rule.
+     - pytest of the floor check with a -90 dBc harmonic and spurs at -95 and -110 dBc. The floor reads below -200 dBc at the three corners in signoff run. make thd_fine ran the bench with maxstep 0.02 us and reltol 1e-6 at the three corners, and THD moved by less than 0.001 dB at each. The model bench's 20 dB floor rule is still to come.
    * - R5
      - A phase margin printed in the wrong frame reads 253 deg, and a function error taken as the largest signed value hides a -45 mV step.
      - serious
@@ -45,13 +45,13 @@ The plan was reviewed before design work by working concrete cases through it. R
    * - R7
      - The fold sinks' share of the offset did not fit the fold-node headroom.
      - minor
-     - The sinks are 180 um2 each without degeneration, and the top mirror carries 0.1 V of rppd degeneration.
-     - offset_sigma is 1.14 mV over 30 samples in signoff run. The model's per-device offset shares are still to come.
+     - The sinks are 368 um2 each (52.6/7 um) without degeneration, and the weak-inversion top mirror is 144 um2 a side with 20 mV of rppd degeneration.
+     - offset_sigma is 1.43 mV over 30 samples in signoff run, and make mismatch gave 1.54 mV over 100 samples on the schematic. The model's per-device offset shares are still to come.
    * - R8
      - The top mirror and its cascode must fit within Vsg of the PMOS output device, which falls to about 0.5 V at ff_3v6_125c.
      - minor
-     - The mirror carries rppd degeneration instead of a large Vdsat.
-     - The drive bench prints vdd - v(a) and vds - vdsat of the mirror (xmp4) and cascode (xmp6). At ff_3v6_125c the cascode sits 0.17 V below its vdsat at rest and 0.23 V while sinking, and the open-loop gain falls to 86 dB. The output device needs only 0.49 V of Vsg there, against 0.67 V for the degeneration and both vdsat. The rows hold there, but the headroom fix is open and listed.
+     - The mirror and its cascodes run in weak inversion with 20 mV of degeneration, and the cascode line tracks the temperature (see F2).
+     - The drive bench prints vdd - v(a), and the headroom bench the vds - vdsat of every signal-path device. At rest the cascode xmp6 keeps 54 mV at ff_3v6_125c, and the open-loop gain there is 120.8 dB in signoff run. While sinking 100 uA at 125 C it misses the 50 mV target, as doc/design_notes.rst lists.
    * - C1
      - With en low the floating pair's gate lines are held only by their own diodes, so microamps flow from vdd through a, the pair and b, while disabled_ua gates nothing.
      - serious
@@ -62,3 +62,38 @@ The plan was reviewed before design work by working concrete cases through it. R
      - serious
      - thd_error_db is to be the absolute difference between the two THD figures in dB.
      - Not built yet. The rule is written in the pending row of model_agreement, with its test of the model both above and below the transistors.
+   * - F1
+     - The replica PMOS xmabpr in the mirror's branch never conducted (29 pA), because its source la lies a cascode's Vsd below the mirror gate. xmabnr carried the whole branch, lb sat 42 to 69 mV below b, and the left NMOS cascode xmn5 was 33 mV under vdsat at ff_3v6_125c. The fold sinks ran in strong inversion (vdsat 0.24 V at ff).
+     - serious
+     - The replica is one NMOS, xmabnr, twice as wide as xmabn. The fold sinks are 52.6/7 um (W/L 7.5, 368 um2) with vdsat 0.13 V at tt, and their fold nodes are set by the new vcn line (see F2).
+     - make crossings: lb - b is -3.9 to -5.7 mV at every corner and crossing, and every fold sink and NMOS cascode keeps 49 mV or more of vds - vdsat at rest (headroom bench, schematic).
+   * - F2
+     - The top mirror xmp3, xmp4 (4/4 um) ran in strong inversion, so the cascode xmp6 left saturation at 125 C in every process (gain 86 dB and THD -59.3 dBc at ff_3v6_125c).
+     - serious
+     - The mirror is 48/3 um and the cascodes 24/1 um, in weak inversion, with 20 mV of degeneration. vcp and vcn come from replicas of their cascodes, lifted off the rail by 0.25 uA in about 0.8 MOhm of rppd, which is proportional to absolute temperature like the vdsat it covers.
+     - Gain 120.8 dB and THD -77.6 dBc at ff_3v6_125c in signoff run. make crossings: gain 139.3 dB at tt and 132.2 dB at ss moved to 125 C, 128.0 dB at ff and 3.0 V. The misses of the 50 mV target while driving at 125 C are listed in doc/design_notes.rst.
+   * - F3
+     - The startup bench gated xmst, which is off by construction once the reference runs, and the sense chain drew 0.103 and 0.117 uA at 3.6 V and -40 C (ss and ff).
+     - serious
+     - The bench gates the sense branch's own current (xmsn, isense_ua). The pull-up is one 0.4/910 um PMOS with its gate at vss above an NMOS pass switch on pdb.
+     - startup in signoff run at every corner with the new gate (isense 0.038 to 0.041 uA). make crossings: 0.066 uA at ff, 3.6 V, -40 C and 0.058 uA at ss, 3.6 V, -40 C. open_startup is still caught by spec:startup at ss_3v0_m40c.
+   * - F4
+     - ``make function`` failed on a fresh clone, because only .ci/run made the Python environment.
+     - serious
+     - The Makefile makes build/venv on first use and puts it first on PATH for the post scripts. .ci/run calls ``make test`` alone.
+     - ``make function`` and ``make test`` in a fresh clone from a plain shell, before landing.
+   * - F5
+     - The phase margin is 47 deg at 100 pF and under 20 deg at 1 nF, and no largest load was stated.
+     - minor
+     - The datasheet, still to come, states the largest load for 50 and 45 deg.
+     - loop at 50, 100, 200 and 500 pF at the three corners with 10 mismatch samples (``signoff sim ... loop --at cload=50p,100p,200p,500p``), recorded in doc/design_notes.rst: 50 deg holds to 50 pF at every corner, 45 deg to 100 pF at tt and ss.
+   * - F6
+     - A plain operating point of the disabled circuit did not converge, because fl, fr, tail, dm3, dm4 and lb floated.
+     - minor
+     - Every such node has a clamp to its off rail on pd or pdb, and so do abp1 and abn1 between the stacked diodes.
+     - A plain .op of the disabled amplifier in a scratch deck converged at the three corners (at ss_3v0_m40c through gmin stepping). No bench keeps it.
+   * - F7
+     - A second enable stopped ngspice with "timestep too small" at tt_3v3_27c and ss_3v0_m40c. The channel charge of the old sense chain pulled its floating inner node to -13.7 V on the enable edge.
+     - serious
+     - The sense pull-up stays charged to vdd while disabled, and the core's floating nodes are clamped (see F3 and F6).
+     - The project's own row reenable (benches/reenable.sp, en low for 100 us, then high): 4.6, 7.9 and 2.6 us at the three corners in signoff run, against the 100 us start-up limit.

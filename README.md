@@ -22,7 +22,7 @@ A PMOS-input folded cascode drives a common-source push-pull output stage throug
 |---|---|---|
 | reference, start-up and enable | ip/wd_bias.spice | vdd vss en ib pd pdb |
 | folded-cascode first stage | ip/wd_fc.spice | vdd vss inp inn ib pd pdb a b la lb iabp iabn |
-| floating class-AB control | ip/wd_ab.spice | vdd vss a b la lb iabp iabn |
+| floating class-AB control | ip/wd_ab.spice | vdd vss a b la lb iabp iabn pd pdb |
 | push-pull output stage | ip/wd_out.spice | vdd vss a b out pd pdb |
 | Miller compensation | ip/wd_comp.spice | a b out vss |
 | core, blocks 2 to 5 | ip/wd_core.spice | vdd vss inp inn out ib pd pdb |
@@ -58,27 +58,30 @@ signoff/wd_core.toml checks DRC, LVS and the phase margin of the extracted core 
 
 ## Results
 
-All figures below come from one run of `signoff run signoff/whisper_drive.toml`, the models configuration, on the schematic (no extracted layout yet), at the three corners of the specification. The mismatch rows run at tt_3v3_27c only.
+The figures below come from one run of `signoff run signoff/whisper_drive.toml`, the models configuration, at the three corners of the specification. The core (blocks 2 to 5) is simulated as its extracted layout (capacitance only) and the reference as its schematic with estimated wire loads. signoff labels such mixed runs "schematic" in its tables, and its netlists folder shows wd_core.spice extracted by Magic. The rows marked "own row" are the project's own, beside the specification's, and the rows without a figure at a corner are judged at the typical corner only.
 
 | Row | Limit | tt_3v3_27c | ss_3v0_m40c | ff_3v6_125c |
 |---|---|---|---|---|
-| supply current (uA) | at most 16 | 13.05 | | |
-| supply current, worst of 10 mismatch samples (uA) | at most 16 | 13.83 | | |
-| open-loop gain, 10 pF (dB) | at least 80 | 129.5 | 131.2 | 86.0 |
-| phase margin, worst of 2 to 20 pF (deg) | at least 50 | 75.8 | 76.6 | 74.8 |
-| output shift sourcing 100 uA (mV) | at most 20 | 0.015 | 0.008 | 1.00 |
-| output shift sinking 100 uA (mV) | at most 20 | 0.039 | 0.029 | 3.60 |
-| rising slew (V/us) | at least 0.1 | 0.204 | 0.134 | 0.323 |
-| falling slew (V/us) | at least 0.1 | 0.203 | 0.134 | 0.292 |
-| THD, 1 kHz, 1 Vpp (dBc) | at most -55 | -74.6 | -71.5 | -59.3 |
-| function, largest settled error (mV) | at most 20 | 0.007 | 0.002 | 0.147 |
-| start-up settle after a 1 us ramp (us) | at most 100 | 8.6 | 8.0 | 5.1 |
-| start-up settle after a 1 ms ramp (us) | at most 100 | 0 | 0 | 0 |
-| disabled supply current (nA), own row | at most 100 | 0.58 | 0.53 | 7.0 |
-| offset sigma, 30 mismatch samples (mV), stretch | at most 2 | 1.14 | | |
-| THD at typical (dBc), stretch | at most -65 | -74.6 | | |
+TABLE
 
-The model of the amplifier's errors and its agreement row are not built yet, nor the drawn core. signoff/pending lists every open item with its reason, and CI prints it.
+The drawn core alone, from `signoff run signoff/wd_core.toml` (kind analog), with DRC and LVS clean:
+
+| Row | Limit | tt_3v3_27c | ss_3v0_m40c | ff_3v6_125c |
+|---|---|---|---|---|
+CORE
+
+The model of the amplifier's errors and its agreement row are not built yet. signoff/pending lists every open item with its reason, and CI prints it.
+
+## Records
+
+Runs too long for CI or outside its corners are make targets, and doc/design_notes.rst records their results with the commit they ran on.
+
+| Target | Runs |
+|---|---|
+| `make crossings` | startup (1 us ramp), drive, headroom, loop (2 and 20 pF) and iq at the crossings of the ranges and with the passives against the transistors, into build/records/crossings/table.md |
+| `make thd_fine` | the thd bench with maxstep and reltol divided by ten at the three corners, beside the bench as it stands |
+| `make mismatch` | 100 mismatch samples of offset (schematic) and iq at tt_3v3_27c |
+| `make rules` | layout/rules.py on the drawn core: the largest distance from N+ outside NWell to a substrate tie, and the space beside wide lines |
 
 ## Use
 
@@ -86,7 +89,7 @@ The main job, the whole amplifier from supply ramp and enable through four input
 
     make function
 
-The tests, which run pytest on the measurements and then `signoff run` whole on signoff/whisper_drive.toml:
+The tests, which build the core's GDS, run pytest on the measurements and the rules script, and then run `signoff run` whole on signoff/whisper_drive.toml and signoff/wd_core.toml:
 
     make test
 
@@ -96,9 +99,9 @@ One bench at one corner while designing:
 
 ## Tools
 
-The project needs ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Python 3 with numpy, scipy and pytest for the measurements, and signoff, the sign-off command installed on the machine (`signoff help`). signoff runs the benches at every corner and holds each figure to the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. Until the open items are built, the run ends in SIGNOFF OPEN.
+The project needs ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Python 3 with numpy, scipy and pytest for the measurements, the klayout Python package (and psutil, which the kit's PCell library imports) for the layout, and signoff, the sign-off command installed on the machine (`signoff help`). signoff runs the benches at every corner and holds each figure to the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. Until the open items are built, the run ends in SIGNOFF OPEN.
 
-.ci/run makes a virtual environment with numpy, scipy and pytest, runs `make test` and prints signoff/pending.
+.ci/run runs `make test`, which makes the virtual environment build/venv with those packages on first use, and prints signoff/pending. CIRUN
 
 ## Documents
 
