@@ -90,23 +90,28 @@ DUMMIES = {
     "dpout": ("vdd", "xmpout"),
 }
 
-# placement rows from the bottom, each name once per drawn piece
-ROWS = [
-    ("n", ["xmncb", "xmnb", "xmnbp", "xmnab", "xmncp", "xmpd1", "xmpd2", "xmpd3", "xmpd8",
-           "xmpd9", "xmpd10", "xmpd11", "xmpdn", "xmpdb"]),
-    ("n", ["xmn5", "dsink", "xmn3", "xmn4", "xmn4", "xmn3", "dsink", "xmn6"]),
-    ("n", ["xd4", "xmabn", "xmabn", "xd4", "xmabnr"]
-          + ["dnout"] + ["xmnout"] * 5 + ["xd3"] + ["xmnout"] * 5 + ["dnout"]),
-    ("p", ["xmpda"] + ["dpout"] + ["xmpout"] * 5 + ["xd1"] + ["xmpout"] * 5 + ["dpout"]
-          + ["xd2", "xmabp", "xd2"]),
-    ("p", ["xmp5", "dmirror", "xmp3", "xmp4", "xmp4", "xmp3", "dmirror", "xmp6",
-           "xmpt", "xmpb", "xmpab",
-           "xmpcn", "xmpcb", "xmpd4", "xmpd5", "xmpd6", "xmpd7", "xmpd12", "xmpd13", "xmpdp"]),
-    ("p", ["dpin", "xm1a", "xm2a", "xm2b", "xm1b", "dpin"]),
-    ("p", ["dpin", "xm2c", "xm1c", "xm1d", "xm2d", "dpin"]),
-    ("r", ["xrcb", "xrpb", "xrm3", "xrm4", "xrzp", "xrzn"]),
+# tiers of rows from the bottom, rows from the left; each name once per drawn
+# piece, and the two rows of the input pair lead their tiers so that the
+# 2 x 4 array stays one column
+TIERS = [
+    [("n", ["xmncb", "xmnb", "xmnbp", "xmnab", "xmncp", "xmpd1", "xmpd2", "xmpd3", "xmpd8",
+            "xmpd9"]),
+     ("p", ["xmpt", "xmpb", "xmpab", "xmpcn", "xmpcb", "xmpd4", "xmpd5", "xmpd6", "xmpd7",
+            "xmpd12", "xmpd13", "xmpdp"])],
+    [("p", ["dpin", "xm1a", "xm2a", "xm2b", "xm1b", "dpin"]),
+     ("n", ["xmn5", "dsink", "xmn3", "xmn4", "xmn4", "xmn3", "dsink", "xmn6"])],
+    [("p", ["dpin", "xm2c", "xm1c", "xm1d", "xm2d", "dpin"]),
+     ("p", ["xmp5", "dmirror", "xmp3", "xmp4", "xmp4", "xmp3", "dmirror", "xmp6"]),
+     ("n", ["xd4", "xmabn", "xmabn", "xd4", "xmabnr", "xmpd10", "xmpd11", "xmpdn", "xmpdb"])],
+    [("n", ["dnout"] + ["xmnout"] * 5 + ["xd3"] + ["xmnout"] * 5 + ["dnout"]),
+     ("p", ["xmpda", "dpout"] + ["xmpout"] * 5 + ["xd1"] + ["xmpout"] * 5
+           + ["dpout", "xd2", "xmabp", "xd2"])],
 ]
-CAPACITOR_ROW = ["xccp", "xccn"]
+
+# rppd rows under the capacitors, from the top: short pairs, then long chains
+SHORT_ROWS = [("middle", ["xrm3", "xrm4"]), ("ends", ["xrzp", "xrzn"])]
+CHAINS = ["xrcb", "xrpb"]
+CAPACITOR_PAIR = ["xccp", "xccn"]
 
 PORTS = ["vdd", "vss", "inp", "inn", "out", "ib", "pd", "pdb"]
 WIDE_NETS = {"vdd", "vss", "out"}
@@ -137,6 +142,7 @@ POLY_OVER_CONT = 0.07         # Cnt.d
 VIA_SIZE = 0.19               # V1.a, Vn.a
 M1_VIA_PAD = 0.29             # V1.c1 on every side
 M1_MIN_AREA_PAD = 0.31        # M1.d, a lone pad
+MN_MIN_AREA_PAD = 0.4         # Mn.d, a lone pad on Metal2 to Metal4
 TOPVIA1_SIZE = 0.42           # TV1.a
 TOPVIA1_M5_PAD = 1.0          # TV1.c 0.1
 TOPVIA1_TM1_ENCLOSURE = 0.42  # TV1.d
@@ -149,6 +155,8 @@ STRAP = 0.3
 LANE = 0.3
 LANE_WIDE = 0.8
 LANE_SPACE = 0.4
+LANE_END_GAP = 1.0
+LANE_MIN_RUN = 0.3            # Mn.d with the strap ends
 PIECE_GAP = 1.0
 TIE_WIDTH = 1.0               # ntap1 below 1 um fails NBL.a
 TIE_GAP = 1.0
@@ -158,18 +166,26 @@ TIE_STRAP_OFFSET = 0.9
 GATE_END = 0.18               # the PCell's poly end past Activ
 WELL_MARGIN = 1.0
 GROUP_GAP = WELL_SPACE_OTHER_NET + TIE_OVERHANG + 2 * WELL_MARGIN + 0.2
+ROW_GAP = GROUP_GAP
 # long rppd segments keep the chains' inner nodes few: with 40 um segments the
 # operating point of some mismatch samples stopped on a false solution
-RES_SEGMENT = 150.0
+RES_SEGMENT = 110.0
 RES_PITCH = 1.4
-RES_CHAIN_GAP = 3.0
+RES_PAIR_GAP = 3.0
+RES_ESCAPE = 1.2
+RES_ESCAPE_PITCH = 0.7
 CAP_GAP = 3.0
+CAP_PAD_GAP = 1.0
 CHANNEL_MARGIN = 1.0
-TRUNK_GAP = 3.0
+TRUNK_STEP = 0.05
 
 
 def um(value):
     return f"{value:g}u"
+
+
+def snap(value, grid=0.005):
+    return round(round(value / grid) * grid, 3)
 
 
 class Core:
@@ -180,8 +196,6 @@ class Core:
         self.cells = {}
         self.layers = {}
         self.straps = []  # (net, x, y from), Metal2 up to the channel above
-        self.stubs = []   # (net, x, y from), Metal4 down to the top channel
-        self.extent_x = 0.0
 
     def layer(self, spec):
         if spec not in self.layers:
@@ -204,8 +218,8 @@ class Core:
             self.cells[key] = cell
         return self.cells[key]
 
-    def place(self, cell, x, y):
-        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
+    def place(self, cell, trans):
+        self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
 
     def shapes_of(self, cell, spec):
         index = self.layout.find_layer(*spec)
@@ -223,6 +237,12 @@ class Core:
         self.square(CONT, x, y, CONT_SIZE)
         self.via1(x, y, M1_MIN_AREA_PAD)
 
+    def stack_to_metal5(self, x, y):
+        self.via1(x, y)
+        for metal, via in ((METAL2, VIA2), (METAL3, VIA3), (METAL4, VIA4)):
+            self.square(metal, x, y, MN_MIN_AREA_PAD)
+            self.square(via, x, y, VIA_SIZE)
+
     # transistors
     def mos(self, kind, w, l, fingers, x, y, nets):
         cell = self.pcell("nmosHV" if kind == "n" else "pmosHV",
@@ -237,7 +257,7 @@ class Core:
                 or len(strips) != fingers + 1):
             raise SystemExit(f"unexpected {kind}mos PCell for w={w} l={l} ng={fingers}")
         dx, dy = x - activ.left, y - activ.bottom
-        self.place(cell, dx, dy)
+        self.place(cell, db.DTrans(db.DVector(dx, dy)))
 
         drain, gate, source = nets
         top = y + finger
@@ -256,15 +276,15 @@ class Core:
     def tie(self, kind, x0, x1, y, net):
         cell = self.pcell("ptap1" if kind == "n" else "ntap1",
                           {"w": um(x1 - x0), "l": um(TIE_WIDTH)})
-        self.place(cell, x0, y)
+        self.place(cell, db.DTrans(db.DVector(x0, y)))
         sx = x0 + TIE_OVERHANG - TIE_STRAP_OFFSET
         self.via1(sx, y + TIE_WIDTH / 2)
         self.straps.append((net, sx, y + TIE_WIDTH / 2))
 
-    def mos_row(self, kind, names, y):
+    def mos_row(self, kind, names, x0, y):
         pieces = expand(names)
         tallest = max(piece[5] / piece[7] for piece in pieces)
-        x = 0.0
+        x = x0
         groups = []
         for piece in pieces:
             bulk = piece[4]
@@ -283,90 +303,134 @@ class Core:
         if kind == "n":
             self.tie("n", groups[0][1] - TIE_OVERHANG, x + TIE_END, tie_y, "vss")
         else:
-            for bulk, x0, x1 in groups:
-                self.tie("p", x0 - TIE_OVERHANG, x1 + TIE_END, tie_y, bulk)
-                self.box(NWELL, x0 - TIE_OVERHANG - WELL_MARGIN, tie_y - WELL_MARGIN,
-                         x1 + WELL_MARGIN, y + tallest + WELL_MARGIN)
-        self.box(THICKGATEOX, -TIE_OVERHANG - WELL_MARGIN - 0.5, tie_y - WELL_MARGIN - 0.5,
-                 x + WELL_MARGIN + 0.5, y + tallest + WELL_MARGIN + 0.5)
-        self.extent_x = max(self.extent_x, x + WELL_MARGIN + 0.5)
-        return y + tallest + WELL_MARGIN
+            for bulk, start, end in groups:
+                self.tie("p", start - TIE_OVERHANG, end + TIE_END, tie_y, bulk)
+                self.box(NWELL, start - TIE_OVERHANG - WELL_MARGIN, tie_y - WELL_MARGIN,
+                         end + WELL_MARGIN, y + tallest + WELL_MARGIN)
+        return x, y + tallest + WELL_MARGIN
 
-    # rppd chains, straight segments in series
-    def resistor_row(self, names, y):
+    # rows side by side under one thick-oxide box
+    def tier(self, rows, y):
         x = 0.0
         top = y
-        for name in names:
-            end_a, end_b, w, l = RESISTORS[name]
-            # two segments at least, so that no strap runs over its own far end
-            count = max(2, math.ceil(l / RES_SEGMENT - 1e-9))
-            cell = self.pcell("rppd", {"w": um(w), "l": um(round(l / count, 2)), "b": 0})
-            heads = self.shapes_of(cell, METAL1)
-            low, high = heads[0], heads[-1]
-            for index in range(count):
-                xi = x + index * RES_PITCH
-                self.place(cell, xi, y)
-                if index + 1 < count:
-                    head = high if index % 2 == 0 else low
-                    self.box(METAL1, xi + head.left, y + head.bottom,
-                             xi + RES_PITCH + head.right, y + head.top)
-            self.via1(x + low.center().x, y + low.center().y)
-            self.straps.append((end_a, x + low.center().x, y + low.center().y))
-            last = x + (count - 1) * RES_PITCH
-            head = high if (count - 1) % 2 == 0 else low
-            self.via1(last + head.center().x, y + head.center().y)
-            self.straps.append((end_b, last + head.center().x, y + head.center().y))
-            top = max(top, y + high.top)
-            x = last + RES_PITCH + RES_CHAIN_GAP
-        self.extent_x = max(self.extent_x, x)
+        for index, (kind, names) in enumerate(rows):
+            if index:
+                x += ROW_GAP
+            x, row_top = self.mos_row(kind, names, x, y)
+            top = max(top, row_top)
+        tie_y = y - TIE_GAP - TIE_WIDTH
+        self.box(THICKGATEOX, -TIE_OVERHANG - WELL_MARGIN - 0.5, tie_y - WELL_MARGIN - 0.5,
+                 x + WELL_MARGIN + 0.5, top + 0.5)
         return top
 
-    # mim pair, plates reached by Metal4 stubs from below
-    def capacitor_row(self, names, y):
-        x = 0.0
-        for name in names:
-            top_net, bottom_net, w, l = CAPACITORS[name]
-            cell = self.pcell("cmim", {"w": um(w), "l": um(l)})
-            plate = db.DBox()
-            for shape in self.shapes_of(cell, METAL5):
-                plate += shape
-            margin = -plate.bottom
-            cap_y = y + TOPVIA1_M5_PAD + WIDE_SPACE + 0.4 + margin
-            self.place(cell, x + margin, cap_y)
-            plate_bottom = cap_y - margin
+    # one horizontal rppd segment, body from x to x + length over y to y + w
+    def rppd(self, length, w, x, y):
+        cell = self.pcell("rppd", {"w": um(w), "l": um(length), "b": 0})
+        trans = db.DTrans(db.DTrans.R270, db.DVector(x, y + w))
+        self.place(cell, trans)
+        heads = sorted((head.transformed(trans) for head in self.shapes_of(cell, METAL1)),
+                       key=lambda b: b.left)
+        return heads[0], heads[-1]
 
-            # bottom plate
-            bx = x + margin + w * 0.6
-            by = plate_bottom + margin / 2
-            self.square(VIA4, bx, by, VIA_SIZE)
-            self.stubs.append((bottom_net, bx, by))
+    def jumper(self, first, second):
+        self.box(METAL1, min(first.left, second.left), min(first.bottom, second.bottom),
+                 max(first.right, second.right), max(first.top, second.top))
 
-            # top plate through a TopMetal1 tab beside the plate edge
-            tx = x + margin + w * 0.2
-            ty = y + TOPVIA1_M5_PAD / 2
+    def resistor_end(self, net, head):
+        center = head.center()
+        if net in (CAPACITORS[name][1] for name in CAPACITOR_PAIR):
+            self.stack_to_metal5(center.x, center.y)
+        else:
+            self.via1(center.x, center.y)
+            self.straps.append((net, center.x, center.y))
+
+    # rppd block: straight horizontal segments in rows, chain ends led out at the sides
+    def resistor_block(self, y0):
+        counts = {name: math.ceil(RESISTORS[name][3] / RES_SEGMENT - 1e-9) for name in CHAINS}
+        width = max(RESISTORS[name][3] / counts[name] for name in CHAINS)
+        rows = len(SHORT_ROWS) + sum(counts.values())
+
+        def row_y(index):
+            return y0 + (rows - 1 - index) * RES_PITCH
+
+        for index, (arrangement, names) in enumerate(SHORT_ROWS):
+            first, second = (RESISTORS[name] for name in names)
+            if arrangement == "ends":
+                starts = (0.0, width - second[3])
+            else:
+                starts = (width / 2 - RES_PAIR_GAP / 2 - first[3],
+                          width / 2 + RES_PAIR_GAP / 2)
+            for (end_a, end_b, w, l), start, mirrored in zip((first, second), starts, (False, True)):
+                left, right = self.rppd(l, w, start, row_y(index))
+                if mirrored:
+                    left, right = right, left
+                self.resistor_end(end_a, left)
+                self.resistor_end(end_b, right)
+
+        escapes = {"left": 0, "right": 0}
+
+        def escape(net, head, side):
+            step = escapes[side]
+            escapes[side] += 1
+            if side == "left":
+                x = snap(-RES_ESCAPE - step * RES_ESCAPE_PITCH)
+                self.box(METAL1, x - M1_VIA_PAD / 2, head.bottom, head.right, head.top)
+            else:
+                x = snap(width + RES_ESCAPE + step * RES_ESCAPE_PITCH)
+                self.box(METAL1, head.left, head.bottom, x + M1_VIA_PAD / 2, head.top)
+            y = head.center().y
+            self.via1(x, y)
+            self.straps.append((net, x, y))
+
+        index = len(SHORT_ROWS)
+        for name in CHAINS:
+            end_a, end_b, w, l = RESISTORS[name]
+            count = counts[name]
+            heads = []
+            for segment in range(count):
+                heads.append(self.rppd(round(l / count, 2), w, 0.0, row_y(index + segment)))
+                if segment:
+                    side = segment % 2
+                    self.jumper(heads[-2][side], heads[-1][side])
+            escape(end_a, heads[0][0], "left")
+            last_side = count % 2
+            escape(end_b, heads[-1][last_side], "right" if last_side else "left")
+            index += count
+        return row_y(0) + w + 0.2, width
+
+    # mim pair over the rppd block, top plates tabbed up to pads on their trunks
+    def capacitor_pair(self, x_center, y0, pads):
+        widths = [CAPACITORS[name][2] for name in CAPACITOR_PAIR]
+        cells = [self.pcell("cmim", {"w": um(CAPACITORS[name][2]), "l": um(CAPACITORS[name][3])})
+                 for name in CAPACITOR_PAIR]
+        rim = -cells[0].dbbox().left
+        x = snap(x_center - (sum(widths) + 4 * rim + CAP_GAP) / 2)
+        for name, cell in zip(CAPACITOR_PAIR, cells):
+            top_net, _, w, l = CAPACITORS[name]
+            self.place(cell, db.DTrans(db.DVector(x + rim, y0 + rim)))
+            tx, ty = pads[top_net]
             self.square(METAL5, tx, ty, TOPVIA1_M5_PAD)
             self.square(TOPVIA1, tx, ty, TOPVIA1_SIZE)
-            reach = TOPVIA1_SIZE / 2 + TOPVIA1_TM1_ENCLOSURE + 0.2
-            self.box(TOPMETAL1, tx - TOPMETAL1_TAB / 2, ty - reach, tx + TOPMETAL1_TAB / 2,
-                     cap_y + TOPMETAL1_TAB)
             self.square(VIA4, tx, ty, VIA_SIZE)
-            self.stubs.append((top_net, tx, ty))
-            x += w + 2 * margin + CAP_GAP
-        self.extent_x = max(self.extent_x, x)
+            reach = TOPVIA1_SIZE / 2 + TOPVIA1_TM1_ENCLOSURE + 0.2
+            self.box(TOPMETAL1, tx - TOPMETAL1_TAB / 2, y0 + rim + l - TOPMETAL1_TAB,
+                     tx + TOPMETAL1_TAB / 2, ty + reach)
+            x += w + 2 * rim + CAP_GAP
 
-    # one channel of Metal3 lanes above each row, Metal4 trunks at the right
-    def channel(self, straps, y):
-        nets = []
-        for net, *_ in straps:
-            if net not in nets:
-                nets.append(net)
-        lanes = {}
-        cursor = y + CHANNEL_MARGIN
-        for net in nets:
-            width = LANE_WIDE if net in WIDE_NETS else LANE
-            lanes[net] = (cursor + width / 2, width)
-            cursor += width + LANE_SPACE
-        return lanes, cursor - LANE_SPACE + CHANNEL_MARGIN
+    def capacitor_windows(self, x_center, y0):
+        widths = [CAPACITORS[name][2] for name in CAPACITOR_PAIR]
+        cell = self.pcell("cmim", {"w": um(widths[0]), "l": um(CAPACITORS[CAPACITOR_PAIR[0]][3])})
+        rim = -cell.dbbox().left
+        x = x_center - (sum(widths) + 4 * rim + CAP_GAP) / 2
+        windows = {}
+        pad_y = 0.0
+        for name in CAPACITOR_PAIR:
+            top_net, _, w, l = CAPACITORS[name]
+            margin = TOPMETAL1_TAB / 2 + 0.5
+            windows[top_net] = (x + rim + margin, x + rim + w - margin)
+            pad_y = max(pad_y, y0 + l + 2 * rim + CAP_PAD_GAP + TOPVIA1_M5_PAD / 2)
+            x += w + 2 * rim + CAP_GAP
+        return windows, snap(pad_y)
 
 
 def expand(names):
@@ -391,78 +455,142 @@ def expand(names):
     return pieces
 
 
+def lane_width(net):
+    return LANE_WIDE if net in WIDE_NETS else LANE
+
+
+# block, then tiers; each followed by its channel of the given height
+def place(core, heights):
+    channels = []
+    first = len(core.straps)
+    top, block_width = core.resistor_block(0.0)
+    channels.append((top + 0.5, core.straps[first:]))
+    y = top + 0.5 + heights[0]
+    for index, rows in enumerate(TIERS, 1):
+        first = len(core.straps)
+        y += TIE_GAP + TIE_WIDTH + WELL_MARGIN + 0.5
+        top = core.tier(rows, y)
+        channels.append((top + 0.5, core.straps[first:]))
+        y = top + 0.5 + heights[index]
+    return channels, block_width
+
+
+# trunks near the middle of their straps, lanes packed left-edge first
+def route(channels, windows):
+    spread = {}
+    where = {}
+    for index, (_, straps) in enumerate(channels):
+        for net, x, _ in straps:
+            spread.setdefault(net, []).append(x)
+            where.setdefault(net, set()).add(index)
+    left = min(x for xs in spread.values() for x in xs)
+    right = max(x for xs in spread.values() for x in xs)
+
+    needed = [net for net in where if len(where[net]) > 1 or net in windows]
+    needed.sort(key=lambda n: (n not in windows, n not in WIDE_NETS, -len(spread[n]), n))
+    trunks = {}
+    for net in needed:
+        width = lane_width(net)
+        low, high = windows.get(net, (left, right))
+        xs = sorted(spread[net])
+        want = min(max(xs[len(xs) // 2], low), high)
+        for step in range(int((right - left) / TRUNK_STEP) * 2 + 2):
+            offset = (step + 1) // 2 * TRUNK_STEP * (1 if step % 2 else -1)
+            x = snap(want + offset, 0.01)
+            if not low <= x <= high:
+                continue
+            if all(abs(x - other) >= (width + other_width) / 2 + LANE_SPACE
+                   for other, other_width in trunks.values()):
+                trunks[net] = (x, width)
+                break
+        else:
+            raise SystemExit(f"no room for the trunk of {net}")
+
+    plans = []
+    for index, (_, straps) in enumerate(channels):
+        spans = {}
+        for net, x, _ in straps:
+            low, high = spans.get(net, (x, x))
+            spans[net] = (min(low, x), max(high, x))
+        for net, (x, _) in trunks.items():
+            if net in spans:
+                low, high = spans[net]
+                spans[net] = (min(low, x), max(high, x))
+        for net, (low, high) in spans.items():
+            spans[net] = (low, max(high, low + LANE_MIN_RUN))
+        tracks = []
+        assigned = {}
+        for net in sorted(spans, key=lambda n: (spans[n][0], n)):
+            width = lane_width(net)
+            for number, track in enumerate(tracks):
+                if track[0] == width and track[1] + LANE_END_GAP <= spans[net][0]:
+                    track[1] = spans[net][1]
+                    assigned[net] = number
+                    break
+            else:
+                tracks.append([width, spans[net][1]])
+                assigned[net] = len(tracks) - 1
+        centers = []
+        cursor = CHANNEL_MARGIN
+        for width, _ in tracks:
+            centers.append(cursor + width / 2)
+            cursor += width + LANE_SPACE
+        height = cursor - LANE_SPACE + CHANNEL_MARGIN
+        lanes = {net: (centers[assigned[net]], lane_width(net), spans[net]) for net in spans}
+        plans.append((lanes, height))
+    return trunks, plans
+
+
 def build(path):
-    core = Core()
-    drawn = [n for _, names in ROWS for n in names]
+    drawn = [n for _, names in SHORT_ROWS for n in names] + CHAINS
+    drawn += [n for rows in TIERS for _, names in rows for n in names]
     missing = (set(MOS) | set(RESISTORS)) - set(drawn)
     if missing:
         raise SystemExit(f"not placed: {sorted(missing)}")
 
-    channels = []
-    y = 0.0
-    for kind, names in ROWS:
-        first = len(core.straps)
-        y += TIE_GAP + TIE_WIDTH + WELL_MARGIN + 0.5
-        if kind == "r":
-            top = core.resistor_row(names, y)
-        else:
-            top = core.mos_row(kind, names, y)
-        straps = core.straps[first:]
-        if kind == "r":
-            straps = straps + [(CAPACITORS[c][i], 0, 0) for c in CAPACITOR_ROW for i in (0, 1)]
-        lanes, y = core.channel(straps, top + 0.5)
-        channels.append((lanes, core.straps[first:]))
+    # a dry run finds where every strap lands across the rows
+    dry = Core()
+    channels, block_width = place(dry, [0.0] * (len(TIERS) + 1))
+    windows, pad_y = dry.capacitor_windows(block_width / 2, -0.7)
+    trunks, plans = route(channels, windows)
 
-    core.capacitor_row(CAPACITOR_ROW, y + 1.0)
-    channels[-1][1].extend(core.stubs)
+    core = Core()
+    channels, _ = place(core, [height for _, height in plans])
+    pads = {net: (trunks[net][0], pad_y) for net in windows}
+    core.capacitor_pair(block_width / 2, -0.7, pads)
 
-    # straps and stubs into their lanes
-    spans = {}
-    for index, (lanes, straps) in enumerate(channels):
+    # straps into their lanes
+    levels = {}
+    for (bottom, straps), (lanes, _) in zip(channels, plans):
         for net, x, y_from in straps:
-            center, width = lanes[net]
-            if (net, x, y_from) in core.stubs:
-                core.box(METAL4, x - STRAP / 2, center - STRAP / 2, x + STRAP / 2, y_from + STRAP / 2)
-                core.square(VIA3, x, center, VIA_SIZE)
-            else:
-                core.box(METAL2, x - STRAP / 2, y_from - STRAP / 2, x + STRAP / 2, center + STRAP / 2)
-                core.square(VIA2, x, center, VIA_SIZE)
-            low, high = spans.get((index, net), (x, x))
-            spans[(index, net)] = (min(low, x), max(high, x))
+            center = bottom + lanes[net][0]
+            core.box(METAL2, x - STRAP / 2, y_from - STRAP / 2, x + STRAP / 2, center + STRAP / 2)
+            core.square(VIA2, x, center, VIA_SIZE)
+        for net, (offset, width, (low, high)) in lanes.items():
+            center = bottom + offset
+            core.box(METAL3, low - STRAP / 2, center - width / 2, high + STRAP / 2,
+                     center + width / 2)
+            levels.setdefault(net, []).append(center)
+            if net in trunks:
+                core.square(VIA3, trunks[net][0], center, VIA_SIZE)
 
-    # trunks for nets in more than one channel
-    seen = {}
-    for index, net in spans:
-        seen.setdefault(net, []).append(index)
-    trunk_x = core.extent_x + TRUNK_GAP
-    trunks = {}
-    for net in sorted(seen, key=lambda n: (PORTS + sorted(seen)).index(n)):
-        if len(seen[net]) < 2:
-            continue
-        width = LANE_WIDE if net in WIDE_NETS else LANE
-        trunks[net] = (trunk_x + width / 2, width)
-        trunk_x += width + LANE_SPACE
-
-    for (index, net), (low, high) in spans.items():
-        center, width = channels[index][0][net]
-        if net in trunks:
-            tx, _ = trunks[net]
-            high = tx
-            core.square(VIA3, tx, center, VIA_SIZE)
-        core.box(METAL3, low - STRAP / 2, center - width / 2, high + STRAP / 2, center + width / 2)
-
-    for net, (tx, width) in trunks.items():
-        centers = [channels[i][0][net][0] for i in seen[net]]
-        core.box(METAL4, tx - width / 2, min(centers) - STRAP / 2, tx + width / 2, max(centers) + STRAP / 2)
+    # trunks, down to the capacitor pads where a top plate hangs on them
+    for net, (x, width) in trunks.items():
+        ends = levels[net] + [pads[net][1]] if net in pads else levels[net]
+        core.box(METAL4, x - width / 2, min(ends) - STRAP / 2, x + width / 2,
+                 max(ends) + STRAP / 2)
 
     # port labels on the lowest lane of each port
     for net in PORTS:
-        index = min(seen[net])
-        center, _ = channels[index][0][net]
-        low, _ = spans[(index, net)]
-        text = db.DText(net, db.DTrans(db.DVector(low, center)))
-        core.top.shapes(core.layer(METAL3_LABEL)).insert(text)
-        core.top.shapes(core.layer(METAL3)).insert(text)
+        for (bottom, _), (lanes, _) in zip(channels, plans):
+            if net in lanes:
+                offset, _, (low, _) = lanes[net]
+                text = db.DText(net, db.DTrans(db.DVector(low, bottom + offset)))
+                core.top.shapes(core.layer(METAL3_LABEL)).insert(text)
+                core.top.shapes(core.layer(METAL3)).insert(text)
+                break
+        else:
+            raise SystemExit(f"port {net} has no lane")
 
     core.layout.write(path)
 
