@@ -174,6 +174,7 @@ RES_PITCH = 1.4
 RES_PAIR_GAP = 3.0
 RES_ESCAPE = 1.2
 RES_ESCAPE_PITCH = 0.7
+EXTBLOCK_OVERHANG = 0.2       # the rppd PCell's EXTBlock beside the body
 CAP_GAP = 3.0
 CAP_PAD_GAP = 1.0
 CHANNEL_MARGIN = 1.0
@@ -356,10 +357,10 @@ class Core:
         for index, (arrangement, names) in enumerate(SHORT_ROWS):
             first, second = (RESISTORS[name] for name in names)
             if arrangement == "ends":
-                starts = (0.0, width - second[3])
+                starts = (0.0, snap(width - second[3]))
             else:
-                starts = (width / 2 - RES_PAIR_GAP / 2 - first[3],
-                          width / 2 + RES_PAIR_GAP / 2)
+                starts = (snap(width / 2 - RES_PAIR_GAP / 2 - first[3]),
+                          snap(width / 2 + RES_PAIR_GAP / 2))
             for (end_a, end_b, w, l), start, mirrored in zip((first, second), starts, (False, True)):
                 left, right = self.rppd(l, w, start, row_y(index))
                 if mirrored:
@@ -396,17 +397,33 @@ class Core:
             last_side = count % 2
             escape(end_b, heads[-1][last_side], "right" if last_side else "left")
             index += count
-        return row_y(0) + w + 0.2, width
+        return row_y(0) + max(r[2] for r in RESISTORS.values()) + EXTBLOCK_OVERHANG, width
 
     # mim pair over the rppd block, top plates tabbed up to pads on their trunks
-    def capacitor_pair(self, x_center, y0, pads):
-        widths = [CAPACITORS[name][2] for name in CAPACITOR_PAIR]
+    def capacitor_frames(self, x_center, y0):
         cells = [self.pcell("cmim", {"w": um(CAPACITORS[name][2]), "l": um(CAPACITORS[name][3])})
                  for name in CAPACITOR_PAIR]
-        rim = -cells[0].dbbox().left
-        x = snap(x_center - (sum(widths) + 4 * rim + CAP_GAP) / 2)
-        for name, cell in zip(CAPACITOR_PAIR, cells):
-            top_net, _, w, l = CAPACITORS[name]
+        widths = [cell.dbbox().width() for cell in cells]
+        x = snap(x_center - (sum(widths) + CAP_GAP) / 2)
+        frames = []
+        for name, cell, width in zip(CAPACITOR_PAIR, cells, widths):
+            frames.append((name, cell, x, -cell.dbbox().left))
+            x += width + CAP_GAP
+        pad_y = y0 + max(cell.dbbox().height() for cell in cells) + CAP_PAD_GAP + TOPVIA1_M5_PAD / 2
+        return frames, snap(pad_y)
+
+    def capacitor_windows(self, x_center, y0):
+        frames, pad_y = self.capacitor_frames(x_center, y0)
+        margin = TOPMETAL1_TAB / 2 + 0.5
+        windows = {}
+        for name, _, x, rim in frames:
+            windows[CAPACITORS[name][0]] = (x + rim + margin, x + rim + CAPACITORS[name][2] - margin)
+        return windows, pad_y
+
+    def capacitor_pair(self, x_center, y0, pads):
+        frames, _ = self.capacitor_frames(x_center, y0)
+        for name, cell, x, rim in frames:
+            top_net, _, _, l = CAPACITORS[name]
             self.place(cell, db.DTrans(db.DVector(x + rim, y0 + rim)))
             tx, ty = pads[top_net]
             self.square(METAL5, tx, ty, TOPVIA1_M5_PAD)
@@ -415,22 +432,6 @@ class Core:
             reach = TOPVIA1_SIZE / 2 + TOPVIA1_TM1_ENCLOSURE + 0.2
             self.box(TOPMETAL1, tx - TOPMETAL1_TAB / 2, y0 + rim + l - TOPMETAL1_TAB,
                      tx + TOPMETAL1_TAB / 2, ty + reach)
-            x += w + 2 * rim + CAP_GAP
-
-    def capacitor_windows(self, x_center, y0):
-        widths = [CAPACITORS[name][2] for name in CAPACITOR_PAIR]
-        cell = self.pcell("cmim", {"w": um(widths[0]), "l": um(CAPACITORS[CAPACITOR_PAIR[0]][3])})
-        rim = -cell.dbbox().left
-        x = x_center - (sum(widths) + 4 * rim + CAP_GAP) / 2
-        windows = {}
-        pad_y = 0.0
-        for name in CAPACITOR_PAIR:
-            top_net, _, w, l = CAPACITORS[name]
-            margin = TOPMETAL1_TAB / 2 + 0.5
-            windows[top_net] = (x + rim + margin, x + rim + w - margin)
-            pad_y = max(pad_y, y0 + l + 2 * rim + CAP_PAD_GAP + TOPVIA1_M5_PAD / 2)
-            x += w + 2 * rim + CAP_GAP
-        return windows, snap(pad_y)
 
 
 def expand(names):
@@ -551,13 +552,13 @@ def build(path):
     # a dry run finds where every strap lands across the rows
     dry = Core()
     channels, block_width = place(dry, [0.0] * (len(TIERS) + 1))
-    windows, pad_y = dry.capacitor_windows(block_width / 2, -0.7)
+    windows, pad_y = dry.capacitor_windows(block_width / 2, -EXTBLOCK_OVERHANG)
     trunks, plans = route(channels, windows)
 
     core = Core()
     channels, _ = place(core, [height for _, height in plans])
     pads = {net: (trunks[net][0], pad_y) for net in windows}
-    core.capacitor_pair(block_width / 2, -0.7, pads)
+    core.capacitor_pair(block_width / 2, -EXTBLOCK_OVERHANG, pads)
 
     # straps into their lanes
     levels = {}

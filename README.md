@@ -32,16 +32,16 @@ Every block is transistors and kit passives (rppd, cap_cmim). The core is drawn,
 
 ## Layout
 
-layout/wd_core.py draws wd_core as one cell from the kit's PCells and writes its GDS (`make layout`, build/gds/wd_core.gds, never committed). The devices are placed in rows, each NMOS row above a ptap strip and each PMOS group in its own NWell above an ntap strip. Every terminal is strapped on Metal2 to a Metal3 lane of its net in the channel above its row, and nets that reach more than one channel join on Metal4 trunks at the right. The two MIM capacitors sit side by side at the top.
+layout/wd_core.py draws wd_core as one cell from the kit's PCells and writes its GDS (`make layout`, build/gds/wd_core.gds, never committed). The transistors are placed in rows that stand side by side in four tiers, each NMOS row above a ptap strip and each PMOS group in its own NWell above an ntap strip. The rppd resistors fill one block of horizontal segments below the tiers, and the two MIM capacitors sit side by side over that block. Every terminal is strapped on Metal2 to a Metal3 lane of its net in the channel above its tier or above the block. Lanes of different nets share a track where they do not overlap. Nets that reach more than one channel join on Metal4 trunks, which run over the devices near the middle of their straps. Each top plate is tabbed up on TopMetal1 to the trunk of its net, and each bottom plate is reached by a via stack from the end of its nulling resistor (xrzp or xrzn) underneath.
 
 | Structure | Arrangement |
 |---|---|
-| input pair | 2 x 4 common centroid of 6u/2u units, one dummy at each end of both rows |
+| input pair | 2 x 4 common centroid of 6u/2u units, one dummy at each end of both rows, the rows one above the other at the left of the second and third tiers |
 | fold sinks xmn3, xmn4 and top mirror xmp3, xmp4 | ABBA halves |
 | D1 and MPout, D3 and MNout | the diode among the ten output units |
 | D2 and the floating PMOS | D2 halves on both sides, each in a well of its own bulk |
 | D4 and the floating NMOS | ABBA halves |
-| rppd | straight segments in series, at most 150 um each |
+| rppd | horizontal straight segments in series, at most 110 um each, with xrm3 and xrm4 side by side in one row |
 
 signoff/wd_core.toml checks DRC, LVS and the phase margin of the extracted core alone. doc/wd_core_layout.png is generated from the GDS by `python3 layout/picture.py build/gds/wd_core.gds doc/wd_core_layout.png`.
 
