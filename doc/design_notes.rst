@@ -85,3 +85,12 @@ A chain of long PMOS devices in the kit's model
 -----------------------------------------------
 
 With their gates at vss, the inner nodes of a chain of four 0.4/130 um PMOS devices fell to -9.7 V while vdd passed 0.7 to 0.86 V on a 10 us supply ramp at ss_3v0_m40c, and the run stopped. Those nodes touch only p+ to NWell junctions, so nothing holds them above vss. In an isolated deck the chain did this from L of 30 um up, but not at 10 um, and the non-quasi-static mode did not help. A single long device, whose bottom node sits on an NMOS junction, dips only to about -0.5 V on the same ramp, so the sense pull-up is one device. The earlier time step failure on the supply ramp in mismatch sample 2 of iq may have had the same cause. That was not tested.
+
+Compact core drawing and the loop sweep
+---------------------------------------
+
+The compact drawing on this branch (four tiers of rows side by side, the rppd chains in horizontal 110 um segments under the MIM pair, 17,643 um2) is DRC and LVS clean, and signoff/wd_core.toml passes. In the amplifier's run, phase_margin_mismatch got no value in 4 of its 90 samples (tt sample 6, ss sample 4, ff samples 2 and 4). From a few kHz up, the loop gain of those samples jumps by tens of dB from point to point, so the 0 dB crossing is found 11 to 43 times.
+
+Magic extracts the body of every rppd segment as a node of its own, which the extraction ties to ground through 1e15 Ohm. At the sweep's first point of 10 mHz, such a node's admittance is about 1e-15 S, below ngspice's default absolute pivot threshold (pivtol, 1e-13), and the pivot order chosen there is reused up the sweep. In a scratch copy of a failing run, either a lower pivtol (1e-22) or ties of 1e9 Ohm gave a clean curve with one crossing. One sample (seed 11 of a bent-chain variant) also lost its operating point, which fell to a transient op on a false solution. That matches what was seen earlier with 40 um segments.
+
+Over seeds 1 to 60 of the loop bench at tt_3v3_27c with 20 pF, every drawing variant tried failed 1 to 8 samples. These were the horizontal segments at 110 and 150 um, chain gaps of 3 to 8 um, a bent device a chain (6 bodies), two-segment short resistors, the whole drawing turned 90 degrees, and the main branch's rppd row as a column beside the tiers. The main branch's own netlist failed none of 180 seeds, and none after its instance or capacitor lines were shuffled. Shuffling the capacitor lines of a compact netlist changed which samples failed but not how many. The cause of the main drawing's robustness was not found.
