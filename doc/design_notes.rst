@@ -104,7 +104,14 @@ With their gates at vss, the inner nodes of a chain of four 0.4/130 um PMOS devi
 Short rppd segments in the drawn core
 -------------------------------------
 
-The first drawing cut the long rppd resistors (the cascode bias drops of 1500 and 1650 um, the degeneration and the nulling resistors) into straight 40 um segments in series. On the extracted core, 3 of 30 offset mismatch samples stopped on a false operating point, with offsets up to 25.7 mV and a sigma of 6.25 mV against 1.63 mV on the schematic. Each inner node of a chain adds an unknown that only two resistors hold. The segments are now up to 150 um long, and the sigma over 30 samples is 1.43 mV in signoff run. A bent rppd PCell would have no inner nodes, but Magic extracts it about 3 % longer than its l (1543.5 against 1500 um), and LVS refuses it.
+The first drawing cut the long rppd resistors (the cascode bias drops of 1500 and 1650 um, the degeneration and the nulling resistors) into straight 40 um segments in series. On the extracted core, 3 of 30 offset mismatch samples stopped on a false operating point, with offsets up to 25.7 mV and a sigma of 6.25 mV against 1.63 mV on the schematic. Each inner node of a chain adds an unknown that only two resistors hold. Segments of up to 150 um cleared it in the first drawing, with a sigma over 30 samples of 1.43 mV. The compact drawing below uses 110 um segments. A bent rppd PCell would have no inner nodes, but Magic extracts it about 3 % longer than its l (1543.5 against 1500 um), and LVS refuses it.
+
+Compact core drawing and the loop sweep
+---------------------------------------
+
+The first drawing placed every row under the last and the rppd chains in a row of their own, 138 x 370 um (51,055 um2). The compact drawing stands the rows side by side in four tiers and folds the rppd chains into horizontal 110 um segments under the MIM pair, 119 x 148 um (17,643 um2). It is DRC and LVS clean, but in the amplifier's run phase_margin_mismatch got no value in 4 of its 90 samples, because from a few kHz up the loop gain of those samples jumped by tens of dB from point to point and crossed 0 dB 11 to 43 times.
+
+Magic extracts the body of every rppd segment as a node of its own, tied to ground through 1e15 Ohm. At the sweep's first point of 10 mHz, such a node's admittance is about 1e-15 S, below ngspice's default absolute pivot threshold (pivtol, 1e-13), and the pivot order chosen there is reused up the sweep. Eleven drawing variants (segments of 110 and 150 um, chain gaps of 3 to 8 um, bent chains, the drawing turned 90 degrees) each failed 1 to 8 of 60 samples at tt_3v3_27c, while the first drawing failed none of 240, for reasons not found. So the fault lies in the solver's pivot order, not in the drawing. The configuration's simulator options now carry pivtol=1e-20, and the loop bench at 20 pF with 30 samples at each corner then gave 90 values of 90 on the compact drawing (70.1 deg at worst), with the nominal margins unchanged.
 
 Records
 =======
