@@ -14,6 +14,9 @@ cinject inn stimulus 1
 vstimulus stimulus 0 dc 0 ac 1
 
 .nodeset v(xdut.ib)=0.7
+* the extracted rppd bodies hang on 1e15 ohm, below the default pivot
+* threshold at 10 mhz, and the pivot order chosen there is kept up the sweep
+.options pivtol=1e-20
 .control
 set num_threads=1
 ac dec 40 10m 100meg
