@@ -1,4 +1,5 @@
 whisper_drive headroom of every signal-path device, schematic only
+* written by records/headroom.py, edit that script and run it again
 .include ../ip/whisper_drive.spice
 
 vsupply supply 0 {vdd}
@@ -34,8 +35,7 @@ save v(out) v(vdd) v(xdut.xcore.a) v(xdut.xcore.b) v(xdut.xcore.lb)
 + @n.xdut.xcore.xout.xmnout.nsg13_hv_nmos[vds] @n.xdut.xcore.xout.xmnout.nsg13_hv_nmos[vdss]
 dc iload -100u 100u 5u
 
-* sweep points 0, 20 and 40 are -100, 0 and +100 uA
-* output device current and class-ab loop vds at rest
+* output device current and class-ab loop vds at rest, the sweep's point 20
 let iout = @n.xdut.xcore.xout.xmpout.nsg13_hv_pmos[ids]
 let output_device_ua = 1e6*abs(iout[20])
 echo "output_device_ua = $&output_device_ua"
@@ -60,7 +60,7 @@ let lb_minus_b = v(xdut.xcore.lb)-v(xdut.xcore.b)
 let lb_minus_b_mv = 1000*lb_minus_b[20]
 echo "lb_minus_b_mv = $&lb_minus_b_mv"
 
-* vds - vdsat of each signal-path device while sinking, at rest and while sourcing
+* vds - vdsat of each device while sinking 100 uA, at rest and while sourcing 100 uA
 let m1a = abs(@n.xdut.xcore.xfc.xm1a.nsg13_hv_pmos[vds])-abs(@n.xdut.xcore.xfc.xm1a.nsg13_hv_pmos[vdss])
 let m1a_sink_v = m1a[0]
 echo "margin_m1a_sink_v = $&m1a_sink_v"

@@ -123,7 +123,92 @@ Crossings of the ranges
 
 ``make crossings`` runs startup (1 us ramp), drive, headroom (schematic), loop at 2 and 20 pF, and iq at each crossing and writes build/records/crossings/table.md. The crossings of passives against transistors use two corners of records/records.toml, which CI does not run. Every block works at every crossing. The supply current is judged at 3.3 V, 27 C and typical process only, and it reads 16.6 uA at tt and 125 C and 18.3 uA at ff, 3.0 V and 125 C, where the reference current has grown with absolute temperature.
 
-CROSSINGS
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Start-up (us)
+     - Sense (uA)
+     - Gain (dB)
+     - Margin 2 / 20 pF (deg)
+     - Largest shift (mV)
+     - Least vds - vdsat at rest / driving (mV)
+     - lb - b (mV)
+     - Supply (uA)
+   * - ss, 3.0 V, -40 C
+     - 5.0
+     - 0.038
+     - 134.6
+     - 86.9 / 75.5
+     - 0.023
+     - 53 / 53
+     - -4.7
+     - 9.34
+   * - ff, 3.0 V, 125 C
+     - 3.7
+     - 0.027
+     - 128.0
+     - 85.2 / 71.6
+     - 0.037
+     - 58 / -27
+     - -5.3
+     - 18.35
+   * - tt, 3.3 V, 125 C
+     - 4.8
+     - 0.032
+     - 139.4
+     - 86.0 / 73.7
+     - 0.023
+     - 85 / 18
+     - -5.4
+     - 16.62
+   * - ss, 3.0 V, 125 C
+     - 5.5
+     - 0.024
+     - 132.3
+     - 86.4 / 75.0
+     - 0.030
+     - 82 / 67
+     - -5.7
+     - 14.73
+   * - ff, 3.6 V, -40 C
+     - 4.5
+     - 0.066
+     - 131.9
+     - 86.1 / 73.0
+     - 0.010
+     - 60 / 60
+     - -3.9
+     - 12.47
+   * - ss, 3.6 V, -40 C
+     - 6.2
+     - 0.058
+     - 149.5
+     - 87.3 / 76.4
+     - 0.016
+     - 59 / 59
+     - -4.3
+     - 9.88
+   * - ss, 3.0 V, -40 C, bcs passives
+     - 4.1
+     - 0.038
+     - 133.0
+     - 85.4 / 71.6
+     - 0.026
+     - 50 / 49
+     - -5.3
+     - 11.54
+   * - ff, 3.6 V, 125 C, wcs passives
+     - 5.1
+     - 0.041
+     - 117.9
+     - 87.0 / 75.9
+     - 0.057
+     - 45 / -34
+     - -4.5
+     - 15.47
+
+The shift is the larger of the two drive shifts, the vds - vdsat the least over every signal-path device (headroom bench, schematic), and the supply current is from iq, all on the extracted core but the headroom.
 
 Tenfold tolerances on the THD bench
 -----------------------------------
@@ -133,7 +218,7 @@ Tenfold tolerances on the THD bench
 Mismatch, 100 samples
 ---------------------
 
-``make mismatch`` ran 100 samples at tt_3v3_27c. On the schematic, the offset sigma is 1.54 mV, with samples from -3.63 to 4.21 mV. The supply current on the repaired schematic (before the core was drawn) has a mean of 13.16 uA, a sigma of 0.47 uA and a worst sample of 14.68 uA, against the 16 uA limit.
+``make mismatch`` ran 100 samples at tt_3v3_27c. On the schematic, the offset sigma is 1.54 mV, with samples from -3.63 to 4.21 mV. With the core extracted, the supply current has a sigma of 0.45 uA and samples from 12.00 to 14.18 uA, against the 16 uA limit (13.12 uA without mismatch). The 30-sample offset_sigma row reads 1.76 mV on the extracted core in signoff run. Over 200 further seeds the first and the compact drawing gave 1.53 and 1.55 mV, so the 30-sample figure moves this much with the instance order of the netlist alone.
 
 Large loads
 -----------
@@ -148,27 +233,58 @@ Large loads
      - ss_3v0_m40c (deg)
      - ff_3v6_125c (deg)
    * - 50 pF
-     - 58.6, 55.9
-     - 60.5, 57.1
-     - 55.9, 52.5
+     - 59.3, 57.5
+     - 61.1, 58.8
+     - 56.6, 55.3
    * - 100 pF
-     - 45.1, 42.6
-     - 46.9, 43.7
-     - 42.6, 34.8
+     - 45.7, 44.0
+     - 47.5, 45.2
+     - 43.2, 42.0
    * - 200 pF
-     - 33.1, 31.1
-     - 34.6, 32.0
-     - 31.1, 29.7
+     - 33.6, 32.3
+     - 35.1, 33.2
+     - 31.6, 30.7
    * - 500 pF
-     - 21.4, 20.1
-     - 22.4, 20.6
-     - 20.0, 19.0
+     - 21.7, 20.8
+     - 22.7, 21.5
+     - 20.3, 19.7
 
-The margin holds 50 deg to 50 pF at every corner and in every sample. It holds 45 deg to 100 pF at tt_3v3_27c and ss_3v0_m40c nominally, but not at ff_3v6_125c.
+The margin holds 50 deg to 50 pF at every corner and in every sample. It holds 45 deg to 100 pF at tt_3v3_27c and ss_3v0_m40c nominally and at ss_3v0_m40c in every sample, but not at ff_3v6_125c.
 
 Layout rules
 ------------
 
 ``make rules`` measures the drawn core with layout/rules.py. The kit's DRC deck, which signoff runs, judges the same rules, but it passes an N+ strip whose near end touches a tie region however far its other end lies (LU.b), and it misses the space between two wide lines, because the wide line's own edge shields its check (M1.e, Mn.e, Mn.f, TM2.bR). Both were shown on small test layouts run through the deck alone. The script measures the real figures.
 
-RULES
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Drawn core
+     - Limit
+   * - farthest N+ outside NWell from a substrate tie (LU.b)
+     - 14.15 um
+     - at most 20 um
+   * - space beside a Metal1 line wider than 0.3 um, run above 1 um
+     - 0.94 um
+     - at least 0.22 um
+   * - the same on Metal2
+     - no such space under 1.2 um
+     - at least 0.24 um
+   * - the same on Metal3
+     - 0.40 um
+     - at least 0.24 um
+   * - the same on Metal4
+     - 0.51 um
+     - at least 0.24 um
+   * - the same on Metal5
+     - no such space under 1.2 um
+     - at least 0.24 um
+   * - space beside a Metal5 line wider than 10 um, run above 10 um
+     - 3.00 um
+     - at least 0.6 um
+   * - Metal2 to Metal4 lines wider than 10 um, TopMetal2 lines wider than 5 um
+     - none drawn
+     - 
+
+The kit's own deck in signoff's run of signoff/wd_core.toml reports no DRC error.

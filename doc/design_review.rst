@@ -16,7 +16,7 @@ The plan was reviewed before design work by working concrete cases through it. R
      - The class-AB loops ignore the drain voltages of their devices and the mismatch of small units, so Iq_out and the supply current rise past the budget in most mismatch samples.
      - serious
      - Loop devices have L of 1 um or more (2 um for the floating pair, D2 and D4), D1 and D3 are 8 um2 units of their output devices, and the stack ratios are set from a typical operating point at out = 1.2 V.
-     - The headroom bench prints the output device current (4.87 uA at tt) and each loop device's Vds on the schematic, since the extracted core renames its devices. supply_current is 13.12 uA and the worst of 10 mismatch samples 14.03 uA in signoff run. make mismatch gave a worst of 14.68 uA over 100 samples (sigma 0.47 uA) on the repaired schematic.
+     - The headroom bench prints the output device current (4.87 uA at tt) and each loop device's Vds on the schematic, since the extracted core renames its devices. supply_current is 13.12 uA and the worst of 10 mismatch samples 13.49 uA in signoff run. make mismatch gave a worst of 14.18 uA over 100 samples (sigma 0.45 uA) with the core extracted.
    * - R2
      - The model divides every harmonic by the loop gain at the fundamental, so its THD is 10 dB optimistic.
      - serious
@@ -36,17 +36,17 @@ The plan was reviewed before design work by working concrete cases through it. R
      - A phase margin printed in the wrong frame reads 253 deg, and a function error taken as the largest signed value hides a -45 mV step.
      - serious
      - The margin is 180 deg plus the phase of A = -v(out)/v(inn), unwrapped from 10 mHz, at exactly one 0 dB crossing, and lies between 0 and 180 deg. error_mv is the largest magnitude.
-     - pytest on two-pole responses with 30 and 70 deg of margin, on a two-pole ngspice circuit, on two crossings and on a negative margin, and settled errors of opposite sign in both orders. phase_margin is 74.8 deg at worst in signoff run.
+     - pytest on two-pole responses with 30 and 70 deg of margin, on a two-pole ngspice circuit, on two crossings and on a negative margin, and settled errors of opposite sign in both orders. phase_margin is 72.1 deg at worst in signoff run.
    * - R6
      - The beta-multiplier resistor was sized without body effect, so the reference current came out 28 % low.
      - minor
      - The NMOS bulks are on the substrate, the pair units are 40 um2, and the resistor (about 123 kOhm of rppd) was set from a typical run for 0.5 uA.
-     - iref_ua from the startup bench is 0.503 uA at tt, 0.360 uA at ss and 0.727 uA at ff in signoff run, each within its window. Slew at ss_3v0_m40c is 0.134 V/us.
+     - iref_ua from the startup bench is 0.503 uA at tt, 0.360 uA at ss and 0.727 uA at ff in signoff run, each within its window. Slew at ss_3v0_m40c is 0.135 V/us.
    * - R7
      - The fold sinks' share of the offset did not fit the fold-node headroom.
      - minor
      - The sinks are 368 um2 each (52.6/7 um) without degeneration, and the weak-inversion top mirror is 144 um2 a side with 20 mV of rppd degeneration.
-     - offset_sigma is 1.43 mV over 30 samples in signoff run, and make mismatch gave 1.54 mV over 100 samples on the schematic. The model's per-device offset shares are still to come.
+     - offset_sigma is 1.76 mV over 30 samples in signoff run, and make mismatch gave 1.54 mV over 100 samples on the schematic. The model's per-device offset shares are still to come.
    * - R8
      - The top mirror and its cascode must fit within Vsg of the PMOS output device, which falls to about 0.5 V at ff_3v6_125c.
      - minor
@@ -56,7 +56,7 @@ The plan was reviewed before design work by working concrete cases through it. R
      - With en low the floating pair's gate lines are held only by their own diodes, so microamps flow from vdd through a, the pair and b, while disabled_ua gates nothing.
      - serious
      - wd_fc clamps iabp to vdd and iabn to vss when disabled, and the function bench gives no error_mv unless disabled_ua, averaged from 45 to 55 us after en falls, is below 0.1 uA.
-     - pytest of the disabled-current gate, and the configuration's own row disabled_current at every corner. disabled_ua is 0.58 nA at tt, 0.53 nA at ss and 7.0 nA at ff in signoff run. The circuit without the clamps was not measured, because its function run at ss_3v0_m40c aborted on a time step error at the enable edge.
+     - pytest of the disabled-current gate, and the configuration's own row disabled_current at every corner. disabled_ua is 4.7 nA at tt, 3.1 nA at ss and 13.3 nA at ff in signoff run, higher than the 0.58, 0.53 and 7.0 nA before the start-up pull-up was redrawn, because that pull-up recharges its bottom node for some 100 us after en falls (see F3). The circuit without the clamps was not measured, because its function run at ss_3v0_m40c aborted on a time step error at the enable edge.
    * - C2
      - The model's THD error has no defined sign and its row has only an upper limit, so a model 18 dB optimistic passes.
      - serious
@@ -71,7 +71,7 @@ The plan was reviewed before design work by working concrete cases through it. R
      - The top mirror xmp3, xmp4 (4/4 um) ran in strong inversion, so the cascode xmp6 left saturation at 125 C in every process (gain 86 dB and THD -59.3 dBc at ff_3v6_125c).
      - serious
      - The mirror is 48/3 um and the cascodes 24/1 um, in weak inversion, with 20 mV of degeneration. vcp and vcn come from replicas of their cascodes, lifted off the rail by 0.25 uA in about 0.8 MOhm of rppd, which is proportional to absolute temperature like the vdsat it covers.
-     - Gain 120.8 dB and THD -77.6 dBc at ff_3v6_125c in signoff run. make crossings: gain 139.3 dB at tt and 132.2 dB at ss moved to 125 C, 128.0 dB at ff and 3.0 V. The misses of the 50 mV target while driving at 125 C are listed in doc/design_notes.rst.
+     - Gain 120.8 dB and THD -77.7 dBc at ff_3v6_125c in signoff run. make crossings: gain 139.4 dB at tt and 132.3 dB at ss moved to 125 C, 128.0 dB at ff and 3.0 V. The misses of the 50 mV target while driving at 125 C are listed in doc/design_notes.rst.
    * - F3
      - The startup bench gated xmst, which is off by construction once the reference runs, and the sense chain drew 0.103 and 0.117 uA at 3.6 V and -40 C (ss and ff).
      - serious
@@ -86,7 +86,7 @@ The plan was reviewed before design work by working concrete cases through it. R
      - The phase margin is 47 deg at 100 pF and under 20 deg at 1 nF, and no largest load was stated.
      - minor
      - The datasheet, still to come, states the largest load for 50 and 45 deg.
-     - loop at 50, 100, 200 and 500 pF at the three corners with 10 mismatch samples (``signoff sim ... loop --at cload=50p,100p,200p,500p``), recorded in doc/design_notes.rst: 50 deg holds to 50 pF at every corner, 45 deg to 100 pF at tt and ss.
+     - loop at 50, 100, 200 and 500 pF at the three corners with 10 mismatch samples (``signoff sim ... loop --at cload=50p,100p,200p,500p``), recorded in doc/design_notes.rst: 50 deg holds to 50 pF at every corner and in every sample, 45 deg to 100 pF at tt and ss nominally.
    * - F6
      - A plain operating point of the disabled circuit did not converge, because fl, fr, tail, dm3, dm4 and lb floated.
      - minor
@@ -96,4 +96,4 @@ The plan was reviewed before design work by working concrete cases through it. R
      - A second enable stopped ngspice with "timestep too small" at tt_3v3_27c and ss_3v0_m40c. The channel charge of the old sense chain pulled its floating inner node to -13.7 V on the enable edge.
      - serious
      - The sense pull-up stays charged to vdd while disabled, and the core's floating nodes are clamped (see F3 and F6).
-     - The project's own row reenable (benches/reenable.sp, en low for 100 us, then high): 4.6, 7.9 and 2.6 us at the three corners in signoff run, against the 100 us start-up limit.
+     - The project's own row reenable (benches/reenable.sp, en low for 100 us, then high): 4.1, 7.1 and 2.3 us at the three corners in signoff run, against the 100 us start-up limit.

@@ -43,7 +43,7 @@ layout/wd_core.py draws wd_core as one cell from the kit's PCells and writes its
 | D4 and the floating NMOS | ABBA halves |
 | rppd | horizontal straight segments in series, at most 110 um each, with xrm3 and xrm4 side by side in one row |
 
-signoff/wd_core.toml checks DRC, LVS and the phase margin of the extracted core alone. doc/wd_core_layout.png is generated from the GDS by `python3 layout/picture.py build/gds/wd_core.gds doc/wd_core_layout.png`.
+signoff/wd_core.toml checks DRC, LVS and the phase margin of the extracted core alone. `make rules` measures two of the kit's rules on the drawing with layout/rules.py: the farthest N+ outside NWell lies 14.15 um from a substrate tie (LU.b, at most 20 um), and the least space beside a wide line over its run is 0.94 um on Metal1, 0.40 um on Metal3 and 0.51 um on Metal4 (at least 0.22 and 0.24 um), and 3.0 um beside the Metal5 lines wider than 10 um (at least 0.6 um). doc/design_notes.rst lists every figure. doc/wd_core_layout.png is generated from the GDS by `python3 layout/picture.py build/gds/wd_core.gds doc/wd_core_layout.png`.
 
 ## Pins
 
@@ -62,19 +62,37 @@ The figures below come from one run of `signoff run signoff/whisper_drive.toml`,
 
 | Row | Limit | tt_3v3_27c | ss_3v0_m40c | ff_3v6_125c |
 |---|---|---|---|---|
-TABLE
+| supply current (uA) | at most 16 | 13.12 |  |  |
+| supply current, worst of 10 mismatch samples (uA) | at most 16 | 13.49 |  |  |
+| open-loop gain, 10 pF (dB) | at least 80 | 138.8 | 134.6 | 120.8 |
+| phase margin, worst of 2 to 20 pF (deg) | at least 50 | 74.2 | 75.5 | 72.1 |
+| phase margin at 20 pF, worst of 10 mismatch samples (deg), own row | at least 50 | 72.8 | 73.7 | 71.1 |
+| output shift sourcing 100 uA (mV) | at most 20 | 0.008 | 0.004 | 0.055 |
+| output shift sinking 100 uA (mV) | at most 20 | 0.020 | 0.023 | 0.042 |
+| output shift sourcing 100 uA, worst of 10 mismatch samples (mV), own row | at most 20 | 0.009 | 0.005 | 0.060 |
+| output shift sinking 100 uA, worst of 10 mismatch samples (mV), own row | at most 20 | 0.025 | 0.030 | 0.045 |
+| rising slew (V/us) | at least 0.1 | 0.206 | 0.135 | 0.326 |
+| falling slew (V/us) | at least 0.1 | 0.206 | 0.135 | 0.325 |
+| THD, 1 kHz, 1 Vpp (dBc) | at most -55 | -74.5 | -71.6 | -77.7 |
+| function, largest settled error (mV) | at most 20 | 0.007 | 0.003 | 0.073 |
+| start-up settle after a 1 us ramp (us) | at most 100 | 4.6 | 5.0 | 3.9 |
+| start-up settle after a 1 ms ramp (us) | at most 100 | 0.0 | 0.0 | 0.0 |
+| settle after a second enable (us), own row | at most 100 | 4.1 | 7.1 | 2.3 |
+| disabled supply current (nA), own row | at most 100 | 4.7 | 3.1 | 13.3 |
+| offset sigma, 30 mismatch samples (mV), stretch | at most 2 | 1.76 |  |  |
+| THD at typical (dBc), stretch | at most -65 | -74.5 |  |  |
 
-The drawn core alone, from `signoff run signoff/wd_core.toml` (kind analog), with DRC and LVS clean:
+The drawn core alone, from `signoff run signoff/wd_core.toml` (kind analog), which reports DRC and LVS clean and a cell area of 17,643 um2 (119 x 148 um):
 
 | Row | Limit | tt_3v3_27c | ss_3v0_m40c | ff_3v6_125c |
 |---|---|---|---|---|
-CORE
+| phase margin of the core alone at 20 pF, ib fed 0.5 uA (deg) | at least 50 | 74.2 | 76.7 | 71.4 |
 
 The model of the amplifier's errors and its agreement row are not built yet. signoff/pending lists every open item with its reason, and CI prints it.
 
 ## Records
 
-Runs too long for CI or outside its corners are make targets, and doc/design_notes.rst records their results with the commit they ran on.
+Runs too long for CI or outside its corners are make targets, and doc/design_notes.rst records their results. The headroom bench, benches/headroom.sp, probes devices by name and so runs on the schematic only; records/headroom.py writes it.
 
 | Target | Runs |
 |---|---|
@@ -101,7 +119,7 @@ One bench at one corner while designing:
 
 The project needs ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Python 3 with numpy, scipy and pytest for the measurements, the klayout Python package (and psutil, which the kit's PCell library imports) for the layout, and signoff, the sign-off command installed on the machine (`signoff help`). signoff runs the benches at every corner and holds each figure to the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. Until the open items are built, the run ends in SIGNOFF OPEN.
 
-.ci/run runs `make test`, which makes the virtual environment build/venv with those packages on first use, and prints signoff/pending. CIRUN
+.ci/run runs `make test`, which makes the virtual environment build/venv with those packages on first use, and prints signoff/pending. The whole of `make test` took 3 minutes on 8 cores.
 
 ## Documents
 
