@@ -213,7 +213,7 @@ The shift is the larger of the two drive shifts, the vds - vdsat the least over 
 Tenfold tolerances on the THD bench
 -----------------------------------
 
-``make thd_fine`` ran the thd bench as it stands (maxstep 0.2 us, reltol 1e-5) and a copy with maxstep 0.02 us and reltol 1e-6 at the three corners, on the repaired schematic before the core was drawn. THD was -74.816, -71.874 and -77.902 dBc at tt_3v3_27c, ss_3v0_m40c and ff_3v6_125c in both runs, so the change is under 0.001 dB. The floor on the linear RC node was -209 to -231 dBc.
+``make thd_fine`` ran the thd bench as it stands (maxstep 0.2 us, reltol 1e-5) and a copy with maxstep 0.02 us and reltol 1e-6 at the three corners, on the extracted core. THD was -74.513, -71.556 and -77.654 dBc at tt_3v3_27c, ss_3v0_m40c and ff_3v6_125c in both runs, so the change is under 0.001 dB, as it was on the repaired schematic before the core was drawn. The floor on the linear RC node was -209 to -231 dBc.
 
 Mismatch, 100 samples
 ---------------------
