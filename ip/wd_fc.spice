@@ -41,7 +41,7 @@ xm2c fl inn tail tail sg13_hv_pmos w=6u l=2u ng=1
 xm2d fl inn tail tail sg13_hv_pmos w=6u l=2u ng=1
 
 * fold sinks
-* 4.7 nmos units for 2.3 uA at the 0.2 V fold node, 188 um2 cuts their offset
+* 4.7 nmos units for 2.3 uA at the 0.2 V fold node, 368 um2 cuts their offset
 * share, w/l of 7.5 keeps vdsat near 0.13 V
 xmn3 fl ib vss vss sg13_hv_nmos w=52.6u l=7u ng=4
 xmn4 fr ib vss vss sg13_hv_nmos w=52.6u l=7u ng=4
