@@ -15,7 +15,7 @@ xmabnr la iabn lb vss sg13_hv_nmos w=4u l=2u ng=1
 * pmos loop
 * one 8 um2 unit of the pmos output device
 xd1 abp1 abp1 vdd vdd sg13_hv_pmos w=8u l=1u ng=1
-* 0.8 of the floating pmos, which carries 0.68 uA at rest, set from the operating point
+* 0.8 of the floating pmos, which carries 0.68 uA at rest at 27 C, set from the operating point
 xd2 iabp iabp abp1 abp1 sg13_hv_pmos w=4u l=2u ng=1
 
 * nmos loop

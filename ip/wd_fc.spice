@@ -15,7 +15,7 @@ xmpb vbp vbp vdd vdd sg13_hv_pmos w=2u l=4u ng=1
 * half a pmos unit, 0.25 uA
 xmpcn vcn vbp vdd vdd sg13_hv_pmos w=1u l=4u ng=1
 * replica of the nmos cascodes at their current density, lifted by 0.25 uA
-* in 0.8 mohm, which sets the fold nodes near 0.2 V. the drop is ib times an
+* in 0.8 mohm, which sets the fold nodes near 0.2 V at 27 C. the drop is ib times an
 * rppd ratio, so it is ptat like the vdsat it must cover
 xmncb vcn vcn scn vss sg13_hv_nmos w=1.6u l=1u ng=1
 xrcb scn vss vss rppd w=0.5u l=1500u b=0
@@ -42,7 +42,7 @@ xm2d fl inn tail tail sg13_hv_pmos w=6u l=2u ng=1
 
 * fold sinks
 * 4.7 nmos units for 2.3 uA at the 0.2 V fold node, 368 um2 cuts their offset
-* share, w/l of 7.5 keeps vdsat near 0.13 V
+* share, w/l of 7.5 keeps vdsat near 0.13 V at 27 C and 0.17 V at 125 C fast
 xmn3 fl ib vss vss sg13_hv_nmos w=52.6u l=7u ng=4
 xmn4 fr ib vss vss sg13_hv_nmos w=52.6u l=7u ng=4
 
@@ -54,8 +54,8 @@ xmn6 b vcn fr vss sg13_hv_nmos w=8u l=1u ng=2
 * 15 kohm degeneration, 20 mV at 1.25 uA, takes a quarter off the mirror's offset share
 xrm3 vdd sm3 vss rppd w=0.5u l=30u b=0
 xrm4 vdd sm4 vss rppd w=0.5u l=30u b=0
-* weak inversion, since the mirror and its cascode must fit under the vsg of
-* the output device, 0.49 V at 125 C fast
+* weak inversion at 27 C and moderate at 125 C, since the mirror and its
+* cascode must fit under the vsg of the output device, 0.49 V at 125 C fast
 xmp3 dm3 la sm3 vdd sg13_hv_pmos w=48u l=3u ng=4
 xmp4 dm4 la sm4 vdd sg13_hv_pmos w=48u l=3u ng=4
 
