@@ -54,8 +54,11 @@ for crossing in "${crossings[@]}"; do
                 | grep -E '^[a-z0-9_]+ *= *[-+0-9.eE]+ *$' | sed 's/ *= */=/' | paste -sd' ' || true)
             if [ -n "$figures" ]; then
                 echo "| $name | $bench $(basename "$run") | $figures |" >> "$table"
-                found=1
+            else
+                echo "| $name | $bench $(basename "$run") | no figures, see $log |" >> "$table"
+                status=1
             fi
+            found=1
         done
         if [ "$found" = 0 ]; then
             echo "| $name | $bench $corner | no figures, see $log |" >> "$table"
