@@ -11,7 +11,7 @@ xdut vdd 0 vdd inp out out whisper_drive
 
 .control
 set num_threads=1
-save v(out) v(inp) i(vsupply) v(vdd) v(xdut.xcore.a) v(xdut.xcore.b) v(xdut.xcore.iabp) v(xdut.xcore.iabn)
+save v(out) v(inp) i(vsupply) v(vdd) v(xdut.xcore.a) v(xdut.xcore.b)
 tran 0.1u 200u
 set wr_singlescale
 set wr_vecnames
@@ -20,7 +20,7 @@ let vinp = v(inp)
 let isupply = i(vsupply)
 wrdata iq.dat vout vinp isupply
 
-* output stage and loop operating point, printed
+* output stage operating point, printed
 let vds_mpout = v(vdd)-v(out)
 let vds_mnout = v(out)
 let vds_pair = v(xdut.xcore.a)-v(xdut.xcore.b)
