@@ -14,9 +14,10 @@ GDS = build/gds/wd_core.gds
 
 venv: $(STAMP)
 
-$(STAMP):
+# a change to the package list reinstalls into the existing venv
+$(STAMP): Makefile
 	python3 -m venv $(VENV)
-	$(VENV)/bin/python3 -m pip install --quiet --disable-pip-version-check numpy scipy pytest klayout psutil
+	$(VENV)/bin/python3 -m pip install --quiet --disable-pip-version-check numpy scipy pytest klayout psutil matplotlib
 	touch $@
 
 pytest: $(STAMP)
