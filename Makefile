@@ -6,7 +6,7 @@ STAMP = $(VENV)/installed
 # the post scripts run as python3, so the environment goes first on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test pytest signoff function sim venv layout rules crossings thd_fine mismatch
+.PHONY: test pytest signoff function sim venv layout rules crossings thd_fine mismatch datasheet
 
 test: layout pytest signoff
 
@@ -60,3 +60,11 @@ mismatch: $(STAMP) layout
 	mkdir -p build/records
 	signoff sim $(CONFIG) offset --corner tt_3v3_27c --samples 100 --schematic --out build/records/offset100
 	signoff sim $(CONFIG) iq --corner tt_3v3_27c --samples 100 --out build/records/iq100
+
+# the datasheet's plots from a finished signoff run, which this target never starts
+RUNS = build/signoff/whisper_drive/spec
+
+datasheet: $(STAMP)
+	@test -f $(GDS) || { echo "datasheet: $(GDS) is missing, run make layout first" >&2; exit 1; }
+	python3 -m whisper_drive.plots $(RUNS) doc
+	python3 layout/picture.py $(GDS) doc/wd_core_layout.png
