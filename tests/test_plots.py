@@ -61,7 +61,8 @@ def build_runs(runs):
 
         rows = ["frequency_hz,amplitude_v,thd_dbc"]
         rows += [f"1000,{amplitude},{-80 + 10 * amplitude}" for amplitude in (1.0, 0.1, 0.5, 0.25)]
-        rows += [f"{frequency},0.5,{-75 + 5 * np.log10(frequency / 1e3)}" for frequency in (1e4, 100)]
+        rows += [f"{frequency:g},0.5,{-75 + 5 * np.log10(frequency / 1e3):g}"
+                 for frequency in (1e4, 1e3, 100)]
         (model / "thd_sweep.csv").write_text("\n".join(rows) + "\n")
 
         frequency = np.logspace(0, 6, 25)
@@ -132,6 +133,13 @@ def test_thd_sweeps_share_the_middle_row(runs):
     frequency, thd = sweeps["frequency"]
     assert frequency == pytest.approx([100, 1000, 1e4])
     assert thd == pytest.approx([-80.0, -75.0, -70.0])
+
+
+def test_thd_conflicting_rows_fail(runs):
+    path = input_file(runs, "thd")
+    path.write_text(path.read_text() + "1000,0.5,-74\n")
+    with pytest.raises(MeasureError, match="two THD values"):
+        plots.read_thd(path)
 
 
 def test_startup_window(runs):

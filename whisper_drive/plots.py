@@ -119,9 +119,9 @@ def read_thd(path):
         if values[0] <= 0 or values[1] <= 0:
             raise MeasureError(f"{path}:{number}: frequency and amplitude must be positive")
         rows.append(values)
-    data = np.array(rows, dtype=float).reshape(-1, 3)
+    data = np.unique(np.array(rows, dtype=float).reshape(-1, 3), axis=0)
 
-    # the 1 kHz, 0.5 V row belongs to both sweeps
+    # the 1 kHz, 0.5 V row belongs to both sweeps, and may be written once for each
     at_frequency = data[np.isclose(data[:, 0], THD_FREQUENCY_HZ, rtol=1e-6)]
     at_amplitude = data[np.isclose(data[:, 1], THD_AMPLITUDE_V, rtol=1e-6)]
     sweeps = {}
@@ -132,7 +132,7 @@ def read_thd(path):
             raise MeasureError(f"{path}: {x.size} rows in the {name} sweep, "
                                f"at least {THD_MIN_POINTS} needed")
         if np.any(np.diff(x) <= 0):
-            raise MeasureError(f"{path}: repeated {name} in the {name} sweep")
+            raise MeasureError(f"{path}: two THD values for one {name} in the {name} sweep")
         sweeps[name] = (x, subset[order, 2])
     return sweeps
 
@@ -223,7 +223,7 @@ def plot_shift(curves, outdir):
         axes.plot(curve["current_ua"], curve["shift_mv"], color=COLOURS[corner], label=corner)
     axes.set_xlim(-LOAD_RANGE_A * 1e6, LOAD_RANGE_A * 1e6)
     axes.set_xlabel("output current, sourced when positive (uA)")
-    axes.set_ylabel("out - inp (mV)")
+    axes.set_ylabel("output shift, out - inp (mV)")
     axes.set_title("Output shift against load current, unity gain at 1.2 V")
     axes.legend(fontsize=7)
     return finish(fig, "shift", outdir, SOURCES["shift"])
