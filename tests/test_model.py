@@ -1,0 +1,266 @@
+import json
+
+import numpy as np
+import pytest
+from scipy.integrate import solve_ivp
+
+from whisper_drive import characterise, model
+from whisper_drive.measure import MeasureError
+
+REST = 1.2
+
+
+def db(value):
+    return 20 * np.log10(value)
+
+
+# a cubic output stage in a one-pole loop
+
+GAIN0 = 1e4
+POLE = 10.0
+SLOPE = -0.3
+CUBIC = 0.6
+RESISTANCE = 20e3
+SIGNAL = 1e3
+AMPLITUDE = 0.5
+
+
+def one_pole(frequency):
+    return GAIN0 / (1 + 1j * frequency / POLE)
+
+
+def cubic_stage():
+    # gate = SLOPE x + CUBIC x^3 along the load line, x the output's swing,
+    # with the cubic in the current and the slope split between current and level
+    current = np.linspace(-50e-6, 50e-6, 401)
+    swing = current * RESISTANCE
+    level = np.linspace(0.4, 2.0, 161)
+    return model.OutputStage(
+        current=current,
+        gate_of_current=0.5 + 0.5 * SLOPE * swing + CUBIC * swing ** 3,
+        level=level,
+        gate_of_level=0.5 * SLOPE * (level - REST),
+        rest=REST,
+    )
+
+
+def closed_form_hd3():
+    gate3 = CUBIC * AMPLITUDE ** 3 / 4
+    return gate3 / (abs(1 - SLOPE) * abs(1 + one_pole(3 * SIGNAL)))
+
+
+def loop_sweep():
+    frequency = np.logspace(-2, 8, 401)
+    return frequency, one_pole(frequency)
+
+
+def time_domain_hd3():
+    # y is the gate's drive less the output, which the first stage's current
+    # integrates on the Miller capacitors; the output follows from the cubic
+    unity = GAIN0 * (1 - SLOPE) * 2 * np.pi * POLE
+    pole = 2 * np.pi * POLE
+
+    def swing(y):
+        x = y / (SLOPE - 1)
+        for _ in range(30):
+            x -= ((SLOPE - 1) * x + CUBIC * x ** 3 - y) / ((SLOPE - 1) + 3 * CUBIC * x ** 2)
+        return x
+
+    def slope(t, state):
+        error = AMPLITUDE * np.sin(2 * np.pi * SIGNAL * t) - swing(state[0])
+        return [-unity * error - pole * state[0]]
+
+    periods = 6
+    stop = periods / SIGNAL
+    solution = solve_ivp(slope, (0, stop), [0.0], method="LSODA", rtol=1e-10, atol=1e-14,
+                         dense_output=True, max_step=2e-6)
+    assert solution.success
+    time = np.linspace(stop - 4 / SIGNAL, stop, 4 * 2048, endpoint=False)
+    output = np.array([swing(y) for y in solution.sol(time)[0]])
+    spectrum = np.abs(np.fft.rfft(output)) * 2 / time.size
+    return spectrum[12], spectrum[4]
+
+
+def test_cubic_stage_hd3_matches_closed_form():
+    frequency, loop = loop_sweep()
+    errors = model.distortion(cubic_stage(), frequency, loop, AMPLITUDE, SIGNAL,
+                              RESISTANCE, 0.0)
+    assert abs(db(abs(errors[1])) - db(closed_form_hd3())) < 0.05
+    assert abs(errors[0]) < 1e-6 * abs(errors[1])
+
+
+def test_closed_form_matches_time_domain_loop():
+    hd3, fundamental = time_domain_hd3()
+    assert abs(fundamental - AMPLITUDE) < 0.01
+    assert abs(db(hd3) - db(closed_form_hd3())) < 0.3
+
+
+def test_loop_gain_at_the_fundamental_is_not_what_the_model_uses():
+    # dividing by the loop gain at 1 kHz would put HD3 9.5 dB low
+    wrong = closed_form_hd3() * abs(1 + one_pole(3 * SIGNAL)) / abs(1 + one_pole(SIGNAL))
+    frequency, loop = loop_sweep()
+    errors = model.distortion(cubic_stage(), frequency, loop, AMPLITUDE, SIGNAL,
+                              RESISTANCE, 0.0)
+    assert db(abs(errors[1])) - db(wrong) > 9.0
+
+
+def test_gate_slope_along_the_load_line():
+    assert cubic_stage().slope(RESISTANCE) == pytest.approx(SLOPE, abs=1e-6)
+
+
+def test_output_stage_outside_its_sweep_fails():
+    frequency, loop = loop_sweep()
+    with pytest.raises(model.ModelError):
+        model.distortion(cubic_stage(), frequency, loop, 2.0, SIGNAL, RESISTANCE, 0.0)
+    with pytest.raises(model.ModelError):
+        model.distortion(cubic_stage(), frequency, loop, AMPLITUDE, SIGNAL, 5e3, 0.0)
+
+
+def test_harmonics_outside_the_loop_sweep_fail():
+    frequency, loop = loop_sweep()
+    with pytest.raises(model.ModelError):
+        model.distortion(cubic_stage(), frequency[:200], loop[:200], AMPLITUDE, 1e6,
+                         RESISTANCE, 0.0)
+
+
+def test_thd_of_known_harmonics():
+    assert model.thd_dbc([3e-4, 4e-4], 0.5) == pytest.approx(db(5e-4 / 0.5))
+    with pytest.raises(model.ModelError):
+        model.thd_dbc([0.0, 0.0], 0.5)
+
+
+# agreement
+
+def test_thd_error_with_the_model_above_and_below():
+    assert model.thd_error_db(-70.0, -74.0, -200.0) == pytest.approx(4.0)
+    assert model.thd_error_db(-78.0, -74.0, -200.0) == pytest.approx(4.0)
+    assert model.thd_error_db(-74.5, -71.0, -200.0) == pytest.approx(3.5)
+
+
+def test_thd_error_needs_a_floor_20_db_under_the_transistors():
+    assert model.thd_error_db(-70.0, -74.0, -94.0) == pytest.approx(4.0)
+    with pytest.raises(model.ModelError):
+        model.thd_error_db(-70.0, -74.0, -93.0)
+    with pytest.raises(model.ModelError):
+        model.thd_error_db(float("nan"), -74.0, -200.0)
+
+
+# loop gain
+
+def test_loop_gain_between_sweep_points():
+    frequency = np.logspace(-2, 8, 101)
+    at = np.array([3.3, 47.0, 2.2e3, 7.7e5])
+    value = model.loop_gain_at(frequency, one_pole(frequency), at)
+    assert np.allclose(db(np.abs(value)), db(np.abs(one_pole(at))), atol=0.01)
+    assert np.allclose(np.angle(value), np.angle(one_pole(at)), atol=2e-3)
+
+
+def test_open_loop_figures():
+    figures = model.open_loop_figures([0.01, 1.0], [1e5, 1e3], 1.2)
+    assert figures["gain_db"] == pytest.approx(100.0)
+    assert figures["gain_error_v"] == pytest.approx(1.2 / (1 + 1e5))
+
+
+# offset
+
+def test_offset_of_the_pair_alone():
+    gm, current, area = 20e-6, 1e-6, 48.0
+    threshold, mobility = model.PELGROM["pmos"]
+    expected = np.sqrt(2 * (threshold ** 2 + (current / gm * mobility) ** 2) / area)
+    assert model.offset_sigma(gm, [("pmos", gm, current, area)]) == pytest.approx(expected)
+    assert expected == pytest.approx(0.92e-3, rel=0.01)
+
+
+def test_offset_of_a_load_scales_with_its_gm():
+    pair = ("pmos", 20e-6, 1e-6, 48.0)
+    alone = model.offset_sigma(20e-6, [pair])
+    sink = model.offset_sigma(20e-6, [pair, ("nmos", 40e-6, 2e-6, 368.0)])
+    threshold = model.PELGROM["nmos"][0]
+    share = np.sqrt(2 / 368.0) * 2 * threshold
+    assert sink ** 2 - alone ** 2 == pytest.approx(share ** 2, rel=0.01)
+    with pytest.raises(model.ModelError):
+        model.offset_sigma(20e-6, [("nokit", 1e-6, 1e-6, 1.0)])
+
+
+def test_offset_samples_follow_the_sigma():
+    groups = [("pmos", 20e-6, 1e-6, 48.0), ("nmos", 40e-6, 2e-6, 368.0)]
+    samples = model.offset_samples(20e-6, groups, 40000, seed=1)
+    assert np.std(samples) == pytest.approx(model.offset_sigma(20e-6, groups), rel=0.02)
+    assert abs(np.mean(samples)) < 0.02e-3
+    assert np.array_equal(samples, model.offset_samples(20e-6, groups, 40000, seed=1))
+
+
+def test_degenerated_gm():
+    assert model.degenerated_gm(20e-6, 50e3) == pytest.approx(10e-6)
+
+
+# slew and noise
+
+def test_slew_limits():
+    first, output = model.slew_limits(2e-6, 8e-12, 100e-6, 10e-12)
+    assert first == pytest.approx(0.25e6)
+    assert output == pytest.approx(10e6)
+    with pytest.raises(model.ModelError):
+        model.slew_limits(2e-6, 0.0, 100e-6, 10e-12)
+
+
+def test_white_noise_integral():
+    frequency = np.logspace(-1, 5, 25)
+    density = np.full(frequency.size, 100e-9)
+    rms = model.integrated_noise(frequency, density, 0.1, 100e3)
+    assert rms == pytest.approx(100e-9 * np.sqrt(100e3 - 0.1), rel=1e-6)
+
+
+def test_flicker_noise_integral():
+    frequency = np.logspace(-1, 5, 13)
+    density = np.sqrt(1e-12 / frequency)
+    rms = model.integrated_noise(frequency, density, 0.1, 100e3)
+    assert rms == pytest.approx(np.sqrt(1e-12 * np.log(1e6)), rel=1e-6)
+    assert model.density_at(frequency, density, 1e3) == pytest.approx(np.sqrt(1e-15))
+
+
+def test_noise_outside_its_sweep_or_negative_fails():
+    frequency = np.logspace(-1, 5, 13)
+    density = np.full(frequency.size, 1e-7)
+    with pytest.raises(model.ModelError):
+        model.integrated_noise(frequency, density, 0.01, 100e3)
+    density[3] = -1e-7
+    with pytest.raises(model.ModelError):
+        model.integrated_noise(frequency, density, 0.1, 100e3)
+
+
+# characterisation outputs
+
+def test_printed_values_are_read():
+    text = "Note: something\nsupply = 1.3e-05\noffset = -2e-08\n"
+    assert characterise.parse_values(text, ["supply", "offset"], "op") == {
+        "supply": 1.3e-05, "offset": -2e-08}
+
+
+def test_a_missing_or_garbled_value_fails():
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.parse_values("supply = 1.3e-05\n", ["supply", "offset"], "op")
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.parse_values("supply = 1.3e-0x5\noffset = 0\n", ["supply", "offset"], "op")
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.parse_values("supply = nan\noffset = 0\n", ["supply", "offset"], "op")
+
+
+def test_a_run_folder_without_its_files_fails(tmp_path):
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.load_run(tmp_path)
+    (tmp_path / "parameters.json").write_text(json.dumps({"op": {}, "transfer": {}}))
+    with pytest.raises(MeasureError):
+        characterise.load_run(tmp_path)
+
+
+def test_a_garbled_parameter_file_fails(tmp_path):
+    (tmp_path / "parameters.json").write_text("{op: 1")
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.load_run(tmp_path)
+
+
+def test_the_bench_fails_without_its_environment(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert characterise.main([]) == 1
