@@ -6,11 +6,12 @@ STAMP = $(VENV)/installed
 # the post scripts run as python3, so the environment goes first on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test pytest signoff function sim venv layout rules crossings thd_fine mismatch datasheet
+.PHONY: test pytest signoff function sim venv layout rules crossings thd_fine mismatch datasheet model_records
 
 test: layout pytest signoff
 
 GDS = build/gds/wd_core.gds
+RUNS = build/signoff/whisper_drive/spec
 
 venv: $(STAMP)
 
@@ -61,9 +62,14 @@ mismatch: $(STAMP) layout
 	signoff sim $(CONFIG) offset --corner tt_3v3_27c --samples 100 --schematic --out build/records/offset100
 	signoff sim $(CONFIG) iq --corner tt_3v3_27c --samples 100 --out build/records/iq100
 
-# the datasheet's plots from a finished signoff run, which this target never starts
-RUNS = build/signoff/whisper_drive/spec
+# the model's thd against amplitude and frequency and its offset over many
+# samples, from the model bench's folders of a finished signoff run
+model_records: $(STAMP)
+	mkdir -p build/records
+	python3 -m whisper_drive.characterise --records $(RUNS)/model > build/records/model.md
+	cat build/records/model.md
 
+# the datasheet's plots from a finished signoff run, which this target never starts
 datasheet: $(STAMP)
 	@test -f $(GDS) || { echo "datasheet: $(GDS) is missing, run make layout first" >&2; exit 1; }
 	python3 -m whisper_drive.plots $(RUNS) doc

@@ -1,0 +1,515 @@
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from whisper_drive import model
+from whisper_drive.measure import MeasureError, read_wrdata, thd_dbc, time_scale, vector
+
+ROOT = Path(__file__).resolve().parent.parent
+IP = ROOT / "ip"
+SCHEMATIC = ["wd_bias", "wd_fc", "wd_ab", "wd_out", "wd_comp", "wd_core", "whisper_drive"]
+
+# conditions of the thd bench
+REST = 1.2
+AMPLITUDE = 0.5
+FREQUENCY = 1e3
+LOAD_RESISTANCE = 20e3
+LOAD_CAPACITANCE = 10e-12
+
+# the drive row's current, which the output stage is shown to reach
+DRIVE_CURRENT = 100e-6
+FOLLOW_BAND = 1e-3
+NOISE_BAND = (0.1, 100e3)
+NOISE_SPOT = 1e3
+
+SWEEP_AMPLITUDES = [0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8]
+SWEEP_FREQUENCIES = [100, 200, 500, 1e3, 2e3, 5e3, 10e3, 20e3]
+
+# matched sides that set the offset: (group, kind, devices of one side,
+# source resistor or none)
+MATCHED = [
+    ("input pair", "pmos", ["xm1a", "xm1b", "xm1c", "xm1d"], None),
+    ("fold sinks", "nmos", ["xmn3"], None),
+    ("top mirror", "pmos", ["xmp3"], "sm3"),
+]
+FC = "xdut.xcore.xfc"
+
+NAMED = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if value is None or not value.strip():
+        raise CharacteriseError(f"{name} is not set")
+    return value
+
+
+def device_sizes(block):
+    """w, l in um of each sg13_hv device line of one schematic block."""
+    sizes = {}
+    for line in (IP / f"{block}.spice").read_text().splitlines():
+        fields = line.split()
+        if len(fields) < 6 or not fields[0].lower().startswith("x"):
+            continue
+        if not fields[5].startswith("sg13_hv_"):
+            continue
+        values = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
+        sizes[fields[0].lower()] = (
+            float(values["w"].rstrip("u")), float(values["l"].rstrip("u")), fields[5]
+        )
+    return sizes
+
+
+def probe(device, kind):
+    return f"@n.{FC}.{device}.nsg13_hv_{kind}"
+
+
+# decks
+
+def top_lines(header, netlist):
+    return [
+        f".include {header}",
+        f".include {netlist}",
+        f".include {IP / 'whisper_drive.spice'}",
+    ]
+
+
+def follower(load):
+    lines = [
+        "vsupply supply 0 {vdd}",
+        "rsupply supply vdd 1",
+        f"vsource source 0 {REST}",
+        "rsource source inp 1k",
+        "xdut vdd 0 vdd inp out out whisper_drive",
+    ]
+    return lines + load + [".nodeset v(xdut.ib)=0.7"]
+
+
+def deck_operating_point(header):
+    """Schematic operating point of the matched devices, the tail and the
+    output devices, and the Miller capacitors alone at 1 kHz."""
+    lines = ["whisper_drive model operating point", f".include {header}"]
+    lines += [f".include {IP / (block + '.spice')}" for block in SCHEMATIC]
+    lines += follower([])
+    lines += [
+        "* miller capacitors alone, both plates held but out",
+        "xcomp comp_a comp_b comp_out 0 wd_comp",
+        "vcomp_a comp_a 0 0",
+        "vcomp_b comp_b 0 0",
+        "vcomp_out comp_out 0 dc 0 ac 1",
+        ".options reltol=1e-6 vntol=1e-9 abstol=1e-14",
+        ".control",
+        "op",
+    ]
+    echoes = []
+    for group, kind, side, resistor in MATCHED:
+        for device in side:
+            for quantity in ("gm", "ids"):
+                echoes.append((f"{device}_{quantity}", f"{probe(device, kind)}[{quantity}]"))
+        if resistor:
+            echoes.append((f"{resistor}_v", f"v(vdd) - v({FC}.{resistor})"))
+    echoes.append(("tail_ids", f"{probe('xmpt', 'pmos')}[ids]"))
+    echoes.append(("outp_ids", "@n.xdut.xcore.xout.xmpout.nsg13_hv_pmos[ids]"))
+    echoes.append(("outn_ids", "@n.xdut.xcore.xout.xmnout.nsg13_hv_nmos[ids]"))
+    for name, expression in echoes:
+        lines += [f"let {name} = {expression}", f'echo "{name} = $&{name}"']
+    lines += [
+        "ac lin 1 1k 1k",
+        "let comp_c = abs(i(vcomp_out)) / (2 * pi * 1k)",
+        'echo "comp_c = $&comp_c"',
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", [name for name, _ in echoes] + ["comp_c"]
+
+
+def deck_transfer(header, netlist, vdd):
+    lines = ["whisper_drive model output-stage transfer"] + top_lines(header, netlist)
+    lines += follower(["iload out 0 dc 0"])
+    lines += [
+        ".options reltol=1e-6 vntol=1e-9 abstol=1e-14",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "op",
+        "let supply = -i(vsupply)",
+        "let offset = v(out) - v(inp)",
+        'echo "supply = $&supply"',
+        'echo "offset = $&offset"',
+        "* current that the output sources, at the rest level",
+        "dc iload -100u 100u 1u",
+        "wrdata load.dat v(inp) v(out) v(xdut.xcore.a) v(xdut.xcore.b)",
+        "* output level with no load, rail to rail",
+        f"dc vsource 0 {vdd:.3f} 10m",
+        "wrdata level.dat v(inp) v(out) v(xdut.xcore.a) v(xdut.xcore.b)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", ["supply", "offset"]
+
+
+def deck_loop(header, netlist):
+    lines = ["whisper_drive model loop gain with the thd load"] + top_lines(header, netlist)
+    lines += [
+        "vsupply supply 0 {vdd}",
+        "rsupply supply vdd 1",
+        f"vsource source 0 {REST}",
+        "rsource source inp 1k",
+        "xdut vdd 0 vdd inp inn out whisper_drive",
+        "cload out 0 10p",
+        "rload out mid 20k",
+        f"vmid mid 0 {REST}",
+        "lbreak out inn 1G",
+        "cinject inn stimulus 1",
+        "vstimulus stimulus 0 dc 0 ac 1",
+        ".nodeset v(xdut.ib)=0.7",
+        "* as in the loop bench, the extracted rppd bodies need a low pivot threshold",
+        ".options pivtol=1e-20",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "ac dec 40 10m 100meg",
+        "wrdata loop.dat v(out) v(inn)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", []
+
+
+def deck_noise(header, netlist):
+    lines = ["whisper_drive model input-referred noise"] + top_lines(header, netlist)
+    lines += [
+        "vsupply supply 0 {vdd}",
+        "rsupply supply vdd 1",
+        f"vsource source 0 dc {REST} ac 1",
+        "* the source resistor is kept out of the noise, so the figure is the amplifier's",
+        "rsource source inp 1k noisy=0",
+        "xdut vdd 0 vdd inp out out whisper_drive",
+        "cload out 0 10p",
+        ".nodeset v(xdut.ib)=0.7",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "noise v(out) vsource dec 20 0.1 100k",
+        "setplot noise1",
+        "wrdata noise.dat inoise_spectrum",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", []
+
+
+def deck_thd(header, netlist):
+    """The thd bench's own deck, on the same netlist."""
+    text = (ROOT / "benches" / "thd.sp").read_text()
+    include = ".include ../ip/whisper_drive.spice"
+    if text.count(include) != 1:
+        raise CharacteriseError(f"benches/thd.sp does not hold one line {include!r}")
+    return text.replace(include, "\n".join(top_lines(header, netlist))), []
+
+
+# runs
+
+def run_deck(folder, name, text, expected):
+    (folder / f"{name}.sp").write_text(text)
+    with open(folder / f"{name}.log", "w") as log:
+        result = subprocess.run(
+            ["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT
+        )
+    output = (folder / f"{name}.log").read_text(errors="replace")
+    if result.returncode != 0:
+        raise CharacteriseError(f"{name}: ngspice exited with {result.returncode}")
+    # gmin and source stepping may warn of a singular matrix on the way to
+    # an operating point, so only a stopped analysis counts
+    for marker in ("Error", "error:", "Simulation interrupted", "aborted",
+                   "Timestep too small", "timestep too small"):
+        if marker in output:
+            raise CharacteriseError(f"{name}: ngspice log holds {marker!r}, see {name}.log")
+    return parse_values(output, expected, name)
+
+
+def parse_values(text, expected, name):
+    values = {}
+    for line in text.splitlines():
+        match = NAMED.match(line)
+        if match and match.group(1) in expected:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise CharacteriseError(f"{name}: {line.strip()!r} is not a number")
+    missing = [key for key in expected if key not in values]
+    if missing:
+        raise CharacteriseError(f"{name}: no value printed for {', '.join(missing)}")
+    for key, value in values.items():
+        if not np.isfinite(value):
+            raise CharacteriseError(f"{name}: {key} is not finite")
+    return values
+
+
+def simulate(folder, header, netlist, vdd):
+    """Run every deck in `folder` and keep what the model reads."""
+    text, expected = deck_operating_point(header)
+    parameters = {"op": run_deck(folder, "op", text, expected)}
+    text, expected = deck_transfer(header, netlist, vdd)
+    parameters["transfer"] = run_deck(folder, "transfer", text, expected)
+    for name, builder in (("loop", deck_loop), ("noise", deck_noise), ("thd", deck_thd)):
+        text, expected = builder(header, netlist)
+        run_deck(folder, name, text, expected)
+    parameters["vdd"] = vdd
+    (folder / "parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
+
+
+# model from a run folder
+
+def follow_range(level):
+    """Input levels between which the unloaded follower stays within 1 mV."""
+    vin, vout = vector(level, "inp"), vector(level, "out")
+    inside = np.abs(vout - vin) < FOLLOW_BAND
+    if not inside[np.argmin(np.abs(vin - REST))]:
+        raise model.ModelError(f"the follower is not within {FOLLOW_BAND * 1e3:g} mV at {REST} V")
+    rest = int(np.argmin(np.abs(vin - REST)))
+    low = rest
+    while low > 0 and inside[low - 1]:
+        low -= 1
+    high = rest
+    while high < inside.size - 1 and inside[high + 1]:
+        high += 1
+    return low, high
+
+
+def load_run(folder):
+    """The model's parameters from one model bench run folder."""
+    folder = Path(folder)
+    path = folder / "parameters.json"
+    if not path.is_file():
+        raise CharacteriseError(f"{path}: no such file")
+    try:
+        parameters = json.loads(path.read_text())
+        op, transfer = parameters["op"], parameters["transfer"]
+    except (ValueError, KeyError, TypeError) as error:
+        raise CharacteriseError(f"{path}: not a parameter file ({error})")
+
+    load = read_wrdata(folder / "load.dat")
+    level = read_wrdata(folder / "level.dat")
+    loop = read_wrdata(folder / "loop.dat")
+    noise = read_wrdata(folder / "noise.dat")
+
+    low, high = follow_range(level)
+    gate_of_level = 0.5 * (vector(level, "xdut.xcore.a") + vector(level, "xdut.xcore.b"))
+    stage = model.OutputStage(
+        current=vector(load, "i-sweep"),
+        gate_of_current=0.5 * (vector(load, "xdut.xcore.a") + vector(load, "xdut.xcore.b")),
+        level=vector(level, "out")[low:high + 1],
+        gate_of_level=gate_of_level[low:high + 1],
+        rest=REST,
+    )
+    frequency = vector(loop, "frequency")
+    loop_gain = -vector(loop, "out", real=False) / vector(loop, "inn", real=False)
+
+    pair_gm = sum(op[f"{device}_gm"] for device in MATCHED[0][2])
+    groups = []
+    for group, kind, side, resistor in MATCHED:
+        gm = sum(op[f"{device}_gm"] for device in side)
+        current = sum(abs(op[f"{device}_ids"]) for device in side)
+        if resistor:
+            gm = model.degenerated_gm(gm, op[f"{resistor}_v"] / current)
+        sizes = device_sizes("wd_fc")
+        area = sum(sizes[device][0] * sizes[device][1] for device in side)
+        groups.append((kind, gm, current, area))
+
+    return {
+        "stage": stage,
+        "loop_frequency": frequency,
+        "loop": loop_gain,
+        "pair_gm": pair_gm,
+        "groups": groups,
+        "op": op,
+        "transfer": transfer,
+        "follow": (float(vector(level, "inp")[low]), float(vector(level, "inp")[high])),
+        "noise_frequency": vector(noise, "frequency"),
+        "noise": vector(noise, "inoise_spectrum"),
+        "load": load,
+    }
+
+
+def model_thd(run, amplitude=AMPLITUDE, frequency=FREQUENCY):
+    errors = model.distortion(
+        run["stage"], run["loop_frequency"], run["loop"], amplitude, frequency,
+        LOAD_RESISTANCE, LOAD_CAPACITANCE,
+    )
+    return model.thd_dbc(errors, amplitude)
+
+
+def figures(run):
+    op, transfer = run["op"], run["transfer"]
+    open_loop = model.open_loop_figures(run["loop_frequency"], run["loop"], REST)
+    first_stage, output_stage = model.slew_limits(
+        abs(op["tail_ids"]), op["comp_c"], DRIVE_CURRENT, LOAD_CAPACITANCE
+    )
+    return {
+        "model_thd_dbc": model_thd(run),
+        "offset_sigma_mv": 1e3 * model.offset_sigma(run["pair_gm"], run["groups"]),
+        "offset_systematic_mv": 1e3 * transfer["offset"],
+        "gain_db": open_loop["gain_db"],
+        "gain_error_uv": 1e6 * open_loop["gain_error_v"],
+        "slew_v_per_us": 1e-6 * min(first_stage, output_stage),
+        "slew_output_stage_v_per_us": 1e-6 * output_stage,
+        "noise_1khz_nv_per_rthz": 1e9 * model.density_at(
+            run["noise_frequency"], run["noise"], NOISE_SPOT),
+        "noise_rms_uv": 1e6 * model.integrated_noise(
+            run["noise_frequency"], run["noise"], *NOISE_BAND),
+        "supply_ua": 1e6 * transfer["supply"],
+        "output_quiescent_ua": 1e6 * abs(op["outp_ids"]),
+        "tail_ua": 1e6 * abs(op["tail_ids"]),
+        "miller_pf": 1e12 * op["comp_c"],
+        "follow_low_v": run["follow"][0],
+        "follow_high_v": run["follow"][1],
+    }
+
+
+def transistor_thd(folder):
+    table = read_wrdata(Path(folder) / "thd.dat")
+    time = time_scale(table)
+    return thd_dbc(time, vector(table, "vout")), thd_dbc(time, vector(table, "vlin"))
+
+
+def write_sweep(folder, run):
+    rows = ["frequency_hz,amplitude_v,thd_dbc"]
+    for amplitude in SWEEP_AMPLITUDES:
+        rows.append(f"{FREQUENCY:g},{amplitude:g},{model_thd(run, amplitude, FREQUENCY):.3f}")
+    for frequency in SWEEP_FREQUENCIES:
+        rows.append(f"{frequency:g},{AMPLITUDE:g},{model_thd(run, AMPLITUDE, frequency):.3f}")
+    (Path(folder) / "thd_sweep.csv").write_text("\n".join(rows) + "\n")
+
+
+def format_figure(value):
+    return np.format_float_positional(
+        float(value), precision=6, unique=False, fractional=False, trim="-"
+    )
+
+
+def bench(folder):
+    """The model bench at one corner: simulate, fit, compare, print."""
+    folder = Path(folder)
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    vdd = float(environment("SIGNOFF_VDD"))
+    simulate(folder, header, netlist, vdd)
+
+    run = load_run(folder)
+    results = figures(run)
+    transistors, floor = transistor_thd(folder)
+    results["transistor_thd_dbc"] = transistors
+    results["floor_dbc"] = floor
+    write_sweep(folder, run)
+
+    print("noise figures are input-referred, from ngspice .noise")
+    for name, value in results.items():
+        print(f"{name} = {format_figure(value)}")
+    # last, so that a floor too close to the transistors' THD leaves every other figure printed
+    error = model.thd_error_db(results["model_thd_dbc"], transistors, floor)
+    print(f"thd_error_db = {format_figure(error)}")
+
+
+# records from the model, outside CI
+
+CORNERS = ["tt_3v3_27c", "ss_3v0_m40c", "ff_3v6_125c"]
+RECORD_AMPLITUDES = [0.05, 0.1, 0.2, 0.3, 0.5, 0.7, 0.9, 1.0]
+RECORD_FREQUENCIES = [20, 100, 300, 1e3, 3e3, 10e3, 30e3]
+RECORD_SAMPLES = 100000
+RECORD_SEED = 7
+
+
+def records(runs):
+    """Markdown tables of the model's THD against amplitude and frequency, and
+    of its offset over many drawn samples, from the model bench's run folders."""
+    loaded = {corner: load_run(Path(runs) / corner) for corner in CORNERS}
+    lines = [
+        "All figures below come from the model (whisper_drive.model) with parameters from",
+        f"the model bench's run folders in {runs}, never from a transient.",
+        "",
+        f"THD (dBc) at {FREQUENCY:g} Hz against amplitude about {REST} V, 20 kOhm to "
+        f"{REST} V and 10 pF:",
+        "",
+        "| amplitude (V) | " + " | ".join(CORNERS) + " |",
+        "|---|" + "---|" * len(CORNERS),
+    ]
+    for amplitude in RECORD_AMPLITUDES:
+        cells = []
+        for corner in CORNERS:
+            try:
+                cells.append(f"{model_thd(loaded[corner], amplitude, FREQUENCY):.1f}")
+            except model.ModelError:
+                cells.append("outside the sweep")
+        lines.append(f"| {amplitude:g} | " + " | ".join(cells) + " |")
+    lines += [
+        "",
+        f"THD (dBc) at {AMPLITUDE:g} V against frequency, same load:",
+        "",
+        "| frequency (Hz) | " + " | ".join(CORNERS) + " |",
+        "|---|" + "---|" * len(CORNERS),
+    ]
+    for frequency in RECORD_FREQUENCIES:
+        cells = [f"{model_thd(loaded[corner], AMPLITUDE, frequency):.1f}" for corner in CORNERS]
+        lines.append(f"| {frequency:g} | " + " | ".join(cells) + " |")
+    lines += [
+        "",
+        f"Input offset over {RECORD_SAMPLES} amplifiers drawn from the kit's Pelgrom "
+        f"coefficients (seed {RECORD_SEED}), systematic offset not included:",
+        "",
+        "| corner | sigma (mV) | largest (mV) | beyond 3 mV |",
+        "|---|---|---|---|",
+    ]
+    for corner in CORNERS:
+        run = loaded[corner]
+        samples = 1e3 * model.offset_samples(
+            run["pair_gm"], run["groups"], RECORD_SAMPLES, RECORD_SEED)
+        beyond = np.mean(np.abs(samples) > 3.0)
+        lines.append(f"| {corner} | {np.std(samples):.3f} | {np.max(np.abs(samples)):.2f} | "
+                     f"{100 * beyond:.2f} % |")
+    lines += [
+        "",
+        "Offset sigma (mV) of each matched group alone, as the model adds them:",
+        "",
+        "| group | " + " | ".join(CORNERS) + " |",
+        "|---|" + "---|" * len(CORNERS),
+    ]
+    for index, (group, *_) in enumerate(MATCHED):
+        cells = [f"{1e3 * model.offset_sigma(loaded[c]['pair_gm'], [loaded[c]['groups'][index]]):.3f}"
+                 for c in CORNERS]
+        lines.append(f"| {group} | " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m whisper_drive.characterise",
+        description="The model bench: characterise the amplifier at $SIGNOFF_CORNER and "
+                    "compare the model's THD with the transistors'. With --records RUNS, "
+                    "print the model's records from the bench's run folders instead.",
+    )
+    parser.add_argument("--records", metavar="RUNS")
+    options = parser.parse_args(argv)
+    try:
+        if options.records:
+            print(records(options.records), end="")
+        else:
+            bench(environment("SIGNOFF_DIR"))
+    except (CharacteriseError, MeasureError, model.ModelError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
