@@ -246,6 +246,30 @@ def test_a_missing_or_garbled_value_fails():
         characterise.parse_values("supply = nan\noffset = 0\n", ["supply", "offset"], "op")
 
 
+def drive_table(current, error):
+    return {"i-sweep": np.asarray(current), "inp": np.full(len(current), 1.2),
+            "out": 1.2 + np.asarray(error)}
+
+
+def test_drive_limit_sourcing_and_sinking():
+    current = np.linspace(0, 10e-3, 501)
+    # the shift reaches 20 mV at 6 mA sourcing and 3 mA sinking
+    sourcing = drive_table(current, -0.02 * (current / 6e-3) ** 3)
+    sinking = drive_table(-current, 0.02 * (current / 3e-3) ** 2)
+    assert characterise.drive_limit(sourcing) == pytest.approx(6e-3, rel=2e-3)
+    assert characterise.drive_limit(sinking) == pytest.approx(3e-3, rel=2e-3)
+
+
+def test_drive_limit_never_reached_or_garbled_fails():
+    current = np.linspace(0, 10e-3, 501)
+    with pytest.raises(model.ModelError):
+        characterise.drive_limit(drive_table(current, 1e-3 * current / 10e-3))
+    with pytest.raises(model.ModelError):
+        characterise.drive_limit(drive_table(current[::-1], 0.03 * current / 10e-3))
+    with pytest.raises(MeasureError):
+        characterise.drive_limit({"i-sweep": current, "out": current})
+
+
 def test_a_run_folder_without_its_files_fails(tmp_path):
     with pytest.raises(characterise.CharacteriseError):
         characterise.load_run(tmp_path)

@@ -25,6 +25,8 @@ LOAD_CAPACITANCE = 10e-12
 # the drive row's current, which the output stage is shown to reach
 DRIVE_CURRENT = 100e-6
 FOLLOW_BAND = 1e-3
+DRIVE_BAND = 20e-3
+DRIVE_SWEEP = 10e-3
 NOISE_BAND = (0.1, 100e3)
 NOISE_SPOT = 1e3
 
@@ -149,6 +151,11 @@ def deck_transfer(header, netlist, vdd):
         "* current that the output sources, at the rest level",
         "dc iload -100u 100u 1u",
         "wrdata load.dat v(inp) v(out) v(xdut.xcore.a) v(xdut.xcore.b)",
+        "* drive until the output leaves a 20 mV band, both ways",
+        f"dc iload 0 {DRIVE_SWEEP:g} 20u",
+        "wrdata source.dat v(inp) v(out)",
+        f"dc iload 0 {-DRIVE_SWEEP:g} -20u",
+        "wrdata sink.dat v(inp) v(out)",
         "* output level with no load, rail to rail",
         f"dc vsource 0 {vdd:.3f} 10m",
         "wrdata level.dat v(inp) v(out) v(xdut.xcore.a) v(xdut.xcore.b)",
@@ -287,6 +294,23 @@ def follow_range(level):
     return low, high
 
 
+def drive_limit(table, band=DRIVE_BAND):
+    """Magnitude of the load current at which |out - inp| first reaches `band`."""
+    current = np.abs(vector(table, "i-sweep"))
+    error = np.abs(vector(table, "out") - vector(table, "inp"))
+    if np.any(np.diff(current) <= 0):
+        raise model.ModelError("drive sweep does not move away from zero current")
+    beyond = np.nonzero(error >= band)[0]
+    if beyond.size == 0:
+        raise model.ModelError(
+            f"output stays within {band * 1e3:g} mV up to {current[-1] * 1e3:g} mA")
+    index = beyond[0]
+    if index == 0:
+        raise model.ModelError(f"output is {error[0] * 1e3:.1f} mV off with no load")
+    fraction = (band - error[index - 1]) / (error[index] - error[index - 1])
+    return float(current[index - 1] + fraction * (current[index] - current[index - 1]))
+
+
 def load_run(folder):
     """The model's parameters from one model bench run folder."""
     folder = Path(folder)
@@ -339,6 +363,8 @@ def load_run(folder):
         "noise_frequency": vector(noise, "frequency"),
         "noise": vector(noise, "inoise_spectrum"),
         "load": load,
+        "drive": (drive_limit(read_wrdata(folder / "source.dat")),
+                  drive_limit(read_wrdata(folder / "sink.dat"))),
     }
 
 
@@ -372,6 +398,8 @@ def figures(run):
         "output_quiescent_ua": 1e6 * abs(op["outp_ids"]),
         "tail_ua": 1e6 * abs(op["tail_ids"]),
         "miller_pf": 1e12 * op["comp_c"],
+        "drive_source_ma": 1e3 * run["drive"][0],
+        "drive_sink_ma": 1e3 * run["drive"][1],
         "follow_low_v": run["follow"][0],
         "follow_high_v": run["follow"][1],
     }
