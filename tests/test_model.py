@@ -197,11 +197,16 @@ def test_degenerated_gm():
 # slew and noise
 
 def test_slew_limits():
-    first, output = model.slew_limits(2e-6, 8e-12, 100e-6, 10e-12)
+    first, output = model.slew_limits(2e-6, 8e-12, 0.0, 100e-6, 10e-12)
     assert first == pytest.approx(0.25e6)
     assert output == pytest.approx(10e6)
+    # gates ramping against the output take a fifth of the tail current
+    first, _ = model.slew_limits(2e-6, 8e-12, -0.25, 100e-6, 10e-12)
+    assert first == pytest.approx(0.2e6)
     with pytest.raises(model.ModelError):
-        model.slew_limits(2e-6, 0.0, 100e-6, 10e-12)
+        model.slew_limits(2e-6, 0.0, 0.0, 100e-6, 10e-12)
+    with pytest.raises(model.ModelError):
+        model.slew_limits(2e-6, 8e-12, 1.0, 100e-6, 10e-12)
 
 
 def test_white_noise_integral():

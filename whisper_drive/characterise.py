@@ -380,7 +380,8 @@ def figures(run):
     op, transfer = run["op"], run["transfer"]
     open_loop = model.open_loop_figures(run["loop_frequency"], run["loop"], REST)
     first_stage, output_stage = model.slew_limits(
-        abs(op["tail_ids"]), op["comp_c"], DRIVE_CURRENT, LOAD_CAPACITANCE
+        abs(op["tail_ids"]), op["comp_c"], run["stage"].slope(LOAD_RESISTANCE),
+        DRIVE_CURRENT, LOAD_CAPACITANCE,
     )
     return {
         "model_thd_dbc": model_thd(run),
@@ -398,6 +399,7 @@ def figures(run):
         "output_quiescent_ua": 1e6 * abs(op["outp_ids"]),
         "tail_ua": 1e6 * abs(op["tail_ids"]),
         "miller_pf": 1e12 * op["comp_c"],
+        "gate_slope": run["stage"].slope(LOAD_RESISTANCE),
         "drive_source_ma": 1e3 * run["drive"][0],
         "drive_sink_ma": 1e3 * run["drive"][1],
         "follow_low_v": run["follow"][0],

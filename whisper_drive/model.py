@@ -225,12 +225,21 @@ def degenerated_gm(gm, resistance):
 
 # slew
 
-def slew_limits(tail_current, miller_capacitance, output_current, load_capacitance):
-    """Slew limits in V/s: the first stage's and the output stage's own."""
-    _finite(tail_current, miller_capacitance, output_current, load_capacitance)
+def slew_limits(tail_current, miller_capacitance, gate_slope, output_current,
+                load_capacitance):
+    """Slew limits in V/s: the first stage's and the output stage's own.
+
+    While the first stage slews, its tail current charges the Miller
+    capacitors, whose gate ends ramp against the output by gate_slope as the
+    load draws more current, so they swing 1 - gate_slope times the output.
+    """
+    _finite(tail_current, miller_capacitance, gate_slope, output_current, load_capacitance)
     if min(tail_current, miller_capacitance, output_current, load_capacitance) <= 0:
         raise ModelError("slew needs positive currents and capacitances")
-    return tail_current / miller_capacitance, output_current / load_capacitance
+    if not gate_slope < 1:
+        raise ModelError(f"gate slope {gate_slope:.3g} leaves no output-stage gain")
+    return (tail_current / (miller_capacitance * (1 - gate_slope)),
+            output_current / load_capacitance)
 
 
 # noise
