@@ -129,6 +129,30 @@ def test_thd_of_known_harmonics():
         model.thd_dbc([0.0, 0.0], 0.5)
 
 
+def test_follower_range_at_both_ends():
+    vin = np.linspace(0, 3.3, 331)
+    # gain error 2e-3 (0.3 - vin) below 0.3 V passes 1e-4 at 0.25 V, and
+    # 2e-3 (vin - 2.5) above 2.5 V passes it at 2.55 V
+    error = 1e-3 * (np.maximum(0.3 - vin, 0) ** 2 + np.maximum(vin - 2.5, 0) ** 2) + 1e-7 * vin
+    low, high = model.follower_range(vin, vin - error, 1.2, 1e-4)
+    assert vin[low] == pytest.approx(0.25, abs=0.011)
+    assert vin[high] == pytest.approx(2.55, abs=0.011)
+    steep = 1e-2 * (np.maximum(0.3 - vin, 0) ** 2 + np.maximum(vin - 2.5, 0) ** 2)
+    low, high = model.follower_range(vin, vin + steep, 1.2, 1e-4)
+    assert vin[low] == pytest.approx(0.3, abs=0.011)
+    assert vin[high] == pytest.approx(2.5, abs=0.011)
+
+
+def test_follower_range_fails_off_its_rest_or_on_a_garbled_sweep():
+    vin = np.linspace(0, 3.3, 331)
+    with pytest.raises(model.ModelError):
+        model.follower_range(vin, 0.99 * vin, 1.2, 1e-4)
+    with pytest.raises(model.ModelError):
+        model.follower_range(vin[::-1], vin[::-1], 1.2, 1e-4)
+    with pytest.raises(model.ModelError):
+        model.follower_range(vin, vin, 3.5, 1e-4)
+
+
 # agreement
 
 def test_thd_error_with_the_model_above_and_below():

@@ -24,7 +24,8 @@ LOAD_CAPACITANCE = 10e-12
 
 # the drive row's current, which the output stage is shown to reach
 DRIVE_CURRENT = 100e-6
-FOLLOW_BAND = 1e-3
+# the follower's gain error that the gain row's 80 dB allows
+RANGE_LIMIT = 1e-4
 DRIVE_BAND = 20e-3
 DRIVE_SWEEP = 10e-3
 NOISE_BAND = (0.1, 100e3)
@@ -278,22 +279,6 @@ def simulate(folder, header, netlist, vdd):
 
 # model from a run folder
 
-def follow_range(level):
-    """Input levels between which the unloaded follower stays within 1 mV."""
-    vin, vout = vector(level, "inp"), vector(level, "out")
-    inside = np.abs(vout - vin) < FOLLOW_BAND
-    if not inside[np.argmin(np.abs(vin - REST))]:
-        raise model.ModelError(f"the follower is not within {FOLLOW_BAND * 1e3:g} mV at {REST} V")
-    rest = int(np.argmin(np.abs(vin - REST)))
-    low = rest
-    while low > 0 and inside[low - 1]:
-        low -= 1
-    high = rest
-    while high < inside.size - 1 and inside[high + 1]:
-        high += 1
-    return low, high
-
-
 def drive_limit(table, band=DRIVE_BAND):
     """Magnitude of the load current at which |out - inp| first reaches `band`."""
     current = np.abs(vector(table, "i-sweep"))
@@ -328,7 +313,8 @@ def load_run(folder):
     loop = read_wrdata(folder / "loop.dat")
     noise = read_wrdata(folder / "noise.dat")
 
-    low, high = follow_range(level)
+    low, high = model.follower_range(
+        vector(level, "inp"), vector(level, "out"), REST, RANGE_LIMIT)
     gate_of_level = 0.5 * (vector(level, "xdut.xcore.a") + vector(level, "xdut.xcore.b"))
     stage = model.OutputStage(
         current=vector(load, "i-sweep"),
@@ -359,7 +345,7 @@ def load_run(folder):
         "groups": groups,
         "op": op,
         "transfer": transfer,
-        "follow": (float(vector(level, "inp")[low]), float(vector(level, "inp")[high])),
+        "range": (float(vector(level, "inp")[low]), float(vector(level, "inp")[high])),
         "noise_frequency": vector(noise, "frequency"),
         "noise": vector(noise, "inoise_spectrum"),
         "load": load,
@@ -402,8 +388,8 @@ def figures(run):
         "gate_slope": run["stage"].slope(LOAD_RESISTANCE),
         "drive_source_ma": 1e3 * run["drive"][0],
         "drive_sink_ma": 1e3 * run["drive"][1],
-        "follow_low_v": run["follow"][0],
-        "follow_high_v": run["follow"][1],
+        "range_low_v": run["range"][0],
+        "range_high_v": run["range"][1],
     }
 
 

@@ -118,6 +118,33 @@ class OutputStage:
         return float(self.by_current(0.0, 1) / load_resistance + self.by_level(self.rest, 1))
 
 
+def follower_range(vin, vout, rest, limit):
+    """Indexes of the first and last input levels, around `rest`, between
+    which the follower's incremental gain stays within `limit` of one.
+
+    The gain is taken between neighbouring points, so it counts the loop
+    gain and the common-mode error alike.
+    """
+    vin = np.asarray(vin, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    _finite(vin, vout)
+    if vin.size < 3 or vin.size != vout.size or np.any(np.diff(vin) <= 0):
+        raise ModelError("level sweep must be increasing, with at least 3 points")
+    if not vin[0] < rest < vin[-1]:
+        raise ModelError(f"rest level {rest:g} V is outside the level sweep")
+    inside = np.abs(1 - np.diff(vout) / np.diff(vin)) <= limit
+    start = int(np.searchsorted(vin, rest)) - 1
+    if not inside[start]:
+        raise ModelError(f"the follower's gain is not within {limit:g} of one at {rest:g} V")
+    low = start
+    while low > 0 and inside[low - 1]:
+        low -= 1
+    high = start
+    while high < inside.size - 1 and inside[high + 1]:
+        high += 1
+    return low, high + 1
+
+
 def output_drive(stage, amplitude, frequency, load_resistance, load_capacitance,
                  points=POINTS):
     """Gate drive over one period of a sine at the output, around the rest level.
