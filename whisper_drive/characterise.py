@@ -377,9 +377,9 @@ def figures(run):
         "gain_error_uv": 1e6 * open_loop["gain_error_v"],
         "slew_v_per_us": 1e-6 * min(first_stage, output_stage),
         "slew_output_stage_v_per_us": 1e-6 * output_stage,
-        "noise_1khz_nv_per_rthz": 1e9 * model.density_at(
+        "dotnoise_1khz_nv_per_rthz": 1e9 * model.density_at(
             run["noise_frequency"], run["noise"], NOISE_SPOT),
-        "noise_rms_uv": 1e6 * model.integrated_noise(
+        "dotnoise_rms_uv": 1e6 * model.integrated_noise(
             run["noise_frequency"], run["noise"], *NOISE_BAND),
         "supply_ua": 1e6 * transfer["supply"],
         "output_quiescent_ua": 1e6 * abs(op["outp_ids"]),
@@ -429,7 +429,7 @@ def bench(folder):
     results["floor_dbc"] = floor
     write_sweep(folder, run)
 
-    print("noise figures are input-referred, from ngspice .noise")
+    print("dotnoise figures are input-referred noise from ngspice .noise")
     for name, value in results.items():
         print(f"{name} = {format_figure(value)}")
     # last, so that a floor too close to the transistors' THD leaves every other figure printed
