@@ -6,7 +6,7 @@ STAMP = $(VENV)/installed
 # the post scripts run as python3, so the environment goes first on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test pytest signoff function sim venv layout rules crossings thd_fine mismatch datasheet model_records
+.PHONY: test pytest signoff function sim venv layout rules crossings thd_fine mismatch large_loads datasheet model_records
 
 test: layout pytest signoff
 
@@ -61,6 +61,13 @@ mismatch: $(STAMP) layout
 	mkdir -p build/records
 	signoff sim $(CONFIG) offset --corner tt_3v3_27c --samples 100 --schematic --out build/records/offset100
 	signoff sim $(CONFIG) iq --corner tt_3v3_27c --samples 100 --out build/records/iq100
+
+# phase margin beyond the specification's 20 pF, nominal and over the
+# mismatch samples of the configuration's own row, outside CI. signoff sim
+# exits non-zero because the larger loads miss the 50 deg row, and its
+# table in build/records/large_loads/spec holds every figure
+large_loads: $(STAMP) layout
+	signoff sim $(CONFIG) loop --corner tt_3v3_27c,ss_3v0_m40c,ff_3v6_125c --at cload=30p,40p,50p,60p,70p,80p,100p,200p --out build/records/large_loads
 
 # the model's thd against amplitude and frequency and its offset over many
 # samples, from the model bench's folders of a finished signoff run

@@ -113,6 +113,16 @@ The first drawing placed every row under the last and the rppd chains in a row o
 
 Magic extracts the body of every rppd segment as a node of its own, tied to ground through 1e15 Ohm. At the sweep's first point of 10 mHz, such a node's admittance is about 1e-15 S, below ngspice's default absolute pivot threshold (pivtol, 1e-13), and the pivot order chosen there is reused up the sweep. Eleven drawing variants (segments of 110 and 150 um, chain gaps of 3 to 8 um, bent chains, the drawing turned 90 degrees) each failed 1 to 8 of 60 samples at tt_3v3_27c, while the first drawing failed none of 240, for reasons not found. So the fault lies in the solver's pivot order, not in the drawing. The two loop decks (loop and core_loop) now set pivtol=1e-20, and the loop bench at 20 pF with 30 samples at each corner then gave 90 values of 90 on the compact drawing (70.1 deg at worst), with the nominal margins unchanged. The option stays in those decks, because in the configuration's options for every bench it stopped the startup run at ss_3v0_m40c with a 1 ms ramp on "timestep too small" at node vdd.
 
+Slew in the first model
+-----------------------
+
+The model's first slew limit was the tail current over the two Miller capacitors, 0.259, 0.168 and 0.416 V/us at tt_3v3_27c, ss_3v0_m40c and ff_3v6_125c, some 25 % above the 0.206, 0.135 and 0.326 V/us of the slew bench. A transient of the slew bench on the schematic, with the tail, fold and cascode currents printed, showed the tail's 2.07 uA flowing out of the a and b nodes as expected, but the gates ramping down at about a quarter of the output's rate. Under the 20 kOhm load the output stage must carry more current as the output rises, so its gates move against the output by the gate slope g (-0.28 at tt_3v3_27c), and each Miller capacitor swings 1 - g times the output. The model now divides by 1 - g, the same factor that its distortion uses, and reads 0.202, 0.129 and 0.329 V/us (2 % low, 5 % low and 1 % high).
+
+Input range of the first model
+------------------------------
+
+The model bench first gave the input and output range as the input levels at which the unloaded buffer stays within 1 mV of its input. That reached 2.42 V at ss_3v0_m40c, where the input pair's source would lie above the 3.0 V supply and the tail is starved, because 135 dB of gain hides a starved pair in a DC error. The range is now the span around 1.2 V where the buffer's incremental gain stays within 1e-4 of one, which is what 80 dB of loop gain gives and which also counts the common-mode error. It ends at 2.24 V at ss_3v0_m40c.
+
 Records
 =======
 

@@ -20,8 +20,8 @@ The plan was reviewed before design work by working concrete cases through it. R
    * - R2
      - The model divides every harmonic by the loop gain at the fundamental, so its THD is 10 dB optimistic.
      - serious
-     - Each harmonic k is to be divided by the loop gain at k times the signal frequency.
-     - Not built yet. The model, its pytest case with a cubic stage and the model_agreement row are pending.
+     - The model divides harmonic k of the output stage's gate drive by 1 - g (g, the gate's slope against the output along the load line) and by abs(1 + T) at k times the signal frequency, T taken from the model bench's AC loop response at the same corner.
+     - pytest of a cubic output stage in a one-pole loop: the model's HD3 matches the closed form within 0.05 dB, the closed form matches a time-domain solution of the loop within 0.3 dB (0.001 dB seen), and dividing by the loop gain at the fundamental would be 9.5 dB off. model_agreement is 0.43, 0.37 and 0.72 dB at tt_3v3_27c, ss_3v0_m40c and ff_3v6_125c in signoff run.
    * - R3
      - A circuit that never starts passes the start-up row, because its output sits inside the band at t = 0, and the iq bench reads leakage.
      - serious
@@ -30,8 +30,8 @@ The plan was reviewed before design work by working concrete cases through it. R
    * - R4
      - The transistor THD sits near the simulator's numerical floor, so the model agreement row cannot be judged.
      - serious
-     - The thd bench runs with maxstep 0.2 us, reltol 1e-5 and vntol 1e-8, and measures the THD of a linear RC node driven by the same source as its floor. It gives no value unless the floor is below -75 dBc.
-     - pytest of the floor check with a -90 dBc harmonic and spurs at -95 and -110 dBc. The floor reads below -200 dBc at the three corners in signoff run. make thd_fine ran the bench with maxstep 0.02 us and reltol 1e-6 at the three corners, and THD moved by less than 0.001 dB at each. The model bench's 20 dB floor rule is still to come.
+     - The thd bench runs with maxstep 0.2 us, reltol 1e-5 and vntol 1e-8, and measures the THD of a linear RC node driven by the same source as its floor. It gives no value unless the floor is below -75 dBc. The model bench runs the thd bench's own deck and gives no thd_error_db unless that floor lies 20 dB under the transistors' THD.
+     - pytest of the floor check with a -90 dBc harmonic and spurs at -95 and -110 dBc, and of the 20 dB rule at and just past its edge. The floor reads below -200 dBc at the three corners in signoff run. make thd_fine ran the bench with maxstep 0.02 us and reltol 1e-6 at the three corners, and THD moved by less than 0.001 dB at each.
    * - R5
      - A phase margin printed in the wrong frame reads 253 deg, and a function error taken as the largest signed value hides a -45 mV step.
      - serious
@@ -46,7 +46,7 @@ The plan was reviewed before design work by working concrete cases through it. R
      - The fold sinks' share of the offset did not fit the fold-node headroom.
      - minor
      - The sinks are 368 um2 each (52.6/7 um) without degeneration, and the weak-inversion top mirror is 144 um2 a side with 20 mV of rppd degeneration.
-     - offset_sigma is 1.76 mV over 30 samples in signoff run, and make mismatch gave 1.54 mV over 100 samples on the schematic. The model's per-device offset shares are still to come.
+     - offset_sigma is 1.76 mV over 30 samples in signoff run, and make mismatch gave 1.54 mV over 100 samples on the schematic. The model gives 1.51 mV at tt_3v3_27c from the kit's Pelgrom coefficients, with shares of 0.92 mV from the input pair, 1.09 mV from the fold sinks and 0.50 mV from the top mirror (make model_records).
    * - R8
      - The top mirror and its cascode must fit within Vsg of the PMOS output device, which falls to about 0.5 V at ff_3v6_125c.
      - minor
@@ -60,8 +60,8 @@ The plan was reviewed before design work by working concrete cases through it. R
    * - C2
      - The model's THD error has no defined sign and its row has only an upper limit, so a model 18 dB optimistic passes.
      - serious
-     - thd_error_db is to be the absolute difference between the two THD figures in dB.
-     - Not built yet. The rule is written in the pending row of model_agreement, with its test of the model both above and below the transistors.
+     - thd_error_db is the absolute difference between the model's and the transistors' THD in dB.
+     - pytest with the model 4 dB above and 4 dB below the transistors, each giving 4 dB, and a non-finite figure failing. model_agreement in signoff run at every corner.
    * - F1
      - The replica PMOS xmabpr in the mirror's branch never conducted (29 pA), because its source la lies a cascode's Vsd below the mirror gate. xmabnr carried the whole branch, lb sat 42 to 69 mV below b, and the left NMOS cascode xmn5 was 33 mV under vdsat at ff_3v6_125c. The fold sinks ran in strong inversion (vdsat 0.24 V at ff).
      - serious
