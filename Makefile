@@ -76,8 +76,10 @@ model_records: $(STAMP)
 	python3 -m whisper_drive.characterise --records $(RUNS)/model > build/records/model.md
 	cat build/records/model.md
 
-# the datasheet's plots from a finished signoff run, which this target never starts
+# the datasheet's table and plots from finished runs of both configurations,
+# make large_loads and make mismatch, which this target never starts
 datasheet: $(STAMP)
 	@test -f $(GDS) || { echo "datasheet: $(GDS) is missing, run make layout first" >&2; exit 1; }
+	python3 -m whisper_drive.datasheet $(RUNS) build/signoff/wd_core build/records/large_loads/spec build/records doc/datasheet_figures.rst
 	python3 -m whisper_drive.plots $(RUNS) doc
 	python3 layout/picture.py $(GDS) doc/wd_core_layout.png
