@@ -2,7 +2,7 @@
 
 .subckt wd_ab vdd vss a b la lb iabp iabn pd pdb
 
-* floating pair, l of 2 um holds dibl low at a - b near 2 V
+* floating pair, l of 2 um or more holds dibl low at a - b near 2 V
 * widths set from a typical operating point at out = 1.2 V for 4.8 uA in the output
 xmabp b iabp a a sg13_hv_pmos w=5u l=2u ng=1
 * w/l of 0.14 holds xmabn in strong inversion. with 2.6 V across it at 3.6 V, its
