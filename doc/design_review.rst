@@ -15,7 +15,7 @@ The plan was reviewed before design work by working concrete cases through it. R
    * - R1
      - The class-AB loops ignore the drain voltages of their devices and the mismatch of small units, so Iq_out and the supply current rise past the budget in most mismatch samples.
      - serious
-     - Loop devices have L of 1 um or more (2 um for the floating pair, D2 and D4), D1 and D3 are 8 um2 units of their output devices, and the stack ratios are set from a typical operating point at out = 1.2 V.
+     - Loop devices have L of 1 um or more (2 um for the floating PMOS and D2, 5 and 5.5 um for the floating NMOS and D4), D1 and D3 are 8 um2 units of their output devices, and the stack ratios are set from a typical operating point at out = 1.2 V.
      - The headroom bench prints the output device current (4.87 uA at tt) and each loop device's Vds on the schematic, since the extracted core renames its devices. supply_current is 13.12 uA and the worst of 10 mismatch samples 13.49 uA in signoff run. make mismatch gave a worst of 14.18 uA over 100 samples (sigma 0.45 uA) with the core extracted.
    * - R2
      - The model divides every harmonic by the loop gain at the fundamental, so its THD is 10 dB optimistic.
@@ -65,7 +65,7 @@ The plan was reviewed before design work by working concrete cases through it. R
    * - F1
      - The replica PMOS xmabpr in the mirror's branch never conducted (29 pA), because its source la lies a cascode's Vsd below the mirror gate. xmabnr carried the whole branch, lb sat 42 to 69 mV below b, and the left NMOS cascode xmn5 was 33 mV under vdsat at ff_3v6_125c. The fold sinks ran in strong inversion (vdsat 0.24 V at ff).
      - serious
-     - The replica is one NMOS, xmabnr, twice as wide as xmabn. The fold sinks are 52.6/7 um (W/L 7.5, 368 um2) with vdsat 0.13 V at tt, and their fold nodes are set by the new vcn line (see F2).
+     - The replica is one NMOS, xmabnr, which carries the whole branch at xmabn's Vgs, its width set from the operating point. The fold sinks are 52.6/7 um (W/L 7.5, 368 um2) with vdsat 0.13 V at tt, and their fold nodes are set by the new vcn line (see F2).
      - make crossings: lb - b is -3.9 to -5.7 mV at every corner and crossing, and every fold sink and NMOS cascode keeps 49 mV or more of vds - vdsat at rest (headroom bench, schematic).
    * - F2
      - The top mirror xmp3, xmp4 (4/4 um) ran in strong inversion, so the cascode xmp6 left saturation at 125 C in every process (gain 86 dB and THD -59.3 dBc at ff_3v6_125c).

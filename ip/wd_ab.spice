@@ -5,10 +5,10 @@
 * floating pair, l of 2 um or more holds dibl low at a - b near 2 V
 * widths set from a typical operating point at out = 1.2 V for 4.8 uA in the output
 xmabp b iabp a a sg13_hv_pmos w=5u l=2u ng=1
-* w/l of 0.14 holds xmabn in strong inversion. with 2.6 V across it at 3.6 V, its
-* impact ionization current into the substrate falls as b rises. that negative
-* conductance at a and b outweighed the cascodes' at w/l of 1 and turned the dc
-* loop gain negative, and the larger vdsat and smaller gm cut it to under half
+* w/l of 0.14 holds xmabn in strong inversion. with 2.6 V across it at 3.6 V its
+* impact ionization current into the substrate falls as b rises, a negative
+* conductance at a and b that at w/l of 1 outweighed the cascodes' and turned
+* the dc loop gain negative
 xmabn a iabn b vss sg13_hv_nmos w=0.7u l=5u ng=1
 
 * replica in the mirror's diode branch. a pmos sourced at la would stay off,

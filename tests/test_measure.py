@@ -215,6 +215,27 @@ def test_loop_sign_is_checked():
         measure.loop_figures(FREQUENCY, -out, inn)
 
 
+def test_loop_with_a_negative_dc_gain_fails():
+    # an open-loop right-half-plane pole at 0.3 Hz: past a few hertz the
+    # response equals a normal dominant pole's, with 73 deg of margin
+    s = 1j * FREQUENCY
+    inverted = -1e6 / ((1 - s / 0.3) * (1 + s / 1e6))
+    normal = 1e6 / ((1 + s / 0.3) * (1 + s / 1e6))
+    out, inn = as_bench(normal)
+    assert measure.loop_figures(FREQUENCY, out, inn)["pm_deg"] == pytest.approx(73.3, abs=1.0)
+    out, inn = as_bench(inverted)
+    with pytest.raises(GateError):
+        measure.loop_figures(FREQUENCY, out, inn)
+
+
+def test_loop_with_its_pole_below_the_sweep_passes():
+    s = 1j * FREQUENCY
+    gain = 1e9 / ((1 + s / 1e-3) * (1 + s / 1e7))
+    out, inn = as_bench(gain)
+    assert np.degrees(np.angle(gain[0])) < -80
+    assert measure.loop_figures(FREQUENCY, out, inn)["gain_db"] == pytest.approx(160, abs=0.1)
+
+
 def test_loop_with_two_crossings_fails():
     gain, _ = two_pole(60.0)
     bump = 1 + 300 * np.exp(-((np.log10(FREQUENCY) - 7.0) / 0.15) ** 2)

@@ -321,6 +321,14 @@ def loop_figures(frequency, out, inn):
         raise MeasureError("zero response, loop gain is undefined")
 
     gain = -out / inn
+    # a negative loop gain at the lowest frequency is positive feedback at dc
+    # (an open-loop right-half-plane pole), which the margin at the
+    # unity-gain frequency cannot show
+    if not gain[0].real > 0:
+        raise GateError(
+            f"loop gain at {frequency[0]:g} Hz has a phase of "
+            f"{np.degrees(np.angle(gain[0])):.1f} deg, so the dc loop gain is not positive"
+        )
     magnitude_db = 20 * np.log10(np.abs(gain))
     phase_deg = np.degrees(np.unwrap(np.angle(gain)))
 
