@@ -113,6 +113,17 @@ The first drawing placed every row under the last and the rppd chains in a row o
 
 Magic extracts the body of every rppd segment as a node of its own, tied to ground through 1e15 Ohm. At the sweep's first point of 10 mHz, such a node's admittance is about 1e-15 S, below ngspice's default absolute pivot threshold (pivtol, 1e-13), and the pivot order chosen there is reused up the sweep. Eleven drawing variants (segments of 110 and 150 um, chain gaps of 3 to 8 um, bent chains, the drawing turned 90 degrees) each failed 1 to 8 of 60 samples at tt_3v3_27c, while the first drawing failed none of 240, for reasons not found. So the fault lies in the solver's pivot order, not in the drawing. The two loop decks (loop and core_loop) now set pivtol=1e-20, and the loop bench at 20 pF with 30 samples at each corner then gave 90 values of 90 on the compact drawing (70.1 deg at worst), with the nominal margins unchanged. The option stays in those decks, because in the configuration's options for every bench it stopped the startup run at ss_3v0_m40c with a 1 ms ramp on "timestep too small" at node vdd.
 
+Negative DC loop gain at 3.6 V
+------------------------------
+
+Plotting the loop bench's response showed that at ff_3v6_125c the loop gain at 10 mHz had a phase of -176 deg, rising to -92 deg by 10 Hz, at 121 dB of magnitude. The open-loop amplifier had a right-half-plane pole near 0.3 Hz. The closed loop was stable, because the loop gain is large, and the margin at the unity-gain frequency was unchanged, so the transient benches settled. The gain row passed, because the loop measurement took only the magnitude.
+
+The cause was impact ionization in the floating NMOS xmabn, whose bulk is on vss. With 2.6 V across it at 3.6 V, it lost 1.5e-3 of its current (1.37 nA) to the substrate. When b rises, xmabn's Vgs falls and its substrate current falls with it, so less current is drawn from a. The pair of nodes a and b then sees a negative conductance that outweighed the output conductance of the cascodes. In an admittance deck kept outside the project, the net conductance at b was -5.8 nS, and +2.8 nS with impact ionization turned off (swimpact=0) in xmabn alone, which also brought the phase at 10 mHz back to -1.4 deg. Turning it off in xmabnr or in the floating PMOS changed nothing. The effect appeared at 3.6 V at every process and temperature except slow at -40 C, and at no corner at 3.0 or 3.3 V.
+
+xmabn became 0.7/5 um (W/L 0.14), which holds it in strong inversion (vdsat 0.37 V at ff_3v6_125c) and cuts both the share of its current lost to the substrate (to 5.7e-4) and the gm that multiplies it. D4 became 0.7/5.5 um, which brings the output quiescent current back to 4.83 uA at tt_3v3_27c (4.87 uA before), and the replica xmabnr 1.5/5 um, which holds lb within 2 mV of b. In the same admittance deck the net conductance at b is now +1.5 to +3.2 nS at 3.6 V, and in signoff run the phase at 10 mHz is -4.4, -5.1 and -3.8 deg at tt_3v3_27c, ss_3v0_m40c and ff_3v6_125c. The margin is small: at the fast corner the sign turns again near 3.7 V, and at the worst 3.6 V point (fast, 85 C) the substrate current could grow 1.6 times before it does. A cascode on xmabn would take away the voltage that drives the effect, at the cost of a device and its headroom. The change costs 7.8 % of the core's area (19,022 um2), and while sourcing 100 uA at ff_3v6_125c the NMOS cascode xmn6 now sits 81 mV under its vdsat (7 mV over before), because b falls to 0.33 V. The source shift there grew from 0.05 to 0.13 mV, against 20 mV.
+
+The loop measurement now gives no value unless the loop gain's phase at the lowest frequency lies within 90 deg of zero.
+
 Slew in the first model
 -----------------------
 
@@ -228,12 +239,12 @@ Tenfold tolerances on the THD bench
 Mismatch, 100 samples
 ---------------------
 
-``make mismatch`` ran 100 samples at tt_3v3_27c. On the schematic, the offset sigma is 1.54 mV, with samples from -3.63 to 4.21 mV. With the core extracted, the supply current has a sigma of 0.45 uA and samples from 12.00 to 14.18 uA, against the 16 uA limit (13.12 uA without mismatch). The 30-sample offset_sigma row reads 1.76 mV on the extracted core in signoff run. Over 200 further seeds the first and the compact drawing gave 1.53 and 1.55 mV, so the 30-sample figure moves this much with the instance order of the netlist alone.
+``make mismatch`` ran 100 samples at tt_3v3_27c. On the schematic, the offset sigma is 1.54 mV, with samples from -3.63 to 4.21 mV. With the core extracted, the supply current has a sigma of 0.43 uA and samples from 12.06 to 14.10 uA, against the 16 uA limit (13.18 uA without mismatch). The 30-sample offset_sigma row reads 1.39 mV on the extracted core in signoff run, and read 1.76 mV with the same seeds before the floating NMOS was resized. Over 200 further seeds the first and the compact drawing gave 1.53 and 1.55 mV, so the 30-sample figure moves this much with the instance order of the netlist alone. The model gives 1.51 mV.
 
 Large loads
 -----------
 
-``signoff sim signoff/whisper_drive.toml loop --corner tt_3v3_27c,ss_3v0_m40c,ff_3v6_125c --at cload=50p,100p,200p,500p`` on the extracted core gave these phase margins, nominal and worst of 10 mismatch samples.
+``make large_loads`` runs the loop bench on the extracted core at 30 to 200 pF at the three corners. The phase margins, nominal and worst of 10 mismatch samples:
 
 .. list-table::
    :header-rows: 1
@@ -242,24 +253,80 @@ Large loads
      - tt_3v3_27c (deg)
      - ss_3v0_m40c (deg)
      - ff_3v6_125c (deg)
+   * - 30 pF
+     - 68.4, 65.9
+     - 70.5, 67.3
+     - 65.6, 63.7
    * - 50 pF
-     - 59.3, 57.5
-     - 61.1, 58.8
-     - 56.6, 55.3
+     - 59.3, 56.5
+     - 61.7, 58.2
+     - 56.2, 54.2
+   * - 60 pF
+     - 55.8, 53.0
+     - 58.2, 54.6
+     - 52.7, 50.6
+   * - 70 pF
+     - 52.7, 49.9
+     - 55.2, 51.6
+     - 49.6, 47.6
+   * - 80 pF
+     - 50.1, 47.3
+     - 52.5, 49.0
+     - 47.0, 45.1
    * - 100 pF
-     - 45.7, 44.0
-     - 47.5, 45.2
-     - 43.2, 42.0
+     - 45.8, 43.1
+     - 48.1, 44.7
+     - 42.8, 41.0
    * - 200 pF
-     - 33.6, 32.3
-     - 35.1, 33.2
-     - 31.6, 30.7
-   * - 500 pF
-     - 21.7, 20.8
-     - 22.7, 21.5
-     - 20.3, 19.7
+     - 33.7, 31.5
+     - 35.6, 32.8
+     - 31.3, 29.8
 
-The margin holds 50 deg to 50 pF at every corner and in every sample. It holds 45 deg to 100 pF at tt_3v3_27c and ss_3v0_m40c nominally and at ss_3v0_m40c in every sample, but not at ff_3v6_125c.
+The margin holds 50 deg to 60 pF at every corner and in every sample, and nominally to 80 pF at tt_3v3_27c and ss_3v0_m40c. It holds 45 deg to 80 pF at every corner and in every sample, and nominally to 100 pF at tt_3v3_27c and ss_3v0_m40c. signoff sim exits non-zero for this target, because the loads past 60 pF miss the 50 deg row.
+
+The model's records
+-------------------
+
+``make model_records`` reads the model bench's folders of the signoff run and prints the model's THD against amplitude and frequency and its offset over 100,000 amplifiers drawn from the kit's Pelgrom coefficients. No transient is run for these figures. At 1 kHz the THD rises from -89.5 dBc at 0.05 V to -73.9 dBc at 1 V at tt_3v3_27c (-86.3 to -71.9 dBc at ss_3v0_m40c), and at 0.5 V it rises by about 20 dB a decade of frequency, from -95.3 dBc at 100 Hz to -55.4 dBc at 10 kHz, because the loop gain falls at that rate. The offset sigma is 1.51 mV at tt_3v3_27c, with shares of 0.92 mV from the input pair, 1.09 mV from the fold sinks and 0.50 mV from the top mirror, and 4.8 % of the drawn amplifiers lie beyond 3 mV.
+
+The model's fault
+-----------------
+
+tests/faults/half_stack_current.patch draws the two class-AB stack sources at half size (0.25 uA each), which a designer could do by taking the half units of the cascode bias for them. The output stage then idles at a fraction of its current, because both diodes of each loop carry the stack current. The model bench, run by hand on a patched copy, gave these figures against the signoff run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_3v3_27c
+     - ss_3v0_m40c
+     - ff_3v6_125c
+   * - output quiescent current (uA), without and with the fault
+     - 4.83, 0.59
+     - 3.51, 0.43
+     - 6.86, 0.82
+   * - model THD (dBc)
+     - -75.3, -60.9
+     - -72.5, -60.4
+     - -78.3, -60.9
+   * - transistors' THD (dBc)
+     - -75.0, -60.8
+     - -72.2, -60.5
+     - -77.8, -57.9
+   * - thd_error_db (dB)
+     - 0.33, 0.14
+     - 0.32, 0.04
+     - 0.46, 2.97
+   * - model slew (V/us)
+     - 0.203, 0.100
+     - 0.130, 0.065
+     - 0.329, 0.160
+   * - phase margin at 20 pF (deg)
+     - 74.2, 23.4
+     - 75.9, 26.8
+     - 71.8, 19.9
+
+signoff catches the fault with the phase_margin row, because the output stage's gm and with it the second pole fall. The model follows the fault within 3 dB. At ff_3v6_125c its THD lies 3.0 dB under the transistors', because with 0.8 uA in the output devices the distortion is no longer small against the loop's correction.
 
 Layout rules
 ------------

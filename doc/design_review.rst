@@ -16,12 +16,12 @@ The plan was reviewed before design work by working concrete cases through it. R
      - The class-AB loops ignore the drain voltages of their devices and the mismatch of small units, so Iq_out and the supply current rise past the budget in most mismatch samples.
      - serious
      - Loop devices have L of 1 um or more (2 um for the floating PMOS and D2, 5 and 5.5 um for the floating NMOS and D4), D1 and D3 are 8 um2 units of their output devices, and the stack ratios are set from a typical operating point at out = 1.2 V.
-     - The headroom bench prints the output device current (4.87 uA at tt) and each loop device's Vds on the schematic, since the extracted core renames its devices. supply_current is 13.12 uA and the worst of 10 mismatch samples 13.49 uA in signoff run. make mismatch gave a worst of 14.18 uA over 100 samples (sigma 0.45 uA) with the core extracted.
+     - The headroom bench prints the output device current and each loop device's Vds on the schematic, since the extracted core renames its devices, and the model bench prints the output device current from a schematic operating point (4.83 uA at tt). supply_current is 13.18 uA and the worst of 10 mismatch samples 14.00 uA in signoff run. make mismatch gave a worst of 14.10 uA over 100 samples (sigma 0.43 uA) with the core extracted.
    * - R2
      - The model divides every harmonic by the loop gain at the fundamental, so its THD is 10 dB optimistic.
      - serious
      - The model divides harmonic k of the output stage's gate drive by 1 - g (g, the gate's slope against the output along the load line) and by abs(1 + T) at k times the signal frequency, T taken from the model bench's AC loop response at the same corner.
-     - pytest of a cubic output stage in a one-pole loop: the model's HD3 matches the closed form within 0.05 dB, the closed form matches a time-domain solution of the loop within 0.3 dB (0.001 dB seen), and dividing by the loop gain at the fundamental would be 9.5 dB off. model_agreement is 0.43, 0.37 and 0.72 dB at tt_3v3_27c, ss_3v0_m40c and ff_3v6_125c in signoff run.
+     - pytest of a cubic output stage in a one-pole loop: the model's HD3 matches the closed form within 0.05 dB, the closed form matches a time-domain solution of the loop within 0.3 dB (0.001 dB seen), and dividing by the loop gain at the fundamental would be 9.5 dB off. model_agreement is 0.33, 0.32 and 0.46 dB at tt_3v3_27c, ss_3v0_m40c and ff_3v6_125c in signoff run.
    * - R3
      - A circuit that never starts passes the start-up row, because its output sits inside the band at t = 0, and the iq bench reads leakage.
      - serious
@@ -36,17 +36,17 @@ The plan was reviewed before design work by working concrete cases through it. R
      - A phase margin printed in the wrong frame reads 253 deg, and a function error taken as the largest signed value hides a -45 mV step.
      - serious
      - The margin is 180 deg plus the phase of A = -v(out)/v(inn), unwrapped from 10 mHz, at exactly one 0 dB crossing, and lies between 0 and 180 deg. error_mv is the largest magnitude.
-     - pytest on two-pole responses with 30 and 70 deg of margin, on a two-pole ngspice circuit, on two crossings and on a negative margin, and settled errors of opposite sign in both orders. phase_margin is 72.1 deg at worst in signoff run.
+     - pytest on two-pole responses with 30 and 70 deg of margin, on a two-pole ngspice circuit, on two crossings and on a negative margin, and settled errors of opposite sign in both orders. phase_margin is 71.8 deg at worst in signoff run. The margin check also refuses a loop gain whose phase at the lowest frequency lies outside 90 deg (see doc/design_notes.rst on the negative DC loop gain at 3.6 V).
    * - R6
      - The beta-multiplier resistor was sized without body effect, so the reference current came out 28 % low.
      - minor
      - The NMOS bulks are on the substrate, the pair units are 40 um2, and the resistor (about 123 kOhm of rppd) was set from a typical run for 0.5 uA.
-     - iref_ua from the startup bench is 0.503 uA at tt, 0.360 uA at ss and 0.727 uA at ff in signoff run, each within its window. Slew at ss_3v0_m40c is 0.135 V/us.
+     - iref_ua from the startup bench is 0.503 uA at tt, 0.360 uA at ss and 0.727 uA at ff in signoff run, each within its window. Slew at ss_3v0_m40c is 0.133 V/us.
    * - R7
      - The fold sinks' share of the offset did not fit the fold-node headroom.
      - minor
      - The sinks are 368 um2 each (52.6/7 um) without degeneration, and the weak-inversion top mirror is 144 um2 a side with 20 mV of rppd degeneration.
-     - offset_sigma is 1.76 mV over 30 samples in signoff run, and make mismatch gave 1.54 mV over 100 samples on the schematic. The model gives 1.51 mV at tt_3v3_27c from the kit's Pelgrom coefficients, with shares of 0.92 mV from the input pair, 1.09 mV from the fold sinks and 0.50 mV from the top mirror (make model_records).
+     - offset_sigma is 1.39 mV over 30 samples in signoff run, and make mismatch gave 1.54 mV over 100 samples on the schematic. The model gives 1.51 mV at tt_3v3_27c from the kit's Pelgrom coefficients, with shares of 0.92 mV from the input pair, 1.09 mV from the fold sinks and 0.50 mV from the top mirror (make model_records).
    * - R8
      - The top mirror and its cascode must fit within Vsg of the PMOS output device, which falls to about 0.5 V at ff_3v6_125c.
      - minor
@@ -56,7 +56,7 @@ The plan was reviewed before design work by working concrete cases through it. R
      - With en low the floating pair's gate lines are held only by their own diodes, so microamps flow from vdd through a, the pair and b, while disabled_ua gates nothing.
      - serious
      - wd_fc clamps iabp to vdd and iabn to vss when disabled, and the function bench gives no error_mv unless disabled_ua, averaged from 45 to 55 us after en falls, is below 0.1 uA.
-     - pytest of the disabled-current gate, and the configuration's own row disabled_current at every corner. disabled_ua is 4.7 nA at tt, 3.1 nA at ss and 13.3 nA at ff in signoff run, higher than the 0.58, 0.53 and 7.0 nA before the start-up pull-up was redrawn, because that pull-up recharges its bottom node for some 100 us after en falls (see F3). The circuit without the clamps was not measured, because its function run at ss_3v0_m40c aborted on a time step error at the enable edge.
+     - pytest of the disabled-current gate, and the configuration's own row disabled_current at every corner. disabled_ua is 4.7 nA at tt, 3.1 nA at ss and 13.2 nA at ff in signoff run, higher than the 0.58, 0.53 and 7.0 nA before the start-up pull-up was redrawn, because that pull-up recharges its bottom node for some 100 us after en falls (see F3). The circuit without the clamps was not measured, because its function run at ss_3v0_m40c aborted on a time step error at the enable edge.
    * - C2
      - The model's THD error has no defined sign and its row has only an upper limit, so a model 18 dB optimistic passes.
      - serious
@@ -85,8 +85,8 @@ The plan was reviewed before design work by working concrete cases through it. R
    * - F5
      - The phase margin is 47 deg at 100 pF and under 20 deg at 1 nF, and no largest load was stated.
      - minor
-     - The datasheet, still to come, states the largest load for 50 and 45 deg.
-     - loop at 50, 100, 200 and 500 pF at the three corners with 10 mismatch samples (``signoff sim ... loop --at cload=50p,100p,200p,500p``), recorded in doc/design_notes.rst: 50 deg holds to 50 pF at every corner and in every sample, 45 deg to 100 pF at tt and ss nominally.
+     - The datasheet states the largest load for 50 and 45 deg.
+     - ``make large_loads`` (loop at 30 to 200 pF at the three corners with 10 mismatch samples), recorded in doc/design_notes.rst: 50 deg holds to 60 pF and 45 deg to 80 pF at every corner and in every sample.
    * - F6
      - A plain operating point of the disabled circuit did not converge, because fl, fr, tail, dm3, dm4 and lb floated.
      - minor
@@ -96,4 +96,4 @@ The plan was reviewed before design work by working concrete cases through it. R
      - A second enable stopped ngspice with "timestep too small" at tt_3v3_27c and ss_3v0_m40c. The channel charge of the old sense chain pulled its floating inner node to -13.7 V on the enable edge.
      - serious
      - The sense pull-up stays charged to vdd while disabled, and the core's floating nodes are clamped (see F3 and F6).
-     - The project's own row reenable (benches/reenable.sp, en low for 100 us, then high): 4.1, 7.1 and 2.3 us at the three corners in signoff run, against the 100 us start-up limit.
+     - The project's own row reenable (benches/reenable.sp, en low for 100 us, then high): 4.2, 7.2 and 2.4 us at the three corners in signoff run, against the 100 us start-up limit.

@@ -1,0 +1,201 @@
+whisper-drive
+=============
+
+Micropower class-AB buffer amplifier on IHP SG13G2
+--------------------------------------------------
+
+whisper-drive is an always-on unity-gain buffer for a power-management chip. It runs from 3.0 to 3.6 V over -40 to 125 C, draws 13.2 uA at 3.3 V and 27 C, and sources or sinks 100 uA with an output shift under 0.1 mV. The push-pull output stage idles at 4.8 uA and conducts milliamps on demand, because Monticelli's floating class-AB control sets its quiescent current without limiting its drive. A PMOS-input folded cascode gives 131 to 132 dB of open-loop gain, and two Miller capacitors with nulling resistors hold the phase margin at 71 deg or more for loads of 2 to 20 pF. An enable pin turns every branch off and leaves the output in high impedance.
+
+The IP is built from the kit's sg13_hv transistors, rppd resistors and cap_cmim capacitors. It contains no logic: the enable path is a pair of sg13_hv inverters inside the reference.
+
+Block diagram
+-------------
+
+::
+
+              vdd ──────────────────────────────────────────────────────┐
+     en ──► wd_bias ──ib──► ┌──────────────── wd_core ─────────────────┐  │
+            reference,      │ wd_fc    input pair, folded cascode ──a──┐│  │
+            start-up,       │          cascode bias                   ││  │
+            enable ─pd,pdb─►│ wd_ab    floating pair, diode loops ─b───┤│  │
+                            │ wd_out   push-pull output ◄─────────────┘├──┼─► out
+     inp ──────────────────►│ wd_comp  Ccp + Rzp out to a,             │  │
+     inn ──────────────────►│          Ccn + Rzn out to b              │  │
+                            └──────────────────────────────────────────┘  │
+              vss ──────────────────────────────────────────────────────┘
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Block
+     - Function
+   * - wd_bias
+     - Beta-multiplier reference (0.5 uA at 27 C, proportional to absolute temperature) with a start-up branch, and the inverters that make pd and pdb from en. Not drawn.
+   * - wd_fc
+     - PMOS-input folded cascode with a 2 uA tail, weak-inversion top mirror, and the cascode and class-AB bias lines.
+   * - wd_ab
+     - Floating class-AB pair between the output gates a and b, its replica in the mirror branch, and the two stacked diode loops that set the output quiescent current.
+   * - wd_out
+     - Common-source push-pull output (PMOS 80/1 um, NMOS 45/1.8 um).
+   * - wd_comp
+     - Two Miller capacitors of about 4 pF (cap_cmim), each with a 15 kOhm rppd nulling resistor, from out to a and to b.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 74
+
+   * - Pin
+     - Type
+     - Description
+   * - vdd
+     - supply
+     - 3.0 to 3.6 V.
+   * - vss
+     - ground
+     - Ground and substrate.
+   * - en
+     - digital input
+     - Enable, driven rail to rail. High turns the amplifier on. Low turns every branch off and leaves out in high impedance.
+   * - inp
+     - analog input
+     - Non-inverting input, a MOS gate.
+   * - inn
+     - analog input
+     - Inverting input, a MOS gate. Tied to out for the unity-gain buffer.
+   * - out
+     - analog output
+     - Buffer output.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 10 32
+
+   * - Condition
+     - Min
+     - Max
+     - Unit
+     - Note
+   * - Supply voltage
+     - 3.0
+     - 3.6
+     - V
+     -
+   * - Temperature
+     - -40
+     - 125
+     - C
+     -
+   * - Load capacitance
+     - 2
+     - 20
+     - pF
+     - for the specified phase margin; larger loads are given under AC
+   * - Load current at the specified output shift
+     - -100
+     - 100
+     - uA
+     - the output drives milliamps within 20 mV at DC, see DC
+   * - Input level, unity gain
+     - 0.1
+     - vdd - 0.8
+     - V
+     - the narrowest input and output range over the corners (vdd - 0.80 V at ss_3v0_m40c)
+
+Characteristics
+---------------
+
+Every figure is given at the specification's three corners: tt_3v3_27c (typical, 3.3 V, 27 C), ss_3v0_m40c (slow MOS with worst-case passives, 3.0 V, -40 C) and ff_3v6_125c (fast MOS with best-case passives, 3.6 V, 125 C). Typ is the figure at tt_3v3_27c, and min and max are the least and the largest over the three corners, unless the conditions name one corner. Unless stated otherwise, the amplifier is a unity-gain buffer (inn tied to out) with inp driven at 1.2 V through 1 kOhm and en high.
+
+The source column says what was simulated. Extracted means the core (wd_fc, wd_ab, wd_out and wd_comp) as its extracted layout with capacitances, beside the reference as its schematic with estimated wire loads. Schematic means every block as its schematic. Model means whisper_drive/model.py, with parameters from the model bench's simulations at the same corner. The limit column gives the specification's bar for binding (B) and stretch (S) rows, and the project's own rows (O).
+
+The runs are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 62 30
+
+   * - Run
+     - Command
+     - Commit
+   * - S
+     - ``signoff run signoff/whisper_drive.toml``, the models configuration, with the model bench
+     - 7328c0d
+   * - C
+     - ``signoff run signoff/wd_core.toml``, the drawn core alone
+     - 7328c0d
+   * - L
+     - ``make large_loads``
+     - 7328c0d
+   * - M
+     - ``make mismatch``
+     - 7328c0d
+   * - R
+     - ``make model_records``, on the model bench's folders of run S
+     - 7328c0d
+
+.. include:: datasheet_figures.rst
+
+Typical curves
+--------------
+
+The plots are drawn by whisper_drive/plots.py (``make datasheet``) from the folders of run S, and each names its source.
+
+.. figure:: loop.png
+
+   Open-loop gain and phase with 10 pF at the three corners (extracted, run S).
+
+.. figure:: shift.png
+
+   Output shift against the current that the output sources, out at 1.2 V (extracted, model bench of run S).
+
+.. figure:: thd.png
+
+   THD against amplitude at 1 kHz and against frequency at 0.5 V, 20 kOhm to 1.2 V with 10 pF (model, with parameters from the model bench of run S).
+
+.. figure:: startup.png
+
+   Start-up on a 1 us supply ramp with en tied high (extracted, run S).
+
+.. figure:: noise.png
+
+   Input-referred noise density from .noise (extracted, model bench of run S).
+
+The model
+---------
+
+whisper_drive/model.py models the amplifier's errors from parameters that whisper_drive/characterise.py (the model bench, ``model`` in signoff/whisper_drive.toml) simulates at each corner on the same netlists as the other benches.
+
+- Crossover distortion comes from the output stage's static transfer: the mean of the two output gates, swept against the current that the output sources at 1.2 V and against the output level with no load. Along a sine on the thd bench's load, harmonic k of that gate drive is the stage's error at its input. The Miller capacitors make the stage alone put it on the output divided by 1 - g, where g is the gate's slope against the output, and the loop divides it by abs(1 + T) at k times the signal frequency, with T from an AC loop sweep on the same load.
+- The offset sigma adds the threshold and mobility mismatch of the input pair, the fold sinks and the degenerated top mirror, each referred to the input by its gm over the pair's. The coefficients are the kit's for sg13_hv devices (7.0 and 4.5 mV um for the threshold, 0.5 and 0.4 % um for the mobility, NMOS and PMOS). The rppd degeneration resistors' own mismatch is not modelled. Their share is estimated at about 0.14 mV against 1.51 mV in all at tt_3v3_27c, from the kit's 1.5 % sheet-resistance coefficient taken over the square root of the area in square microns.
+- The finite-gain error is 1.2 V over abs(1 + T) at 10 mHz, the systematic offset is read from the operating point, and the slew limit is the tail current over (Ccp + Ccn)(1 - g), because the gates ramp against the output as the load current grows. The output stage's own limit is given at the 100 uA that the drive rows show, into 10 pF.
+- Input-referred noise comes from an ngspice .noise analysis of the buffer with the source resistor made noiseless. ngspice has no noise in its transient devices, so the noise figures come from .noise only.
+
+The bench also runs the thd bench's deck on the same netlist and prints thd_error_db, the absolute difference between the model's THD and the transistors', only when the transistor run's floor (the THD of a linear RC node on the same source) lies 20 dB under the transistors' THD. The model_agreement row holds it to 4 dB at every corner.
+
+``make model_records`` prints, from the model bench's folders of a finished run, the model's THD against amplitude and frequency and its offset over 100,000 drawn amplifiers with each group's share. These records come from the model, not from transient runs.
+
+Layout
+------
+
+.. figure:: wd_core_layout.png
+
+   The drawn core, wd_core (layout/picture.py from the GDS that layout/wd_core.py writes).
+
+The core is drawn by layout/wd_core.py from the kit's PCells and is DRC and LVS clean in run C. The input pair is a 2 x 4 common-centroid array of 6/2 um units with dummies, and the class-AB loop devices are interdigitated with their output-device units. The reference, wd_bias, is not drawn.
+
+Notes
+-----
+
+- The reference current is proportional to absolute temperature, so the supply current rises with temperature: 18.9 uA at ff_3v6_125c against 13.2 uA at tt_3v3_27c. The specification's 16 uA budget applies at 3.3 V, 27 C and typical process.
+- Impact ionization in the floating NMOS gives the first stage's output nodes a negative conductance that grows steeply with the supply. Within 3.0 to 3.6 V the DC loop gain stays positive at every corner, but at the fast corner its sign turns near 3.7 V, so the amplifier must not be run above 3.6 V. The closed loop stays stable even then, because the loop gain is large.
+- While the output sources 100 uA at ff_3v6_125c, the NMOS cascode of the output branch leaves saturation, and the output shift there is 0.13 mV instead of tens of microvolts at the other corners.
+- The noise is flicker noise up to about 10 kHz, 20 to 26 uV/rtHz at 0.1 Hz over the corners. For a reference buffer, the rms figure over 0.1 Hz to 100 kHz is the one to budget.
+- The phase margin stays above 50 deg up to 60 pF at every corner and in every mismatch sample, and above 45 deg up to 80 pF. Larger loads need an isolating resistor at the output.
+- en is a CMOS input and must be driven. With en low, out is in high impedance and the supply current is leakage.
