@@ -109,7 +109,7 @@ The first drawing cut the long rppd resistors (the cascode bias drops of 1500 an
 Compact core drawing and the loop sweep
 ---------------------------------------
 
-The first drawing placed every row under the last and the rppd chains in a row of their own, 138 x 370 um (51,055 um2). The compact drawing stands the rows side by side in four tiers and folds the rppd chains into horizontal 110 um segments under the MIM pair, 119 x 148 um (17,643 um2). It is DRC and LVS clean, but in the amplifier's run phase_margin_mismatch got no value in 4 of its 90 samples, because from a few kHz up the loop gain of those samples jumped by tens of dB from point to point and crossed 0 dB 11 to 43 times.
+The first drawing placed every row under the last and the rppd chains in a row of their own, 138 x 370 um (51,055 um2). The compact drawing stands the rows side by side in four tiers and folds the rppd chains into horizontal 110 um segments under the MIM pair, 119 x 148 um (17,643 um2), which became 19,022 um2 when the floating NMOS was lengthened (see Negative DC loop gain at 3.6 V). It is DRC and LVS clean, but in the amplifier's run phase_margin_mismatch got no value in 4 of its 90 samples, because from a few kHz up the loop gain of those samples jumped by tens of dB from point to point and crossed 0 dB 11 to 43 times.
 
 Magic extracts the body of every rppd segment as a node of its own, tied to ground through 1e15 Ohm. At the sweep's first point of 10 mHz, such a node's admittance is about 1e-15 S, below ngspice's default absolute pivot threshold (pivtol, 1e-13), and the pivot order chosen there is reused up the sweep. Eleven drawing variants (segments of 110 and 150 um, chain gaps of 3 to 8 um, bent chains, the drawing turned 90 degrees) each failed 1 to 8 of 60 samples at tt_3v3_27c, while the first drawing failed none of 240, for reasons not found. So the fault lies in the solver's pivot order, not in the drawing. The two loop decks (loop and core_loop) now set pivtol=1e-20, and the loop bench at 20 pF with 30 samples at each corner then gave 90 values of 90 on the compact drawing (70.1 deg at worst), with the nominal margins unchanged. The option stays in those decks, because in the configuration's options for every bench it stopped the startup run at ss_3v0_m40c with a 1 ms ramp on "timestep too small" at node vdd.
 

@@ -26,7 +26,7 @@ The plan was reviewed before design work by working concrete cases through it. R
      - A circuit that never starts passes the start-up row, because its output sits inside the band at t = 0, and the iq bench reads leakage.
      - serious
      - The settle time is the last time the error leaves the band, less the end of the ramp. An output still outside the band at the end of the run is given the run's length past the ramp (at least 200 us, against the 100 us limit), so it fails. A settled run gives no value unless the reference current lies within 0.5 to 2 times 0.5 uA T / 300 K and the start-up sense branch draws under 0.1 uA (see F3). iq gives no value unless out is within 20 mV of its input.
-     - pytest cases that never settle, settle during the ramp, and settle then leave the band. The planted fault open_startup is caught by spec:startup in signoff run (300 us at ss_3v0_m40c with both ramps). With the fault, iq gives no value at ss_3v0_m40c, but at tt_3v3_27c the reference starts from leakage 11.8 us after a 1 us ramp, so iq reads 13.13 uA and supply_current is not voided there. That item is listed as open.
+     - pytest cases that never settle, settle during the ramp, and settle then leave the band. The planted fault open_startup is caught by spec:startup in signoff run. On a patched copy, startup gives 300 us at ss_3v0_m40c after a 1 us ramp and iq gives no value there, but at tt_3v3_27c the reference starts from leakage 11.6 us after a 1 us ramp, so iq reads 13.18 uA and supply_current is not voided there. That item is listed as open.
    * - R4
      - The transistor THD sits near the simulator's numerical floor, so the model agreement row cannot be judged.
      - serious
