@@ -56,35 +56,41 @@ The design target is 50 mV of vds - vdsat for every signal-path device at the co
    * - Device
      - Case
      - vds - vdsat (mV)
-   * - xmp6, PMOS cascode under node a
-     - ff_3v6_125c, sinking 100 uA
-     - -32
-   * - xmp6
-     - ff, 3.0 V, 125 C, sinking 100 uA
-     - -27
-   * - xmp6
-     - ff, 3.6 V, 125 C, wcs passives, sinking 100 uA
-     - -34
-   * - xmp6
-     - ff, 3.6 V, 125 C, wcs passives, at rest
-     - 45
-   * - xmp6
-     - tt, 3.3 V, 125 C, sinking 100 uA
-     - 18
    * - xmn6, NMOS cascode under node b
      - ff_3v6_125c, sourcing 100 uA
-     - 7
+     - -81
    * - xmn6
      - ff, 3.0 V, 125 C, sourcing 100 uA
-     - 11
+     - -78
    * - xmn6
      - ff, 3.6 V, 125 C, wcs passives, sourcing 100 uA
+     - -76
+   * - xmn6
+     - tt, 3.3 V, 125 C, sourcing 100 uA
+     - -38
+   * - xmn6
+     - ss, 3.0 V, 125 C, sourcing 100 uA
      - 4
+   * - xmp6, PMOS cascode under node a
+     - ff_3v6_125c, sinking 100 uA
+     - -28
+   * - xmp6
+     - ff, 3.0 V, 125 C, sinking 100 uA
+     - -24
+   * - xmp6
+     - ff, 3.6 V, 125 C, wcs passives, sinking 100 uA
+     - -33
+   * - xmp6
+     - ff, 3.6 V, 125 C, wcs passives, at rest
+     - 44
+   * - xmp6
+     - tt, 3.3 V, 125 C, sinking 100 uA
+     - 20
    * - xmn3, xmn4, fold sinks
      - ss, 3.0 V, -40 C, bcs passives, at rest and driving
      - 49 to 50
 
-The rows that these cases move are source_shift and sink_shift at ff_3v6_125c, which read 0.055 and 0.042 mV against 20 mV in signoff run. At the three corners every device keeps 53 mV or more at rest.
+The xmn6 misses grew when the floating NMOS was lengthened (see Negative DC loop gain at 3.6 V), because b now falls to about 0.33 V while sourcing at 125 C. The rows that these cases move are source_shift and sink_shift at ff_3v6_125c, which read 0.133 and 0.005 mV against 20 mV in signoff run (0.188 mV at worst over 10 mismatch samples). At the three corners every device keeps 52 mV or more at rest (headroom bench of records/records.toml at the three corners, schematic).
 
 Start-up sense current at cold, high supply
 -------------------------------------------
@@ -142,7 +148,7 @@ The runs below are too long for CI or lie outside its corners. Each is a make ta
 Crossings of the ranges
 -----------------------
 
-``make crossings`` runs startup (1 us ramp), drive, headroom (schematic), loop at 2 and 20 pF, and iq at each crossing and writes build/records/crossings/table.md. The crossings of passives against transistors use two corners of records/records.toml, which CI does not run. Every block works at every crossing. The supply current is judged at 3.3 V, 27 C and typical process only, and it reads 16.6 uA at tt and 125 C and 18.3 uA at ff, 3.0 V and 125 C, where the reference current has grown with absolute temperature.
+``make crossings`` runs startup (1 us ramp), drive, headroom (schematic), loop at 2 and 20 pF, and iq at each crossing and writes build/records/crossings/table.md. The crossings of passives against transistors use two corners of records/records.toml, which CI does not run. Every block works at every crossing. The supply current is judged at 3.3 V, 27 C and typical process only, and it reads 16.5 uA at tt and 125 C and 18.2 uA at ff, 3.0 V and 125 C, where the reference current has grown with absolute temperature. Every loop run gave a positive DC loop gain, the 3.6 V crossings included. records/crossings_summary.py writes the table below from build/records/crossings/table.md.
 
 .. list-table::
    :header-rows: 1
@@ -157,77 +163,77 @@ Crossings of the ranges
      - lb - b (mV)
      - Supply (uA)
    * - ss, 3.0 V, -40 C
-     - 5.0
+     - 5.1
      - 0.038
-     - 134.6
-     - 86.9 / 75.5
+     - 131.4
+     - 86.9 / 75.9
      - 0.023
-     - 53 / 53
-     - -4.7
-     - 9.34
+     - 53 / 52
+     - 2.0
+     - 9.50
    * - ff, 3.0 V, 125 C
      - 3.7
      - 0.027
-     - 128.0
-     - 85.2 / 71.6
-     - 0.037
-     - 58 / -27
-     - -5.3
-     - 18.35
+     - 124.2
+     - 84.9 / 71.1
+     - 0.121
+     - 56 / -78
+     - 0.6
+     - 18.24
    * - tt, 3.3 V, 125 C
      - 4.8
      - 0.032
-     - 139.4
-     - 86.0 / 73.7
-     - 0.023
-     - 85 / 18
-     - -5.4
-     - 16.62
+     - 128.1
+     - 85.8 / 73.4
+     - 0.054
+     - 85 / -38
+     - 0.1
+     - 16.54
    * - ss, 3.0 V, 125 C
      - 5.5
      - 0.024
-     - 132.3
-     - 86.4 / 75.0
-     - 0.030
-     - 82 / 67
-     - -5.7
-     - 14.73
+     - 128.9
+     - 86.2 / 74.8
+     - 0.031
+     - 82 / 4
+     - -1.1
+     - 14.68
    * - ff, 3.6 V, -40 C
      - 4.5
      - 0.066
-     - 131.9
-     - 86.1 / 73.0
-     - 0.010
-     - 60 / 60
-     - -3.9
-     - 12.47
+     - 136.9
+     - 86.0 / 73.2
+     - 0.014
+     - 60 / 59
+     - 4.4
+     - 12.66
    * - ss, 3.6 V, -40 C
      - 6.2
      - 0.058
-     - 149.5
-     - 87.3 / 76.4
-     - 0.016
-     - 59 / 59
-     - -4.3
-     - 9.88
+     - 134.0
+     - 87.3 / 76.7
+     - 0.018
+     - 59 / 58
+     - 2.8
+     - 10.07
    * - ss, 3.0 V, -40 C, bcs passives
      - 4.1
      - 0.038
-     - 133.0
-     - 85.4 / 71.6
+     - 129.7
+     - 85.3 / 72.0
      - 0.026
      - 50 / 49
-     - -5.3
-     - 11.54
+     - 1.8
+     - 11.74
    * - ff, 3.6 V, 125 C, wcs passives
      - 5.1
      - 0.041
-     - 117.9
-     - 87.0 / 75.9
-     - 0.057
-     - 45 / -34
-     - -4.5
-     - 15.47
+     - 147.7
+     - 86.7 / 75.6
+     - 0.109
+     - 44 / -76
+     - 1.6
+     - 15.40
 
 The shift is the larger of the two drive shifts, the vds - vdsat the least over every signal-path device (headroom bench, schematic), and the supply current is from iq, all on the extracted core but the headroom.
 

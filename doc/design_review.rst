@@ -51,7 +51,7 @@ The plan was reviewed before design work by working concrete cases through it. R
      - The top mirror and its cascode must fit within Vsg of the PMOS output device, which falls to about 0.5 V at ff_3v6_125c.
      - minor
      - The mirror and its cascodes run in weak inversion with 20 mV of degeneration, and the cascode line tracks the temperature (see F2).
-     - The drive bench prints vdd - v(a), and the headroom bench the vds - vdsat of every signal-path device. At rest the cascode xmp6 keeps 54 mV at ff_3v6_125c, and the open-loop gain there is 120.8 dB in signoff run. While sinking 100 uA at 125 C it misses the 50 mV target, as doc/design_notes.rst lists.
+     - The drive bench prints vdd - v(a), and the headroom bench the vds - vdsat of every signal-path device. At rest the cascode xmp6 keeps 52 mV at ff_3v6_125c, and the open-loop gain there is 132.0 dB in signoff run. While driving 100 uA at 125 C, xmp6 (sinking) and xmn6 (sourcing) miss the 50 mV target, as doc/design_notes.rst lists.
    * - C1
      - With en low the floating pair's gate lines are held only by their own diodes, so microamps flow from vdd through a, the pair and b, while disabled_ua gates nothing.
      - serious
@@ -66,12 +66,12 @@ The plan was reviewed before design work by working concrete cases through it. R
      - The replica PMOS xmabpr in the mirror's branch never conducted (29 pA), because its source la lies a cascode's Vsd below the mirror gate. xmabnr carried the whole branch, lb sat 42 to 69 mV below b, and the left NMOS cascode xmn5 was 33 mV under vdsat at ff_3v6_125c. The fold sinks ran in strong inversion (vdsat 0.24 V at ff).
      - serious
      - The replica is one NMOS, xmabnr, which carries the whole branch at xmabn's Vgs, its width set from the operating point. The fold sinks are 52.6/7 um (W/L 7.5, 368 um2) with vdsat 0.13 V at tt, and their fold nodes are set by the new vcn line (see F2).
-     - make crossings: lb - b is -3.9 to -5.7 mV at every corner and crossing, and every fold sink and NMOS cascode keeps 49 mV or more of vds - vdsat at rest (headroom bench, schematic).
+     - make crossings: lb - b is -1.1 to +4.4 mV at every crossing (it was -3.9 to -5.7 mV before the replica was resized with the floating NMOS), and every fold sink and NMOS cascode keeps 49 mV or more of vds - vdsat at rest (headroom bench, schematic).
    * - F2
      - The top mirror xmp3, xmp4 (4/4 um) ran in strong inversion, so the cascode xmp6 left saturation at 125 C in every process (gain 86 dB and THD -59.3 dBc at ff_3v6_125c).
      - serious
      - The mirror is 48/3 um and the cascodes 24/1 um, in weak inversion, with 20 mV of degeneration. vcp and vcn come from replicas of their cascodes, lifted off the rail by 0.25 uA in about 0.8 MOhm of rppd, which is proportional to absolute temperature like the vdsat it covers.
-     - Gain 120.8 dB and THD -77.7 dBc at ff_3v6_125c in signoff run. make crossings: gain 139.4 dB at tt and 132.3 dB at ss moved to 125 C, 128.0 dB at ff and 3.0 V. The misses of the 50 mV target while driving at 125 C are listed in doc/design_notes.rst.
+     - Gain 132.0 dB and THD -77.8 dBc at ff_3v6_125c in signoff run. make crossings: gain 128.1 dB at tt and 128.9 dB at ss moved to 125 C, 124.2 dB at ff and 3.0 V. The misses of the 50 mV target while driving at 125 C are listed in doc/design_notes.rst.
    * - F3
      - The startup bench gated xmst, which is off by construction once the reference runs, and the sense chain drew 0.103 and 0.117 uA at 3.6 V and -40 C (ss and ff).
      - serious

@@ -119,7 +119,7 @@ Runs too long for CI or outside its corners are make targets, and doc/design_not
 
 | Target | Runs |
 |---|---|
-| `make crossings` | startup (1 us ramp), drive, headroom, loop (2 and 20 pF) and iq at the crossings of the ranges and with the passives against the transistors, into build/records/crossings/table.md |
+| `make crossings` | startup (1 us ramp), drive, headroom, loop (2 and 20 pF) and iq at the crossings of the ranges and with the passives against the transistors, into build/records/crossings/table.md, which records/crossings_summary.py turns into the table of doc/design_notes.rst |
 | `make thd_fine` | the thd bench with maxstep and reltol divided by ten at the three corners, beside the bench as it stands |
 | `make mismatch` | 100 mismatch samples of offset (schematic) and iq at tt_3v3_27c |
 | `make large_loads` | loop at 30 to 200 pF at the three corners, nominal and over 10 mismatch samples |
