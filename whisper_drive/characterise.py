@@ -123,7 +123,6 @@ def deck_operating_point(header):
             echoes.append((f"{resistor}_v", f"v(vdd) - v({FC}.{resistor})"))
     echoes.append(("tail_ids", f"{probe('xmpt', 'pmos')}[ids]"))
     echoes.append(("outp_ids", "@n.xdut.xcore.xout.xmpout.nsg13_hv_pmos[ids]"))
-    echoes.append(("outn_ids", "@n.xdut.xcore.xout.xmnout.nsg13_hv_nmos[ids]"))
     for name, expression in echoes:
         lines += [f"let {name} = {expression}", f'echo "{name} = $&{name}"']
     lines += [
@@ -348,7 +347,6 @@ def load_run(folder):
         "range": (float(vector(level, "inp")[low]), float(vector(level, "inp")[high])),
         "noise_frequency": vector(noise, "frequency"),
         "noise": vector(noise, "inoise_spectrum"),
-        "load": load,
         "drive": (drive_limit(read_wrdata(folder / "source.dat")),
                   drive_limit(read_wrdata(folder / "sink.dat"))),
     }
