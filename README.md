@@ -58,7 +58,7 @@ signoff/wd_core.toml checks DRC, LVS and the phase margin of the extracted core 
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/whisper_drive.toml`, the models configuration, at the three corners of the specification, on the commit that last changed this table. The core (blocks 2 to 5) is simulated as its extracted layout (capacitance only) and the reference as its schematic with estimated wire loads. signoff labels such mixed runs "schematic" in its tables, and its netlists folder shows wd_core.spice extracted by Magic. The rows marked "own row" are the project's own, beside the specification's, and the rows without a figure at a corner are judged at the typical corner only. The run ends in SIGNOFF PASS.
+The figures below come from one run of `signoff run signoff/whisper_drive.toml`, the models configuration, at the three corners of the specification, made at commit 7328c0d (the circuit, benches and model code of that commit). The core (blocks 2 to 5) is simulated as its extracted layout (capacitance only) and the reference as its schematic with estimated wire loads. signoff labels such mixed runs "schematic" in its tables, and its netlists folder shows wd_core.spice extracted by Magic. The rows marked "own row" are the project's own, beside the specification's, and the rows without a figure at a corner are judged at the typical corner only. The run ends in SIGNOFF PASS.
 
 | Row | Limit | tt_3v3_27c | ss_3v0_m40c | ff_3v6_125c |
 |---|---|---|---|---|
