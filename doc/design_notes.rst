@@ -130,6 +130,11 @@ xmabn became 0.7/5 um (W/L 0.14), which holds it in strong inversion (vdsat 0.37
 
 The loop measurement now gives no value unless the loop gain's phase at the lowest frequency lies within 90 deg of zero.
 
+Operating point warnings in the model bench
+-------------------------------------------
+
+The model bench first took any "singular matrix" line in an ngspice log as a failed run, and so gave no figures at ss_3v0_m40c. There, the DC sweeps with tight tolerances reach their operating point through gmin and source stepping, which warn of a singular matrix at the Miller capacitors' inner nodes on the way, and then converge. The bench now fails a run on an error, an interrupted or aborted analysis, a time step failure, or an output file that is missing or garbled, and no longer on the warning.
+
 Slew in the first model
 -----------------------
 

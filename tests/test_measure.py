@@ -11,30 +11,13 @@ from scipy.optimize import brentq
 
 from whisper_drive import measure
 from whisper_drive.measure import GateError, MeasureError
+from wrdata import write_dat
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 
 
 # helpers
-
-def write_dat(path, names, columns):
-    """Write a wrdata-style file. Complex columns repeat their name, as ngspice 45 does."""
-    header = []
-    data = []
-    for name, column in zip(names, columns):
-        column = np.asarray(column)
-        if np.iscomplexobj(column):
-            header += [name, name]
-            data += [column.real, column.imag]
-        else:
-            header.append(name)
-            data.append(column)
-    lines = [" ".join(f"{name:<15}" for name in header)]
-    for row in np.column_stack(data):
-        lines.append(" ".join(f"{value: .8e}" for value in row))
-    path.write_text("\n".join(lines) + "\n")
-
 
 def run_cli(bench, folder, *arguments, **environment):
     env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}

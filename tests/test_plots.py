@@ -8,6 +8,7 @@ import pytest
 
 from whisper_drive import plots
 from whisper_drive.measure import MeasureError
+from wrdata import write_dat
 
 ROOT = Path(__file__).resolve().parents[1]
 NAMES = ("loop", "startup", "shift", "thd", "noise")
@@ -19,21 +20,6 @@ OUTPUT_OHMS = 200.0
 
 
 # synthetic run
-
-def write_dat(path, names, columns):
-    header, data = [], []
-    for name, column in zip(names, columns):
-        column = np.asarray(column)
-        if np.iscomplexobj(column):
-            header += [name, name]
-            data += [column.real, column.imag]
-        else:
-            header.append(name)
-            data.append(column)
-    lines = [" ".join(header)]
-    lines += [" ".join(f"{value: .10e}" for value in row) for row in np.column_stack(data)]
-    path.write_text("\n".join(lines) + "\n")
-
 
 def build_runs(runs):
     for index, corner in enumerate(plots.CORNERS):

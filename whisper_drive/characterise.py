@@ -1,6 +1,5 @@
 import argparse
 import json
-import os
 import re
 import subprocess
 import sys
@@ -9,7 +8,9 @@ from pathlib import Path
 import numpy as np
 
 from whisper_drive import model
-from whisper_drive.measure import MeasureError, read_wrdata, thd_dbc, time_scale, vector
+from whisper_drive.measure import (
+    MeasureError, environment, read_wrdata, thd_dbc, time_scale, vector,
+)
 
 ROOT = Path(__file__).resolve().parent.parent
 IP = ROOT / "ip"
@@ -48,13 +49,6 @@ NAMED = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 
 class CharacteriseError(Exception):
     pass
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if value is None or not value.strip():
-        raise CharacteriseError(f"{name} is not set")
-    return value
 
 
 def device_sizes(block):

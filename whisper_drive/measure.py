@@ -477,7 +477,7 @@ def iq_figures(time, vout, vinp, isupply, window=IQ_WINDOW):
 
 # benches
 
-def _environment(name):
+def environment(name):
     value = os.environ.get(name)
     if value is None or not value.strip():
         raise MeasureError(f"{name} is not set")
@@ -504,8 +504,8 @@ def bench_loop(table):
 
 def bench_startup(table):
     time = time_scale(table)
-    tramp = spice_number(_environment("SIGNOFF_TRAMP"))
-    temp_c = spice_number(_environment("SIGNOFF_TEMP"))
+    tramp = spice_number(environment("SIGNOFF_TRAMP"))
+    temp_c = spice_number(environment("SIGNOFF_TEMP"))
     figures = startup_figures(
         time, vector(table, "vout"), vector(table, "vinp"), vector(table, "iref"),
         vector(table, "istart"), vector(table, "isense"), tramp, temp_c,
@@ -568,7 +568,7 @@ def main(argv=None):
     options = parser.parse_args(argv)
 
     try:
-        run_folder = _environment("SIGNOFF_DIR")
+        run_folder = environment("SIGNOFF_DIR")
         table = read_wrdata(Path(run_folder) / f"{options.bench}.dat")
         figures = BENCHES[options.bench](table)
     except GateError as error:
