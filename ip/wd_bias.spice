@@ -14,9 +14,9 @@ xmp2 pg pg vdd vdd sg13_hv_pmos w=4u l=10u
 
 * nmos pair
 * 40 um2 unit for a small pair offset, w/l of 10 keeps it in weak inversion
-xmn1 ng ng vss vss sg13_hv_nmos w=20u l=2u
+xmn1 ng ng vss vss sg13_hv_nmos w=20u l=2u ng=2
 * eight units of xmn1 for the 1:8 ratio
-xmn8 pg ng ns vss sg13_hv_nmos w=160u l=2u ng=8
+xmn8 pg ng ns vss sg13_hv_nmos w=160u l=2u ng=16
 
 * ptat resistor, about 123 kohm of 1 um rppd, set from a typical run for 0.5 uA
 xr1 ns r1 vss rppd w=1u l=119u b=0
@@ -28,22 +28,23 @@ xr4 r3 vss vss rppd w=1u l=119u b=0
 xmpo ib pg vdd vdd sg13_hv_pmos w=4u l=10u
 
 * start-up
-* one long device and not a series chain, because the model's channel charge
-* pulls inner nodes that have only pmos junctions volts below vss on a supply ramp.
-* 0.4 x 910 um holds the sense pull-up under 0.07 uA at 3.6 V and -40 C
-xmsp sb vss vdd vdd sg13_hv_pmos w=0.4u l=910u
-* pass switch below the pull-up, which stays charged to vdd while disabled,
-* so no gate under its channel moves on the enable edges
-xmss su pdb sb vss sg13_hv_nmos w=1u l=1u
-* copy of xmn1, sinks far more than the pull-up once the reference runs
-xmsn su ng vss vss sg13_hv_nmos w=20u l=2u
+* 0.075 of xmp2 on the mirror gate, so the sense pull-up draws under a tenth of
+* the reference current once it runs (0.064 uA at most at the corners and
+* crossings), and its current below threshold lifts su while the reference is off
+xmsp su pg vdd vdd sg13_hv_pmos w=0.3u l=10u
+* copy of xmn1, sinks over ten times the pull-up once the reference runs
+xmsn su ng vss vss sg13_hv_nmos w=20u l=2u ng=2
 * weak injection device, a wider one overshoots the reference on a fast ramp
-xmst pg su vss vss sg13_hv_nmos w=0.5u l=4u
+xmst kick su vss vss sg13_hv_nmos w=0.5u l=4u
+* enable switch above the injection, open while su is held high and pg at vdd
+xmse pg pdb kick vss sg13_hv_nmos w=1u l=1u
 
 * disable clamps, minimum switches that only hold their lines
 xmpd pg pdb vdd vdd sg13_hv_pmos w=1u l=1u
 xmnd ng pd vss vss sg13_hv_nmos w=1u l=1u
-xmsd su pd vss vss sg13_hv_nmos w=1u l=1u
+* su is held high while disabled, so the start-up kicks on every enable and not
+* only on a supply ramp, where pg starts low
+xmsd su pdb vdd vdd sg13_hv_pmos w=1u l=1u
 
 * estimated wire loads until the block is drawn
 xcw_pg pg vss cparasitic c=10f
