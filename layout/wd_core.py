@@ -1,4 +1,3 @@
-import math
 import os
 import sys
 
@@ -8,113 +7,50 @@ KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout",
 sys.path += [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")]
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
-# device sizes and nets, typed from ip/wd_fc, wd_ab, wd_out and wd_comp
-# name: (kind, drain, gate, source, bulk, w, l, fingers)
-MOS = {
-    "xmnb": ("n", "ib", "ib", "vss", "vss", 11.2, 7, 1),
-    "xmnbp": ("n", "vbp", "ib", "vss", "vss", 11.2, 7, 1),
-    "xmpb": ("p", "vbp", "vbp", "vdd", "vdd", 2, 4, 1),
-    "xmpcn": ("p", "vcn", "vbp", "vdd", "vdd", 1, 4, 1),
-    "xmncb": ("n", "vcn", "vcn", "scn", "vss", 1.6, 1, 1),
-    "xmncp": ("n", "vcp", "ib", "vss", "vss", 5.6, 7, 1),
-    "xmpcb": ("p", "vcp", "vcp", "scp", "vdd", 4.8, 1, 1),
-    "xmpt": ("p", "tail", "vbp", "vdd", "vdd", 8, 4, 4),
-    "xm1a": ("p", "fr", "inp", "tail", "tail", 6, 2, 1),
-    "xm1b": ("p", "fr", "inp", "tail", "tail", 6, 2, 1),
-    "xm1c": ("p", "fr", "inp", "tail", "tail", 6, 2, 1),
-    "xm1d": ("p", "fr", "inp", "tail", "tail", 6, 2, 1),
-    "xm2a": ("p", "fl", "inn", "tail", "tail", 6, 2, 1),
-    "xm2b": ("p", "fl", "inn", "tail", "tail", 6, 2, 1),
-    "xm2c": ("p", "fl", "inn", "tail", "tail", 6, 2, 1),
-    "xm2d": ("p", "fl", "inn", "tail", "tail", 6, 2, 1),
-    "xmn3": ("n", "fl", "ib", "vss", "vss", 52.6, 7, 4),
-    "xmn4": ("n", "fr", "ib", "vss", "vss", 52.6, 7, 4),
-    "xmn5": ("n", "lb", "vcn", "fl", "vss", 8, 1, 2),
-    "xmn6": ("n", "b", "vcn", "fr", "vss", 8, 1, 2),
-    "xmp3": ("p", "dm3", "la", "sm3", "vdd", 48, 3, 4),
-    "xmp4": ("p", "dm4", "la", "sm4", "vdd", 48, 3, 4),
-    "xmp5": ("p", "la", "vcp", "dm3", "vdd", 24, 1, 2),
-    "xmp6": ("p", "a", "vcp", "dm4", "vdd", 24, 1, 2),
-    "xmnab": ("n", "iabp", "ib", "vss", "vss", 11.2, 7, 1),
-    "xmpab": ("p", "iabn", "vbp", "vdd", "vdd", 2, 4, 1),
-    "xmpd1": ("n", "ib", "pd", "vss", "vss", 1, 1, 1),
-    "xmpd2": ("n", "vcn", "pd", "vss", "vss", 1, 1, 1),
-    "xmpd3": ("n", "iabn", "pd", "vss", "vss", 1, 1, 1),
-    "xmpd4": ("p", "vbp", "pdb", "vdd", "vdd", 1, 1, 1),
-    "xmpd5": ("p", "vcp", "pdb", "vdd", "vdd", 1, 1, 1),
-    "xmpd6": ("p", "la", "pdb", "vdd", "vdd", 1, 1, 1),
-    "xmpd7": ("p", "iabp", "pdb", "vdd", "vdd", 1, 1, 1),
-    "xmpd8": ("n", "tail", "pd", "vss", "vss", 1, 1, 1),
-    "xmpd9": ("n", "fl", "pd", "vss", "vss", 1, 1, 1),
-    "xmpd10": ("n", "fr", "pd", "vss", "vss", 1, 1, 1),
-    "xmpd11": ("n", "lb", "pd", "vss", "vss", 1, 1, 1),
-    "xmpd12": ("p", "dm3", "pdb", "vdd", "vdd", 1, 1, 1),
-    "xmpd13": ("p", "dm4", "pdb", "vdd", "vdd", 1, 1, 1),
-    "xmabp": ("p", "b", "iabp", "a", "a", 5, 2, 1),
-    "xmabn": ("n", "a", "iabn", "b", "vss", 0.7, 5, 1),
-    "xmabnr": ("n", "la", "iabn", "lb", "vss", 1.5, 5, 1),
-    "xd1": ("p", "abp1", "abp1", "vdd", "vdd", 8, 1, 1),
-    "xd2": ("p", "iabp", "iabp", "abp1", "abp1", 4, 2, 1),
-    "xd3": ("n", "abn1", "abn1", "vss", "vss", 4.5, 1.8, 1),
-    "xd4": ("n", "iabn", "iabn", "abn1", "vss", 0.7, 5.5, 1),
-    "xmpdn": ("n", "abn1", "pd", "vss", "vss", 1, 1, 1),
-    "xmpdp": ("p", "abp1", "pdb", "vdd", "vdd", 1, 1, 1),
-    "xmpout": ("p", "out", "a", "vdd", "vdd", 80, 1, 10),
-    "xmnout": ("n", "out", "b", "vss", "vss", 45, 1.8, 10),
-    "xmpda": ("p", "a", "pdb", "vdd", "vdd", 1, 1, 1),
-    "xmpdb": ("n", "b", "pd", "vss", "vss", 1, 1, 1),
-}
+import netlist  # noqa: E402
 
-# rppd: (end, end, w, l), body on the substrate
-RESISTORS = {
-    "xrcb": ("scn", "vss", 0.5, 1500),
-    "xrpb": ("vdd", "scp", 0.5, 1650),
-    "xrm3": ("vdd", "sm3", 0.5, 30),
-    "xrm4": ("vdd", "sm4", 0.5, 30),
-    "xrzp": ("out", "zp", 0.5, 29),
-    "xrzn": ("out", "zn", 0.5, 29),
-}
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BLOCKS = ["wd_fc", "wd_ab", "wd_out", "wd_comp", "wd_core"]
 
-# cmim: (top plate, bottom plate, w, l)
-CAPACITORS = {
-    "xccp": ("a", "zp", 51.6, 51.6),
-    "xccn": ("b", "zn", 51.6, 51.6),
-}
-
-# dummies: every terminal on one net, one finger of the array beside them
+# dummies: every terminal on one net, one finger of the unit beside them
 DUMMIES = {
     "dpin": ("tail", "xm1a"),
-    "dsink": ("vss", "xmn3"),
-    "dmirror": ("vdd", "xmp3"),
+    "dsink": ("vss", "xmn3a"),
+    "dmirror": ("vdd", "xmp3a"),
+    "dloopn": ("vss", "xmabn"),
+    "ddiodep": ("abp1", "xd2"),
+    "dfloatp": ("a", "xmabp"),
     "dnout": ("vss", "xmnout"),
     "dpout": ("vdd", "xmpout"),
 }
 
-# tiers of rows from the bottom, rows from the left; each name once per drawn
-# piece, and the two rows of the input pair lead their tiers so that the
-# 2 x 4 array stays one column
+# tiers of rows from the bottom, rows from the left, every netlist device
+# once. the fold sinks fill a tier of their own with the pull-downs of fl and
+# fr at both ends, and the two rows of the input pair lead the tiers above so
+# that the 2 x 4 array stays one column
 TIERS = [
-    [("n", ["xmncb", "xmnb", "xmnbp", "xmnab", "xmncp", "xmpd1", "xmpd2", "xmpd3", "xmpd8",
-            "xmpd9"]),
+    [("n", ["xmncb", "xmnb", "xmnbp", "xmnab", "xmncp", "xmpd1", "xmpd2", "xmpd3", "xmpd8"]),
      ("p", ["xmpt", "xmpb", "xmpab", "xmpcn", "xmpcb", "xmpd4", "xmpd5", "xmpd6", "xmpd7",
             "xmpd12", "xmpd13", "xmpdp"])],
+    [("n", ["xmpd9", "xmn5", "dsink", "xmn3a", "xmn4a", "xmn4b", "xmn3b", "dsink", "xmn6",
+            "xmpd10"])],
     [("p", ["dpin", "xm1a", "xm2a", "xm2b", "xm1b", "dpin"]),
-     ("n", ["xmn5", "dsink", "xmn3", "xmn4", "xmn4", "xmn3", "dsink", "xmn6"])],
+     ("p", ["xmp5", "dmirror", "xmp3a", "xmp4a", "xmp4b", "xmp3b", "dmirror", "xmp6"]),
+     ("n", ["dloopn", "xd4", "xmabn", "dloopn", "xmabnr"])],
     [("p", ["dpin", "xm2c", "xm1c", "xm1d", "xm2d", "dpin"]),
-     ("p", ["xmp5", "dmirror", "xmp3", "xmp4", "xmp4", "xmp3", "dmirror", "xmp6"]),
-     ("n", ["xd4", "xmabn", "xmabn", "xd4", "xmabnr", "xmpd10", "xmpd11", "xmpdn", "xmpdb"])],
-    [("n", ["dnout"] + ["xmnout"] * 5 + ["xd3"] + ["xmnout"] * 5 + ["dnout"]),
-     ("p", ["xmpda", "dpout"] + ["xmpout"] * 5 + ["xd1"] + ["xmpout"] * 5
-           + ["dpout", "xd2", "xmabp", "xd2"])],
+     ("n", ["dnout", "xd3", "xmnout", "dnout", "xmpd11", "xmpdn", "xmpdb"]),
+     ("p", ["xmpda", "dpout", "xd1", "xmpout", "dpout", "ddiodep", "xd2", "xmabp", "dfloatp"])],
 ]
 
-# rppd rows under the capacitors, from the top: short pairs, then long chains
+# rppd rows under the capacitors, from the top: short pairs, then the long
+# drops, each a chain of segments in series
 SHORT_ROWS = [("middle", ["xrm3", "xrm4"]), ("ends", ["xrzp", "xrzn"])]
-CHAINS = ["xrcb", "xrpb"]
+CHAINS = [[f"xrcb{index}" for index in range(1, 16)], [f"xrpb{index}" for index in range(1, 16)]]
 CAPACITOR_PAIR = ["xccp", "xccn"]
 
-PORTS = ["vdd", "vss", "inp", "inn", "out", "ib", "pd", "pdb"]
+# the output current's nets, and the terminal that marks an output unit
 WIDE_NETS = {"vdd", "vss", "out"}
+OUTPUT = "out"
 
 # layers
 ACTIV = (1, 0)
@@ -153,7 +89,11 @@ WIDE_SPACE = 0.6              # Mn.f beside plates wider than 10 um
 # own pitches (um)
 STRAP = 0.3
 LANE = 0.3
-LANE_WIDE = 0.8
+LANE_WIDE = 2.0               # 4 mA at 2 mA/um on Metal3 and Metal4
+STRAP_OUTPUT = 0.5
+VIA_PITCH = 0.41              # V1.b, Vn.b 0.22
+VIA_ARRAY_PITCH = 0.48        # Vn.b1 0.29 in arrays over 3 x 3
+VIA_ENCLOSURE = 0.05          # Vn.c1 on one pair of sides
 LANE_SPACE = 0.4
 LANE_END_GAP = 1.0
 LANE_MIN_RUN = 0.3            # Mn.d with the strap ends
@@ -190,13 +130,14 @@ def snap(value, grid=0.005):
 
 
 class Core:
-    def __init__(self):
+    def __init__(self, devices):
+        self.devices = devices
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell("wd_core")
         self.cells = {}
         self.layers = {}
-        self.straps = []  # (net, x, y from), Metal2 up to the channel above
+        self.straps = []  # (net, x, y from, width, vias), Metal2 up to the channel above
 
     def layer(self, spec):
         if spec not in self.layers:
@@ -245,7 +186,7 @@ class Core:
             self.square(via, x, y, VIA_SIZE)
 
     # transistors
-    def mos(self, kind, w, l, fingers, x, y, nets):
+    def mos(self, name, kind, w, l, fingers, x, y, nets):
         cell = self.pcell("nmosHV" if kind == "n" else "pmosHV",
                           {"w": um(w), "l": um(l), "ng": fingers})
         activ = db.DBox()
@@ -253,25 +194,38 @@ class Core:
             activ += shape
         gates = self.shapes_of(cell, GATPOLY)
         strips = [s for s in self.shapes_of(cell, METAL1) if s.height() > 0.5 * activ.height()]
-        finger = w / fingers
-        if (abs(activ.height() - finger) > 0.005 or len(gates) != fingers
+        finger = snap(activ.height())
+        if (abs(finger - w / fingers) > 0.005 or len(gates) != fingers
                 or len(strips) != fingers + 1):
-            raise SystemExit(f"unexpected {kind}mos PCell for w={w} l={l} ng={fingers}")
+            raise SystemExit(f"unexpected {kind}mos PCell for {name} w={w} l={l} ng={fingers}")
         dx, dy = x - activ.left, y - activ.bottom
         self.place(cell, db.DTrans(db.DVector(dx, dy)))
 
         drain, gate, source = nets
         top = y + finger
+        output = OUTPUT in (drain, source)
         for index, strip in enumerate(strips):
             cx = strip.center().x + dx
-            self.via1(cx, top - M1_VIA_PAD / 2)
-            self.straps.append((source if index % 2 == 0 else drain, cx, top - M1_VIA_PAD / 2))
+            net = source if index % 2 == 0 else drain
+            if output:
+                # output units carry up to 0.4 mA a strip, so a column of vias
+                # runs the whole strip and Metal1 carries no more than a contact's share
+                count = max(2, int((finger - M1_VIA_PAD) / VIA_PITCH) + 1)
+                lowest = top - M1_VIA_PAD / 2 - (count - 1) * VIA_PITCH
+                self.box(METAL1, cx - M1_VIA_PAD / 2, lowest - M1_VIA_PAD / 2,
+                         cx + M1_VIA_PAD / 2, top)
+                for step in range(count):
+                    self.square(VIA1, cx, lowest + step * VIA_PITCH, VIA_SIZE)
+                self.straps.append((net, cx, lowest, STRAP_OUTPUT, 2))
+            else:
+                self.via1(cx, top - M1_VIA_PAD / 2)
+                self.straps.append((net, cx, top - M1_VIA_PAD / 2, STRAP, 1))
         gy = top + max(CONT_TO_ACTIV, GATE_END + POLY_OVER_CONT) + CONT_SIZE / 2
         self.box(GATPOLY, gates[0].left + dx, top + GATE_END, gates[-1].right + dx,
                  gy + CONT_SIZE / 2 + POLY_OVER_CONT)
         gx = gates[0].center().x + dx
         self.gate_contact(gx, gy)
-        self.straps.append((gate, gx, gy))
+        self.straps.append((gate, gx, gy, STRAP, 1))
         return activ.width()
 
     def tie(self, kind, x0, x1, y, net):
@@ -280,23 +234,23 @@ class Core:
         self.place(cell, db.DTrans(db.DVector(x0, y)))
         sx = x0 + TIE_OVERHANG - TIE_STRAP_OFFSET
         self.via1(sx, y + TIE_WIDTH / 2)
-        self.straps.append((net, sx, y + TIE_WIDTH / 2))
+        self.straps.append((net, sx, y + TIE_WIDTH / 2, STRAP, 1))
 
     def mos_row(self, kind, names, x0, y):
-        pieces = expand(names)
-        tallest = max(piece[5] / piece[7] for piece in pieces)
+        pieces = [piece(self.devices, name) for name in names]
+        tallest = max(snap(w / fingers) for *_, w, _, fingers in pieces)
         x = x0
         groups = []
-        for piece in pieces:
-            bulk = piece[4]
+        for part in pieces:
+            bulk = part[5]
             if groups and (kind == "n" or groups[-1][0] == bulk):
                 x += PIECE_GAP
             elif groups:
                 x += GROUP_GAP
             if not groups or (kind == "p" and groups[-1][0] != bulk):
                 groups.append([bulk, x, x])
-            _, drain, gate, source, _, w, l, fingers = piece
-            width = self.mos(kind, w, l, fingers, x, y, (drain, gate, source))
+            name, _, drain, gate, source, _, w, l, fingers = part
+            width = self.mos(name, kind, w, l, fingers, x, y, (drain, gate, source))
             x += width
             groups[-1][2] = x
 
@@ -339,34 +293,35 @@ class Core:
 
     def resistor_end(self, net, head):
         center = head.center()
-        if net in (CAPACITORS[name][1] for name in CAPACITOR_PAIR):
+        if net in (self.devices[name].nets[1] for name in CAPACITOR_PAIR):
             self.stack_to_metal5(center.x, center.y)
         else:
             self.via1(center.x, center.y)
-            self.straps.append((net, center.x, center.y))
+            self.straps.append((net, center.x, center.y, STRAP, 1))
 
     # rppd block: straight horizontal segments in rows, chain ends led out at the sides
     def resistor_block(self, y0):
-        counts = {name: math.ceil(RESISTORS[name][3] / RES_SEGMENT - 1e-9) for name in CHAINS}
-        width = max(RESISTORS[name][3] / counts[name] for name in CHAINS)
-        rows = len(SHORT_ROWS) + sum(counts.values())
+        chains = [chain_order(self.devices, chain) for chain in CHAINS]
+        width = max(self.devices[name].params["l"] for chain in CHAINS for name in chain)
+        rows = len(SHORT_ROWS) + sum(len(chain) for chain in CHAINS)
 
         def row_y(index):
             return y0 + (rows - 1 - index) * RES_PITCH
 
         for index, (arrangement, names) in enumerate(SHORT_ROWS):
-            first, second = (RESISTORS[name] for name in names)
+            first, second = (self.devices[name] for name in names)
             if arrangement == "ends":
-                starts = (0.0, snap(width - second[3]))
+                starts = (0.0, snap(width - second.params["l"]))
             else:
-                starts = (snap(width / 2 - RES_PAIR_GAP / 2 - first[3]),
+                starts = (snap(width / 2 - RES_PAIR_GAP / 2 - first.params["l"]),
                           snap(width / 2 + RES_PAIR_GAP / 2))
-            for (end_a, end_b, w, l), start, mirrored in zip((first, second), starts, (False, True)):
-                left, right = self.rppd(l, w, start, row_y(index))
+            for device, start, mirrored in zip((first, second), starts, (False, True)):
+                left, right = self.rppd(device.params["l"], device.params["w"], start,
+                                        row_y(index))
                 if mirrored:
                     left, right = right, left
-                self.resistor_end(end_a, left)
-                self.resistor_end(end_b, right)
+                self.resistor_end(device.nets[0], left)
+                self.resistor_end(device.nets[1], right)
 
         escapes = {"left": 0, "right": 0}
 
@@ -381,27 +336,31 @@ class Core:
                 self.box(METAL1, head.left, head.bottom, x + M1_VIA_PAD / 2, head.top)
             y = head.center().y
             self.via1(x, y)
-            self.straps.append((net, x, y))
+            self.straps.append((net, x, y, STRAP, 1))
 
+        # segments run alternately from the left and from the right, joined on Metal1
         index = len(SHORT_ROWS)
-        for name in CHAINS:
-            end_a, end_b, w, l = RESISTORS[name]
-            count = counts[name]
+        for chain, (first_net, last_net) in chains:
             heads = []
-            for segment in range(count):
-                heads.append(self.rppd(round(l / count, 2), w, 0.0, row_y(index + segment)))
+            for segment, name in enumerate(chain):
+                device = self.devices[name]
+                heads.append(self.rppd(device.params["l"], device.params["w"], 0.0,
+                                       row_y(index + segment)))
                 if segment:
                     side = segment % 2
                     self.jumper(heads[-2][side], heads[-1][side])
-            escape(end_a, heads[0][0], "left")
-            last_side = count % 2
-            escape(end_b, heads[-1][last_side], "right" if last_side else "left")
-            index += count
-        return row_y(0) + max(r[2] for r in RESISTORS.values()) + EXTBLOCK_OVERHANG, width
+            escape(first_net, heads[0][0], "left")
+            last_side = len(chain) % 2
+            escape(last_net, heads[-1][last_side], "right" if last_side else "left")
+            index += len(chain)
+        tallest = max(self.devices[name].params["w"] for name in self.devices
+                      if self.devices[name].kind == "rppd")
+        return row_y(0) + tallest + EXTBLOCK_OVERHANG, width
 
     # mim pair over the rppd block, top plates tabbed up to pads on their trunks
     def capacitor_frames(self, x_center, y0):
-        cells = [self.pcell("cmim", {"w": um(CAPACITORS[name][2]), "l": um(CAPACITORS[name][3])})
+        cells = [self.pcell("cmim", {"w": um(self.devices[name].params["w"]),
+                                     "l": um(self.devices[name].params["l"])})
                  for name in CAPACITOR_PAIR]
         widths = [cell.dbbox().width() for cell in cells]
         x = snap(x_center - (sum(widths) + CAP_GAP) / 2)
@@ -417,13 +376,15 @@ class Core:
         margin = TOPMETAL1_TAB / 2 + 0.5
         windows = {}
         for name, _, x, rim in frames:
-            windows[CAPACITORS[name][0]] = (x + rim + margin, x + rim + CAPACITORS[name][2] - margin)
+            device = self.devices[name]
+            windows[device.nets[0]] = (x + rim + margin, x + rim + device.params["w"] - margin)
         return windows, pad_y
 
     def capacitor_pair(self, x_center, y0, pads):
         frames, _ = self.capacitor_frames(x_center, y0)
         for name, cell, x, rim in frames:
-            top_net, _, _, l = CAPACITORS[name]
+            top_net = self.devices[name].nets[0]
+            l = self.devices[name].params["l"]
             self.place(cell, db.DTrans(db.DVector(x + rim, y0 + rim)))
             tx, ty = pads[top_net]
             self.square(METAL5, tx, ty, TOPVIA1_M5_PAD)
@@ -434,26 +395,95 @@ class Core:
                      tx + TOPMETAL1_TAB / 2, ty + reach)
 
 
-def expand(names):
-    counts = {}
-    for name in names:
-        counts[name] = counts.get(name, 0) + 1
+def read_devices():
+    paths = [os.path.join(ROOT, "ip", f"{block}.spice") for block in BLOCKS]
+    try:
+        subckts = netlist.read(paths)
+        devices = netlist.flatten(subckts, "wd_core")
+    except (OSError, netlist.NetlistError) as error:
+        raise SystemExit(f"wd_core.py: {error}")
+    return devices, list(subckts["wd_core"].ports)
 
-    def piece(name):
-        kind, drain, gate, source, bulk, w, l, fingers = MOS[name]
-        split = counts.get(name, 1)
-        each = fingers // split if fingers % split == 0 else 1
-        return (kind, drain, gate, source, bulk, round(w / split, 3), l, each)
 
-    pieces = []
-    for name in names:
-        if name in DUMMIES:
-            net, like = DUMMIES[name]
-            kind, *_, w, l, fingers = piece(like)
-            pieces.append((kind, net, net, net, net, round(w / fingers, 3), l, 1))
-        else:
-            pieces.append(piece(name))
-    return pieces
+def piece(devices, name):
+    """(name, kind, drain, gate, source, bulk, w, l, fingers) of one drawn piece."""
+    if name in DUMMIES:
+        net, like = DUMMIES[name]
+        unit = devices[like]
+        return (name, unit.kind[0], net, net, net, net, snap(unit.params["w"] / unit.fingers),
+                unit.params["l"], 1)
+    device = devices[name]
+    return (name, device.kind[0], *device.nets, device.params["w"], device.params["l"],
+            device.fingers)
+
+
+def chain_order(devices, chain):
+    """The nets at the two ends of a chain of segments in series. Each inner
+    node is only jumpered, so it must join exactly its two segments."""
+    uses = {}
+    for device in devices.values():
+        for net in device.nets[:2] if device.kind == "rppd" else device.nets:
+            uses[net] = uses.get(net, 0) + 1
+    ends = [devices[name].nets[:2] for name in chain]
+    if len(chain) == 1:
+        return chain, ends[0]
+    joints = []
+    for (first, second), pair in zip(zip(chain, chain[1:]), zip(ends, ends[1:])):
+        shared = set(pair[0]) & set(pair[1])
+        if len(shared) != 1:
+            raise SystemExit(f"wd_core.py: {first} and {second} are not in series")
+        joint = shared.pop()
+        if uses[joint] != 2:
+            raise SystemExit(f"wd_core.py: the joint {joint} of {first} and {second} "
+                             f"reaches other devices")
+        joints.append(joint)
+    first_net = next(net for net in ends[0] if net != joints[0])
+    last_net = next(net for net in ends[-1] if net != joints[-1])
+    return chain, (first_net, last_net)
+
+
+def check_arrangement(devices):
+    """Every netlist device drawn exactly once, and nothing else drawn."""
+    wanted = {}
+    for rows in TIERS:
+        for kind, names in rows:
+            for name in names:
+                if name not in DUMMIES:
+                    wanted.setdefault(name, []).append(kind + "mos")
+    for _, names in SHORT_ROWS:
+        for name in names:
+            wanted.setdefault(name, []).append("rppd")
+    for chain in CHAINS:
+        for name in chain:
+            wanted.setdefault(name, []).append("rppd")
+    for name in CAPACITOR_PAIR:
+        wanted.setdefault(name, []).append("cmim")
+
+    problems = []
+    for name, kinds in sorted(wanted.items()):
+        if name not in devices:
+            problems.append(f"{name} is placed but is not in the netlist")
+        elif len(kinds) > 1:
+            problems.append(f"{name} is placed {len(kinds)} times")
+        elif devices[name].kind != kinds[0]:
+            problems.append(f"{name} is a {devices[name].kind} placed as a {kinds[0]}")
+    for name in sorted(set(devices) - set(wanted)):
+        problems.append(f"{name} ({devices[name].where}) has no place in the drawing")
+    for rows in TIERS:
+        for kind, names in rows:
+            for name in names:
+                if name in DUMMIES:
+                    like = DUMMIES[name][1]
+                    if like not in devices or devices[like].kind != kind + "mos":
+                        problems.append(f"dummy {name} copies {like}, not a {kind}mos "
+                                        f"of the netlist")
+    for name in devices:
+        device = devices[name]
+        if device.kind == "rppd" and (device.nets[2] != "vss" or device.params.get("b", 0)):
+            problems.append(f"{name} must be a straight rppd on vss")
+    if problems:
+        raise SystemExit("wd_core.py: the drawing does not match the netlist\n  "
+                         + "\n  ".join(problems))
 
 
 def lane_width(net):
@@ -481,7 +511,7 @@ def route(channels, windows):
     spread = {}
     where = {}
     for index, (_, straps) in enumerate(channels):
-        for net, x, _ in straps:
+        for net, x, *_ in straps:
             spread.setdefault(net, []).append(x)
             where.setdefault(net, set()).add(index)
     left = min(x for xs in spread.values() for x in xs)
@@ -510,13 +540,14 @@ def route(channels, windows):
     plans = []
     for index, (_, straps) in enumerate(channels):
         spans = {}
-        for net, x, _ in straps:
+        for net, x, *_ in straps:
             low, high = spans.get(net, (x, x))
             spans[net] = (min(low, x), max(high, x))
-        for net, (x, _) in trunks.items():
+        for net, (x, width) in trunks.items():
             if net in spans:
                 low, high = spans[net]
-                spans[net] = (min(low, x), max(high, x))
+                reach = max(0.0, width / 2 - STRAP / 2)
+                spans[net] = (min(low, x - reach), max(high, x + reach))
         for net, (low, high) in spans.items():
             spans[net] = (low, max(high, low + LANE_MIN_RUN))
         tracks = []
@@ -542,20 +573,26 @@ def route(channels, windows):
     return trunks, plans
 
 
+def via_array(core, spec, x, y, width, height):
+    across = max(1, int((width - 2 * VIA_ENCLOSURE - VIA_SIZE) / VIA_ARRAY_PITCH) + 1)
+    up = max(1, int((height - 2 * VIA_ENCLOSURE - VIA_SIZE) / VIA_ARRAY_PITCH) + 1)
+    for column in range(across):
+        for row in range(up):
+            core.square(spec, x + (column - (across - 1) / 2) * VIA_ARRAY_PITCH,
+                        y + (row - (up - 1) / 2) * VIA_ARRAY_PITCH, VIA_SIZE)
+
+
 def build(path):
-    drawn = [n for _, names in SHORT_ROWS for n in names] + CHAINS
-    drawn += [n for rows in TIERS for _, names in rows for n in names]
-    missing = (set(MOS) | set(RESISTORS)) - set(drawn)
-    if missing:
-        raise SystemExit(f"not placed: {sorted(missing)}")
+    devices, ports = read_devices()
+    check_arrangement(devices)
 
     # a dry run finds where every strap lands across the rows
-    dry = Core()
+    dry = Core(devices)
     channels, block_width = place(dry, [0.0] * (len(TIERS) + 1))
     windows, pad_y = dry.capacitor_windows(block_width / 2, -EXTBLOCK_OVERHANG)
     trunks, plans = route(channels, windows)
 
-    core = Core()
+    core = Core(devices)
     channels, _ = place(core, [height for _, height in plans])
     pads = {net: (trunks[net][0], pad_y) for net in windows}
     core.capacitor_pair(block_width / 2, -EXTBLOCK_OVERHANG, pads)
@@ -563,26 +600,29 @@ def build(path):
     # straps into their lanes
     levels = {}
     for (bottom, straps), (lanes, _) in zip(channels, plans):
-        for net, x, y_from in straps:
+        for net, x, y_from, width, vias in straps:
             center = bottom + lanes[net][0]
-            core.box(METAL2, x - STRAP / 2, y_from - STRAP / 2, x + STRAP / 2, center + STRAP / 2)
-            core.square(VIA2, x, center, VIA_SIZE)
+            ys = [center + (step - (vias - 1) / 2) * VIA_PITCH for step in range(vias)]
+            core.box(METAL2, x - width / 2, y_from - STRAP / 2, x + width / 2,
+                     max(ys) + VIA_SIZE / 2 + VIA_ENCLOSURE)
+            for y in ys:
+                core.square(VIA2, x, y, VIA_SIZE)
         for net, (offset, width, (low, high)) in lanes.items():
             center = bottom + offset
             core.box(METAL3, low - STRAP / 2, center - width / 2, high + STRAP / 2,
                      center + width / 2)
             levels.setdefault(net, []).append(center)
             if net in trunks:
-                core.square(VIA3, trunks[net][0], center, VIA_SIZE)
+                via_array(core, VIA3, trunks[net][0], center, trunks[net][1], width)
 
     # trunks, down to the capacitor pads where a top plate hangs on them
     for net, (x, width) in trunks.items():
         ends = levels[net] + [pads[net][1]] if net in pads else levels[net]
-        core.box(METAL4, x - width / 2, min(ends) - STRAP / 2, x + width / 2,
-                 max(ends) + STRAP / 2)
+        reach = max(STRAP, lane_width(net)) / 2
+        core.box(METAL4, x - width / 2, min(ends) - reach, x + width / 2, max(ends) + reach)
 
     # port labels on the lowest lane of each port
-    for net in PORTS:
+    for net in ports:
         for (bottom, _), (lanes, _) in zip(channels, plans):
             if net in lanes:
                 offset, _, (low, _) = lanes[net]
@@ -591,7 +631,7 @@ def build(path):
                 core.top.shapes(core.layer(METAL3)).insert(text)
                 break
         else:
-            raise SystemExit(f"port {net} has no lane")
+            raise SystemExit(f"wd_core.py: port {net} has no lane")
 
     core.layout.write(path)
 
