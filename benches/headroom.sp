@@ -20,12 +20,16 @@ save v(out) v(vdd) v(xdut.xcore.a) v(xdut.xcore.b) v(xdut.xcore.lb)
 + @n.xdut.xcore.xfc.xm1a.nsg13_hv_pmos[vds] @n.xdut.xcore.xfc.xm1a.nsg13_hv_pmos[vdss]
 + @n.xdut.xcore.xfc.xm2a.nsg13_hv_pmos[vds] @n.xdut.xcore.xfc.xm2a.nsg13_hv_pmos[vdss]
 + @n.xdut.xcore.xfc.xmpt.nsg13_hv_pmos[vds] @n.xdut.xcore.xfc.xmpt.nsg13_hv_pmos[vdss]
-+ @n.xdut.xcore.xfc.xmn3.nsg13_hv_nmos[vds] @n.xdut.xcore.xfc.xmn3.nsg13_hv_nmos[vdss]
-+ @n.xdut.xcore.xfc.xmn4.nsg13_hv_nmos[vds] @n.xdut.xcore.xfc.xmn4.nsg13_hv_nmos[vdss]
++ @n.xdut.xcore.xfc.xmn3a.nsg13_hv_nmos[vds] @n.xdut.xcore.xfc.xmn3a.nsg13_hv_nmos[vdss]
++ @n.xdut.xcore.xfc.xmn3b.nsg13_hv_nmos[vds] @n.xdut.xcore.xfc.xmn3b.nsg13_hv_nmos[vdss]
++ @n.xdut.xcore.xfc.xmn4a.nsg13_hv_nmos[vds] @n.xdut.xcore.xfc.xmn4a.nsg13_hv_nmos[vdss]
++ @n.xdut.xcore.xfc.xmn4b.nsg13_hv_nmos[vds] @n.xdut.xcore.xfc.xmn4b.nsg13_hv_nmos[vdss]
 + @n.xdut.xcore.xfc.xmn5.nsg13_hv_nmos[vds] @n.xdut.xcore.xfc.xmn5.nsg13_hv_nmos[vdss]
 + @n.xdut.xcore.xfc.xmn6.nsg13_hv_nmos[vds] @n.xdut.xcore.xfc.xmn6.nsg13_hv_nmos[vdss]
-+ @n.xdut.xcore.xfc.xmp3.nsg13_hv_pmos[vds] @n.xdut.xcore.xfc.xmp3.nsg13_hv_pmos[vdss]
-+ @n.xdut.xcore.xfc.xmp4.nsg13_hv_pmos[vds] @n.xdut.xcore.xfc.xmp4.nsg13_hv_pmos[vdss]
++ @n.xdut.xcore.xfc.xmp3a.nsg13_hv_pmos[vds] @n.xdut.xcore.xfc.xmp3a.nsg13_hv_pmos[vdss]
++ @n.xdut.xcore.xfc.xmp3b.nsg13_hv_pmos[vds] @n.xdut.xcore.xfc.xmp3b.nsg13_hv_pmos[vdss]
++ @n.xdut.xcore.xfc.xmp4a.nsg13_hv_pmos[vds] @n.xdut.xcore.xfc.xmp4a.nsg13_hv_pmos[vdss]
++ @n.xdut.xcore.xfc.xmp4b.nsg13_hv_pmos[vds] @n.xdut.xcore.xfc.xmp4b.nsg13_hv_pmos[vdss]
 + @n.xdut.xcore.xfc.xmp5.nsg13_hv_pmos[vds] @n.xdut.xcore.xfc.xmp5.nsg13_hv_pmos[vdss]
 + @n.xdut.xcore.xfc.xmp6.nsg13_hv_pmos[vds] @n.xdut.xcore.xfc.xmp6.nsg13_hv_pmos[vdss]
 + @n.xdut.xcore.xab.xmabp.nsg13_hv_pmos[vds] @n.xdut.xcore.xab.xmabp.nsg13_hv_pmos[vdss]
@@ -82,20 +86,34 @@ let mpt_rest_v = mpt[20]
 echo "margin_mpt_rest_v = $&mpt_rest_v"
 let mpt_source_v = mpt[40]
 echo "margin_mpt_source_v = $&mpt_source_v"
-let mn3 = abs(@n.xdut.xcore.xfc.xmn3.nsg13_hv_nmos[vds])-abs(@n.xdut.xcore.xfc.xmn3.nsg13_hv_nmos[vdss])
-let mn3_sink_v = mn3[0]
-echo "margin_mn3_sink_v = $&mn3_sink_v"
-let mn3_rest_v = mn3[20]
-echo "margin_mn3_rest_v = $&mn3_rest_v"
-let mn3_source_v = mn3[40]
-echo "margin_mn3_source_v = $&mn3_source_v"
-let mn4 = abs(@n.xdut.xcore.xfc.xmn4.nsg13_hv_nmos[vds])-abs(@n.xdut.xcore.xfc.xmn4.nsg13_hv_nmos[vdss])
-let mn4_sink_v = mn4[0]
-echo "margin_mn4_sink_v = $&mn4_sink_v"
-let mn4_rest_v = mn4[20]
-echo "margin_mn4_rest_v = $&mn4_rest_v"
-let mn4_source_v = mn4[40]
-echo "margin_mn4_source_v = $&mn4_source_v"
+let mn3a = abs(@n.xdut.xcore.xfc.xmn3a.nsg13_hv_nmos[vds])-abs(@n.xdut.xcore.xfc.xmn3a.nsg13_hv_nmos[vdss])
+let mn3a_sink_v = mn3a[0]
+echo "margin_mn3a_sink_v = $&mn3a_sink_v"
+let mn3a_rest_v = mn3a[20]
+echo "margin_mn3a_rest_v = $&mn3a_rest_v"
+let mn3a_source_v = mn3a[40]
+echo "margin_mn3a_source_v = $&mn3a_source_v"
+let mn3b = abs(@n.xdut.xcore.xfc.xmn3b.nsg13_hv_nmos[vds])-abs(@n.xdut.xcore.xfc.xmn3b.nsg13_hv_nmos[vdss])
+let mn3b_sink_v = mn3b[0]
+echo "margin_mn3b_sink_v = $&mn3b_sink_v"
+let mn3b_rest_v = mn3b[20]
+echo "margin_mn3b_rest_v = $&mn3b_rest_v"
+let mn3b_source_v = mn3b[40]
+echo "margin_mn3b_source_v = $&mn3b_source_v"
+let mn4a = abs(@n.xdut.xcore.xfc.xmn4a.nsg13_hv_nmos[vds])-abs(@n.xdut.xcore.xfc.xmn4a.nsg13_hv_nmos[vdss])
+let mn4a_sink_v = mn4a[0]
+echo "margin_mn4a_sink_v = $&mn4a_sink_v"
+let mn4a_rest_v = mn4a[20]
+echo "margin_mn4a_rest_v = $&mn4a_rest_v"
+let mn4a_source_v = mn4a[40]
+echo "margin_mn4a_source_v = $&mn4a_source_v"
+let mn4b = abs(@n.xdut.xcore.xfc.xmn4b.nsg13_hv_nmos[vds])-abs(@n.xdut.xcore.xfc.xmn4b.nsg13_hv_nmos[vdss])
+let mn4b_sink_v = mn4b[0]
+echo "margin_mn4b_sink_v = $&mn4b_sink_v"
+let mn4b_rest_v = mn4b[20]
+echo "margin_mn4b_rest_v = $&mn4b_rest_v"
+let mn4b_source_v = mn4b[40]
+echo "margin_mn4b_source_v = $&mn4b_source_v"
 let mn5 = abs(@n.xdut.xcore.xfc.xmn5.nsg13_hv_nmos[vds])-abs(@n.xdut.xcore.xfc.xmn5.nsg13_hv_nmos[vdss])
 let mn5_sink_v = mn5[0]
 echo "margin_mn5_sink_v = $&mn5_sink_v"
@@ -110,20 +128,34 @@ let mn6_rest_v = mn6[20]
 echo "margin_mn6_rest_v = $&mn6_rest_v"
 let mn6_source_v = mn6[40]
 echo "margin_mn6_source_v = $&mn6_source_v"
-let mp3 = abs(@n.xdut.xcore.xfc.xmp3.nsg13_hv_pmos[vds])-abs(@n.xdut.xcore.xfc.xmp3.nsg13_hv_pmos[vdss])
-let mp3_sink_v = mp3[0]
-echo "margin_mp3_sink_v = $&mp3_sink_v"
-let mp3_rest_v = mp3[20]
-echo "margin_mp3_rest_v = $&mp3_rest_v"
-let mp3_source_v = mp3[40]
-echo "margin_mp3_source_v = $&mp3_source_v"
-let mp4 = abs(@n.xdut.xcore.xfc.xmp4.nsg13_hv_pmos[vds])-abs(@n.xdut.xcore.xfc.xmp4.nsg13_hv_pmos[vdss])
-let mp4_sink_v = mp4[0]
-echo "margin_mp4_sink_v = $&mp4_sink_v"
-let mp4_rest_v = mp4[20]
-echo "margin_mp4_rest_v = $&mp4_rest_v"
-let mp4_source_v = mp4[40]
-echo "margin_mp4_source_v = $&mp4_source_v"
+let mp3a = abs(@n.xdut.xcore.xfc.xmp3a.nsg13_hv_pmos[vds])-abs(@n.xdut.xcore.xfc.xmp3a.nsg13_hv_pmos[vdss])
+let mp3a_sink_v = mp3a[0]
+echo "margin_mp3a_sink_v = $&mp3a_sink_v"
+let mp3a_rest_v = mp3a[20]
+echo "margin_mp3a_rest_v = $&mp3a_rest_v"
+let mp3a_source_v = mp3a[40]
+echo "margin_mp3a_source_v = $&mp3a_source_v"
+let mp3b = abs(@n.xdut.xcore.xfc.xmp3b.nsg13_hv_pmos[vds])-abs(@n.xdut.xcore.xfc.xmp3b.nsg13_hv_pmos[vdss])
+let mp3b_sink_v = mp3b[0]
+echo "margin_mp3b_sink_v = $&mp3b_sink_v"
+let mp3b_rest_v = mp3b[20]
+echo "margin_mp3b_rest_v = $&mp3b_rest_v"
+let mp3b_source_v = mp3b[40]
+echo "margin_mp3b_source_v = $&mp3b_source_v"
+let mp4a = abs(@n.xdut.xcore.xfc.xmp4a.nsg13_hv_pmos[vds])-abs(@n.xdut.xcore.xfc.xmp4a.nsg13_hv_pmos[vdss])
+let mp4a_sink_v = mp4a[0]
+echo "margin_mp4a_sink_v = $&mp4a_sink_v"
+let mp4a_rest_v = mp4a[20]
+echo "margin_mp4a_rest_v = $&mp4a_rest_v"
+let mp4a_source_v = mp4a[40]
+echo "margin_mp4a_source_v = $&mp4a_source_v"
+let mp4b = abs(@n.xdut.xcore.xfc.xmp4b.nsg13_hv_pmos[vds])-abs(@n.xdut.xcore.xfc.xmp4b.nsg13_hv_pmos[vdss])
+let mp4b_sink_v = mp4b[0]
+echo "margin_mp4b_sink_v = $&mp4b_sink_v"
+let mp4b_rest_v = mp4b[20]
+echo "margin_mp4b_rest_v = $&mp4b_rest_v"
+let mp4b_source_v = mp4b[40]
+echo "margin_mp4b_source_v = $&mp4b_source_v"
 let mp5 = abs(@n.xdut.xcore.xfc.xmp5.nsg13_hv_pmos[vds])-abs(@n.xdut.xcore.xfc.xmp5.nsg13_hv_pmos[vdss])
 let mp5_sink_v = mp5[0]
 echo "margin_mp5_sink_v = $&mp5_sink_v"

@@ -5,8 +5,10 @@ from pathlib import Path
 # signal-path devices: block, instance, type
 DEVICES = [
     ("xfc", "xm1a", "p"), ("xfc", "xm2a", "p"), ("xfc", "xmpt", "p"),
-    ("xfc", "xmn3", "n"), ("xfc", "xmn4", "n"), ("xfc", "xmn5", "n"), ("xfc", "xmn6", "n"),
-    ("xfc", "xmp3", "p"), ("xfc", "xmp4", "p"), ("xfc", "xmp5", "p"), ("xfc", "xmp6", "p"),
+    ("xfc", "xmn3a", "n"), ("xfc", "xmn3b", "n"), ("xfc", "xmn4a", "n"), ("xfc", "xmn4b", "n"),
+    ("xfc", "xmn5", "n"), ("xfc", "xmn6", "n"),
+    ("xfc", "xmp3a", "p"), ("xfc", "xmp3b", "p"), ("xfc", "xmp4a", "p"), ("xfc", "xmp4b", "p"),
+    ("xfc", "xmp5", "p"), ("xfc", "xmp6", "p"),
     ("xab", "xmabp", "p"), ("xab", "xmabn", "n"), ("xab", "xmabnr", "n"),
     ("xout", "xmpout", "p"), ("xout", "xmnout", "n"),
 ]

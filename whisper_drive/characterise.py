@@ -39,8 +39,8 @@ SWEEP_FREQUENCIES = [100, 200, 500, 1e3, 2e3, 5e3, 10e3, 20e3]
 # source resistor or none)
 MATCHED = [
     ("input pair", "pmos", ["xm1a", "xm1b", "xm1c", "xm1d"], None),
-    ("fold sinks", "nmos", ["xmn3"], None),
-    ("top mirror", "pmos", ["xmp3"], "sm3"),
+    ("fold sinks", "nmos", ["xmn3a", "xmn3b"], None),
+    ("top mirror", "pmos", ["xmp3a", "xmp3b"], "sm3"),
 ]
 FC = "xdut.xcore.xfc"
 
