@@ -13,7 +13,9 @@ lbreak out inn 1G
 cinject inn stimulus 1
 vstimulus stimulus 0 dc 0 ac 1
 
-.nodeset v(xdut.ib)=0.7
+* out starts at the input level, since the newton solution of one mismatch
+* sample failed from zero and the transient fallback cannot settle through lbreak
+.nodeset v(xdut.ib)=0.7 v(out)=1.2
 * the extracted rppd bodies hang on 1e15 ohm, below the default pivot
 * threshold at 10 mhz, and the pivot order chosen there is kept up the sweep
 .options pivtol=1e-20
