@@ -1,4 +1,5 @@
 wd_core open-loop response at the quiescent point, the core alone
+.include ../ip/wd_bias.spice
 .include ../ip/wd_core.spice
 
 vsupply supply 0 {vdd}
@@ -6,11 +7,9 @@ rsupply supply vdd 1
 vsource source 0 1.2
 rsource source inp 1k
 
-* 0.5 uA into the bias diode at the typical corner, from a 10 Mohm source
-vbias bias 0 5.62
-rbias bias ib 10meg
-
-xdut vdd 0 inp inn out ib 0 vdd wd_core
+* the reference's schematic feeds ib at its own current of each corner
+xbias vdd 0 vdd ib pd pdb wd_bias
+xdut vdd 0 inp inn out ib pd pdb wd_core
 cload out 0 {cload}
 
 * loop opened at inn, closed for dc through the inductor
@@ -18,14 +17,14 @@ lbreak out inn 1G
 cinject inn stimulus 1
 vstimulus stimulus 0 dc 0 ac 1
 
-.nodeset v(ib)=0.7
+.nodeset v(ib)=0.7 v(out)=1.2
 * the extracted rppd bodies hang on 1e15 ohm, below the default pivot
 * threshold at 10 mhz, and the pivot order chosen there is kept up the sweep
 .options pivtol=1e-20
 .control
 set num_threads=1
 op
-let ib_ua = 1e6*(v(bias)-v(ib))/10meg
+let ib_ua = 1e6*abs(@n.xbias.xmpo.nsg13_hv_pmos[ids])
 print ib_ua
 ac dec 40 10m 100meg
 set wr_singlescale
