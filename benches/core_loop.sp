@@ -1,5 +1,4 @@
 wd_core open-loop response at the quiescent point, the core alone
-.include ../ip/wd_bias.spice
 .include ../ip/wd_core.spice
 
 vsupply supply 0 {vdd}
@@ -7,9 +6,17 @@ rsupply supply vdd 1
 vsource source 0 1.2
 rsource source inp 1k
 
-* the reference's schematic feeds ib at its own current of each corner
-xbias vdd 0 vdd ib pd pdb wd_bias
-xdut vdd 0 inp inn out ib pd pdb wd_core
+* ib follows the reference's law: 0.503 uA at 27 C on the typical rppd,
+* proportional to absolute temperature and inverse to the rppd of the corner,
+* read from a copy of the reference's resistor, with 100 Mohm beside it
+xrsense rsense 0 0 rppd w=1u l=476u b=0
+isense 0 rsense 1u
+bbias 0 source_ib i=0.503u*(temper+273.15)/300.15*rtypical/max(v(rsense), 0.01)
+rbias source_ib 0 100meg
+vib source_ib ib 0
+.param rtypical=0.12236
+
+xdut vdd 0 inp inn out ib 0 vdd wd_core
 cload out 0 {cload}
 
 * loop opened at inn, closed for dc through the inductor
@@ -24,8 +31,9 @@ vstimulus stimulus 0 dc 0 ac 1
 .control
 set num_threads=1
 op
-let ib_ua = 1e6*abs(@n.xbias.xmpo.nsg13_hv_pmos[ids])
-print ib_ua
+let ib_ua = 1e6*i(vib)
+let rsense_kohm = 1000*v(rsense)
+print ib_ua rsense_kohm
 ac dec 40 10m 100meg
 set wr_singlescale
 set wr_vecnames
