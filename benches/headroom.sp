@@ -16,6 +16,7 @@ iload out 0 dc 0
 set num_threads=1
 save v(out) v(vdd) v(xdut.xcore.a) v(xdut.xcore.b) v(xdut.xcore.lb)
 + v(xdut.xcore.iabp) v(xdut.xcore.iabn) v(xdut.xcore.xab.abp1) v(xdut.xcore.xab.abn1)
++ v(xdut.xcore.xab.abn2)
 + @n.xdut.xcore.xout.xmpout.nsg13_hv_pmos[ids]
 + @n.xdut.xcore.xfc.xm1a.nsg13_hv_pmos[vds] @n.xdut.xcore.xfc.xm1a.nsg13_hv_pmos[vdss]
 + @n.xdut.xcore.xfc.xm2a.nsg13_hv_pmos[vds] @n.xdut.xcore.xfc.xm2a.nsg13_hv_pmos[vdss]
@@ -29,8 +30,10 @@ save v(out) v(vdd) v(xdut.xcore.a) v(xdut.xcore.b) v(xdut.xcore.lb)
 + @n.xdut.xcore.xfc.xmp5.nsg13_hv_pmos[vds] @n.xdut.xcore.xfc.xmp5.nsg13_hv_pmos[vdss]
 + @n.xdut.xcore.xfc.xmp6.nsg13_hv_pmos[vds] @n.xdut.xcore.xfc.xmp6.nsg13_hv_pmos[vdss]
 + @n.xdut.xcore.xab.xmabp.nsg13_hv_pmos[vds] @n.xdut.xcore.xab.xmabp.nsg13_hv_pmos[vdss]
-+ @n.xdut.xcore.xab.xmabn.nsg13_hv_nmos[vds] @n.xdut.xcore.xab.xmabn.nsg13_hv_nmos[vdss]
-+ @n.xdut.xcore.xab.xmabnr.nsg13_hv_nmos[vds] @n.xdut.xcore.xab.xmabnr.nsg13_hv_nmos[vdss]
++ @n.xdut.xcore.xab.xmabn1.nsg13_hv_nmos[vds] @n.xdut.xcore.xab.xmabn1.nsg13_hv_nmos[vdss]
++ @n.xdut.xcore.xab.xmabc1.nsg13_hv_nmos[vds] @n.xdut.xcore.xab.xmabc1.nsg13_hv_nmos[vdss]
++ @n.xdut.xcore.xab.xmabnr1.nsg13_hv_nmos[vds] @n.xdut.xcore.xab.xmabnr1.nsg13_hv_nmos[vdss]
++ @n.xdut.xcore.xab.xmabcr1.nsg13_hv_nmos[vds] @n.xdut.xcore.xab.xmabcr1.nsg13_hv_nmos[vdss]
 + @n.xdut.xcore.xout.xmpout.nsg13_hv_pmos[vds] @n.xdut.xcore.xout.xmpout.nsg13_hv_pmos[vdss]
 + @n.xdut.xcore.xout.xmnout.nsg13_hv_nmos[vds] @n.xdut.xcore.xout.xmnout.nsg13_hv_nmos[vdss]
 dc iload -100u 100u 5u
@@ -42,17 +45,20 @@ echo "output_device_ua = $&output_device_ua"
 let d1 = v(vdd)-v(xdut.xcore.xab.abp1)
 let d2 = v(xdut.xcore.xab.abp1)-v(xdut.xcore.iabp)
 let d3 = v(xdut.xcore.xab.abn1)
-let d4 = v(xdut.xcore.iabn)-v(xdut.xcore.xab.abn1)
+let d4 = v(xdut.xcore.xab.abn2)-v(xdut.xcore.xab.abn1)
+let d5 = v(xdut.xcore.iabn)-v(xdut.xcore.xab.abn2)
 let pair = v(xdut.xcore.a)-v(xdut.xcore.b)
 let vds_d1_v = d1[20]
 let vds_d2_v = d2[20]
 let vds_d3_v = d3[20]
 let vds_d4_v = d4[20]
+let vds_d5_v = d5[20]
 let vds_pair_v = pair[20]
 echo "vds_d1_v = $&vds_d1_v"
 echo "vds_d2_v = $&vds_d2_v"
 echo "vds_d3_v = $&vds_d3_v"
 echo "vds_d4_v = $&vds_d4_v"
+echo "vds_d5_v = $&vds_d5_v"
 echo "vds_pair_v = $&vds_pair_v"
 
 * replica branch against the output branch at rest
@@ -145,20 +151,34 @@ let mabp_rest_v = mabp[20]
 echo "margin_mabp_rest_v = $&mabp_rest_v"
 let mabp_source_v = mabp[40]
 echo "margin_mabp_source_v = $&mabp_source_v"
-let mabn = abs(@n.xdut.xcore.xab.xmabn.nsg13_hv_nmos[vds])-abs(@n.xdut.xcore.xab.xmabn.nsg13_hv_nmos[vdss])
-let mabn_sink_v = mabn[0]
-echo "margin_mabn_sink_v = $&mabn_sink_v"
-let mabn_rest_v = mabn[20]
-echo "margin_mabn_rest_v = $&mabn_rest_v"
-let mabn_source_v = mabn[40]
-echo "margin_mabn_source_v = $&mabn_source_v"
-let mabnr = abs(@n.xdut.xcore.xab.xmabnr.nsg13_hv_nmos[vds])-abs(@n.xdut.xcore.xab.xmabnr.nsg13_hv_nmos[vdss])
-let mabnr_sink_v = mabnr[0]
-echo "margin_mabnr_sink_v = $&mabnr_sink_v"
-let mabnr_rest_v = mabnr[20]
-echo "margin_mabnr_rest_v = $&mabnr_rest_v"
-let mabnr_source_v = mabnr[40]
-echo "margin_mabnr_source_v = $&mabnr_source_v"
+let mabn1 = abs(@n.xdut.xcore.xab.xmabn1.nsg13_hv_nmos[vds])-abs(@n.xdut.xcore.xab.xmabn1.nsg13_hv_nmos[vdss])
+let mabn1_sink_v = mabn1[0]
+echo "margin_mabn1_sink_v = $&mabn1_sink_v"
+let mabn1_rest_v = mabn1[20]
+echo "margin_mabn1_rest_v = $&mabn1_rest_v"
+let mabn1_source_v = mabn1[40]
+echo "margin_mabn1_source_v = $&mabn1_source_v"
+let mabc1 = abs(@n.xdut.xcore.xab.xmabc1.nsg13_hv_nmos[vds])-abs(@n.xdut.xcore.xab.xmabc1.nsg13_hv_nmos[vdss])
+let mabc1_sink_v = mabc1[0]
+echo "margin_mabc1_sink_v = $&mabc1_sink_v"
+let mabc1_rest_v = mabc1[20]
+echo "margin_mabc1_rest_v = $&mabc1_rest_v"
+let mabc1_source_v = mabc1[40]
+echo "margin_mabc1_source_v = $&mabc1_source_v"
+let mabnr1 = abs(@n.xdut.xcore.xab.xmabnr1.nsg13_hv_nmos[vds])-abs(@n.xdut.xcore.xab.xmabnr1.nsg13_hv_nmos[vdss])
+let mabnr1_sink_v = mabnr1[0]
+echo "margin_mabnr1_sink_v = $&mabnr1_sink_v"
+let mabnr1_rest_v = mabnr1[20]
+echo "margin_mabnr1_rest_v = $&mabnr1_rest_v"
+let mabnr1_source_v = mabnr1[40]
+echo "margin_mabnr1_source_v = $&mabnr1_source_v"
+let mabcr1 = abs(@n.xdut.xcore.xab.xmabcr1.nsg13_hv_nmos[vds])-abs(@n.xdut.xcore.xab.xmabcr1.nsg13_hv_nmos[vdss])
+let mabcr1_sink_v = mabcr1[0]
+echo "margin_mabcr1_sink_v = $&mabcr1_sink_v"
+let mabcr1_rest_v = mabcr1[20]
+echo "margin_mabcr1_rest_v = $&mabcr1_rest_v"
+let mabcr1_source_v = mabcr1[40]
+echo "margin_mabcr1_source_v = $&mabcr1_source_v"
 let mpout = abs(@n.xdut.xcore.xout.xmpout.nsg13_hv_pmos[vds])-abs(@n.xdut.xcore.xout.xmpout.nsg13_hv_pmos[vdss])
 let mpout_sink_v = mpout[0]
 echo "margin_mpout_sink_v = $&mpout_sink_v"

@@ -2,35 +2,59 @@
 
 .subckt wd_ab vdd vss a b la lb iabp iabn pd pdb
 
-* floating pair, l of 2 um or more holds dibl low at a - b near 2 V
-* widths set from a typical operating point at out = 1.2 V for 4.8 uA in the output
-xmabp b iabp a a sg13_hv_pmos w=5u l=2u ng=1
-* w/l of 0.14 holds xmabn in strong inversion. with 2.6 V across it at 3.6 V its
-* impact ionization current into the substrate falls as b rises, a negative
-* conductance at a and b that at w/l of 1 outweighed the cascodes' and turned
-* the dc loop gain negative
-xmabn a iabn b vss sg13_hv_nmos w=0.7u l=5u ng=1
+* floating pair
+* l of 2 um or more holds dibl low. widths set from a typical operating point
+* at out = 1.2 V for 4.8 uA in the output and an even split of the branch, so
+* that the replica can be two of xmabn
+xmabp b iabp a a sg13_hv_pmos w=4.9u l=2u ng=1
 
-* replica in the mirror's diode branch. a pmos sourced at la would stay off,
-* since la sits a cascode's vsd below the mirror gate, so one nmos carries the
-* whole branch at xmabn's vgs and holds lb at b. xmabn carries a little under
-* half the branch at rest, so the width is set from the operating point
-xmabnr la iabn lb vss sg13_hv_nmos w=1.5u l=5u ng=1
+* the cascode takes the supply's share of a - b, which reaches 3 V at 3.96 V,
+* and leaves xmabn near 0.8 V. at 2.6 V across it, xmabn's substrate current
+* fell as b rose, a negative conductance at a and b that turned the dc loop
+* gain negative from 3.7 V up. the cascode's gate is the stack's top, a pmos
+* vsg above xmabn's gate
+xmabc1 a iabn na vss sg13_hv_nmos w=1u l=1u ng=1
+xmabc2 a iabn na vss sg13_hv_nmos w=1u l=1u ng=1
+* w/l of 0.07 a unit keeps gm, and with it the substrate current's pull on b,
+* low. two units, drawn apart
+xmabn1 na abn2 b vss sg13_hv_nmos w=0.35u l=5u ng=1
+xmabn2 na abn2 b vss sg13_hv_nmos w=0.35u l=5u ng=1
+
+* replica in the mirror's diode branch
+* a pmos sourced at la would stay off, since la sits a cascode's vsd below the
+* mirror gate, so the nmos side carries the whole branch at xmabn's vgs and
+* holds lb at b. twice the floating nmos and its cascode
+xmabcr1 la iabn nla vss sg13_hv_nmos w=1u l=1u ng=1
+xmabcr2 la iabn nla vss sg13_hv_nmos w=1u l=1u ng=1
+xmabcr3 la iabn nla vss sg13_hv_nmos w=1u l=1u ng=1
+xmabcr4 la iabn nla vss sg13_hv_nmos w=1u l=1u ng=1
+xmabnr1 nla abn2 lb vss sg13_hv_nmos w=0.35u l=5u ng=1
+xmabnr2 nla abn2 lb vss sg13_hv_nmos w=0.35u l=5u ng=1
+xmabnr3 nla abn2 lb vss sg13_hv_nmos w=0.35u l=5u ng=1
+xmabnr4 nla abn2 lb vss sg13_hv_nmos w=0.35u l=5u ng=1
 
 * pmos loop
 * one 8 um2 unit of the pmos output device
 xd1 abp1 abp1 vdd vdd sg13_hv_pmos w=8u l=1u ng=1
-* 0.8 of the floating pmos, which carries 0.68 uA at rest at 27 C, set from the operating point
-xd2 iabp iabp abp1 abp1 sg13_hv_pmos w=4u l=2u ng=1
+* two units on both sides of xmabp
+xd2a iabp iabp abp1 abp1 sg13_hv_pmos w=2u l=2u ng=1
+xd2b iabp iabp abp1 abp1 sg13_hv_pmos w=2u l=2u ng=1
 
 * nmos loop
 * one 8.1 um2 unit of the nmos output device
 xd3 abn1 abn1 vss vss sg13_hv_nmos w=4.5u l=1.8u ng=1
-* the floating nmos lengthened to 5.5 um, set from the operating point
-xd4 iabn iabn abn1 vss sg13_hv_nmos w=0.7u l=5.5u ng=1
+* xmabn's unit lengthened to 5.7 um, set from the operating point
+xd4a abn2 abn2 abn1 vss sg13_hv_nmos w=0.35u l=5.7u ng=1
+xd4b abn2 abn2 abn1 vss sg13_hv_nmos w=0.35u l=5.7u ng=1
+* cascode gate line. a pmos in its own well has no body effect, which leaves
+* xmpab 0.19 V over its vdsat at 3.0 V, slow and cold
+xd5 iabn abn2 abn2 iabn sg13_hv_pmos w=4u l=2u ng=1
 
-* power down, minimum switches for the nodes between the stacked diodes
+* power down, minimum switches for the inner nodes of the stacks and the cascodes
 xmpdn abn1 pd vss vss sg13_hv_nmos w=1u l=1u ng=1
+xmpdg abn2 pd vss vss sg13_hv_nmos w=1u l=1u ng=1
+xmpdc na pd vss vss sg13_hv_nmos w=1u l=1u ng=1
+xmpdr nla pd vss vss sg13_hv_nmos w=1u l=1u ng=1
 xmpdp abp1 pdb vdd vdd sg13_hv_pmos w=1u l=1u ng=1
 
 .ends wd_ab

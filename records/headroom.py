@@ -7,7 +7,8 @@ DEVICES = [
     ("xfc", "xm1a", "p"), ("xfc", "xm2a", "p"), ("xfc", "xmpt", "p"),
     ("xfc", "xmn3", "n"), ("xfc", "xmn4", "n"), ("xfc", "xmn5", "n"), ("xfc", "xmn6", "n"),
     ("xfc", "xmp3", "p"), ("xfc", "xmp4", "p"), ("xfc", "xmp5", "p"), ("xfc", "xmp6", "p"),
-    ("xab", "xmabp", "p"), ("xab", "xmabn", "n"), ("xab", "xmabnr", "n"),
+    ("xab", "xmabp", "p"), ("xab", "xmabn1", "n"), ("xab", "xmabc1", "n"),
+    ("xab", "xmabnr1", "n"), ("xab", "xmabcr1", "n"),
     ("xout", "xmpout", "p"), ("xout", "xmnout", "n"),
 ]
 
@@ -32,6 +33,7 @@ iload out 0 dc 0
 set num_threads=1
 save v(out) v(vdd) v(xdut.xcore.a) v(xdut.xcore.b) v(xdut.xcore.lb)
 + v(xdut.xcore.iabp) v(xdut.xcore.iabn) v(xdut.xcore.xab.abp1) v(xdut.xcore.xab.abn1)
++ v(xdut.xcore.xab.abn2)
 + @n.xdut.xcore.xout.xmpout.nsg13_hv_pmos[ids]
 """
 
@@ -44,17 +46,20 @@ echo "output_device_ua = $&output_device_ua"
 let d1 = v(vdd)-v(xdut.xcore.xab.abp1)
 let d2 = v(xdut.xcore.xab.abp1)-v(xdut.xcore.iabp)
 let d3 = v(xdut.xcore.xab.abn1)
-let d4 = v(xdut.xcore.iabn)-v(xdut.xcore.xab.abn1)
+let d4 = v(xdut.xcore.xab.abn2)-v(xdut.xcore.xab.abn1)
+let d5 = v(xdut.xcore.iabn)-v(xdut.xcore.xab.abn2)
 let pair = v(xdut.xcore.a)-v(xdut.xcore.b)
 let vds_d1_v = d1[20]
 let vds_d2_v = d2[20]
 let vds_d3_v = d3[20]
 let vds_d4_v = d4[20]
+let vds_d5_v = d5[20]
 let vds_pair_v = pair[20]
 echo "vds_d1_v = $&vds_d1_v"
 echo "vds_d2_v = $&vds_d2_v"
 echo "vds_d3_v = $&vds_d3_v"
 echo "vds_d4_v = $&vds_d4_v"
+echo "vds_d5_v = $&vds_d5_v"
 echo "vds_pair_v = $&vds_pair_v"
 
 * replica branch against the output branch at rest
