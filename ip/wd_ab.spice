@@ -11,12 +11,11 @@ xmabp b iabp a a sg13_hv_pmos w=4.9u l=2u ng=1
 * the cascode takes the supply's share of a - b, which reaches 3 V at 3.96 V,
 * and leaves xmabn near 0.8 V. at 2.6 V across it, xmabn's substrate current
 * fell as b rose, a negative conductance at a and b that turned the dc loop
-* gain negative from 3.7 V up. the cascode's gate is the stack's top, a pmos
+* gain negative at 3.8 V. the cascode's gate is the stack's top, a pmos
 * vsg above xmabn's gate
 xmabc1 a iabn na vss sg13_hv_nmos w=1u l=1u ng=1
 xmabc2 a iabn na vss sg13_hv_nmos w=1u l=1u ng=1
-* w/l of 0.07 a unit keeps gm, and with it the substrate current's pull on b,
-* low. two units, drawn apart
+* two units, drawn apart, at the w/l that sets the class-ab current with xd4
 xmabn1 na abn2 b vss sg13_hv_nmos w=0.35u l=5u ng=1
 xmabn2 na abn2 b vss sg13_hv_nmos w=0.35u l=5u ng=1
 
