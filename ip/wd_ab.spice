@@ -47,7 +47,7 @@ xd4a abn2 abn2 abn1 vss sg13_hv_nmos w=0.35u l=5.7u ng=1
 xd4b abn2 abn2 abn1 vss sg13_hv_nmos w=0.35u l=5.7u ng=1
 * cascode gate line. a pmos in its own well has no body effect, which leaves
 * xmpab 0.19 V over its vdsat at 3.0 V, slow and cold
-xd5 iabn abn2 abn2 iabn sg13_hv_pmos w=4u l=2u ng=1
+xd5 abn2 abn2 iabn iabn sg13_hv_pmos w=4u l=2u ng=1
 
 * power down, minimum switches for the inner nodes of the stacks and the cascodes
 xmpdn abn1 pd vss vss sg13_hv_nmos w=1u l=1u ng=1

@@ -17,9 +17,9 @@ DUMMIES = {
     "dpin": ("tail", "xm1a"),
     "dsink": ("vss", "xmn3a"),
     "dmirror": ("vdd", "xmp3a"),
-    "dloopn": ("vss", "xmabn"),
-    "ddiodep": ("abp1", "xd2"),
-    "dfloatp": ("a", "xmabp"),
+    "dloopn": ("vss", "xmabn1"),
+    "dcascode": ("vss", "xmabc1"),
+    "ddiodep": ("abp1", "xd2a"),
     "dnout": ("vss", "xmnout"),
     "dpout": ("vdd", "xmpout"),
 }
@@ -31,15 +31,20 @@ DUMMIES = {
 TIERS = [
     [("n", ["xmncb", "xmnb", "xmnbp", "xmnab", "xmncp", "xmpd1", "xmpd2", "xmpd3", "xmpd8"]),
      ("p", ["xmpt", "xmpb", "xmpab", "xmpcn", "xmpcb", "xmpd4", "xmpd5", "xmpd6", "xmpd7",
-            "xmpd12", "xmpd13", "xmpdp"])],
+            "xmpd12", "xmpd13", "xmpdp", "xd5"])],
     [("n", ["xmpd9", "xmn5", "dsink", "xmn3a", "xmn4a", "xmn4b", "xmn3b", "dsink", "xmn6",
             "xmpd10"])],
     [("p", ["dpin", "xm1a", "xm2a", "xm2b", "xm1b", "dpin"]),
      ("p", ["xmp5", "dmirror", "xmp3a", "xmp4a", "xmp4b", "xmp3b", "dmirror", "xmp6"]),
-     ("n", ["dloopn", "xd4", "xmabn", "dloopn", "xmabnr"])],
+     ("n", ["dloopn", "xd4a", "xmabnr1", "xmabnr2", "xmabn1", "xmabn2", "xmabnr3", "xmabnr4",
+            "xd4b", "dloopn"])],
     [("p", ["dpin", "xm2c", "xm1c", "xm1d", "xm2d", "dpin"]),
-     ("n", ["dnout", "xd3", "xmnout", "dnout", "xmpd11", "xmpdn", "xmpdb"]),
-     ("p", ["xmpda", "dpout", "xd1", "xmpout", "dpout", "ddiodep", "xd2", "xmabp", "dfloatp"])],
+     ("n", ["dcascode", "xmabcr1", "xmabcr2", "xmabc1", "xmabc2", "xmabcr3", "xmabcr4",
+            "dcascode"]),
+     ("n", ["dnout", "xd3", "xmnout", "dnout", "xmpd11", "xmpdn", "xmpdb", "xmpdg", "xmpdc",
+            "xmpdr"]),
+     ("p", ["xmpda", "dpout", "xd1", "xmpout", "dpout", "ddiodep", "xd2a", "xmabp", "xd2b",
+            "ddiodep"])],
 ]
 
 # rppd rows under the capacitors, from the top: short pairs, then the long
