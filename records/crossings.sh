@@ -1,7 +1,4 @@
 #!/usr/bin/env bash
-# Runs the shortest bench of each block at the crossings of the specification's
-# ranges and writes build/records/crossings/table.md with the figures that
-# each run printed, and the rows that signoff sim found missed.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 out=build/records/crossings

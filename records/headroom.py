@@ -1,4 +1,3 @@
-"""Writes benches/headroom.sp, the schematic-only headroom bench."""
 import sys
 from pathlib import Path
 

@@ -1,10 +1,10 @@
 #!/usr/bin/env bash
-# Runs the thd bench with maxstep and reltol divided by ten at the three
-# corners, beside the bench as it stands, and prints both THD figures.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 out=build/records
 mkdir -p "$out"
+
+# maxstep and reltol divided by ten
 sed -e 's#^.include ../ip/#.include ../../ip/#' -e 's/reltol=1e-5/reltol=1e-6/' -e 's/^tran 0.1u 7m 0 0.2u$/tran 0.1u 7m 0 0.02u/' \
     benches/thd.sp > "$out/thd_fine.sp"
 if cmp -s benches/thd.sp "$out/thd_fine.sp" || [ "$(diff benches/thd.sp "$out/thd_fine.sp" | grep -c '^>')" != 3 ]; then
