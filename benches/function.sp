@@ -26,6 +26,7 @@ set wr_vecnames
 let vout = v(out)
 let vinp = v(inp)
 let isupply = i(vsupply)
-wrdata function.dat vout vinp isupply
+let ven = v(enpin)
+wrdata function.dat vout vinp isupply ven
 .endc
 .end

@@ -399,7 +399,8 @@ def function_case(errors, disabled=-0.02e-6):
                                      (920e-6, 1220e-6)], errors):
         error[(time >= start) & (time < stop)] = value
     isupply = np.where(time < 1230e-6, -11e-6, disabled)
-    return time, vinp + error, vinp, isupply
+    ven = np.interp(time, [0, 19e-6, 21e-6, 1219e-6, 1221e-6], [0, 0, 3.3, 3.3, 0])
+    return time, vinp + error, vinp, isupply, ven
 
 
 @pytest.mark.parametrize("errors", [
@@ -417,7 +418,8 @@ def test_settled_error_takes_largest_magnitude(errors):
 def test_disabled_current_gate():
     with pytest.raises(GateError) as failure:
         measure.function_figures(*function_case((0.003, 0, 0, 0), disabled=-0.5e-6))
-    assert failure.value.figures == {"disabled_ua": pytest.approx(0.5)}
+    assert failure.value.figures == {"disabled_ua": pytest.approx(0.5),
+                                     "disable_us": pytest.approx(80.0)}
 
 
 def test_supply_average_and_end_gate():
@@ -636,21 +638,33 @@ def test_cli_reenable_needs_enable(tmp_path):
 
 
 def test_cli_function(tmp_path):
-    write_dat(tmp_path / "function.dat", ["time", "vout", "vinp", "isupply"],
+    write_dat(tmp_path / "function.dat", ["time", "vout", "vinp", "isupply", "ven"],
               function_case((0.003, -0.012, 0.0, 0.0)))
     result = run_cli("function", tmp_path)
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
     assert found["error_mv"] == pytest.approx(12.0, abs=1e-3)
     assert found["disabled_ua"] == pytest.approx(0.02, rel=1e-3)
+    # the current steps down 10 us after en falls, on a 1 us grid
+    assert found["disable_us"] == pytest.approx(9.99, abs=0.01)
+
+
+def test_cli_function_needs_the_enable(tmp_path):
+    write_dat(tmp_path / "function.dat", ["time", "vout", "vinp", "isupply"],
+              function_case((0.003, -0.012, 0.0, 0.0))[:4])
+    result = run_cli("function", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "ven" in result.stderr
 
 
 def test_cli_function_gate_prints_only_disabled_current(tmp_path):
-    write_dat(tmp_path / "function.dat", ["time", "vout", "vinp", "isupply"],
+    write_dat(tmp_path / "function.dat", ["time", "vout", "vinp", "isupply", "ven"],
               function_case((0.003, -0.012, 0.0, 0.0), disabled=-0.3e-6))
     result = run_cli("function", tmp_path)
     assert result.returncode != 0
-    assert figures(result.stdout) == {"disabled_ua": pytest.approx(0.3, rel=1e-3)}
+    assert figures(result.stdout) == {"disabled_ua": pytest.approx(0.3, rel=1e-3),
+                                      "disable_us": pytest.approx(80.0, rel=1e-3)}
 
 
 def test_cli_iq(tmp_path):
@@ -689,3 +703,147 @@ def test_cli_needs_run_folder():
     )
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+# enable input and disabled output
+
+def inverter_sweep(vdd, threshold, width=0.05, descending=False, step=0.002):
+    fraction = np.round(np.arange(0.0, 1.0 + step / 2, step), 6)
+    vpd = vdd / (1.0 + np.exp((fraction - threshold) / (width / 8)))
+    error = np.where(vpd <= 0.5 * vdd, 0.001, -1.2)
+    isupply = -1e-6 * np.exp(-((fraction - threshold) / width) ** 2) - 13e-6 * (vpd < 0.5 * vdd)
+    if descending:
+        return fraction[::-1], vpd[::-1], error[::-1], isupply[::-1]
+    return fraction, vpd, error, isupply
+
+
+def test_enable_levels_of_a_known_inverter():
+    fraction, vpd, error, _ = inverter_sweep(3.3, 0.4)
+    # pd = vdd / (1 + exp(x / (w / 8))) crosses 0.9 and 0.1 of vdd at x = -+ ln(9) w / 8
+    swing = np.log(9) * 0.05 / 8
+    off, on = measure.enable_levels(fraction, vpd, error, 3.3)
+    assert off == pytest.approx(0.4 - swing, abs=0.002)
+    assert on == pytest.approx(0.4 + swing, abs=0.002)
+    assert off < 0.4 - swing <= off + 0.002
+    assert on - 0.002 <= 0.4 + swing < on
+    assert measure.enable_levels(*inverter_sweep(3.3, 0.4, descending=True)[:3], 3.3) == (off, on)
+
+
+def test_enable_on_needs_the_output_to_follow():
+    fraction, vpd, error, _ = inverter_sweep(3.0, 0.4)
+    error = np.where(fraction < 0.6, -1.2, error)
+    _, on = measure.enable_levels(fraction, vpd, error, 3.0)
+    assert on == pytest.approx(0.6, abs=1e-9)
+
+
+def test_enable_levels_need_a_whole_sweep_and_both_states():
+    fraction, vpd, error, _ = inverter_sweep(3.3, 0.4)
+    with pytest.raises(MeasureError):
+        measure.enable_levels(fraction[:300], vpd[:300], error[:300], 3.3)
+    with pytest.raises(GateError):
+        measure.enable_levels(fraction, vpd, np.full_like(error, -1.2), 3.3)
+    with pytest.raises(GateError):
+        measure.enable_levels(fraction, np.zeros_like(vpd), error, 3.3)
+    # the supply of another corner reads pd at en = 0 as not off
+    with pytest.raises(GateError):
+        measure.enable_levels(fraction, vpd, error, 3.9)
+
+
+@pytest.mark.parametrize("first, second", [(0.35, 0.42), (0.42, 0.35)])
+def test_enable_figures_take_the_worst_sweep(first, second):
+    sweeps = [inverter_sweep(3.3, first), inverter_sweep(3.3, second, descending=True)]
+    result = measure.enable_figures(sweeps, 3.3)
+    low = measure.enable_levels(*inverter_sweep(3.3, 0.35)[:3], 3.3)
+    high = measure.enable_levels(*inverter_sweep(3.3, 0.42)[:3], 3.3)
+    assert result["en_off_frac"] == low[0]
+    assert result["en_on_frac"] == high[1]
+    assert result["en_peak_supply_ua"] == pytest.approx(
+        max(np.max(np.abs(sweep[3])) for sweep in sweeps) * 1e6)
+
+
+def leakage_case(levels=(-2e-9, 0.5e-9, 3e-9), tail=None):
+    time = np.linspace(0, 600e-6, 6001)
+    ileak = np.select([time <= 200e-6, time <= 400e-6], levels[:2], levels[2])
+    if tail is not None:
+        ileak = ileak + tail(time)
+    return time, ileak
+
+
+def test_leakage_is_read_at_each_step_as_a_magnitude():
+    result = measure.leakage_figures(*leakage_case())
+    assert result["leak_vss_na"] == pytest.approx(2.0, rel=1e-3)
+    assert result["leak_1v2_na"] == pytest.approx(0.5, rel=1e-3)
+    assert result["leak_vdd_na"] == pytest.approx(3.0, rel=1e-3)
+    assert result["leak_na"] == pytest.approx(3.0, rel=1e-3)
+    swapped = measure.leakage_figures(*leakage_case((-5e-9, 0.5e-9, 3e-9)))
+    assert swapped["leak_na"] == pytest.approx(5.0, rel=1e-3)
+
+
+def test_leakage_that_still_moves_fails():
+    # 20 nA decaying with 100 us after each step has not settled in 200 us
+    def tail(time):
+        return 20e-9 * np.exp(-np.mod(time, 200e-6) / 100e-6)
+    with pytest.raises(MeasureError):
+        measure.leakage_figures(*leakage_case(tail=tail))
+    with pytest.raises(MeasureError):
+        measure.leakage_figures(*[array[:5000] for array in leakage_case()])
+
+
+def disable_case(fall=1220e-6, decay=2e-6, stop=1300e-6):
+    time = np.linspace(0, stop, int(round(stop / 0.1e-6)) + 1)
+    ven = np.interp(time, [0, 19.9e-6, 20.1e-6, fall - 0.1e-6, fall + 0.1e-6],
+                    [0, 0, 3.3, 3.3, 0])
+    isupply = np.where(time < fall, -13e-6, -13e-6 * np.exp(-(time - fall) / decay) - 5e-9)
+    return time, isupply, ven
+
+
+def test_disable_time_of_a_known_decay():
+    # 13 uA decaying with 2 us falls under 0.1 uA after 2 us ln(13 / 0.095)
+    expected = 2e-6 * np.log(13e-6 / 0.095e-6)
+    assert measure.disable_time(*disable_case()) == pytest.approx(expected, rel=1e-3)
+    assert measure.disable_time(*disable_case(fall=1000e-6)) == pytest.approx(expected, rel=1e-3)
+
+
+def test_disable_time_reads_the_falling_edge():
+    time, isupply, ven = disable_case()
+    # an enable that rises late instead of falling gives no edge after it
+    with pytest.raises(MeasureError):
+        measure.disable_time(time, isupply, np.where(time < 20e-6, 0.0, 3.3))
+    with pytest.raises(MeasureError):
+        measure.disable_time(time, isupply, np.zeros_like(time))
+
+
+def test_disable_time_of_a_current_that_never_falls_is_the_run():
+    time, isupply, ven = disable_case(decay=1e-3)
+    assert measure.disable_time(time, isupply, ven) == pytest.approx(80e-6, rel=1e-6)
+
+
+def pins_files(folder, vdd=3.3):
+    fraction, vpd, error, isupply = inverter_sweep(vdd, 0.4)
+    vinp = np.full_like(fraction, 1.2)
+    for name, order in (("pins_up", slice(None)), ("pins_down", slice(None, None, -1))):
+        write_dat(folder / f"{name}.dat", ["v-sweep", "fraction", "vpd", "vout", "vinp", "isupply"],
+                  [fraction[order], fraction[order], vpd[order], (vinp + error)[order],
+                   vinp[order], isupply[order]])
+    write_dat(folder / "pins_leak.dat", ["time", "ileak"], leakage_case())
+
+
+def test_cli_pins(tmp_path):
+    pins_files(tmp_path)
+    result = run_cli("pins", tmp_path, SIGNOFF_VDD="3.3")
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    off, on = measure.enable_levels(*inverter_sweep(3.3, 0.4)[:3], 3.3)
+    assert found["en_off_frac"] == pytest.approx(off, abs=1e-6)
+    assert found["en_on_frac"] == pytest.approx(on, abs=1e-6)
+    assert found["leak_na"] == pytest.approx(3.0, rel=1e-3)
+
+
+def test_cli_pins_needs_every_file_and_vdd(tmp_path):
+    pins_files(tmp_path)
+    assert run_cli("pins", tmp_path).returncode != 0
+    (tmp_path / "pins_down.dat").unlink()
+    result = run_cli("pins", tmp_path, SIGNOFF_VDD="3.3")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "pins_down.dat" in result.stderr

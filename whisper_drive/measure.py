@@ -19,6 +19,17 @@ FLOOR_LIMIT_DBC = -75.0
 MIN_ROWS = 4
 MIN_POINTS_PER_PERIOD = 16
 
+# en levels, judged on pd as a fraction of vdd
+PD_OFF = 0.9
+PD_ON = 0.1
+
+# out is forced to vss, 1.2 V and vdd for 200 us each, and read over the last
+# 50 us of each step, with the 50 us before it as a check that it has settled
+LEAK_STEPS = (("leak_vss_na", 200e-6), ("leak_1v2_na", 400e-6), ("leak_vdd_na", 600e-6))
+LEAK_WINDOW = 50e-6
+LEAK_DRIFT = 0.1
+LEAK_DRIFT_FLOOR = 1e-9
+
 FUNCTION_SAMPLES = (319e-6, 619e-6, 919e-6, 1219e-6)
 FUNCTION_WINDOW = (1265e-6, 1275e-6)
 IQ_WINDOW = (150e-6, 200e-6)
@@ -444,6 +455,100 @@ def reenable_figures(time, vout, vinp, ven):
     return {"settle_us": settle * 1e6}
 
 
+# enable input and disabled output
+
+def enable_levels(fraction, vpd, error, vdd):
+    """Highest en level of the off range and lowest of the on range, as fractions of vdd.
+
+    Off holds pd at or above PD_OFF of vdd, and on holds pd at or below PD_ON
+    of vdd with out within the band of inp. The off range runs up from en at 0
+    and the on range down from en at vdd, so each level is a point of the sweep
+    that is known to be in its range.
+    """
+    fraction = np.asarray(fraction, dtype=float)
+    vpd = np.asarray(vpd, dtype=float)
+    error = np.asarray(error, dtype=float)
+    if not vdd > 0:
+        raise MeasureError(f"vdd {vdd:g} V is not positive")
+    order = np.argsort(fraction, kind="stable")
+    fraction, vpd, error = fraction[order], vpd[order], error[order]
+    if np.any(np.diff(fraction) <= 0):
+        raise MeasureError("en sweep repeats a point")
+    if fraction[0] > 0.01 or fraction[-1] < 0.99:
+        raise MeasureError(
+            f"en sweep covers {fraction[0]:.3g} to {fraction[-1]:.3g} of vdd, 0 to 1 needed")
+
+    off = vpd >= PD_OFF * vdd
+    on = (vpd <= PD_ON * vdd) & (np.abs(error) < BAND)
+    if not off[0]:
+        raise GateError(f"pd is {vpd[0]:.4g} V with en at 0, so the amplifier is not off")
+    if not on[-1]:
+        raise GateError(
+            f"pd is {vpd[-1]:.4g} V and out - inp {error[-1] * 1e3:.2f} mV with en at vdd, "
+            f"so the amplifier is not on")
+    first_not_off = np.nonzero(~off)[0][0]
+    last_not_on = np.nonzero(~on)[0][-1]
+    return float(fraction[first_not_off - 1]), float(fraction[last_not_on + 1])
+
+
+def enable_figures(sweeps, vdd):
+    """Worst en levels over the sweeps, each given as (fraction, vpd, error, isupply)."""
+    if not sweeps:
+        raise MeasureError("no en sweep")
+    levels = [enable_levels(fraction, vpd, error, vdd) for fraction, vpd, error, _ in sweeps]
+    peak = max(float(np.max(np.abs(np.asarray(isupply, dtype=float))))
+               for *_, isupply in sweeps)
+    return {
+        "en_off_frac": min(off for off, _ in levels),
+        "en_on_frac": max(on for _, on in levels),
+        "en_peak_supply_ua": peak * 1e6,
+    }
+
+
+def leakage_figures(time, ileak, steps=LEAK_STEPS, window=LEAK_WINDOW):
+    """Current into out at the end of each forced step, in nA, and the largest."""
+    time = np.asarray(time, dtype=float)
+    magnitude = np.abs(np.asarray(ileak, dtype=float))
+    figures = {}
+    for name, end in steps:
+        late = window_average(time, magnitude, end - window, end)
+        early = window_average(time, magnitude, end - 2 * window, end - window)
+        if abs(late - early) > max(LEAK_DRIFT * late, LEAK_DRIFT_FLOOR):
+            raise MeasureError(
+                f"{name}: the current moves from {early * 1e9:.4g} to {late * 1e9:.4g} nA "
+                f"over the step's last {2 * window * 1e6:g} us, so it has not settled")
+        figures[name] = late * 1e9
+    figures["leak_na"] = max(figures.values())
+    return figures
+
+
+def falling_edges(time, signal):
+    """Times where signal falls through half its largest value."""
+    signal = np.asarray(signal, dtype=float)
+    high = float(np.max(signal))
+    if not high > 0:
+        raise MeasureError("enable never goes high")
+    return _crossings(np.asarray(time, dtype=float), signal, 0.5 * high, False)
+
+
+def disable_time(time, isupply, ven, limit=DISABLED_LIMIT_UA * 1e-6):
+    """Seconds from the last fall of ven until the supply current stays under limit.
+
+    A current still over the limit at the end gives the run's length past the
+    edge, a lower bound.
+    """
+    time = np.asarray(time, dtype=float)
+    edges = falling_edges(time, ven)
+    if edges.size == 0:
+        raise MeasureError("enable never falls")
+    edge = edges[-1]
+    after = time >= edge
+    if np.count_nonzero(after) < 2:
+        raise MeasureError(f"run ends at the enable's fall ({edge:g} s)")
+    settle, _ = settle_time(time[after], np.asarray(isupply, dtype=float)[after], edge, limit)
+    return settle
+
+
 # function and supply
 
 def settled_error_mv(time, vout, vinp, instants=FUNCTION_SAMPLES):
@@ -453,17 +558,17 @@ def settled_error_mv(time, vout, vinp, instants=FUNCTION_SAMPLES):
     return float(np.max(np.abs(sample_at(time, error, instants)))) * 1e3
 
 
-def function_figures(time, vout, vinp, isupply, instants=FUNCTION_SAMPLES,
+def function_figures(time, vout, vinp, isupply, ven, instants=FUNCTION_SAMPLES,
                      window=FUNCTION_WINDOW):
     time = np.asarray(time, dtype=float)
     disabled = window_average(time, np.abs(np.asarray(isupply, dtype=float)), *window) * 1e6
-    figures = {"disabled_ua": disabled}
+    figures = {"disabled_ua": disabled, "disable_us": disable_time(time, isupply, ven) * 1e6}
     if not disabled < DISABLED_LIMIT_UA:
         raise GateError(
             f"disabled supply current {disabled:.4g} uA is not below {DISABLED_LIMIT_UA:g} uA",
             figures,
         )
-    return {"error_mv": settled_error_mv(time, vout, vinp, instants), "disabled_ua": disabled}
+    return {"error_mv": settled_error_mv(time, vout, vinp, instants), **figures}
 
 
 def iq_figures(time, vout, vinp, isupply, window=IQ_WINDOW):
@@ -526,8 +631,21 @@ def bench_reenable(table):
 def bench_function(table):
     time = time_scale(table)
     return function_figures(
-        time, vector(table, "vout"), vector(table, "vinp"), vector(table, "isupply")
+        time, vector(table, "vout"), vector(table, "vinp"), vector(table, "isupply"),
+        vector(table, "ven"),
     )
+
+
+def bench_pins(up, down, leak):
+    vdd = spice_number(environment("SIGNOFF_VDD"))
+    sweeps = []
+    for table in (up, down):
+        fraction = vector(table, "fraction")
+        error = vector(table, "vout") - vector(table, "vinp")
+        sweeps.append((fraction, vector(table, "vpd"), error, vector(table, "isupply")))
+    figures = enable_figures(sweeps, vdd)
+    figures.update(leakage_figures(time_scale(leak), vector(leak, "ileak")))
+    return figures
 
 
 def bench_iq(table):
@@ -545,7 +663,11 @@ BENCHES = {
     "reenable": bench_reenable,
     "function": bench_function,
     "iq": bench_iq,
+    "pins": bench_pins,
 }
+
+# benches that write more than BENCH.dat
+FILES = {"pins": ("pins_up", "pins_down", "pins_leak")}
 
 
 def format_figure(value):
@@ -562,15 +684,17 @@ def print_figures(figures):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m whisper_drive.measure",
-        description="Measure figures from $SIGNOFF_DIR/BENCH.dat.",
+        description="Measure figures from $SIGNOFF_DIR/BENCH.dat (pins: pins_up, pins_down "
+                    "and pins_leak.dat).",
     )
     parser.add_argument("bench", choices=sorted(BENCHES))
     options = parser.parse_args(argv)
 
     try:
         run_folder = environment("SIGNOFF_DIR")
-        table = read_wrdata(Path(run_folder) / f"{options.bench}.dat")
-        figures = BENCHES[options.bench](table)
+        names = FILES.get(options.bench, (options.bench,))
+        tables = [read_wrdata(Path(run_folder) / f"{name}.dat") for name in names]
+        figures = BENCHES[options.bench](*tables)
     except GateError as error:
         print_figures(error.figures)
         print(f"{options.bench}: {error}", file=sys.stderr)
