@@ -43,9 +43,13 @@ layout: $(STAMP)
 	mkdir -p build/gds
 	python3 layout/wd_core.py $(GDS)
 
-# own measurement of LU.b and the wide-line spacing on the drawn core
+# own measurement of LU.b, the wide-line spacing and the output path's
+# current on the drawn core, kept in build/records for the datasheet
 rules: layout
-	python3 layout/rules.py $(GDS)
+	mkdir -p build/records
+	python3 layout/rules.py $(GDS) > build/records/rules.txt.part
+	mv build/records/rules.txt.part build/records/rules.txt
+	cat build/records/rules.txt
 
 # shortest bench of each block at the crossings of the ranges, outside CI
 crossings: $(STAMP) layout
@@ -76,10 +80,11 @@ model_records: $(STAMP)
 	python3 -m whisper_drive.characterise --records $(RUNS)/model > build/records/model.md
 	cat build/records/model.md
 
-# the datasheet's table and plots from finished runs of both configurations,
-# make large_loads and make mismatch, which this target never starts
+# the datasheet's tables and plots from finished runs of both configurations,
+# make large_loads, make mismatch and make rules, which this target never starts
 datasheet: $(STAMP)
 	@test -f $(GDS) || { echo "datasheet: $(GDS) is missing, run make layout first" >&2; exit 1; }
-	python3 -m whisper_drive.datasheet $(RUNS) build/signoff/wd_core build/records/large_loads/spec build/records doc/datasheet_figures.rst
+	@test -f build/records/rules.txt || { echo "datasheet: build/records/rules.txt is missing, run make rules first" >&2; exit 1; }
+	python3 -m whisper_drive.datasheet $(RUNS) build/signoff/wd_core build/records/large_loads/spec build/records build/records/rules.txt $(GDS) doc/datasheet_figures.rst doc/datasheet_pins.rst
 	python3 -m whisper_drive.plots $(RUNS) doc
 	python3 layout/picture.py $(GDS) doc/wd_core_layout.png

@@ -56,5 +56,156 @@ def test_samples_of_one_corner(tmp_path):
 
 def test_the_command_fails_without_its_runs(tmp_path):
     assert datasheet.main([str(tmp_path), str(tmp_path), str(tmp_path), str(tmp_path),
-                           str(tmp_path / "table.rst")]) == 1
+                           str(tmp_path / "rules.txt"), str(tmp_path / "cell.gds"),
+                           str(tmp_path / "table.rst"), str(tmp_path / "pins.rst")]) == 1
     assert not (tmp_path / "table.rst").exists()
+    assert not (tmp_path / "pins.rst").exists()
+
+
+# integration figures
+
+def test_values_at_a_corner_take_the_parameters_in_any_order():
+    row = {"tt_3v3_27c cload=10p temp=-40 vdd=3.96": 101.0,
+           "tt_3v3_27c cload=10p vdd=3.96 temp=125": 95.0,
+           "tt_3v3_27c cload=10p temp=-40 vdd=3.96 sample 1": 12.0,
+           "ss_3v0_m40c tramp=1u": 40.0, "ss_3v0_m40c tramp=1m": 3.0}
+    assert datasheet.at_corner(row, "edge", "tt_3v3_27c", cload="10p", vdd="3.96",
+                               temp="-40") == 101.0
+    assert datasheet.at_corner(row, "edge", "tt_3v3_27c", temp="125", cload="10p",
+                               vdd="3.96") == 95.0
+    assert datasheet.at_corner(row, "overshoot", "ss_3v0_m40c", tramp="1m") == 3.0
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.at_corner(row, "edge", "ff_3v6_125c", cload="10p", vdd="3.96", temp="125")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.at_corner(row, "edge", "tt_3v3_27c", cload="10p")
+
+
+@pytest.mark.parametrize("values", [(0.41, 0.36, 0.44), (0.44, 0.36, 0.41)])
+def test_levels_spread_in_either_order(values):
+    row = dict(zip(datasheet.CORNERS, values))
+    low, typical, high = datasheet.spread(datasheet.per_corner(row, "en on"))
+    assert (low, high) == (0.36, 0.44)
+    assert typical == values[0]
+
+
+def test_rules_figure_is_read_and_a_missing_or_garbled_one_fails(tmp_path):
+    path = tmp_path / "rules.txt"
+    path.write_text("# build/gds/wd_core.gds, cell wd_core\n"
+                    "lu_b_max_um = 9.77  # limit 20.00 um at most, met\n"
+                    f"{datasheet.RULES_CURRENT} = 1.60  # at 2 mA/um, Metal3 at (1.0, 2.0)\n"
+                    "metal1_wide_space_um: no space under 1.1 um\n")
+    figures = datasheet.read_rules(path)
+    assert figures[datasheet.RULES_CURRENT] == 1.6
+    assert figures["lu_b_max_um"] == 9.77
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_rules(tmp_path / "missing.txt")
+    path.write_text(f"{datasheet.RULES_CURRENT} = 1,6  # garbled\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_rules(path)
+    path.write_text("lu_b_max_um = 9.77\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.need(datasheet.read_rules(path), datasheet.RULES_CURRENT, "make rules")
+
+
+def test_limits_come_from_the_configuration(tmp_path):
+    path = tmp_path / "config.toml"
+    path.write_text('include = "x.toml"\n\n[[spec]]\nname = "en_off_level"\nmin = 0.3\n\n'
+                    '[[spec]]\nname = "disabled_leakage"\nmax = 100\n\n'
+                    '[[spec]]\nname = "window"\nmin = 1\nmax = 2\n\n'
+                    '[[spec]]\nname = "bare"\n')
+    limits = datasheet.read_limits(path)
+    assert datasheet.limit_text(limits, "en_off_level") == "at least 0.3, own row"
+    assert datasheet.limit_text(limits, "disabled_leakage") == "at most 100, own row"
+    assert datasheet.limit_text(limits, "window") == "at least 1, at most 2, own row"
+    for name in ("bare", "nothing"):
+        with pytest.raises(datasheet.DatasheetError):
+            datasheet.limit_text(limits, name)
+    path.write_text("[[spec]\nname = ")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_limits(path)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_limits(tmp_path / "missing.toml")
+
+
+def write_cell(path, labels, box=(-2.7, -0.2, 132.26, 145.265), tops=1):
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    for number in range(tops):
+        cell = layout.create_cell("wd_core" if number == 0 else f"other{number}")
+        metal = cell.shapes(layout.layer(30, 0))
+        metal.insert(db.DBox(*box))
+        for name, (layer, datatype), x, y in labels:
+            text = db.DText(name, db.DTrans(db.DVector(x, y)))
+            cell.shapes(layout.layer(layer, datatype)).insert(text)
+    layout.write(str(path))
+
+
+PORTS = ["vdd", "vss", "out"]
+
+
+def test_pins_are_read_once_per_metal_in_port_order(tmp_path):
+    path = tmp_path / "cell.gds"
+    write_cell(path, [("out", (30, 0), -0.28, 49.7), ("out", (30, 25), -0.28, 49.7),
+                      ("vss", (50, 0), 54.34, 52.1), ("vdd", (30, 25), -1.9, 46.6)])
+    pins = datasheet.read_pins(path, PORTS)
+    assert pins == [("vdd", "Metal3", -1.9, 46.6), ("vss", "Metal4", 54.34, 52.1),
+                    ("out", "Metal3", -0.28, 49.7)]
+    assert datasheet.cell_box(path) == pytest.approx((-2.7, -0.2, 132.26, 145.265))
+    text = datasheet.pin_table(pins, datasheet.cell_box(path))
+    assert text.startswith(datasheet.HEADER)
+    assert "   * - vss\n     - Metal4\n     - 54.340\n     - 52.100\n" in text
+    assert "   * - upper right\n     - 132.260\n     - 145.265" in text
+
+
+@pytest.mark.parametrize("labels", [
+    [("vdd", (30, 0), 0, 0), ("vss", (30, 0), 1, 1)],
+    [("vdd", (30, 0), 0, 0), ("vss", (30, 0), 1, 1), ("out", (30, 0), 2, 2),
+     ("ib", (30, 0), 3, 3)],
+    [("vdd", (30, 0), 0, 0), ("vss", (30, 0), 1, 1), ("out", (63, 0), 2, 2)],
+])
+def test_pins_fail_on_a_missing_stray_or_misplaced_label(tmp_path, labels):
+    path = tmp_path / "cell.gds"
+    write_cell(path, labels)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_pins(path, PORTS)
+
+
+def test_a_missing_or_garbled_layout_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.cell_box(tmp_path / "missing.gds")
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"not a layout")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.cell_box(garbled)
+    two = tmp_path / "two.gds"
+    write_cell(two, [], tops=2)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.cell_box(two)
+
+
+def test_ports_of_the_core_schematic(tmp_path):
+    path = tmp_path / "core.spice"
+    path.write_text("* core\n.subckt wd_fc vdd vss a\n.ends\n"
+                    ".subckt wd_core vdd vss inp inn out ib pd pdb\n.ends wd_core\n")
+    assert datasheet.subckt_ports(path, "wd_core") == [
+        "vdd", "vss", "inp", "inn", "out", "ib", "pd", "pdb"]
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.subckt_ports(path, "wd_out")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.subckt_ports(tmp_path / "missing.spice", "wd_core")
+
+
+def test_an_own_row_needs_its_bound():
+    figures = {entry[2]: ("1", "2", "3") for entry in datasheet.ROWS if len(entry) > 1}
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.table(figures)
+    limits = {entry[4][4:]: (None, 1.0) for entry in datasheet.ROWS
+              if len(entry) > 1 and entry[4].startswith("own_")}
+    text = datasheet.table(figures, limits)
+    assert "     - at most 1, own row" in text
+    assert "own_" not in text
+    del limits["disable_time"]
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.table(figures, limits)
