@@ -95,7 +95,7 @@ The xmn6 misses grew when the floating NMOS was lengthened (see Negative DC loop
 Start-up sense current at cold, high supply
 -------------------------------------------
 
-The start-up sense pull-up was four 0.4/130 um PMOS in series, each with its gate on pd and so a full vdd of gate drive. It drew 0.103 uA at ss, 3.6 V, -40 C and 0.117 uA at ff, 3.6 V, -40 C, over the 0.1 uA that the plan allows. The startup bench could not see it, because it gated the injection device xmst, which is off by construction once the reference runs. The bench now gates the sense branch's own current (xmsn), and the pull-up is one 0.4/910 um device, which draws 0.058 and 0.066 uA at those crossings.
+The start-up sense pull-up was four 0.4/130 um PMOS in series, each with its gate on pd and so a full vdd of gate drive. It drew 0.103 uA at ss, 3.6 V, -40 C and 0.117 uA at ff, 3.6 V, -40 C, over the 0.1 uA that the start-up may draw once the reference runs. The startup bench could not see it, because it gated the injection device xmst, which is off by construction once the reference runs. The bench now gates the sense branch's own current (xmsn), and the pull-up is one 0.4/910 um device, which draws 0.058 and 0.066 uA at those crossings.
 
 Second enable stopped the simulator
 -----------------------------------
@@ -144,6 +144,90 @@ Input range of the first model
 ------------------------------
 
 The model bench first gave the input and output range as the input levels at which the unloaded buffer stays within 1 mV of its input. That reached 2.42 V at ss_3v0_m40c, where the input pair's source would lie above the 3.0 V supply and the tail is starved, because 135 dB of gain hides a starved pair in a DC error. The range is now the span around 1.2 V where the buffer's incremental gain stays within 1e-4 of one, which is what 80 dB of loop gain gives and which also counts the common-mode error. It ends at 2.24 V at ss_3v0_m40c.
+
+Devices over the kit's PCell limits
+-----------------------------------
+
+The kit's nmosHV and pmosHV PCells take a finger of at most 10 um and a gate of at most 10 um (maxW and maxL in their technology table), yet neither the PCells, the DRC deck nor LVS refuse a larger one. Thirteen devices broke the limits: the fold sinks xmn3 and xmn4 (13.15 um a finger), the top mirror and its cascodes xmp3 to xmp6 (12 um), the NMOS copies of ib xmnb, xmnbp and xmnab (11.2 um), the reference pair xmn1 and xmn8 and the sense device xmsn (20 um), and the start-up pull-up xmsp (0.4/910 um). Every device now keeps its total width in more fingers, and tests/test_pcell_limits.py reads every MOS of ip/ and fails a finger or a gate over 10 um. The finger widths moved the NMOS copies of ib slightly closer to their drawn ratios, so the fold current rose by about 2 % and the output quiescent current at tt_3v3_27c fell from 4.83 to 4.64 uA on the schematic (signoff sim of the headroom bench, --schematic).
+
+Start-up pull-up within the limits
+----------------------------------
+
+The sense pull-up must draw under 0.1 uA once the reference runs, which with its gate at vss took 910 um of gate, and a chain of shorter devices had let its inner nodes fall volts below vss (see A chain of long PMOS devices in the kit's model). The pull-up is now a 0.3/10 um PMOS on the mirror gate pg, 0.075 of xmp2. Once the reference runs, it carries that fraction of the reference current, 0.043 to 0.064 uA at the three corners and at 3.6 V and -40 C at ss and ff (signoff sim of startup, --at vdd=3.6 --at temp=-40). While the reference is off, pg sits near vdd less a threshold, and the pull-up's current below threshold lifts su until the injection device kicks the mirror. The reference starts on both ramps at every corner, 8.3 us after a 1 us ramp at worst (ss_3v0_m40c).
+
+Second enable with the pull-up on pg
+------------------------------------
+
+With that pull-up, a second enable never started the reference at tt_3v3_27c or ss_3v0_m40c (reenable ended with the output 1200 mV off its input), while ff_3v6_125c settled after 80 us. The disable clamp holds pg at vdd, so after en rose the pull-up had no gate drive at all, and su stayed at vss. su is now held at vdd while disabled, by a PMOS clamp on pdb in place of the NMOS clamp on pd, and an NMOS switch on pdb above the injection device keeps the injection open while disabled, so that the held-high su draws no current from the clamped pg. Every enable then kicks the reference as a supply ramp does, and reenable settles in 5.2, 8.2 and 3.3 us at the three corners (signoff sim of reenable on the schematic of wd_bias).
+
+Cascode in the floating branch
+------------------------------
+
+The floating NMOS xmabn had a - b across it, 2.6 V at 3.6 V and 3 V at 3.96 V, and its impact ionization current turned the open-loop dc gain negative between 3.7 and 3.8 V at tt and ff (see Negative DC loop gain at 3.6 V). Two 1/1 um NMOS units (xmabc1, xmabc2) now sit between a and xmabn's drain. Their gate is the top of the NMOS stack, iabn, which a PMOS diode xd5 (4/2 um, in a well on its own source) lifts above xmabn's gate line abn2, so xmabn keeps about 0.8 to 0.9 V across it over the whole output swing and the cascode takes the rest (2.1 to 2.2 V at rest at 3.96 V and 125 C). A PMOS was used for xd5 because it has no body effect, which leaves the stack source xmpab 0.19 V above its vdsat at 3.0 V, slow and cold. The replica in the mirror's branch is now four units of xmabn under four cascode units. The loop bench at 10 pF before (drawn core) and after (schematic), where a negative gain means that the measure refused a phase at 10 mHz beyond 90 deg:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Before: gain (dB), phase at 10 mHz (deg)
+     - After: gain (dB), phase at 10 mHz (deg)
+   * - tt, 3.6 V, 27 C
+     - 137.1, -9.9
+     - 131.7, -4.3
+   * - tt, 3.8 V, 27 C
+     - -138.9, -163.4
+     - 132.0, -4.5
+   * - tt, 3.96 V, -40 C
+     - -129.4, -173.6
+     - 132.2, -4.5
+   * - tt, 3.96 V, 125 C
+     - -121.8, -175.7
+     - 128.8, -2.6
+   * - ss, 3.6 V, -40 C
+     - 134.0, -7.6
+     - 132.1, -5.7
+   * - ss, 3.8 V, -40 C
+     - 142.3, -23.8
+     - 132.4, -5.9
+   * - ss, 3.96 V, -40 C
+     - -135.8, -166.3
+     - 132.6, -6.1
+   * - ss, 3.96 V, 125 C
+     - -124.8, -173.9
+     - 130.4, -4.5
+   * - ff, 3.6 V, 125 C
+     - 132.0, -3.8
+     - 124.7, -0.4
+   * - ff, 3.8 V, 125 C
+     - -131.2, -172.8
+     - 125.2, -0.6
+   * - ff, 3.96 V, -40 C
+     - -124.7, -176.3
+     - 131.7, -3.2
+   * - ff, 3.96 V, 125 C
+     - -119.7, -176.7
+     - 126.1, -0.9
+
+The phase margin at 10 pF moved by less than 1 deg in every case. At ff and 125 C the gain now turns negative between 4.3 and 4.4 V. The gain at ff_3v6_125c fell from 130.4 to 124.7 dB on the schematic, because the old figure was helped by the negative conductance that it now lacks. The own row gain_supply_edge holds the gain at 3.96 V and both ends of the temperature range to at least 80 dB at every corner.
+
+With the replica built of xmabn's unit, lb sits at b only where xmabn carries exactly half the branch, and that share moves with temperature. lb - b now spans -4.7 to +3.4 mV over the three corners (headroom bench, schematic), against +1.6 to +2.0 mV before. xmabp (4.9 um) and xd4 (5.7 um) were set from the typical operating point to centre it, which also put the output quiescent current back at 4.84 uA.
+
+Loop operating point of one mismatch sample
+-------------------------------------------
+
+With the first stage split into its drawn units, mismatch sample 2 of the loop bench at tt_3v3_27c failed its Newton operating point with a singular matrix at a node of a resistor chain. ngspice then fell back on a transient operating point, which settled out at 3.3 V through the 1 GH break inductor, and the measure found no 0 dB crossing. The loop bench now also starts out at the input level (.nodeset v(out)=1.2), and the nominal figures did not move.
+
+Bias of the core alone
+----------------------
+
+The core-alone bench fed ib from 5.62 V through 10 MOhm, so the core ran at 0.49 to 0.51 uA at every corner while the reference gives 0.36 uA at ss_3v0_m40c and 0.73 uA at ff_3v6_125c. Feeding it from the reference's schematic was tried first, but in an analog configuration signoff then requires the reference's layout and fails the row while wd_bias is not drawn. The bench now feeds ib by the reference's own law, 0.503 uA at 27 C on the typical rppd, proportional to absolute temperature and inverse to the resistance of a copy of the reference's rppd at the corner, through 100 MOhm. It gives 0.503, 0.356 and 0.730 uA at the three corners (signoff sim of core_loop), against 0.503, 0.360 and 0.728 uA from the reference in the startup bench.
+
+Drawing and netlist
+-------------------
+
+LVS merges parallel devices and joins series resistors before it compares, so the drawn core matched a netlist that listed the floating NMOS, D2, D4, the fold sinks, the top mirror and the output devices as one device each where the drawing had two or ten, and each long rppd drop as one resistor where the drawing had fifteen segments. The mismatch runs then drew one sample where the chip has several devices. Every drawn unit is now its own netlist instance, and layout/wd_core.py reads every device's kind, nets and size from the block netlists through layout/netlist.py, so the drawing cannot differ from what is simulated. The script refuses a netlist device without a place, a placed name that the netlist lacks, and a resistor chain that is not in series. Both class-AB loop groups have a dummy at each end.
+
+The fold nodes fl and fr carried different wire loads. In the extraction of signoff/wd_core.toml (``signoff extract``), summing every capacitor on each net, fl and fr read 47.7 and 57.8 fF on the earlier drawing (21 % apart) and 51.0 and 58.1 fF now (14 % apart). The 8.65 and 0.91 fF named in the review were not reproduced by that sum, which counts device capacitance as well as wire.
 
 Records
 =======

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it. R1 to R8 are its findings. C1 and C2 come from a second reading of the plan and the specification. F1 to F7 come from a review of the first cut on transistors, which read the netlists and simulated them at the corners and crossings. Each line gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Figures named "signoff run" come from ``signoff run signoff/whisper_drive.toml``, the models configuration with the drawn core extracted, at the three corners. Figures named "make crossings", "make thd_fine", "make mismatch" and "make rules" come from those targets, whose results doc/design_notes.rst records.
+The architecture was reviewed before design work by working concrete cases through it. R1 to R8 are its findings. C1 and C2 come from a second reading of the architecture against the specification. F1 to F7 come from a review of the first cut on transistors, which read the netlists and simulated them at the corners and crossings. Each line gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Figures named "signoff run" come from ``signoff run signoff/whisper_drive.toml``, the models configuration with the drawn core extracted, at the three corners. Figures named "make crossings", "make thd_fine", "make mismatch" and "make rules" come from those targets, whose results doc/design_notes.rst records.
 
 .. list-table::
    :header-rows: 1
