@@ -2,9 +2,9 @@
 
 .subckt wd_core vdd vss inp inn out ib pd pdb
 
-xfc vdd vss inp inn ib pd pdb a b la lb iabp iabn wd_fc
+xfc vdd vss inp inn ib pd pdb a b la lb iabp iabn vbp wd_fc
 xab vdd vss a b la lb iabp iabn pd pdb wd_ab
-xout vdd vss a b out pd pdb wd_out
+xout vdd vss a b out ib vbp pd pdb wd_out
 xcomp a b out vss wd_comp
 
 .ends wd_core

@@ -332,6 +332,56 @@ def test_startup_reference_window_follows_temperature():
         measure.startup_figures(*startup_case(settled, iref=0.3e-6), tramp=1e-6, temp_c=125)
 
 
+def ramp_case(vout_points, tramp=1e-6, stop=300e-6):
+    time = np.linspace(0, stop, 30001)
+    vinp = np.minimum(time / tramp, 1.0) * 1.2
+    vout = np.interp(time, *zip(*vout_points))
+    return time, vout, vinp
+
+
+def test_overshoot_of_a_known_peak():
+    time, vout, vinp = ramp_case([(0, 0), (5e-6, 1.2), (6e-6, 1.235), (8e-6, 1.2), (300e-6, 1.2)])
+    assert measure.overshoot_mv(vout, vinp) == pytest.approx(35.0, abs=0.01)
+
+
+def test_overshoot_is_zero_below_the_input():
+    time, vout, vinp = ramp_case([(0, 0), (5e-6, 0.0), (20e-6, 1.19), (300e-6, 1.2)])
+    assert measure.overshoot_mv(vout, vinp) == 0.0
+    assert measure.overshoot_mv(vout - 0.3, vinp) == 0.0
+
+
+def test_overshoot_during_the_ramp():
+    # out runs ahead of the input while the input still rises
+    time, vout, vinp = ramp_case([(0, 0), (0.4e-6, 0.6), (1e-6, 1.2), (300e-6, 1.2)])
+    expected = np.max(np.interp(time, [0, 0.4e-6, 1e-6], [0, 0.6, 1.2]) - vinp) * 1e3
+    assert expected == pytest.approx(120.0, abs=1.0)
+    assert measure.overshoot_mv(vout, vinp) == pytest.approx(expected, abs=0.01)
+
+
+@pytest.mark.parametrize("early, late", [(0.025, 0.06), (0.06, 0.025)])
+def test_overshoot_takes_the_larger_peak(early, late):
+    time, vout, vinp = ramp_case([(0, 0), (2e-6, 1.2), (3e-6, 1.2 + early), (4e-6, 1.2),
+                                  (100e-6, 1.2), (120e-6, 1.2 + late), (140e-6, 1.2),
+                                  (300e-6, 1.2)])
+    assert measure.overshoot_mv(vout, vinp) == pytest.approx(60.0, abs=0.01)
+    # with the sign swapped it reads the lag behind the ramp instead
+    assert measure.overshoot_mv(vinp, vout) == pytest.approx(600.0, abs=1.0)
+
+
+def test_overshoot_needs_paired_vectors():
+    with pytest.raises(MeasureError):
+        measure.overshoot_mv(np.ones(5), np.ones(4))
+    with pytest.raises(MeasureError):
+        measure.overshoot_mv(np.array([]), np.array([]))
+
+
+def test_startup_figures_carry_the_overshoot():
+    result = measure.startup_figures(*startup_case([(0, 0.0), (10e-6, 0.07), (20e-6, 0.0),
+                                                    (300e-6, 0.0)]), tramp=1e-6, temp_c=27)
+    assert result["overshoot_mv"] == pytest.approx(70.0, abs=0.01)
+    assert result["settle_us"] == pytest.approx(10 + 10 * 5 / 7 - 1, abs=0.01)
+
+
 # second enable
 
 def reenable_case(error_points, edges=(20e-6, 200e-6, 300e-6), stop=550e-6):
@@ -558,6 +608,7 @@ def test_cli_startup(tmp_path, tramp, settle):
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
     assert found["settle_us"] == pytest.approx(settle, abs=0.1)
+    assert found["overshoot_mv"] == pytest.approx(100.0, abs=0.01)
     assert found["iref_ua"] == pytest.approx(0.6)
     assert found["istart_ua"] == pytest.approx(0.001)
     assert found["isense_ua"] == pytest.approx(0.05)
@@ -585,6 +636,17 @@ def test_cli_startup_needs_sense_current(tmp_path):
     assert "isense" in result.stderr
 
 
+def test_cli_startup_needs_input_vector(tmp_path):
+    time = np.linspace(0, 301e-6, 302)
+    write_dat(tmp_path / "startup.dat", ["time", "vout", "iref", "istart", "isense"],
+              [time, np.full_like(time, 1.2), np.full_like(time, 0.5e-6), np.zeros_like(time),
+               np.zeros_like(time)])
+    result = run_cli("startup", tmp_path, SIGNOFF_TRAMP="1u", SIGNOFF_TEMP="27")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "vinp" in result.stderr
+
+
 def test_cli_startup_not_settled(tmp_path):
     time = np.linspace(0, 301e-6, 302)
     write_dat(tmp_path / "startup.dat", ["time", "vout", "vinp", "iref", "istart", "isense"],
@@ -595,6 +657,7 @@ def test_cli_startup_not_settled(tmp_path):
     found = figures(result.stdout)
     assert found["settle_us"] == pytest.approx(300.0)
     assert found["settled"] == 0
+    assert found["overshoot_mv"] == 0
     assert "outside the band" in result.stderr
 
 

@@ -374,6 +374,15 @@ def settle_time(time, error, ramp_end, band=BAND):
     return max(0.0, leaves - ramp_end), True
 
 
+def overshoot_mv(vout, vinp):
+    """Largest excess of vout over vinp in mV, 0 when vout never exceeds vinp."""
+    vout = np.asarray(vout, dtype=float)
+    vinp = np.asarray(vinp, dtype=float)
+    if vout.shape != vinp.shape or vout.size == 0:
+        raise MeasureError(f"vout ({vout.size} points) and vinp ({vinp.size} points) do not pair up")
+    return max(0.0, float(np.max(vout - vinp))) * 1e3
+
+
 def _check_run_length(time, start, event):
     if time[-1] - start < AFTER_EDGE_MIN:
         raise MeasureError(
@@ -392,6 +401,7 @@ def startup_figures(time, vout, vinp, iref, istart, isense, tramp, temp_c):
     injection = abs(float(istart[-1]))
     sense = abs(float(isense[-1]))
     figures = {"settle_us": settle * 1e6, "settled": float(settled),
+               "overshoot_mv": overshoot_mv(vout, vinp),
                "iref_ua": reference * 1e6, "istart_ua": injection * 1e6,
                "isense_ua": sense * 1e6}
 
