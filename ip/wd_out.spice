@@ -41,6 +41,8 @@ xmpref2 sl ib vss vss sg13_hv_nmos w=11.2u l=7u ng=2
 xmpsd sl sl vss vss sg13_hv_nmos w=1u l=2u ng=1
 xmpsm pl sl vss vss sg13_hv_nmos w=2u l=2u ng=1
 xmpld pl pl vdd vdd sg13_hv_pmos w=1u l=1u ng=1
+* half a pmos unit holds pl at vdd below the limit
+xmpkeep pl vbp vdd vdd sg13_hv_pmos w=1u l=4u ng=1
 xmplc a pl vdd vdd sg13_hv_pmos w=10u l=1u ng=1
 
 * sink limit, the mirror image on b
@@ -55,6 +57,8 @@ xmnref2 nl vbp vdd vdd sg13_hv_pmos w=2u l=4u ng=1
 xmnsd nl nl vdd vdd sg13_hv_pmos w=1u l=2u ng=1
 xmnsm nm nl vdd vdd sg13_hv_pmos w=2u l=2u ng=1
 xmnld nm nm vss vss sg13_hv_nmos w=1u l=1u ng=1
+* half an nmos unit holds nm at vss below the limit
+xmnkeep nm ib vss vss sg13_hv_nmos w=5.6u l=7u ng=1
 xmnlc b nm vss vss sg13_hv_nmos w=10u l=1u ng=1
 
 * start-up hold
