@@ -32,8 +32,8 @@ xmnout10 out b vss vss sg13_hv_nmos w=4.5u l=1.8u ng=1
 * the sense copy's current above its reference flows into the diode at sl and
 * is mirrored onto a, so every inner node is a diode and a stays the loop's
 * only slow node
-* 1/800 of the pmos output's w/l
-xmpsense sl a vdd vdd sg13_hv_pmos w=1u l=10u ng=1
+* 1/640 of the pmos output's w/l
+xmpsense sl a vdd vdd sg13_hv_pmos w=1.25u l=10u ng=1
 * two nmos units of ib, 1 uA
 xmpref1 sl ib vss vss sg13_hv_nmos w=11.2u l=7u ng=2
 xmpref2 sl ib vss vss sg13_hv_nmos w=11.2u l=7u ng=2
@@ -46,10 +46,10 @@ xmpkeep pl vbp vdd vdd sg13_hv_pmos w=1u l=4u ng=1
 xmplc a pl vdd vdd sg13_hv_pmos w=10u l=1u ng=1
 
 * sink limit, the mirror image on b
-* three series units for 1/750 of the nmos output's w/l
-xmnsense1 nl b ns1 vss sg13_hv_nmos w=1u l=10u ng=1
-xmnsense2 ns1 b ns2 vss sg13_hv_nmos w=1u l=10u ng=1
-xmnsense3 ns2 b vss vss sg13_hv_nmos w=1u l=10u ng=1
+* three series units for 1/600 of the nmos output's w/l
+xmnsense1 nl b ns1 vss sg13_hv_nmos w=1u l=8u ng=1
+xmnsense2 ns1 b ns2 vss sg13_hv_nmos w=1u l=8u ng=1
+xmnsense3 ns2 b vss vss sg13_hv_nmos w=1u l=8u ng=1
 * two pmos units of the bias line, 1 uA
 xmnref1 nl vbp vdd vdd sg13_hv_pmos w=2u l=4u ng=1
 xmnref2 nl vbp vdd vdd sg13_hv_pmos w=2u l=4u ng=1
