@@ -16,7 +16,16 @@ iload out 0 dc 0
 set num_threads=1
 save v(out) v(vdd) v(xdut.xcore.a) v(xdut.xcore.b) v(xdut.xcore.lb)
 + v(xdut.xcore.iabp) v(xdut.xcore.iabn) v(xdut.xcore.xab.abp1) v(xdut.xcore.xab.abn1)
-+ @n.xdut.xcore.xout.xmpout.nsg13_hv_pmos[ids]
++ @n.xdut.xcore.xout.xmpout1.nsg13_hv_pmos[ids]
++ @n.xdut.xcore.xout.xmpout2.nsg13_hv_pmos[ids]
++ @n.xdut.xcore.xout.xmpout3.nsg13_hv_pmos[ids]
++ @n.xdut.xcore.xout.xmpout4.nsg13_hv_pmos[ids]
++ @n.xdut.xcore.xout.xmpout5.nsg13_hv_pmos[ids]
++ @n.xdut.xcore.xout.xmpout6.nsg13_hv_pmos[ids]
++ @n.xdut.xcore.xout.xmpout7.nsg13_hv_pmos[ids]
++ @n.xdut.xcore.xout.xmpout8.nsg13_hv_pmos[ids]
++ @n.xdut.xcore.xout.xmpout9.nsg13_hv_pmos[ids]
++ @n.xdut.xcore.xout.xmpout10.nsg13_hv_pmos[ids]
 + @n.xdut.xcore.xfc.xm1a.nsg13_hv_pmos[vds] @n.xdut.xcore.xfc.xm1a.nsg13_hv_pmos[vdss]
 + @n.xdut.xcore.xfc.xm2a.nsg13_hv_pmos[vds] @n.xdut.xcore.xfc.xm2a.nsg13_hv_pmos[vdss]
 + @n.xdut.xcore.xfc.xmpt.nsg13_hv_pmos[vds] @n.xdut.xcore.xfc.xmpt.nsg13_hv_pmos[vdss]
@@ -31,12 +40,12 @@ save v(out) v(vdd) v(xdut.xcore.a) v(xdut.xcore.b) v(xdut.xcore.lb)
 + @n.xdut.xcore.xab.xmabp.nsg13_hv_pmos[vds] @n.xdut.xcore.xab.xmabp.nsg13_hv_pmos[vdss]
 + @n.xdut.xcore.xab.xmabn.nsg13_hv_nmos[vds] @n.xdut.xcore.xab.xmabn.nsg13_hv_nmos[vdss]
 + @n.xdut.xcore.xab.xmabnr.nsg13_hv_nmos[vds] @n.xdut.xcore.xab.xmabnr.nsg13_hv_nmos[vdss]
-+ @n.xdut.xcore.xout.xmpout.nsg13_hv_pmos[vds] @n.xdut.xcore.xout.xmpout.nsg13_hv_pmos[vdss]
-+ @n.xdut.xcore.xout.xmnout.nsg13_hv_nmos[vds] @n.xdut.xcore.xout.xmnout.nsg13_hv_nmos[vdss]
++ @n.xdut.xcore.xout.xmpout1.nsg13_hv_pmos[vds] @n.xdut.xcore.xout.xmpout1.nsg13_hv_pmos[vdss]
++ @n.xdut.xcore.xout.xmnout1.nsg13_hv_nmos[vds] @n.xdut.xcore.xout.xmnout1.nsg13_hv_nmos[vdss]
 dc iload -100u 100u 5u
 
 * output device current and class-ab loop vds at rest, the sweep's point 20
-let iout = @n.xdut.xcore.xout.xmpout.nsg13_hv_pmos[ids]
+let iout = @n.xdut.xcore.xout.xmpout1.nsg13_hv_pmos[ids] + @n.xdut.xcore.xout.xmpout2.nsg13_hv_pmos[ids] + @n.xdut.xcore.xout.xmpout3.nsg13_hv_pmos[ids] + @n.xdut.xcore.xout.xmpout4.nsg13_hv_pmos[ids] + @n.xdut.xcore.xout.xmpout5.nsg13_hv_pmos[ids] + @n.xdut.xcore.xout.xmpout6.nsg13_hv_pmos[ids] + @n.xdut.xcore.xout.xmpout7.nsg13_hv_pmos[ids] + @n.xdut.xcore.xout.xmpout8.nsg13_hv_pmos[ids] + @n.xdut.xcore.xout.xmpout9.nsg13_hv_pmos[ids] + @n.xdut.xcore.xout.xmpout10.nsg13_hv_pmos[ids]
 let output_device_ua = 1e6*abs(iout[20])
 echo "output_device_ua = $&output_device_ua"
 let d1 = v(vdd)-v(xdut.xcore.xab.abp1)
@@ -159,19 +168,19 @@ let mabnr_rest_v = mabnr[20]
 echo "margin_mabnr_rest_v = $&mabnr_rest_v"
 let mabnr_source_v = mabnr[40]
 echo "margin_mabnr_source_v = $&mabnr_source_v"
-let mpout = abs(@n.xdut.xcore.xout.xmpout.nsg13_hv_pmos[vds])-abs(@n.xdut.xcore.xout.xmpout.nsg13_hv_pmos[vdss])
-let mpout_sink_v = mpout[0]
-echo "margin_mpout_sink_v = $&mpout_sink_v"
-let mpout_rest_v = mpout[20]
-echo "margin_mpout_rest_v = $&mpout_rest_v"
-let mpout_source_v = mpout[40]
-echo "margin_mpout_source_v = $&mpout_source_v"
-let mnout = abs(@n.xdut.xcore.xout.xmnout.nsg13_hv_nmos[vds])-abs(@n.xdut.xcore.xout.xmnout.nsg13_hv_nmos[vdss])
-let mnout_sink_v = mnout[0]
-echo "margin_mnout_sink_v = $&mnout_sink_v"
-let mnout_rest_v = mnout[20]
-echo "margin_mnout_rest_v = $&mnout_rest_v"
-let mnout_source_v = mnout[40]
-echo "margin_mnout_source_v = $&mnout_source_v"
+let mpout1 = abs(@n.xdut.xcore.xout.xmpout1.nsg13_hv_pmos[vds])-abs(@n.xdut.xcore.xout.xmpout1.nsg13_hv_pmos[vdss])
+let mpout1_sink_v = mpout1[0]
+echo "margin_mpout1_sink_v = $&mpout1_sink_v"
+let mpout1_rest_v = mpout1[20]
+echo "margin_mpout1_rest_v = $&mpout1_rest_v"
+let mpout1_source_v = mpout1[40]
+echo "margin_mpout1_source_v = $&mpout1_source_v"
+let mnout1 = abs(@n.xdut.xcore.xout.xmnout1.nsg13_hv_nmos[vds])-abs(@n.xdut.xcore.xout.xmnout1.nsg13_hv_nmos[vdss])
+let mnout1_sink_v = mnout1[0]
+echo "margin_mnout1_sink_v = $&mnout1_sink_v"
+let mnout1_rest_v = mnout1[20]
+echo "margin_mnout1_rest_v = $&mnout1_rest_v"
+let mnout1_source_v = mnout1[40]
+echo "margin_mnout1_source_v = $&mnout1_source_v"
 .endc
 .end

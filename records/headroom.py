@@ -8,8 +8,11 @@ DEVICES = [
     ("xfc", "xmn3", "n"), ("xfc", "xmn4", "n"), ("xfc", "xmn5", "n"), ("xfc", "xmn6", "n"),
     ("xfc", "xmp3", "p"), ("xfc", "xmp4", "p"), ("xfc", "xmp5", "p"), ("xfc", "xmp6", "p"),
     ("xab", "xmabp", "p"), ("xab", "xmabn", "n"), ("xab", "xmabnr", "n"),
-    ("xout", "xmpout", "p"), ("xout", "xmnout", "n"),
+    ("xout", "xmpout1", "p"), ("xout", "xmnout1", "n"),
 ]
+
+# the pmos output device is drawn as ten units, each its own instance
+OUTPUT_UNITS = [f"@n.xdut.xcore.xout.xmpout{unit}.nsg13_hv_pmos[ids]" for unit in range(1, 11)]
 
 # sweep points 0, 20 and 40 are -100, 0 and +100 uA
 POINTS = [("sink", 0), ("rest", 20), ("source", 40)]
@@ -32,13 +35,12 @@ iload out 0 dc 0
 set num_threads=1
 save v(out) v(vdd) v(xdut.xcore.a) v(xdut.xcore.b) v(xdut.xcore.lb)
 + v(xdut.xcore.iabp) v(xdut.xcore.iabn) v(xdut.xcore.xab.abp1) v(xdut.xcore.xab.abn1)
-+ @n.xdut.xcore.xout.xmpout.nsg13_hv_pmos[ids]
 """
 
 LOOP = """dc iload -100u 100u 5u
 
 * output device current and class-ab loop vds at rest, the sweep's point 20
-let iout = @n.xdut.xcore.xout.xmpout.nsg13_hv_pmos[ids]
+IOUT
 let output_device_ua = 1e6*abs(iout[20])
 echo "output_device_ua = $&output_device_ua"
 let d1 = v(vdd)-v(xdut.xcore.xab.abp1)
@@ -72,9 +74,10 @@ def probe(block, name, kind, quantity):
 
 def deck():
     lines = [HEAD.rstrip("\n")]
+    lines += [f"+ {unit}" for unit in OUTPUT_UNITS]
     for block, name, kind in DEVICES:
         lines.append(f"+ {probe(block, name, kind, 'vds')} {probe(block, name, kind, 'vdss')}")
-    lines.append(LOOP.rstrip("\n"))
+    lines.append(LOOP.rstrip("\n").replace("IOUT", "let iout = " + " + ".join(OUTPUT_UNITS)))
     for block, name, kind in DEVICES:
         short = name[1:]
         lines.append(f"let {short} = abs({probe(block, name, kind, 'vds')})"

@@ -116,7 +116,9 @@ def deck_operating_point(header):
         if resistor:
             echoes.append((f"{resistor}_v", f"v(vdd) - v({FC}.{resistor})"))
     echoes.append(("tail_ids", f"{probe('xmpt', 'pmos')}[ids]"))
-    echoes.append(("outp_ids", "@n.xdut.xcore.xout.xmpout.nsg13_hv_pmos[ids]"))
+    # the pmos output device is ten instances, one a drawn unit
+    units = [f"@n.xdut.xcore.xout.xmpout{unit}.nsg13_hv_pmos[ids]" for unit in range(1, 11)]
+    echoes.append(("outp_ids", " + ".join(units)))
     for name, expression in echoes:
         lines += [f"let {name} = {expression}", f'echo "{name} = $&{name}"']
     lines += [
