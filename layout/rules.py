@@ -41,6 +41,20 @@ WIDE_CASES = [
 # spaces up to this multiple of the limit are searched
 REACH = 5.0
 
+# current densities for 11 years at 105 C (process specification, section
+# "Maximum Current Densities"), in mA per um of width or per cut
+DENSITY_METAL1 = 1.0
+DENSITY_METAL = 2.0
+DENSITY_CONT = 0.3
+DENSITY_VIA = 0.4
+
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0)]
+VIAS = [(19, 0), (29, 0), (49, 0), (66, 0)]
+METAL3_TEXTS = [(30, 0), (30, 2), (30, 25)]
+SUPPLIES = {"vdd": "pmos", "vss": "nmos"}
+
 
 class RulesError(Exception):
     pass
@@ -270,14 +284,165 @@ def measure_wide(layout, cell, layer, width, run, limit):
     return space * dbu, None if point is None else point * dbu
 
 
+# output path current
+#
+# Each net is traced from its Metal3 label through Via1 to Via4 over Metal1 to
+# Metal5 (contacts are not followed, so devices keep their nets apart). An
+# output unit is an Activ island under a gate with contacts on out's Metal1
+# and on vdd's (pmos) or vss's (nmos). For each unit and net its strip is the
+# net's Metal1 over the unit's contacts, its straps the net's Metal2 over the
+# strip's Via1, and its Via2 those on the straps. Each cut count and width is
+# taken at the worst unit and multiplied by the number of units. The lanes are
+# the Metal3 under the label and under the units' Via2, joined by the Metal4
+# trunks that reach them through Via3, and each lane-trunk crossing counts its
+# own Via3. The figure is the smallest of all these times their densities.
+
+def label_points(layout, cell, net):
+    points = []
+    for layer in METAL3_TEXTS:
+        index = layout.find_layer(*layer)
+        if index is None:
+            continue
+        shapes = cell.begin_shapes_rec(index)
+        while not shapes.at_end():
+            shape = shapes.shape()
+            if shape.is_text() and shape.text_string == net:
+                points.append(shapes.trans() * shape.text_pos)
+            shapes.next()
+    return points
+
+
+def trace(metals, vias, net, points):
+    seeds = db.Region([db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)
+                       for point in points])
+    found = [db.Region() for _ in metals]
+    found[2] = metals[2].interacting(seeds)
+    if found[2].is_empty():
+        raise RulesError(f"label {net} lies on no Metal3 (30/0)")
+    count = -1
+    while count != sum(region.count() for region in found):
+        count = sum(region.count() for region in found)
+        for index, via in enumerate(vias):
+            cuts = via.interacting(found[index]) + via.interacting(found[index + 1])
+            found[index] = metals[index].interacting(found[index] + cuts)
+            found[index + 1] = metals[index + 1].interacting(found[index + 1] + cuts)
+    return found, seeds
+
+
+def narrowest(region):
+    """Narrowest width in database units, the closest pair of facing edges
+    that KLayout's width check reports."""
+    pairs = region.width_check(10**9)
+    if pairs.is_empty():
+        raise RulesError("a path polygon has no width")
+    return min(pair.distance() for pair in pairs.each())
+
+
+def output_units(layout, cell, nets, vias):
+    activ = flat(layout, cell, ACTIV)
+    gates = activ & flat(layout, cell, GATPOLY)
+    contacts = flat(layout, cell, CONT)
+    contacts.merged_semantics = False
+    units = {"pmos": [], "nmos": []}
+    for island in activ.interacting(gates).each():
+        island = db.Region(island)
+        cuts = contacts.interacting(island)
+        if nets["out"][0].interacting(cuts).is_empty():
+            continue
+        for supply, kind in SUPPLIES.items():
+            if not nets[supply][0].interacting(cuts).is_empty():
+                units[kind].append(cuts)
+    return units
+
+
+def terminal(cuts, metals, vias):
+    """Cut counts and narrowest widths (database units) from a unit's contacts
+    to the Metal3 lane on one net."""
+    strip = metals[0].interacting(cuts)
+    via1 = vias[0].interacting(strip).interacting(metals[1])
+    straps = metals[1].interacting(via1)
+    via2 = vias[1].interacting(straps).interacting(metals[2])
+    if strip.is_empty() or via1.is_empty() or via2.is_empty():
+        raise RulesError("an output unit's strip does not reach its Metal3 lane")
+    return {"contacts": cuts.interacting(strip).count(), "metal1": narrowest(strip),
+            "via1": via1.count(), "metal2": narrowest(straps), "via2": via2.count(),
+            "lanes": metals[2].interacting(via2)}
+
+
+def path_current(layout, cell, net, nets, units, vias):
+    """Current in mA that net's output path carries, and the words behind it."""
+    metals, seeds = nets[net]
+    dbu = layout.dbu
+    kinds = ["pmos", "nmos"] if net == "out" else [SUPPLIES[net]]
+    links = []
+    lanes = metals[2].interacting(seeds)
+    for kind in kinds:
+        if not units[kind]:
+            raise RulesError(f"no {kind} output unit between out and {'vdd' if kind == 'pmos' else 'vss'}")
+        parts = [terminal(cuts, metals, vias) for cuts in units[kind]]
+        count = len(parts)
+        for name, density, label in (("contacts", DENSITY_CONT, "contacts"),
+                                     ("via1", DENSITY_VIA, "Via1"), ("via2", DENSITY_VIA, "Via2")):
+            least = min(part[name] for part in parts)
+            links.append((least * count * density, f"{count} {kind} units x {least} {label}"))
+        for name, density, label in (("metal1", DENSITY_METAL1, "Metal1"),
+                                     ("metal2", DENSITY_METAL, "Metal2")):
+            least = min(part[name] for part in parts) * dbu
+            links.append((least * count * density, f"{count} {kind} units x {least:.2f} um {label}"))
+        for part in parts:
+            lanes += part["lanes"]
+    lanes = metals[2].interacting(lanes)
+    links.append((narrowest(lanes) * dbu * DENSITY_METAL,
+                  f"Metal3 lane {narrowest(lanes) * dbu:.2f} um"))
+
+    if lanes.count() > 1:
+        via3 = vias[2].interacting(lanes)
+        trunks = metals[3].interacting(via3)
+        if trunks.is_empty():
+            raise RulesError(f"the lanes of {net} are not joined on Metal4")
+        links.append((narrowest(trunks) * dbu * DENSITY_METAL,
+                      f"Metal4 trunk {narrowest(trunks) * dbu:.2f} um"))
+        crossings = [via3.interacting(db.Region(lane)).interacting(trunks).count()
+                     for lane in lanes.each()]
+        if min(crossings) == 0:
+            raise RulesError(f"a lane of {net} does not reach a Metal4 trunk")
+        links.append((min(crossings) * DENSITY_VIA, f"{min(crossings)} Via3 at a lane"))
+
+    current, words = min(links, key=lambda link: link[0])
+    return current, words
+
+
+def measure_output_path(layout, cell):
+    metals = [flat(layout, cell, layer) for layer in METALS]
+    vias = [flat(layout, cell, layer) for layer in VIAS]
+    for via in vias:
+        via.merged_semantics = False
+    nets = {}
+    for net in ("out", *SUPPLIES):
+        points = label_points(layout, cell, net)
+        if not points:
+            raise RulesError(f"no Metal3 label {net}")
+        nets[net] = trace(metals, vias, net, points)
+    units = output_units(layout, cell, {net: found for net, (found, _) in nets.items()}, vias)
+    return {net: path_current(layout, cell, net, nets, units, vias) for net in nets}, units
+
+
 # report
 
 def verdict(met):
     return "met" if met else "not met"
 
 
-def report(layout, cell):
+def report(layout, cell, path=True):
     lines = []
+    if path:
+        currents, units = measure_output_path(layout, cell)
+        for net, (current, words) in currents.items():
+            lines.append(f"{net}_path_ma = {current:.2f}  # limited by {words}")
+        net, (current, words) = min(currents.items(), key=lambda item: item[1][0])
+        lines.append(f"output_path_ma = {current:.2f}  # on {net}, {len(units['pmos'])} pmos "
+                     f"and {len(units['nmos'])} nmos output units")
+
     distance, point = measure_lu_b(layout, cell)
     lines.append(f"lu_b_max_um = {distance:.2f}  # limit {LU_B_LIMIT:.2f} um at most, "
                  f"{verdict(distance <= LU_B_LIMIT)}, farthest N+ at ({point[0]:.3f}, {point[1]:.3f})")
@@ -299,17 +464,19 @@ def report(layout, cell):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 layout/rules.py",
-        description="Measure LU.b and the wide-line spaces of a GDS layout.",
+        description="Measure LU.b, the wide-line spaces and the output path current of a GDS layout.",
     )
     parser.add_argument("gds")
     parser.add_argument("cell", nargs="?", help="top cell; default the single top cell")
+    parser.add_argument("--no-path", dest="path", action="store_false",
+                        help="leave out the output path current, for a layout without the output stage")
     options = parser.parse_args(argv)
 
     try:
         layout, cell = load(options.gds, options.cell)
         if cell.bbox().empty():
             raise RulesError(f"cell {cell.name} in {options.gds} is empty")
-        lines = report(layout, cell)
+        lines = report(layout, cell, options.path)
     except RulesError as error:
         print(f"rules: {error}", file=sys.stderr)
         return 1

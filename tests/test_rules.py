@@ -40,13 +40,14 @@ def tie(left, bottom, right, top):
 BASE = tie(0, 0, 1, 1) + [(ACTIV, 2, 0, 3, 1)]
 
 
-def run(path, *arguments):
-    return subprocess.run([sys.executable, str(SCRIPT), str(path), *arguments],
+def run(path, *arguments, output_path=False):
+    options = [] if output_path else ["--no-path"]
+    return subprocess.run([sys.executable, str(SCRIPT), str(path), *arguments, *options],
                           cwd=ROOT, capture_output=True, text=True, timeout=120)
 
 
-def measured(path, *arguments):
-    result = run(path, *arguments)
+def measured(path, *arguments, output_path=False):
+    result = run(path, *arguments, output_path=output_path)
     assert result.returncode == 0, result.stderr
     figures, plain = {}, {}
     for line in result.stdout.splitlines():
@@ -288,3 +289,169 @@ def test_missing_and_garbled_files_fail(tmp_path):
     (tmp_path / "garbled.gds").write_bytes(b"\x00\x06\x00\x02garbled" * 10)
     result = run(tmp_path / "garbled.gds")
     assert result.returncode != 0 and "rules:" in result.stderr
+
+
+# output path current
+
+GATPOLY, CONT, VIA1, VIA2, VIA3, METAL4 = (5, 0), (6, 0), (19, 0), (29, 0), (49, 0), (50, 0)
+METAL3_LABEL = (30, 25)
+
+
+def strip(x, y, width, contacts, vias, lane_y):
+    """A unit's Metal1 strip over its contacts, Via1 on a pad at its top, and
+    a Metal2 strap to the lane at lane_y, 0.3 um wide with one Via1 and wider
+    with more, with one Via2 per Via1."""
+    shapes = [(METAL1, x - width / 2, y, x + width / 2, y + 4.4)]
+    for index in range(contacts):
+        cy = y + 0.3 + 0.5 * index
+        shapes.append((CONT, x - 0.08, cy, x + 0.08, cy + 0.16))
+    top = y + 4.4
+    pad = max(width, 0.5 * (vias - 1) + 0.29)
+    shapes.append((METAL1, x - pad / 2, top, x + pad / 2, top + 0.29))
+    for index in range(vias):
+        vx = x + 0.5 * (index - (vias - 1) / 2)
+        shapes += [
+                   (VIA1, vx - 0.095, top + 0.05, vx + 0.095, top + 0.24),
+                   (VIA2, vx - 0.095, lane_y - 0.095, vx + 0.095, lane_y + 0.095)]
+    low, high = sorted((top + 0.145, lane_y))
+    half = 0.25 * (vias - 1) + 0.15
+    shapes.append((METAL2, x - half, low - 0.15, x + half, high + 0.15))
+    return shapes
+
+
+def stage(strips=(0.16, 0.16), contacts=(3, 3), vias=1, lanes=None, via3=2, trunk=1.0,
+          labels=("out", "vdd", "vss")):
+    """Pmos units above nmos units, each an Activ island under a gate, with a
+    supply strip on the left and an out strip on the right. Lanes (Metal3):
+    vdd at y 8, out at 10, vss at -8, out again at -10, the two out lanes
+    joined by a Metal4 trunk at x 20 with via3 cuts at each."""
+    lanes = {"vdd": 0.8, "out": 0.8, "vss": 0.8, **(lanes or {})}
+    shapes = tie(-6, -1, -5, 1)
+    for row, (y, supply_y, out_y) in enumerate(((0.0, 8.0, 10.0), (-5.0, -8.0, -10.0))):
+        for index, (width, count) in enumerate(zip(strips, contacts)):
+            x = 3.0 * index
+            shapes += [(ACTIV, x, y, x + 2.0, y + 4.0),
+                       (GATPOLY, x + 0.8, y - 0.3, x + 1.2, y + 4.3)]
+            shapes += strip(x + 0.35, y, width, count, vias, supply_y)
+            shapes += strip(x + 1.65, y, width, count, vias, out_y)
+    for net, y in (("vdd", 8.0), ("out", 10.0), ("vss", -8.0), ("out", -10.0)):
+        half = lanes[net] / 2
+        shapes.append((METAL3, -1.0, y - half, 22.0, y + half))
+    shapes.append((METAL4, 20.0 - trunk / 2, -10.5, 20.0 + trunk / 2, 10.5))
+    # up to two cuts a column across the lane, columns along it
+    columns = (via3 + 1) // 2
+    for y in (10.0, -10.0):
+        for index in range(via3):
+            column, row = divmod(index, 2)
+            vx = 20.0 + 0.41 * (column - (columns - 1) / 2)
+            vy = y if via3 == 1 else y + (0.205 if row else -0.205)
+            shapes.append((VIA3, vx - 0.095, vy - 0.095, vx + 0.095, vy + 0.095))
+    return shapes, [(net, y) for net, y in (("out", 10.0), ("vdd", 8.0), ("vss", -8.0))
+                    if net in labels]
+
+
+def write_stage(path, shapes, labels):
+    write_gds(path, shapes)
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.top_cell()
+    for net, y in labels:
+        cell.shapes(layout.layer(*METAL3_LABEL)).insert(db.DText(net, db.DTrans(db.DVector(-0.5, y))))
+    layout.write(str(path))
+    return path
+
+
+def path_figures(tmp_path, name="stage.gds", **options):
+    shapes, labels = stage(**options)
+    figures, _ = measured(write_stage(tmp_path / name, shapes, labels), output_path=True)
+    return {key: value for key, value in figures.items() if key.endswith("_path_ma")}
+
+
+def test_path_limited_by_metal1_strips(tmp_path):
+    figures = path_figures(tmp_path)
+    # two units of 0.16 um Metal1 at 1 mA/um
+    for net in ("out", "vdd", "vss", "output"):
+        assert figures[f"{net}_path_ma"][0] == pytest.approx(0.32, abs=0.005)
+    assert "Metal1" in figures["out_path_ma"][1]
+    assert "2 pmos and 2 nmos" in figures["output_path_ma"][1]
+
+
+def test_path_limited_by_vias(tmp_path):
+    figures = path_figures(tmp_path, strips=(1.0, 1.0), via3=1)
+    # out crosses to its second lane through one Via3; the supplies have one
+    # lane each, so two units of one Via1 and one Via2 limit them
+    assert figures["out_path_ma"][0] == pytest.approx(0.4, abs=0.005)
+    assert "Via3" in figures["out_path_ma"][1]
+    assert figures["vdd_path_ma"][0] == pytest.approx(0.8, abs=0.005)
+    assert figures["vss_path_ma"][0] == pytest.approx(0.8, abs=0.005)
+    assert figures["output_path_ma"][0] == pytest.approx(0.4, abs=0.005)
+
+
+def test_two_vias_a_strap_double_the_cut_figure(tmp_path):
+    figures = path_figures(tmp_path, strips=(1.0, 1.0), vias=2, via3=4)
+    # Metal1 2 mA, Via1 and Via2 1.6 mA, Metal2 0.8 um straps 3.2 mA, lanes 1.6 mA
+    assert figures["vdd_path_ma"][0] == pytest.approx(1.6, abs=0.005)
+    assert figures["out_path_ma"][0] == pytest.approx(1.6, abs=0.005)
+
+
+def test_path_limited_by_a_narrow_lane(tmp_path):
+    figures = path_figures(tmp_path, strips=(1.0, 1.0), lanes={"vss": 0.3})
+    assert figures["vss_path_ma"][0] == pytest.approx(0.6, abs=0.005)
+    assert "Metal3" in figures["vss_path_ma"][1]
+    assert figures["output_path_ma"][0] == pytest.approx(0.6, abs=0.005)
+
+
+def test_path_limited_by_the_trunk(tmp_path):
+    figures = path_figures(tmp_path, strips=(1.0, 1.0), vias=2, via3=2, trunk=0.3)
+    assert figures["out_path_ma"][0] == pytest.approx(0.6, abs=0.005)
+    assert "Metal4" in figures["out_path_ma"][1]
+    assert figures["vdd_path_ma"][0] == pytest.approx(1.6, abs=0.005)
+
+
+@pytest.mark.parametrize("strips", [(0.2, 0.4), (0.4, 0.2)])
+def test_path_takes_the_worst_unit(tmp_path, strips):
+    figures = path_figures(tmp_path, strips=strips)
+    assert figures["vdd_path_ma"][0] == pytest.approx(0.4, abs=0.005)
+
+
+@pytest.mark.parametrize("contacts", [(1, 6), (6, 1)])
+def test_path_counts_contacts_of_the_worst_unit(tmp_path, contacts):
+    figures = path_figures(tmp_path, strips=(1.0, 1.0), vias=2, via3=4, contacts=contacts)
+    # 2 units x 1 contact x 0.3 mA
+    assert figures["vdd_path_ma"][0] == pytest.approx(0.6, abs=0.005)
+    assert "contacts" in figures["vdd_path_ma"][1]
+
+
+def test_path_needs_every_label(tmp_path):
+    shapes, labels = stage(labels=("out", "vdd"))
+    result = run(write_stage(tmp_path / "nolabel.gds", shapes, labels), output_path=True)
+    failed(result, "no Metal3 label vss")
+
+
+def test_path_needs_via2(tmp_path):
+    shapes, labels = stage()
+    shapes = [shape for shape in shapes if shape[0] != VIA2]
+    result = run(write_stage(tmp_path / "novia2.gds", shapes, labels), output_path=True)
+    failed(result, "no pmos output unit between out and vdd")
+
+
+def test_path_needs_the_trunk(tmp_path):
+    shapes, labels = stage()
+    shapes = [shape for shape in shapes if shape[0] != METAL4]
+    result = run(write_stage(tmp_path / "notrunk.gds", shapes, labels), output_path=True)
+    # the nmos units hang on the lower out lane, which only the trunk reaches
+    failed(result, "no nmos output unit between out and vss")
+
+
+def test_path_needs_metal3(tmp_path):
+    shapes, labels = stage()
+    shapes = [shape for shape in shapes if shape[0] != METAL3]
+    result = run(write_stage(tmp_path / "nometal3.gds", shapes, labels), output_path=True)
+    failed(result, "lies on no Metal3")
+
+
+def test_path_needs_output_units(tmp_path):
+    shapes, labels = stage()
+    shapes = [shape for shape in shapes if shape[0] != GATPOLY]
+    result = run(write_stage(tmp_path / "nogate.gds", shapes, labels), output_path=True)
+    failed(result, "output unit")
