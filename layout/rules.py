@@ -338,7 +338,7 @@ def narrowest(region):
     return min(pair.distance() for pair in pairs.each())
 
 
-def output_units(layout, cell, nets, vias):
+def output_units(layout, cell, nets):
     activ = flat(layout, cell, ACTIV)
     gates = activ & flat(layout, cell, GATPOLY)
     contacts = flat(layout, cell, CONT)
@@ -369,16 +369,16 @@ def terminal(cuts, metals, vias):
             "lanes": metals[2].interacting(via2)}
 
 
-def path_current(layout, cell, net, nets, units, vias):
+def path_current(dbu, net, nets, units, vias):
     """Current in mA that net's output path carries, and the words behind it."""
     metals, seeds = nets[net]
-    dbu = layout.dbu
     kinds = ["pmos", "nmos"] if net == "out" else [SUPPLIES[net]]
     links = []
     lanes = metals[2].interacting(seeds)
     for kind in kinds:
         if not units[kind]:
-            raise RulesError(f"no {kind} output unit between out and {'vdd' if kind == 'pmos' else 'vss'}")
+            supply = "vdd" if kind == "pmos" else "vss"
+            raise RulesError(f"no {kind} output unit between out and {supply}")
         parts = [terminal(cuts, metals, vias) for cuts in units[kind]]
         count = len(parts)
         for name, density, label in (("contacts", DENSITY_CONT, "contacts"),
@@ -392,16 +392,16 @@ def path_current(layout, cell, net, nets, units, vias):
         for part in parts:
             lanes += part["lanes"]
     lanes = metals[2].interacting(lanes)
-    links.append((narrowest(lanes) * dbu * DENSITY_METAL,
-                  f"Metal3 lane {narrowest(lanes) * dbu:.2f} um"))
+    width = narrowest(lanes) * dbu
+    links.append((width * DENSITY_METAL, f"Metal3 lane {width:.2f} um"))
 
     if lanes.count() > 1:
         via3 = vias[2].interacting(lanes)
         trunks = metals[3].interacting(via3)
         if trunks.is_empty():
             raise RulesError(f"the lanes of {net} are not joined on Metal4")
-        links.append((narrowest(trunks) * dbu * DENSITY_METAL,
-                      f"Metal4 trunk {narrowest(trunks) * dbu:.2f} um"))
+        width = narrowest(trunks) * dbu
+        links.append((width * DENSITY_METAL, f"Metal4 trunk {width:.2f} um"))
         crossings = [via3.interacting(db.Region(lane)).interacting(trunks).count()
                      for lane in lanes.each()]
         if min(crossings) == 0:
@@ -423,8 +423,8 @@ def measure_output_path(layout, cell):
         if not points:
             raise RulesError(f"no Metal3 label {net}")
         nets[net] = trace(metals, vias, net, points)
-    units = output_units(layout, cell, {net: found for net, (found, _) in nets.items()}, vias)
-    return {net: path_current(layout, cell, net, nets, units, vias) for net in nets}, units
+    units = output_units(layout, cell, {net: found for net, (found, _) in nets.items()})
+    return {net: path_current(layout.dbu, net, nets, units, vias) for net in nets}, units
 
 
 # report
