@@ -64,9 +64,8 @@ xmnlc b nm vss vss sg13_hv_nmos w=10u l=1u ng=1
 * start-up hold
 * h powers up high on its cap and holds a at vdd and b at vss until the ib units
 * pull it down. hb then rises on the bias line, and both rest with no current
-* two nmos units of ib
-xmhr1 h ib vss vss sg13_hv_nmos w=11.2u l=7u ng=2
-xmhr2 h ib vss vss sg13_hv_nmos w=11.2u l=7u ng=2
+* one nmos unit of ib
+xmhr h ib vss vss sg13_hv_nmos w=11.2u l=7u ng=2
 * one pmos unit of the bias line
 xmhp hb vbp vdd vdd sg13_hv_pmos w=2u l=4u ng=1
 xmhn hb h vss vss sg13_hv_nmos w=1u l=1u ng=1
