@@ -86,5 +86,6 @@ datasheet: $(STAMP)
 	@test -f $(GDS) || { echo "datasheet: $(GDS) is missing, run make layout first" >&2; exit 1; }
 	@test -f build/records/rules.txt || { echo "datasheet: build/records/rules.txt is missing, run make rules first" >&2; exit 1; }
 	python3 -m whisper_drive.datasheet $(RUNS) build/signoff/wd_core build/records/large_loads/spec build/records build/records/rules.txt $(GDS) doc/datasheet_figures.rst doc/datasheet_pins.rst
+	python3 -m whisper_drive.results README.md signoff/whisper_drive.toml=$(RUNS)/values.csv signoff/wd_core.toml=build/signoff/wd_core/spec/values.csv
 	python3 -m whisper_drive.plots $(RUNS) doc
 	python3 layout/picture.py $(GDS) doc/wd_core_layout.png

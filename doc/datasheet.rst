@@ -4,7 +4,7 @@ whisper-drive
 Micropower class-AB buffer amplifier on IHP SG13G2
 --------------------------------------------------
 
-whisper-drive is an always-on unity-gain buffer for a power-management chip. It runs from 3.0 to 3.6 V over -40 to 125 C, draws 13.2 uA at 3.3 V and 27 C, and sources or sinks 100 uA with an output shift under 0.1 mV. The push-pull output stage idles at 4.8 uA and conducts milliamps on demand, because Monticelli's floating class-AB control sets its quiescent current without limiting its drive. A PMOS-input folded cascode gives 131 to 132 dB of open-loop gain, and two Miller capacitors with nulling resistors hold the phase margin at 71 deg or more for loads of 2 to 20 pF. An enable pin turns every branch off and leaves the output in high impedance.
+whisper-drive is an always-on unity-gain buffer for a power-management chip. It runs from 3.0 to 3.6 V over -40 to 125 C within a 16 uA supply budget, and sources or sinks 100 uA with an output shift of well under a millivolt. The push-pull output stage idles at a few microamperes and conducts up to its current limit of about 1 mA on demand, because Monticelli's floating class-AB control sets its quiescent current without limiting its drive. A PMOS-input folded cascode gives over 120 dB of open-loop gain, and two Miller capacitors with nulling resistors hold the phase margin above 50 deg for loads of 2 to 20 pF. An enable pin turns every branch off and leaves the output in high impedance. The figures below give each value with its run.
 
 The IP is built from the kit's sg13_hv transistors, rppd resistors and cap_cmim capacitors. It contains no logic: the enable path is a pair of sg13_hv inverters inside the reference.
 
@@ -35,9 +35,9 @@ Block diagram
    * - wd_fc
      - PMOS-input folded cascode with a 2 uA tail, weak-inversion top mirror, and the cascode and class-AB bias lines.
    * - wd_ab
-     - Floating class-AB pair between the output gates a and b, its replica in the mirror branch, and the two stacked diode loops that set the output quiescent current.
+     - Floating class-AB pair between the output gates a and b, with a cascode over the floating NMOS, its replica in the mirror branch, and the two stacked diode loops that set the output quiescent current.
    * - wd_out
-     - Common-source push-pull output (PMOS 80/1 um, NMOS 45/1.8 um).
+     - Common-source push-pull output (PMOS ten 8/1 um units, NMOS ten 4.5/1.8 um units), a current limit on each output device, and a start-up hold that keeps both off until the bias current runs.
    * - wd_comp
      - Two Miller capacitors of about 4 pF (cap_cmim), each with a 15 kOhm rppd nulling resistor, from out to a and to b.
 
@@ -59,7 +59,7 @@ Pins
      - Ground and substrate.
    * - en
      - digital input
-     - Enable, driven rail to rail. High turns the amplifier on. Low turns every branch off and leaves out in high impedance.
+     - Enable, a CMOS input that must be driven rail to rail with fast edges (see Enable input for its levels). High turns the amplifier on. Low turns every branch off and leaves out in high impedance.
    * - inp
      - analog input
      - Non-inverting input, a MOS gate.
@@ -68,7 +68,9 @@ Pins
      - Inverting input, a MOS gate. Tied to out for the unity-gain buffer.
    * - out
      - analog output
-     - Buffer output.
+     - Buffer output, current limited.
+
+The pins carry no ESD protection. inp, inn and out are bare MOS gates and drains, and en drives the gates of an inverter, so every pin must connect only to on-chip nets of the same supply domain. A pin that reaches a pad needs the chip's own protection in front of it.
 
 Operating conditions
 --------------------
@@ -101,7 +103,22 @@ Operating conditions
      - -100
      - 100
      - uA
-     - the output drives milliamps within 20 mV at DC, see DC
+     - the output drives up to its current limit within 20 mV at DC, see DC
+   * - Resistive load
+     - V(out) / 100 uA
+     -
+     - Ohm
+     - the smallest load to vss (or from vdd) at which the specified shift holds, for example 12 kOhm at 1.2 V; the 20 kOhm to 1.2 V of the THD and slew rows is such a load
+   * - en, low
+     -
+     - 0.3 vdd
+     - V
+     - off; the highest level at which the amplifier is still wholly off is given under Enable input
+   * - en, high
+     - 0.7 vdd
+     -
+     - V
+     - on; levels between low and high turn the amplifier partly on and draw up to hundreds of microamperes
    * - Input level, unity gain
      - 0.1
      - vdd - 0.8
@@ -113,7 +130,7 @@ Characteristics
 
 Every figure is given at the specification's three corners: tt_3v3_27c (typical, 3.3 V, 27 C), ss_3v0_m40c (slow MOS with worst-case passives, 3.0 V, -40 C) and ff_3v6_125c (fast MOS with best-case passives, 3.6 V, 125 C). Typ is the figure at tt_3v3_27c, and min and max are the least and the largest over the three corners, unless the conditions name one corner. Unless stated otherwise, the amplifier is a unity-gain buffer (inn tied to out) with inp driven at 1.2 V through 1 kOhm and en high.
 
-The source column says what was simulated. Extracted means the core (wd_fc, wd_ab, wd_out and wd_comp) as its extracted layout with capacitances, beside the reference as its schematic with estimated wire loads. Schematic means every block as its schematic. Model means whisper_drive/model.py, with parameters from the model bench's simulations at the same corner. The limit column gives the specification's bar for binding (B) and stretch (S) rows, and the project's own rows (O).
+The source column says what was simulated. Extracted means the core (wd_fc, wd_ab, wd_out and wd_comp) as its extracted layout with capacitances, beside the reference as its schematic with estimated wire loads. Schematic means every block as its schematic. Model means whisper_drive/model.py, with parameters from the model bench's simulations at the same corner. The limit column gives the specification's bar for its binding and stretch rows, the locked rows of the sign-off configuration beside them, and the project's own rows.
 
 The runs are:
 
@@ -138,6 +155,9 @@ The runs are:
      - 7328c0d
    * - R
      - ``make model_records``, on the model bench's folders of run S
+     - 7328c0d
+   * - G
+     - ``make layout`` and ``make rules``, the drawn core's GDS and layout/rules.py on it
      - 7328c0d
 
 .. include:: datasheet_figures.rst
@@ -188,14 +208,21 @@ Layout
 
    The drawn core, wd_core (layout/picture.py from the GDS that layout/wd_core.py writes).
 
-The core is drawn by layout/wd_core.py from the kit's PCells and is DRC and LVS clean in run C. The input pair is a 2 x 4 common-centroid array of 6/2 um units with dummies, and the class-AB loop devices are interdigitated with their output-device units. The reference, wd_bias, is not drawn.
+The core is drawn by layout/wd_core.py from the kit's PCells, reading every device from the block netlists, and is DRC and LVS clean in run C. The input pair is a 2 x 4 common-centroid array of 6/2 um units with dummies, the class-AB loop devices are interleaved with their partners with a dummy at each end of every group, and each drawn unit is its own netlist device. The reference, wd_bias, is not drawn. Its size is given under Physical in the table above.
+
+The ports of wd_core are labels on Metal3 lanes inside the cell, not pins on its edge. Their places, from the GDS of run G:
+
+.. include:: datasheet_pins.rst
+
+The output path (out, vdd and vss from the output devices to their lanes) is drawn for the current limit. layout/rules.py counts the contacts and vias of each output unit and takes the narrowest metal of the path at the kit's current densities for 11 years at 105 C (process specification, section "Maximum Current Densities"). That figure is the largest continuous output current in the table, and the short-circuit rows hold the limited current under it.
 
 Notes
 -----
 
-- The reference current is proportional to absolute temperature, so the supply current rises with temperature: 18.9 uA at ff_3v6_125c against 13.2 uA at tt_3v3_27c. The specification's 16 uA budget applies at 3.3 V, 27 C and typical process.
-- Impact ionization in the floating NMOS gives the first stage's output nodes a negative conductance that grows steeply with the supply. Within 3.0 to 3.6 V the DC loop gain stays positive at every corner, but at the fast corner its sign turns near 3.7 V, so the amplifier must not be run above 3.6 V. The closed loop stays stable even then, because the loop gain is large.
-- While the output sources 100 uA at ff_3v6_125c, the NMOS cascode of the output branch leaves saturation, and the output shift there is 0.13 mV instead of tens of microvolts at the other corners.
-- The noise is flicker noise up to about 10 kHz, 20 to 26 uV/rtHz at 0.1 Hz over the corners. For a reference buffer, the rms figure over 0.1 Hz to 100 kHz is the one to budget.
-- The phase margin stays above 50 deg up to 60 pF at every corner and in every mismatch sample, and above 45 deg up to 80 pF. Larger loads need an isolating resistor at the output.
-- en is a CMOS input and must be driven. With en low, out is in high impedance and the supply current is leakage.
+- The reference current is proportional to absolute temperature, so the supply current rises with temperature (Supply current at each corner in the table). The specification's 16 uA budget applies at 3.3 V, 27 C and typical process.
+- The floating NMOS has a cascode of its own, so that its impact ionization no longer gives the first stage's output nodes a negative conductance within the supply range. The open-loop DC gain stays above 80 dB up to 3.96 V at both ends of the temperature range (the supply-edge rows in the table).
+- While the output sources 100 uA at ff_3v6_125c, the NMOS cascode of the output branch leaves saturation, so the output shift there is several times that of the other corners, still far under the limit.
+- A short of out to either rail is held at the current limit, which follows the bias current and so grows with temperature (the short-circuit rows). The limit draws no current while the output stays below it.
+- For a reference buffer, the rms noise over 0.1 Hz to 100 kHz is the figure to budget, because flicker noise dominates the low frequencies (noise plot, run S).
+- The largest loads for 50 and 45 deg of phase margin are given in the table (run L). Larger loads need an isolating resistor at the output.
+- en is a CMOS input and must be driven rail to rail. Held between its low and high levels it turns the amplifier partly on, and the supply current can reach hundreds of microamperes. With en low, out is in high impedance (Output leakage, disabled) and the supply current is leakage.

@@ -18,7 +18,7 @@ CONFIG = Path("signoff/whisper_drive.toml")
 
 # the current that the drawn output path carries within the kit's densities,
 # as layout/rules.py prints it
-RULES_CURRENT = "output_path_current_ma"
+RULES_CURRENT = "output_path_ma"
 
 # label layers of the kit (drawing, pin and label datatypes)
 METALS = {8: "Metal1", 10: "Metal2", 30: "Metal3", 50: "Metal4", 67: "Metal5",
@@ -401,7 +401,7 @@ ROWS = [
     ("Supply current", "enabled, no load, 3.3 V, 27 C, typical", "supply", "uA",
      "at most 16, binding", "extracted", "S"),
     ("Supply current, worst of 10 mismatch samples", "tt_3v3_27c", "supply_mismatch", "uA",
-     "at most 16, own row", "extracted", "S"),
+     "at most 16, locked row", "extracted", "S"),
     ("Supply current over 100 mismatch samples", "tt_3v3_27c, typ is the sigma",
      "supply_100", "uA", "", "extracted", "M"),
     ("Supply current at each corner", "operating point, no load", "supply_corners", "uA",
@@ -463,7 +463,8 @@ ROWS = [
     ("Phase margin", "10 pF", "pm10", "deg", "", "extracted", "S"),
     ("Phase margin, worst of 10 mismatch samples", "20 pF", "pm_mismatch", "deg",
      "at least 50, own row", "extracted", "S"),
-    ("Phase margin of the core alone", "20 pF, ib fed 0.5 uA", "pm_core", "deg",
+    ("Phase margin of the core alone", "20 pF, ib at the reference's current of the corner",
+     "pm_core", "deg",
      "at least 50, locked row", "extracted", "C"),
     ("Largest load for 50 deg", "grid of 30, 40, 50, 60, 70, 80, 100 and 200 pF", "load50",
      "pF", "", "extracted", "L"),
@@ -498,7 +499,7 @@ ROWS = [
      "extracted", "S"),
     ("Settling after a second enable", "en high again after 100 us low", "reenable", "us",
      "at most 100, own row", "extracted", "S"),
-    ("Start-up overshoot", "1 us supply ramp, largest out - inp after the ramp",
+    ("Start-up overshoot", "1 us supply ramp, largest out - inp over the run",
      "overshoot_1u", "mV", "own_startup_overshoot", "extracted", "S"),
     ("Start-up overshoot", "1 ms supply ramp, same", "overshoot_1m", "mV",
      "own_startup_overshoot", "extracted", "S"),

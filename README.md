@@ -21,29 +21,31 @@ A PMOS-input folded cascode drives a common-source push-pull output stage throug
 | Block | File | Ports |
 |---|---|---|
 | reference, start-up and enable | ip/wd_bias.spice | vdd vss en ib pd pdb |
-| folded-cascode first stage | ip/wd_fc.spice | vdd vss inp inn ib pd pdb a b la lb iabp iabn |
+| folded-cascode first stage | ip/wd_fc.spice | vdd vss inp inn ib pd pdb a b la lb iabp iabn vbp |
 | floating class-AB control | ip/wd_ab.spice | vdd vss a b la lb iabp iabn pd pdb |
-| push-pull output stage | ip/wd_out.spice | vdd vss a b out pd pdb |
+| push-pull output stage with current limits | ip/wd_out.spice | vdd vss a b out ib vbp pd pdb |
 | Miller compensation | ip/wd_comp.spice | a b out vss |
 | core, blocks 2 to 5 | ip/wd_core.spice | vdd vss inp inn out ib pd pdb |
 | top | ip/whisper_drive.spice | vdd vss en inp inn out |
 
-Every block is transistors and kit passives (rppd, cap_cmim). The core is drawn, and every row of signoff/whisper_drive.toml simulates its extracted netlist (capacitance only).
+Every block is transistors and kit passives (rppd, cap_cmim), and every MOS keeps the kit's PCell limits of 10 um a finger and 10 um of gate, which tests/test_pcell_limits.py checks. The floating NMOS has a cascode of its own, whose gate line sits one PMOS diode above the NMOS stack, so that the floating NMOS keeps under 1 V across it up to 3.96 V. Each output device has a current limit: a sense copy of 1/640 (PMOS) or 1/600 (NMOS) of the output device is compared with two units of the bias current, and the excess is mirrored onto the output gate with a gain of 20, which caps a short at 0.6 to 1.3 mA and draws no current below the limit. A start-up hold on a MIM capacitor keeps both output devices off from power-up or enable until the bias current runs, so the output does not overshoot while the loop is not yet biased.
+
+The core is drawn, and every row of signoff/whisper_drive.toml simulates its extracted netlist (capacitance only). The reference is simulated as its schematic with estimated wire loads.
 
 ## Layout
 
-layout/wd_core.py draws wd_core as one cell from the kit's PCells and writes its GDS (`make layout`, build/gds/wd_core.gds, never committed). The transistors are placed in rows that stand side by side in four tiers, each NMOS row above a ptap strip and each PMOS group in its own NWell above an ntap strip. The rppd resistors fill one block of horizontal segments below the tiers, and the two MIM capacitors sit side by side over that block. Every terminal is strapped on Metal2 to a Metal3 lane of its net in the channel above its tier or above the block. Lanes of different nets share a track where they do not overlap. Nets that reach more than one channel join on Metal4 trunks, which run over the devices near the middle of their straps. Each top plate is tabbed up on TopMetal1 to the trunk of its net, and each bottom plate is reached by a via stack from the end of its nulling resistor (xrzp or xrzn) underneath.
+layout/wd_core.py draws wd_core as one cell from the kit's PCells and writes its GDS (`make layout`, build/gds/wd_core.gds, never committed). It reads every device's kind, nets and size from the block netlists through layout/netlist.py, draws each netlist instance as exactly one piece, and refuses a device without a place or a place without a device, so the drawing and the simulated netlist cannot differ. The transistors are placed in rows that stand side by side in four tiers, each NMOS row above a ptap strip and each PMOS group in its own NWell above an ntap strip. The rppd resistors fill one block of horizontal segments below the tiers, and the two compensation capacitors sit side by side over that block. Every terminal is strapped on Metal2 to a Metal3 lane of its net in the channel above its tier or above the block. Lanes of different nets share a track where they do not overlap. Nets that reach more than one channel join on Metal4 trunks. The lanes and trunks of out, vdd and vss are 2 um wide, and every strip of an output unit has a column of Via1 and a Metal2 strap with two Via2, so that the path carries the limited output current.
 
 | Structure | Arrangement |
 |---|---|
-| input pair | 2 x 4 common centroid of 6u/2u units, one dummy at each end of both rows, the rows one above the other at the left of the second and third tiers |
-| fold sinks xmn3, xmn4 and top mirror xmp3, xmp4 | ABBA halves |
-| D1 and MPout, D3 and MNout | the diode among the ten output units |
-| D2 and the floating PMOS | D2 halves on both sides, each in a well of its own bulk |
-| D4 and the floating NMOS | ABBA halves |
-| rppd | horizontal straight segments in series, at most 110 um each, with xrm3 and xrm4 side by side in one row |
+| input pair | 2 x 4 common centroid of 6u/2u units, one dummy at each end of both rows, the two rows one above the other |
+| fold sinks xmn3a/b, xmn4a/b and top mirror xmp3a/b, xmp4a/b | ABBA halves, each half its own instance, with dummies |
+| D1 and MPout, D3 and MNout | the diode in the middle of the ten output units, with a dummy at each end |
+| D2 and the floating PMOS | xd2a, xmabp, xd2b, with a dummy at each end |
+| D4, the floating NMOS and its replica | xd4a, four replica units and the two floating units interleaved, xd4b, with a dummy at each end, and their cascodes in a row of their own in the same order |
+| rppd | horizontal straight segments in series, each its own instance, at most 110 um each, with xrm3 and xrm4 side by side in one row |
 
-signoff/wd_core.toml checks DRC, LVS and the phase margin of the extracted core alone. `make rules` measures two of the kit's rules on the drawing with layout/rules.py: the farthest N+ outside NWell lies 14.15 um from a substrate tie (LU.b, at most 20 um), and the least space beside a wide line over its run is 0.94 um on Metal1, 0.40 um on Metal3 and 0.51 um on Metal4 (at least 0.22 and 0.24 um), and 3.0 um beside the Metal5 lines wider than 10 um (at least 0.6 um). doc/design_notes.rst lists every figure. doc/wd_core_layout.png is generated from the GDS by `python3 layout/picture.py build/gds/wd_core.gds doc/wd_core_layout.png`.
+signoff/wd_core.toml checks DRC, LVS and the phase margin of the extracted core alone, with ib fed at the reference's current of each corner. `make rules` measures on the drawing with layout/rules.py what the kit's DRC deck does not judge: the farthest N+ outside NWell from a substrate tie (LU.b, at most 20 um), the least space beside wide lines, and the current that the output path carries within the kit's densities. doc/design_notes.rst gives its figures with their run. doc/wd_core_layout.png is generated from the GDS by `python3 layout/picture.py build/gds/wd_core.gds doc/wd_core_layout.png`.
 
 ## Pins
 
@@ -51,67 +53,37 @@ signoff/wd_core.toml checks DRC, LVS and the phase margin of the extracted core 
 |---|---|
 | vdd | supply, 3.0 to 3.6 V |
 | vss | ground and substrate |
-| en | enable, high is on; low turns every branch off and leaves out in high impedance |
+| en | enable, a CMOS input driven rail to rail, high is on; low turns every branch off and leaves out in high impedance |
 | inp | non-inverting input, 0.1 V to vdd - 0.8 V, where the buffer's gain stays within 1e-4 of one |
 | inn | inverting input, tied to out for the unity-gain buffer |
-| out | output, sources and sinks 100 uA |
+| out | output, sources and sinks 100 uA, limited to about 1 mA into a short |
+
+inp, inn and out are bare gates and drains with no ESD protection, for on-chip nets only. doc/datasheet.rst gives the pin positions, the en levels and the integration figures.
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/whisper_drive.toml`, the models configuration, at the three corners of the specification, made at commit 7328c0d (the circuit, benches and model code of that commit). The core (blocks 2 to 5) is simulated as its extracted layout (capacitance only) and the reference as its schematic with estimated wire loads. signoff labels such mixed runs "schematic" in its tables, and its netlists folder shows wd_core.spice extracted by Magic. The rows marked "own row" are the project's own, beside the specification's, and the rows without a figure at a corner are judged at the typical corner only. The run ends in SIGNOFF PASS.
+RESULTS_INTRO
 
-| Row | Limit | tt_3v3_27c | ss_3v0_m40c | ff_3v6_125c |
-|---|---|---|---|---|
-| supply current (uA) | at most 16 | 13.18 |  |  |
-| supply current, worst of 10 mismatch samples (uA) | at most 16 | 14.00 |  |  |
-| open-loop gain, 10 pF (dB) | at least 80 | 131.8 | 131.4 | 132.0 |
-| phase margin, worst of 2 to 20 pF (deg) | at least 50 | 74.2 | 75.9 | 71.8 |
-| phase margin at 20 pF, worst of 10 mismatch samples (deg), own row | at least 50 | 72.0 | 73.2 | 70.1 |
-| output shift sourcing 100 uA (mV) | at most 20 | 0.012 | 0.008 | 0.133 |
-| output shift sinking 100 uA (mV) | at most 20 | 0.022 | 0.023 | 0.005 |
-| output shift sourcing 100 uA, worst of 10 mismatch samples (mV), own row | at most 20 | 0.015 | 0.011 | 0.188 |
-| output shift sinking 100 uA, worst of 10 mismatch samples (mV), own row | at most 20 | 0.027 | 0.030 | 0.008 |
-| rising slew (V/us) | at least 0.1 | 0.202 | 0.133 | 0.318 |
-| falling slew (V/us) | at least 0.1 | 0.206 | 0.135 | 0.326 |
-| THD, 1 kHz, 1 Vpp (dBc) | at most -55 | -75.0 | -72.2 | -77.8 |
-| model agreement on THD (dB) | at most 4 | 0.33 | 0.32 | 0.46 |
-| function, largest settled error (mV) | at most 20 | 0.010 | 0.006 | 0.123 |
-| start-up settle after a 1 us ramp (us) | at most 100 | 4.6 | 5.1 | 3.9 |
-| start-up settle after a 1 ms ramp (us) | at most 100 | 0.0 | 0.0 | 0.0 |
-| settle after a second enable (us), own row | at most 100 | 4.2 | 7.2 | 2.4 |
-| disabled supply current (nA), own row | at most 100 | 4.7 | 3.1 | 13.2 |
-| offset sigma, 30 mismatch samples (mV), stretch | at most 2 | 1.39 |  |  |
-| THD at typical (dBc), stretch | at most -65 | -75.0 |  |  |
+<!-- results table: written by whisper_drive/results.py (make datasheet) from the runs named above; do not edit by hand -->
+<!-- end of results table -->
 
-The drawn core alone, from `signoff run signoff/wd_core.toml` (kind analog) in the same run, which reports DRC and LVS clean and a cell area of 19,022 um2:
-
-| Row | Limit | tt_3v3_27c | ss_3v0_m40c | ff_3v6_125c |
-|---|---|---|---|---|
-| phase margin of the core alone at 20 pF, ib fed 0.5 uA (deg) | at least 50 | 74.2 | 76.9 | 71.2 |
-
-### The model
-
-whisper_drive/model.py holds the equations of the amplifier's errors and noise, and whisper_drive/characterise.py is the model bench (`model` in signoff/whisper_drive.toml). At each corner the bench simulates the operating point, the output stage's DC transfer against load current and output level, the open-loop AC response on the thd bench's load, a .noise run and the thd bench's own transient, all on the same netlists as the other benches, and prints the model's figures beside the transistors' THD. The model's THD divides each harmonic of the output stage's gate drive by the loop gain at that harmonic's frequency. The figures below come from the model bench in the run above. The noise figures are from ngspice .noise.
-
-| Figure | Source | tt_3v3_27c | ss_3v0_m40c | ff_3v6_125c |
-|---|---|---|---|---|
-| THD, 1 kHz, 1 Vpp (dBc) | model | -75.3 | -72.5 | -78.3 |
-| THD, 1 kHz, 1 Vpp (dBc) | transistors, same run | -75.0 | -72.2 | -77.8 |
-| offset sigma (mV) | model, kit Pelgrom coefficients | 1.51 | 1.47 | 1.55 |
-| finite-gain error at 1.2 V, 20 kOhm to 1.2 V (uV) | model | 36.4 | 40.7 | 33.8 |
-| slew limit of the first stage (V/us) | model | 0.203 | 0.130 | 0.329 |
-| input-referred noise at 1 kHz (nV/rtHz) | .noise | 165 | 145 | 193 |
-| input-referred noise, 0.1 Hz to 100 kHz (uV rms) | .noise | 32.2 | 28.6 | 37.3 |
-| supply current, operating point (uA) | transistors | 13.18 | 9.50 | 18.92 |
-| output quiescent current (uA) | transistors, schematic | 4.83 | 3.51 | 6.86 |
-| load current within 20 mV, sourcing and sinking (mA) | transistors | 6.10, 6.77 | 5.29, 7.25 | 6.11, 5.62 |
-| input and output range, buffer gain within 1e-4 of one (V) | transistors | 0.03 to 2.59 | 0.02 to 2.20 | 0.01 to 2.90 |
-
-The planted circuit fault tests/faults/half_stack_current.patch draws the two class-AB stack sources at half size. The output stage then idles at 0.59 uA instead of 4.83 uA at tt_3v3_27c, the model's THD rises from -75.3 to -60.9 dBc (the transistors' from -75.0 to -60.8 dBc), and the phase_margin row catches it with 20 to 27 deg at 20 pF. doc/design_notes.rst records it at every corner.
-
-doc/datasheet.rst lists every figure with its source and run.
+The kind column says whose row it is: the specification's binding rows (locked in signoff/whisper_drive.limits.toml and signoff/wd_core.limits.toml), its stretch rows, which gate nothing, and the project's own rows. Each figure is the worst of the row's runs at that corner (over loads, ramps, mismatch samples and the 3.96 V and temperature runs of gain_supply_edge). doc/datasheet.rst lists every figure with its source and run, with min, typ and max, and the model's figures.
 
 There is no logic in this IP. The enable path is a pair of sg13_hv inverters inside wd_bias, so no logic bench, synthesis or digital flow is built, and signoff's logic checks read N/A.
+
+## Model
+
+whisper_drive/model.py holds the equations of the amplifier's errors and noise, and whisper_drive/characterise.py is the model bench (`model` in signoff/whisper_drive.toml). At each corner the bench simulates the operating point, the output stage's DC transfer against load current and output level, the open-loop AC response on the thd bench's load, a .noise run and the thd bench's own transient, all on the same netlists as the other benches, and prints the model's figures beside the transistors' THD. The model's THD divides each harmonic of the output stage's gate drive by the loop gain at that harmonic's frequency, and model_agreement holds it within 4 dB of the transistors at every corner. The noise figures come from ngspice .noise. The datasheet gives the model's figures at the three corners with their run.
+
+## Planted faults
+
+Each fault is a patch that signoff applies to a copy, and each must be caught.
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| tests/faults/open_startup.patch | the start-up injection drives a node that nothing else touches | spec:startup (the reference never starts at ss_3v0_m40c) |
+| tests/faults/half_stack_current.patch | the two class-AB stack sources drawn as half units | spec:phase_margin (the output stage idles at a fraction of its current, and the model's THD follows) |
+| tests/faults/pair_drain_swap.patch | one input unit's drain strapped to the other fold node in the drawing | lvs in signoff/wd_core.toml |
 
 ## Records
 
