@@ -20,31 +20,39 @@ DUMMIES = {
     "dloopn": ("vss", "xmabn1"),
     "dcascode": ("vss", "xmabc1"),
     "ddiodep": ("abp1", "xd2a"),
-    "dnout": ("vss", "xmnout"),
-    "dpout": ("vdd", "xmpout"),
+    "dnout": ("vss", "xmnout1"),
+    "dpout": ("vdd", "xmpout1"),
 }
 
+NOUT = [f"xmnout{index}" for index in range(1, 11)]
+POUT = [f"xmpout{index}" for index in range(1, 11)]
+
 # tiers of rows from the bottom, rows from the left, every netlist device
-# once. the fold sinks fill a tier of their own with the pull-downs of fl and
-# fr at both ends, and the two rows of the input pair lead the tiers above so
-# that the 2 x 4 array stays one column
+# once. the fold sinks fill a tier with the pull-downs of fl and fr at both
+# ends, and the two rows of the input pair lead the middle tiers so that the
+# 2 x 4 array stays one column. the output tier holds both output rows with
+# their limits' sense units and clamps, since its tallest devices set its height
 TIERS = [
-    [("n", ["xmncb", "xmnb", "xmnbp", "xmnab", "xmncp", "xmpd1", "xmpd2", "xmpd3", "xmpd8"]),
-     ("p", ["xmpt", "xmpb", "xmpab", "xmpcn", "xmpcb", "xmpd4", "xmpd5", "xmpd6", "xmpd7",
-            "xmpd12", "xmpd13", "xmpdp", "xd5"])],
+    [("n", ["xmncb", "xmnb", "xmpref1", "xmpref2", "xmhr", "xmnkeep", "xmnbp", "xmnab",
+            "xmncp", "xmpd1", "xmpd2", "xmpd3", "xmpd8"]),
+     ("p", ["xmpb", "xmnref1", "xmnref2", "xmhp", "xmpkeep"])],
     [("n", ["xmpd9", "xmn5", "dsink", "xmn3a", "xmn4a", "xmn4b", "xmn3b", "dsink", "xmn6",
-            "xmpd10"])],
+            "xmpd10"]),
+     ("p", ["xmpt", "xmpab", "xmpcn", "xmpcb"])],
     [("p", ["dpin", "xm1a", "xm2a", "xm2b", "xm1b", "dpin"]),
      ("p", ["xmp5", "dmirror", "xmp3a", "xmp4a", "xmp4b", "xmp3b", "dmirror", "xmp6"]),
      ("n", ["dloopn", "xd4a", "xmabnr1", "xmabnr2", "xmabn1", "xmabn2", "xmabnr3", "xmabnr4",
             "xd4b", "dloopn"])],
     [("p", ["dpin", "xm2c", "xm1c", "xm1d", "xm2d", "dpin"]),
      ("n", ["dcascode", "xmabcr1", "xmabcr2", "xmabc1", "xmabc2", "xmabcr3", "xmabcr4",
-            "dcascode"]),
-     ("n", ["dnout", "xd3", "xmnout", "dnout", "xmpd11", "xmpdn", "xmpdb", "xmpdg", "xmpdc",
-            "xmpdr"]),
-     ("p", ["xmpda", "dpout", "xd1", "xmpout", "dpout", "ddiodep", "xd2a", "xmabp", "xd2b",
-            "ddiodep"])],
+            "dcascode", "xmpd11", "xmpdn", "xmpdg", "xmpdc", "xmpdr", "xmhd", "xmhn",
+            "xmpsd", "xmpsm", "xmnld"]),
+     ("p", ["xmpd4", "xmpd5", "xmpd6", "xmpd7", "xmpd12", "xmpd13", "xmpdp", "xmhs", "xmpld",
+            "xmnsd", "xmnsm", "xd5", "ddiodep", "xd2a", "xmabp", "xd2b", "ddiodep"])],
+    [("n", ["xmnsense3", "xmnsense2", "xmnsense1", "dnout", *NOUT[:5], "xd3", *NOUT[5:],
+            "dnout", "xmnlc", "xmhb", "xmpdb"]),
+     ("p", ["xmpda", "xmha", "xmplc", "dpout", *POUT[:5], "xd1", *POUT[5:], "dpout",
+            "xmpsense"])],
 ]
 
 # rppd rows under the capacitors, from the top: short pairs, then the long
@@ -52,6 +60,7 @@ TIERS = [
 SHORT_ROWS = [("middle", ["xrm3", "xrm4"]), ("ends", ["xrzp", "xrzn"])]
 CHAINS = [[f"xrcb{index}" for index in range(1, 16)], [f"xrpb{index}" for index in range(1, 16)]]
 CAPACITOR_PAIR = ["xccp", "xccn"]
+SMALL_CAPACITORS = ["xchu", "xchd"]
 
 # the output current's nets, and the terminal that marks an output unit
 WIDE_NETS = {"vdd", "vss", "out"}
@@ -121,6 +130,8 @@ RES_ESCAPE = 1.2
 RES_ESCAPE_PITCH = 0.7
 EXTBLOCK_OVERHANG = 0.2       # the rppd PCell's EXTBlock beside the body
 CAP_GAP = 3.0
+CAP_SIDE_GAP = 5.0
+CAP_STACK_DEPTH = 1.0
 CAP_PAD_GAP = 1.0
 CHANNEL_MARGIN = 1.0
 TRUNK_STEP = 0.05
@@ -362,41 +373,67 @@ class Core:
                       if self.devices[name].kind == "rppd")
         return row_y(0) + tallest + EXTBLOCK_OVERHANG, width
 
-    # mim pair over the rppd block, top plates tabbed up to pads on their trunks
-    def capacitor_frames(self, x_center, y0):
-        cells = [self.pcell("cmim", {"w": um(self.devices[name].params["w"]),
-                                     "l": um(self.devices[name].params["l"])})
-                 for name in CAPACITOR_PAIR]
-        widths = [cell.dbbox().width() for cell in cells]
-        x = snap(x_center - (sum(widths) + CAP_GAP) / 2)
+    # mim pair over the rppd block, the small mims beside it with their tops in
+    # line, every top plate tabbed up to a pad on its trunk
+    def capacitor_frames(self, block_width, y0):
+        cells = {name: self.pcell("cmim", {"w": um(self.devices[name].params["w"]),
+                                           "l": um(self.devices[name].params["l"])})
+                 for name in CAPACITOR_PAIR + SMALL_CAPACITORS}
+        tallest = max(cell.dbbox().height() for cell in cells.values())
+        widths = [cells[name].dbbox().width() for name in CAPACITOR_PAIR]
+        x = snap(block_width / 2 - (sum(widths) + CAP_GAP) / 2)
         frames = []
-        for name, cell, width in zip(CAPACITOR_PAIR, cells, widths):
-            frames.append((name, cell, x, -cell.dbbox().left))
-            x += width + CAP_GAP
-        pad_y = y0 + max(cell.dbbox().height() for cell in cells) + CAP_PAD_GAP + TOPVIA1_M5_PAD / 2
+        for name in CAPACITOR_PAIR:
+            cell = cells[name]
+            frames.append((name, cell, x, y0, -cell.dbbox().left))
+            x += cell.dbbox().width() + CAP_GAP
+        x = snap(max(x - CAP_GAP + CAP_SIDE_GAP, block_width + CAP_SIDE_GAP))
+        for name in SMALL_CAPACITORS:
+            cell = cells[name]
+            frames.append((name, cell, x, snap(y0 + tallest - cell.dbbox().height()),
+                           -cell.dbbox().left))
+            x += cell.dbbox().width() + CAP_GAP
+        pad_y = y0 + tallest + CAP_PAD_GAP + TOPVIA1_M5_PAD / 2
         return frames, snap(pad_y)
 
-    def capacitor_windows(self, x_center, y0):
-        frames, pad_y = self.capacitor_frames(x_center, y0)
+    def capacitor_windows(self, block_width, y0):
+        frames, pad_y = self.capacitor_frames(block_width, y0)
         margin = TOPMETAL1_TAB / 2 + 0.5
         windows = {}
-        for name, _, x, rim in frames:
+        for name, _, x, _, rim in frames:
             device = self.devices[name]
             windows[device.nets[0]] = (x + rim + margin, x + rim + device.params["w"] - margin)
         return windows, pad_y
 
-    def capacitor_pair(self, x_center, y0, pads):
-        frames, _ = self.capacitor_frames(x_center, y0)
-        for name, cell, x, rim in frames:
+    # the small mims' bottom plates drop through a stack low under the plate,
+    # clear of the lanes above the block, and
+    # rise on a strap to the lane of their net
+    def capacitor_plates(self, block_width, y0):
+        frames, _ = self.capacitor_frames(block_width, y0)
+        for name, _, x, y, rim in frames:
+            if name not in SMALL_CAPACITORS:
+                continue
+            device = self.devices[name]
+            sx = snap(x + rim + device.params["w"] / 2)
+            sy = snap(y + rim + CAP_STACK_DEPTH)
+            self.square(VIA2, sx, sy, VIA_SIZE)
+            for metal, via in ((METAL3, VIA3), (METAL4, VIA4)):
+                self.square(metal, sx, sy, MN_MIN_AREA_PAD)
+                self.square(via, sx, sy, VIA_SIZE)
+            self.straps.append((device.nets[1], sx, sy, STRAP, 1))
+
+    def capacitors(self, block_width, y0, pads):
+        frames, _ = self.capacitor_frames(block_width, y0)
+        for name, cell, x, y, rim in frames:
             top_net = self.devices[name].nets[0]
             l = self.devices[name].params["l"]
-            self.place(cell, db.DTrans(db.DVector(x + rim, y0 + rim)))
+            self.place(cell, db.DTrans(db.DVector(x + rim, y + rim)))
             tx, ty = pads[top_net]
             self.square(METAL5, tx, ty, TOPVIA1_M5_PAD)
             self.square(TOPVIA1, tx, ty, TOPVIA1_SIZE)
             self.square(VIA4, tx, ty, VIA_SIZE)
             reach = TOPVIA1_SIZE / 2 + TOPVIA1_TM1_ENCLOSURE + 0.2
-            self.box(TOPMETAL1, tx - TOPMETAL1_TAB / 2, y0 + rim + l - TOPMETAL1_TAB,
+            self.box(TOPMETAL1, tx - TOPMETAL1_TAB / 2, y + rim + l - TOPMETAL1_TAB,
                      tx + TOPMETAL1_TAB / 2, ty + reach)
 
 
@@ -461,7 +498,7 @@ def check_arrangement(devices):
     for chain in CHAINS:
         for name in chain:
             wanted.setdefault(name, []).append("rppd")
-    for name in CAPACITOR_PAIR:
+    for name in CAPACITOR_PAIR + SMALL_CAPACITORS:
         wanted.setdefault(name, []).append("cmim")
 
     problems = []
@@ -500,6 +537,7 @@ def place(core, heights):
     channels = []
     first = len(core.straps)
     top, block_width = core.resistor_block(0.0)
+    core.capacitor_plates(block_width, -EXTBLOCK_OVERHANG)
     channels.append((top + 0.5, core.straps[first:]))
     y = top + 0.5 + heights[0]
     for index, rows in enumerate(TIERS, 1):
@@ -594,13 +632,13 @@ def build(path):
     # a dry run finds where every strap lands across the rows
     dry = Core(devices)
     channels, block_width = place(dry, [0.0] * (len(TIERS) + 1))
-    windows, pad_y = dry.capacitor_windows(block_width / 2, -EXTBLOCK_OVERHANG)
+    windows, pad_y = dry.capacitor_windows(block_width, -EXTBLOCK_OVERHANG)
     trunks, plans = route(channels, windows)
 
     core = Core(devices)
     channels, _ = place(core, [height for _, height in plans])
     pads = {net: (trunks[net][0], pad_y) for net in windows}
-    core.capacitor_pair(block_width / 2, -EXTBLOCK_OVERHANG, pads)
+    core.capacitors(block_width, -EXTBLOCK_OVERHANG, pads)
 
     # straps into their lanes
     levels = {}
