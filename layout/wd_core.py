@@ -224,12 +224,13 @@ class Core:
             cx = strip.center().x + dx
             net = source if index % 2 == 0 else drain
             if output:
-                # output units carry up to 0.4 mA a strip, so a column of vias
-                # runs the whole strip and Metal1 carries no more than a contact's share
+                # a column of vias runs the whole strip, so Metal1 carries no more
+                # than a contact's share, and the via pads widen the strip end to end
                 count = max(2, int((finger - M1_VIA_PAD) / VIA_PITCH) + 1)
                 lowest = top - M1_VIA_PAD / 2 - (count - 1) * VIA_PITCH
-                self.box(METAL1, cx - M1_VIA_PAD / 2, lowest - M1_VIA_PAD / 2,
-                         cx + M1_VIA_PAD / 2, top)
+                self.box(METAL1, cx - M1_VIA_PAD / 2,
+                         min(strip.bottom + dy, lowest - M1_VIA_PAD / 2),
+                         cx + M1_VIA_PAD / 2, max(strip.top + dy, top))
                 for step in range(count):
                     self.square(VIA1, cx, lowest + step * VIA_PITCH, VIA_SIZE)
                 self.straps.append((net, cx, lowest, STRAP_OUTPUT, 2))
