@@ -34,11 +34,11 @@ POUT = [f"xmpout{index}" for index in range(1, 11)]
 # their limits' sense units and clamps, since its tallest devices set its height
 TIERS = [
     [("n", ["xmncb", "xmnb", "xmpref1", "xmpref2", "xmhr", "xmnkeep", "xmnbp", "xmnab",
-            "xmncp", "xmpd1", "xmpd2", "xmpd3", "xmpd8"]),
-     ("p", ["xmpb", "xmnref1", "xmnref2", "xmhp", "xmpkeep"])],
+            "xmncp", "xmpd1", "xmpd8"]),
+     ("p", ["xmpt", "xmpb", "xmpab", "xmpcn", "xmpcb"])],
     [("n", ["xmpd9", "xmn5", "dsink", "xmn3a", "xmn4a", "xmn4b", "xmn3b", "dsink", "xmn6",
-            "xmpd10"]),
-     ("p", ["xmpt", "xmpab", "xmpcn", "xmpcb"])],
+            "xmpd10", "xmpd2", "xmpd3"]),
+     ("p", ["xmnref1", "xmnref2", "xmhp", "xmpkeep"])],
     [("p", ["dpin", "xm1a", "xm2a", "xm2b", "xm1b", "dpin"]),
      ("p", ["xmp5", "dmirror", "xmp3a", "xmp4a", "xmp4b", "xmp3b", "dmirror", "xmp6"]),
      ("n", ["dloopn", "xd4a", "xmabnr1", "xmabnr2", "xmabn1", "xmabn2", "xmabnr3", "xmabnr4",
@@ -61,6 +61,10 @@ SHORT_ROWS = [("middle", ["xrm3", "xrm4"]), ("ends", ["xrzp", "xrzn"])]
 CHAINS = [[f"xrcb{index}" for index in range(1, 16)], [f"xrpb{index}" for index in range(1, 16)]]
 CAPACITOR_PAIR = ["xccp", "xccn"]
 SMALL_CAPACITORS = ["xchu", "xchd"]
+
+# the fold nodes' trunks stand together at the nearer one's place, so that
+# their lanes run alike and their wire loads stay equal
+PAIRED_TRUNKS = [("fl", "fr")]
 
 # the output current's nets, and the terminal that marks an output unit
 WIDE_NETS = {"vdd", "vss", "out"}
@@ -563,12 +567,15 @@ def route(channels, windows):
 
     needed = [net for net in where if len(where[net]) > 1 or net in windows]
     needed.sort(key=lambda n: (n not in windows, n not in WIDE_NETS, -len(spread[n]), n))
+    middles = {net: sorted(xs)[len(xs) // 2] for net, xs in spread.items()}
+    for group in PAIRED_TRUNKS:
+        for net in group:
+            middles[net] = min(middles[other] for other in group)
     trunks = {}
     for net in needed:
         width = lane_width(net)
         low, high = windows.get(net, (left, right))
-        xs = sorted(spread[net])
-        want = min(max(xs[len(xs) // 2], low), high)
+        want = min(max(middles[net], low), high)
         for step in range(int((right - left) / TRUNK_STEP) * 2 + 2):
             offset = (step + 1) // 2 * TRUNK_STEP * (1 if step % 2 else -1)
             x = snap(want + offset, 0.01)
