@@ -410,9 +410,9 @@ class Core:
             windows[device.nets[0]] = (x + rim + margin, x + rim + device.params["w"] - margin)
         return windows, pad_y
 
-    # the small mims' bottom plates drop through a stack low under the plate,
-    # clear of the lanes above the block, and
-    # rise on a strap to the lane of their net
+    # small mims' bottom plates, each through a stack to a strap up to the
+    # channel above the block. the stack sits low under the plate, because the
+    # plate's top reaches into that channel and its lanes
     def capacitor_plates(self, block_width, y0):
         frames, _ = self.capacitor_frames(block_width, y0)
         for name, _, x, y, rim in frames:
