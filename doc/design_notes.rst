@@ -153,12 +153,12 @@ The kit's nmosHV and pmosHV PCells take a finger of at most 10 um and a gate of 
 Start-up pull-up within the limits
 ----------------------------------
 
-The sense pull-up must draw under 0.1 uA once the reference runs, which with its gate at vss took 910 um of gate, and a chain of shorter devices had let its inner nodes fall volts below vss (see A chain of long PMOS devices in the kit's model). The pull-up is now a 0.3/10 um PMOS on the mirror gate pg, 0.075 of xmp2. Once the reference runs, it carries that fraction of the reference current, 0.043 to 0.064 uA at the three corners and at 3.6 V and -40 C at ss and ff (signoff sim of startup, --at vdd=3.6 --at temp=-40). While the reference is off, pg sits near vdd less a threshold, and the pull-up's current below threshold lifts su until the injection device kicks the mirror. The reference starts on both ramps at every corner, 8.3 us after a 1 us ramp at worst (ss_3v0_m40c).
+The sense pull-up must draw under 0.1 uA once the reference runs, which with its gate at vss took 910 um of gate, and a chain of shorter devices had let its inner nodes fall volts below vss (see A chain of long PMOS devices in the kit's model). The pull-up is now a 0.3/10 um PMOS on the mirror gate pg, 0.075 of xmp2. Once the reference runs, it carries that fraction of the reference current, 0.043 to 0.064 uA at the three corners and at 3.6 V and -40 C at ss and ff (signoff sim of startup, --at vdd=3.6 --at temp=-40). While the reference is off, pg sits near vdd less a threshold, and the pull-up's current below threshold lifts su until the injection device kicks the mirror. The reference starts on both ramps at every corner. The output settled 8.3 us after a 1 us ramp at worst (ss_3v0_m40c) before the start-up hold of Power-up overshoot was added, and settles 12.4, 20.0 and 8.2 us after it at the three corners with the hold (signoff run at 769de81).
 
 Second enable with the pull-up on pg
 ------------------------------------
 
-With that pull-up, a second enable never started the reference at tt_3v3_27c or ss_3v0_m40c (reenable ended with the output 1200 mV off its input), while ff_3v6_125c settled after 80 us. The disable clamp holds pg at vdd, so after en rose the pull-up had no gate drive at all, and su stayed at vss. su is now held at vdd while disabled, by a PMOS clamp on pdb in place of the NMOS clamp on pd, and an NMOS switch on pdb above the injection device keeps the injection open while disabled, so that the held-high su draws no current from the clamped pg. Every enable then kicks the reference as a supply ramp does, and reenable settles in 5.2, 8.2 and 3.3 us at the three corners (signoff sim of reenable on the schematic of wd_bias).
+With that pull-up, a second enable never started the reference at tt_3v3_27c or ss_3v0_m40c (reenable ended with the output 1200 mV off its input), while ff_3v6_125c settled after 80 us. The disable clamp holds pg at vdd, so after en rose the pull-up had no gate drive at all, and su stayed at vss. su is now held at vdd while disabled, by a PMOS clamp on pdb in place of the NMOS clamp on pd, and an NMOS switch on pdb above the injection device keeps the injection open while disabled, so that the held-high su draws no current from the clamped pg. Every enable then kicks the reference as a supply ramp does, and reenable settled in 5.2, 8.2 and 3.3 us at the three corners (signoff sim of reenable) before the start-up hold was added, and settles in 9.9, 14.1 and 5.5 us with it (signoff run at 769de81).
 
 Cascode in the floating branch
 ------------------------------
@@ -220,19 +220,38 @@ With the first stage split into its drawn units, mismatch sample 2 of the loop b
 Bias of the core alone
 ----------------------
 
-The core-alone bench fed ib from 5.62 V through 10 MOhm, so the core ran at 0.49 to 0.51 uA at every corner while the reference gives 0.36 uA at ss_3v0_m40c and 0.73 uA at ff_3v6_125c. Feeding it from the reference's schematic was tried first, but in an analog configuration signoff then requires the reference's layout and fails the row while wd_bias is not drawn. The bench now feeds ib by the reference's own law, 0.503 uA at 27 C on the typical rppd, proportional to absolute temperature and inverse to the resistance of a copy of the reference's rppd at the corner, through 100 MOhm. It gives 0.503, 0.356 and 0.730 uA at the three corners (signoff sim of core_loop), against 0.503, 0.360 and 0.728 uA from the reference in the startup bench.
+The core-alone bench fed ib from 5.62 V through 10 MOhm, so the core ran at 0.49 to 0.51 uA at every corner while the reference gives 0.36 uA at ss_3v0_m40c and 0.73 uA at ff_3v6_125c. Feeding it from the reference's schematic was tried first, but in an analog configuration signoff then requires the reference's layout and fails the row while wd_bias is not drawn. The bench now feeds ib by the reference's own law, 0.503 uA at 27 C on the typical rppd, proportional to absolute temperature and inverse to the resistance of a copy of the reference's rppd at the corner, through 100 MOhm. The core then draws 0.497, 0.352 and 0.721 uA at the three corners, the 100 MOhm taking about 1 % (core_loop in signoff run of signoff/wd_core.toml at 769de81), against 0.503, 0.360 and 0.728 uA from the reference in the startup bench.
 
 Drawing and netlist
 -------------------
 
 LVS merges parallel devices and joins series resistors before it compares, so the drawn core matched a netlist that listed the floating NMOS, D2, D4, the fold sinks, the top mirror and the output devices as one device each where the drawing had two or ten, and each long rppd drop as one resistor where the drawing had fifteen segments. The mismatch runs then drew one sample where the chip has several devices. Every drawn unit is now its own netlist instance, and layout/wd_core.py reads every device's kind, nets and size from the block netlists through layout/netlist.py, so the drawing cannot differ from what is simulated. The script refuses a netlist device without a place, a placed name that the netlist lacks, and a resistor chain that is not in series. Both class-AB loop groups have a dummy at each end.
 
-The fold nodes fl and fr carried different wire loads. In the extraction of signoff/wd_core.toml (``signoff extract``), summing every capacitor on each net, fl and fr read 47.7 and 57.8 fF on the earlier drawing (21 % apart) and 51.0 and 58.1 fF now (14 % apart). The 8.65 and 0.91 fF named in the review were not reproduced by that sum, which counts device capacitance as well as wire.
+The fold nodes fl and fr carried different wire loads. In the extraction of signoff/wd_core.toml (``signoff extract``), summing every capacitor on each net, fl and fr read 47.7 and 57.8 fF on the earlier drawing (21 % apart). Their figures on the drawing as it stands are under Core area. The 8.65 and 0.91 fF named in the review were not reproduced by that sum, which counts device capacitance as well as wire.
+
+Output current into a short
+---------------------------
+
+The output stage drove 6.7 to 7.2 mA into a 1 Ohm short to vss and 7.8 to 8.4 mA into a short to vdd at the three corners (benches/short.sp in a scratch deck on the netlists of 1b59dc1), and the review measured 10.6 and 15.3 mA. The PCell's Metal1 strips of the output units alone cannot carry that for the kit's lifetime, so each output device now has a current limit. A sense copy of MPout (1/640 of its W/L, gate on a) and of MNout (three series units, 1/600) is compared with two units of the bias current, and only the excess flows into a diode, which a mirror with a gain of 20 puts onto a or b. Every inner node is a diode, so a and b stay the only slow nodes of the limit loop, which does not ring. Below the limit every reference sits in triode carrying the sense current of a few nanoamperes, so the limit costs no supply current of note.
+
+Three things went wrong on the way. The first sense ratios gave 2.8 to 3.7 mA at ff_3v6_125c, because a narrower sense device raises the limit and does not lower it. With the mirror gates pl and nm floating below the limit, the drive bench's DC sweep at ss_3v0_m40c found a false solution with a source shift of 502 mV. Half units (xmpkeep, xmnkeep) now hold those gates at their rails. The limit was then set about 20 % lower, under what the output units' Metal1 strips carry. The short bench now reads 0.61 to 1.28 mA settled over the three corners and 3.96 V, with a peak of up to 1.7 mA for about a microsecond when the start-up hold lets go (signoff sim of short).
+
+Power-up overshoot
+------------------
+
+On a 1 us supply ramp with the trim divider and 10 pF, out overshot its 1.2 V input by 395, 247 and 564 mV at tt, ss and ff for 2 to 4 us (startup bench with the load, on the netlists of 1b59dc1). The reference starts 1 to 2 us after such a ramp ends. Until then a and b float, and the Miller capacitors hold them near out while vdd rises, so both output devices conduct (a at vdd - 1.6 V and b at 1.5 V at the end of the ramp at tt) and out sits at their balance near 1.6 V. The current limit alone still let 116 to 417 mV through, because holding a against that coupling takes about 10 uA of clamp current.
+
+wd_out now has a start-up hold. Node h powers up high on a 10 x 10 um MIM to vdd and holds a at vdd and b at vss through small clamps until an ib unit pulls it low. hb then rises on a vbp unit, and the hold rests with no current. While disabled, h is set high, so a second enable starts the same way. A first latch with a static pull-up powered up in its released state, because the gate capacitance pulled the wrong way, and a long pull-up never released it. The startup bench now carries the load of the function bench, and its overshoot_mv is the largest out - inp over the run.
+
+Core area
+---------
+
+The drawn core grew from 19,022 to 30,313 um2 (167.9 x 180.6 um). The output path's 2 um lanes and trunks, the current limits and the start-up hold with its two small MIMs, the cascodes and replica units of the floating branch, and the fingers that the PCell limits added need a fifth tier. The strip beside the rppd block under the small MIMs (about 50 x 42 um) stays empty, because the tiers stack only above the block. With the fold nodes' trunks at different places, fr's lanes ran 57 um beside la, iabn, b and vcp, and the extracted loads of fl and fr read 50.8 and 66.7 fF (24 % apart). Both trunks now stand together, and fl and fr read 54.3 and 56.5 fF (3.9 % apart, ``signoff extract signoff/wd_core.toml wd_core``, every capacitor on each net summed).
 
 Records
 =======
 
-The runs below are too long for CI or lie outside its corners. Each is a make target, and each ran on the circuit and layout of the commit that adds this record.
+The runs below are too long for CI or lie outside its corners. Each is a make target, and each names the commit of the circuit and layout that it ran on.
 
 Crossings of the ranges
 -----------------------
@@ -382,12 +401,12 @@ The margin holds 50 deg to 60 pF at every corner and in every sample, and nomina
 The model's records
 -------------------
 
-``make model_records`` reads the model bench's folders of the signoff run and prints the model's THD against amplitude and frequency and its offset over 100,000 amplifiers drawn from the kit's Pelgrom coefficients. No transient is run for these figures. At 1 kHz the THD rises from -89.5 dBc at 0.05 V to -73.9 dBc at 1 V at tt_3v3_27c (-86.3 to -71.9 dBc at ss_3v0_m40c), and at 0.5 V it rises by about 20 dB a decade of frequency, from -95.3 dBc at 100 Hz to -55.4 dBc at 10 kHz, because the loop gain falls at that rate. The offset sigma is 1.51 mV at tt_3v3_27c, with shares of 0.92 mV from the input pair, 1.09 mV from the fold sinks and 0.50 mV from the top mirror, and 4.8 % of the drawn amplifiers lie beyond 3 mV.
+``make model_records`` reads the model bench's folders of the signoff run and prints the model's THD against amplitude and frequency and its offset over 100,000 amplifiers drawn from the kit's Pelgrom coefficients. No transient is run for these figures. From the run at 769de81, at 1 kHz the THD rises from -88.9 dBc at 0.05 V to -73.5 dBc at 1 V at tt_3v3_27c (-86.1 to -71.7 dBc at ss_3v0_m40c), and at 0.5 V it rises by about 20 dB a decade of frequency, from -94.8 dBc at 100 Hz to -54.9 dBc at 10 kHz, because the loop gain falls at that rate. The offset sigma is 1.52 mV at tt_3v3_27c, with shares of 0.92 mV from the input pair, 1.10 mV from the fold sinks and 0.51 mV from the top mirror, and 4.8 % of the drawn amplifiers lie beyond 3 mV.
 
 The model's fault
 -----------------
 
-tests/faults/half_stack_current.patch draws the two class-AB stack sources at half size (0.25 uA each), which a designer could do by taking the half units of the cascode bias for them. The output stage then idles at a fraction of its current, because both diodes of each loop carry the stack current. The model bench, run by hand on a patched copy, gave these figures against the signoff run:
+tests/faults/half_stack_current.patch draws the two class-AB stack sources at half size (0.25 uA each), which a designer could do by taking the half units of the cascode bias for them. The output stage then idles at a fraction of its current, because both diodes of each loop carry the stack current. The model bench, run by hand on a patched copy of 7328c0d, gave these figures against the signoff run of that commit:
 
 .. list-table::
    :header-rows: 1
@@ -421,12 +440,12 @@ tests/faults/half_stack_current.patch draws the two class-AB stack sources at ha
      - 75.9, 26.8
      - 71.8, 19.9
 
-signoff catches the fault with the phase_margin row, because the output stage's gm and with it the second pole fall. The model follows the fault within 3 dB. At ff_3v6_125c its THD lies 3.0 dB under the transistors', because with 0.8 uA in the output devices the distortion is no longer small against the loop's correction.
+signoff catches the fault with the phase_margin row, because the output stage's gm and with it the second pole fall. It still does at 769de81, where the patch touches only wd_fc and the drawing follows it (faults in signoff run). The model follows the fault within 3 dB. At ff_3v6_125c its THD lies 3.0 dB under the transistors', because with 0.8 uA in the output devices the distortion is no longer small against the loop's correction.
 
 Layout rules
 ------------
 
-``make rules`` measures the drawn core with layout/rules.py. The kit's DRC deck, which signoff runs, judges the same rules, but it passes an N+ strip whose near end touches a tie region however far its other end lies (LU.b), and it misses the space between two wide lines, because the wide line's own edge shields its check (M1.e, Mn.e, Mn.f, TM2.bR). Both were shown on small test layouts run through the deck alone. The script measures the real figures.
+``make rules`` measures the drawn core with layout/rules.py. The kit's DRC deck, which signoff runs, judges the same spacing rules, but it passes an N+ strip whose near end touches a tie region however far its other end lies (LU.b), and it misses the space between two wide lines, because the wide line's own edge shields its check (M1.e, Mn.e, Mn.f, TM2.bR). Both were shown on small test layouts run through the deck alone. The script measures the real figures, and also the current that the output path carries at the kit's densities for 11 years at 105 C (process specification, section "Maximum Current Densities"). It traces out, vdd and vss from their labels through the vias, counts the contacts, Via1 and Via2 of the worst output unit and the narrowest Metal1 and Metal2 over its strips, each times the ten units, and adds the lanes, the trunks and the Via3 at each lane-trunk crossing. The figures from ``make rules`` at 769de81:
 
 .. list-table::
    :header-rows: 1
@@ -435,19 +454,19 @@ Layout rules
      - Drawn core
      - Limit
    * - farthest N+ outside NWell from a substrate tie (LU.b)
-     - 14.15 um
+     - 11.00 um
      - at most 20 um
    * - space beside a Metal1 line wider than 0.3 um, run above 1 um
-     - 0.94 um
+     - no such space under 1.1 um
      - at least 0.22 um
    * - the same on Metal2
-     - no such space under 1.2 um
+     - 0.29 um
      - at least 0.24 um
    * - the same on Metal3
      - 0.40 um
      - at least 0.24 um
    * - the same on Metal4
-     - 0.51 um
+     - 0.44 um
      - at least 0.24 um
    * - the same on Metal5
      - no such space under 1.2 um
@@ -457,6 +476,11 @@ Layout rules
      - at least 0.6 um
    * - Metal2 to Metal4 lines wider than 10 um, TopMetal2 lines wider than 5 um
      - none drawn
-     - 
+     -
+   * - current that the output path carries (out, vdd and vss alike)
+     - 2.90 mA, limited by the PCell's 0.29 um Metal1 strips of the ten units
+     - at least the short-circuit current, 1.28 mA at worst
 
-The kit's own deck in signoff's run of signoff/wd_core.toml reports no DRC error.
+The short-circuit rows take 2.9 mA as their limit. Every other link of the path carries more: 4.0 mA in the 2 um lanes and trunks, 6.4 mA in the 16 Via3 of each lane-trunk crossing, and 8 mA or more in the units' Via2, straps, Via1 and contacts.
+
+The kit's own deck reports no DRC error in signoff's run of signoff/wd_core.toml at 769de81.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work by working concrete cases through it. R1 to R8 are its findings. C1 and C2 come from a second reading of the architecture against the specification. F1 to F7 come from a review of the first cut on transistors, which read the netlists and simulated them at the corners and crossings. Each line gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Figures named "signoff run" come from ``signoff run signoff/whisper_drive.toml``, the models configuration with the drawn core extracted, at the three corners. Figures named "make crossings", "make thd_fine", "make mismatch" and "make rules" come from those targets, whose results doc/design_notes.rst records.
+The architecture was reviewed before design work by working concrete cases through it. R1 to R8 are its findings. C1 and C2 come from a second reading of the architecture against the specification. F1 to F7 come from a review of the first cut on transistors, which read the netlists and simulated them at the corners and crossings. G1 to G8 come from a review of the signed-off IP at 1b59dc1, as a designer at the three corners and as an integrator following the README on a fresh clone, with benches at the supply edge, under overload and with larger loads. Each line gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Figures named "signoff run" come from ``signoff run signoff/whisper_drive.toml``, the models configuration with the drawn core extracted, at the three corners, at 7328c0d for R1 to F7 and at 769de81 for G1 to G8. Figures named "make crossings", "make thd_fine", "make mismatch" and "make rules" come from those targets, whose results doc/design_notes.rst records.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +97,43 @@ The architecture was reviewed before design work by working concrete cases throu
      - serious
      - The sense pull-up stays charged to vdd while disabled, and the core's floating nodes are clamped (see F3 and F6).
      - The project's own row reenable (benches/reenable.sp, en low for 100 us, then high): 4.2, 7.2 and 2.4 us at the three corners in signoff run, against the 100 us start-up limit.
+   * - G1
+     - Thirteen devices broke the kit's PCell limits of 10 um a finger and 10 um of gate, which neither the PCells, DRC nor LVS check: the fold sinks, the top mirror and its cascodes, three NMOS copies of ib, the reference pair and its sense copy, and the 0.4/910 um start-up pull-up.
+     - serious
+     - More fingers at the same total width. The start-up pull-up is a 0.3/10 um PMOS on the mirror gate, and su is held high while disabled so that every enable kicks the reference (doc/design_notes.rst, Start-up pull-up within the limits).
+     - tests/test_pcell_limits.py reads every MOS of ip/ and fails a finger or a gate over 10 um, with known answers both ways and an unparsed line failing. The startup bench gates the sense current under 0.1 uA: 0.043 to 0.064 uA at the three corners in signoff run, and at most 0.064 uA at 3.6 V and -40 C at ss and ff (signoff sim). Every row of both configurations is met in signoff run.
+   * - G2
+     - The output stage drove 10.6 mA into a short to vss and 15.3 mA into a short to vdd, while its path was drawn for about 1.6 mA (0.4 mA, counting the single Via3 at each lane-trunk crossing).
+     - serious
+     - A current limit on each output device (a sense copy against two units of ib, the excess mirrored onto the gate), and an output path of 2 um lanes and trunks, 16 Via3 at each crossing and a Via1 column and two Via2 on every strip of the output units.
+     - Own rows short_source_current and short_sink_current (benches/short.sp, a 1 Ohm short from a supply ramp): 0.63 to 1.28 mA and 0.67 to 1.22 mA over the corners in signoff run, against the 2.90 mA that layout/rules.py finds the drawn path carries (``make rules``, limited by the output units' Metal1 strips), which is the rows' limit. pytest of the path measure on small layouts, each link limiting in turn.
+   * - G3
+     - The open-loop dc gain turned negative between 3.7 and 3.8 V at tt and ff and at 3.96 V at every process, from impact ionization in the floating NMOS with 2.6 V across it.
+     - moderate
+     - A cascode inside the floating branch, with its gate one PMOS diode above the NMOS stack, leaves the floating NMOS about 0.8 V.
+     - Own row gain_supply_edge (loop at 3.96 V, -40 and 125 C, 10 pF, every corner): 125.4 dB at worst in signoff run. doc/design_notes.rst, Cascode in the floating branch, gives the loop at 3.6, 3.8 and 3.96 V before and after.
+   * - G4
+     - On a 1 us supply ramp out overshot its input by 276 to 596 mV for 2 to 4 us, and startup.sp left out unloaded.
+     - moderate
+     - startup.sp carries the divider and 10 pF of function.sp. A start-up hold on a MIM capacitor keeps both output devices off until the bias current runs.
+     - Own row startup_overshoot (largest out - inp over the run, both ramps, every corner): 0 mV after a 1 us ramp and 1.2 mV at worst after a 1 ms ramp in signoff run. pytest of the measure with known overshoots before, during and after the ramp.
+   * - G5
+     - The drawn core was not the simulated netlist: merged pairs, a replica not built of the floating NMOS's unit, long rppd drops as one device, no dummies at the class-AB loop groups, and fl and fr with unequal wire loads.
+     - moderate
+     - Every drawn unit is its own netlist instance, layout/wd_core.py reads the netlists and refuses a device without a place, the replica is four units of the floating NMOS, and every loop group has a dummy at each end. The fold nodes' trunks stand together.
+     - The extracted fl and fr read 54.3 and 56.5 fF (3.9 % apart, ``signoff extract`` at 769de81). offset_sigma reads 1.19 mV over 30 samples and the worst supply current of 10 samples 13.71 uA in signoff run. pytest of the drawing's netlist reader and arrangement check.
+   * - G6
+     - The documents disagreed in ten places, some figures named no run, and an integrator missed the short-circuit and continuous current, en levels, disable time, leakage, smallest load, cell size, pins and a word on ESD.
+     - minor
+     - The README's results table and the datasheet's tables are generated from the same runs, and the datasheet gains the integration figures, the pin table and an ESD statement.
+     - pytest of the generators (whisper_drive/results.py, whisper_drive/datasheet.py). Own rows en_off_level, en_on_level, disabled_leakage and disable_time (benches/pins.sp, function bench).
+   * - G7
+     - core_loop fed ib at 0.49 to 0.51 uA at every corner, while the reference gives 0.36 and 0.73 uA at ss and ff.
+     - minor
+     - core_loop feeds ib by the reference's law on a copy of its rppd, 0.50, 0.35 and 0.72 uA at the three corners. The reference's schematic could not be used, because the analog configuration then requires its layout.
+     - core_phase_margin in signoff run of signoff/wd_core.toml: 70.1 deg at worst.
+   * - G8
+     - The pending row core_probe_names was only partly true.
+     - minor
+     - Removed. Device probes need --schematic by the tool's design, and the extracted name of a block's inner net reaches it, so nothing stays open there.
+     - signoff/pending read at this review.

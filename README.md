@@ -96,8 +96,8 @@ Runs too long for CI or outside its corners are make targets, and doc/design_not
 | `make mismatch` | 100 mismatch samples of offset (schematic) and iq at tt_3v3_27c |
 | `make large_loads` | loop at 30 to 200 pF at the three corners, nominal and over 10 mismatch samples |
 | `make model_records` | the model's THD against amplitude and frequency and its offset over 100,000 drawn samples, from the model bench's folders of a finished run |
-| `make rules` | layout/rules.py on the drawn core: the largest distance from N+ outside NWell to a substrate tie, and the space beside wide lines |
-| `make datasheet` | the datasheet's table (doc/datasheet_figures.rst) and plots from finished runs of both configurations, `make large_loads` and `make mismatch` |
+| `make rules` | layout/rules.py on the drawn core: the largest distance from N+ outside NWell to a substrate tie, the space beside wide lines, and the current that the output path carries, into build/records/rules.txt |
+| `make datasheet` | the datasheet's tables (doc/datasheet_figures.rst, doc/datasheet_pins.rst), the results table of this README and the plots, from finished runs of both configurations, `make large_loads`, `make mismatch` and `make rules` |
 
 ## Use
 
