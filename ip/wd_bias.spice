@@ -32,7 +32,7 @@ xmpo ib pg vdd vdd sg13_hv_pmos w=4u l=10u
 * the reference current once it runs (0.064 uA at most at the corners and
 * crossings), and its current below threshold lifts su while the reference is off
 xmsp su pg vdd vdd sg13_hv_pmos w=0.3u l=10u
-* copy of xmn1, sinks over ten times the pull-up once the reference runs
+* copy of xmn1, sinks about ten times the pull-up once the reference runs
 xmsn su ng vss vss sg13_hv_nmos w=20u l=2u ng=2
 * weak injection device, a wider one overshoots the reference on a fast ramp
 xmst kick su vss vss sg13_hv_nmos w=0.5u l=4u
