@@ -98,7 +98,7 @@ Operating conditions
      - 2
      - 20
      - pF
-     - for the specified phase margin; larger loads are given under AC
+     - for the specified phase margin, with larger loads given under AC
    * - Load current at the specified output shift
      - -100
      - 100
@@ -108,17 +108,17 @@ Operating conditions
      - V(out) / 100 uA
      -
      - Ohm
-     - the smallest load to vss (or from vdd) at which the specified shift holds, for example 12 kOhm at 1.2 V; the 20 kOhm to 1.2 V of the THD and slew rows is such a load
+     - the smallest load to vss (or from vdd) at which the specified shift holds, for example 12 kOhm at 1.2 V. The 20 kOhm to 1.2 V of the THD and slew rows is well above it.
    * - en, low
      -
      - 0.3 vdd
      - V
-     - off; the highest level at which the amplifier is still wholly off is given under Enable input
+     - off. The highest level at which the amplifier is still wholly off is given under Enable input.
    * - en, high
      - 0.7 vdd
      -
      - V
-     - on; levels between low and high turn the amplifier partly on and draw up to hundreds of microamperes
+     - on. Levels between low and high turn the amplifier partly on and draw up to hundreds of microamperes.
    * - Input level, unity gain
      - 0.1
      - vdd - 0.8

@@ -100,7 +100,7 @@ The start-up sense pull-up was four 0.4/130 um PMOS in series, each with its gat
 Second enable stopped the simulator
 -----------------------------------
 
-With en low for 100 us and then high again, ngspice stopped with "timestep too small" at the second rising edge at tt_3v3_27c and ss_3v0_m40c. When pd fell, the channel charge of the 130 um pull-up devices pulled the inner node sp1, which had floated at 3.74 V while disabled, to -13.7 V. The pull-up's gate is now at vss, so it stays charged to vdd while disabled, and an NMOS pass switch on pdb sits below it. The core's floating nodes (fl, fr, tail, lb, dm3, dm4, and abp1 and abn1 between the stacked diodes) now have clamps to their off rails. The second enable settles in 2 to 6 us at every corner, and a plain operating point of the disabled circuit converges at every corner.
+With en low for 100 us and then high again, ngspice stopped with "timestep too small" at the second rising edge at tt_3v3_27c and ss_3v0_m40c. When pd fell, the channel charge of the 130 um pull-up devices pulled the inner node sp1, which had floated at 3.74 V while disabled, to -13.7 V. The pull-up's gate is now at vss, so it stays charged to vdd while disabled, and an NMOS pass switch on pdb sits below it. The core's floating nodes (fl, fr, tail, lb, dm3, dm4, and abp1 and abn1 between the stacked diodes) now have clamps to their off rails. The second enable then settled in 2.3 to 7.1 us at the three corners in the signoff run of that design (95b9599), and a plain operating point of the disabled circuit converged at every corner.
 
 A chain of long PMOS devices in the kit's model
 -----------------------------------------------
@@ -138,12 +138,12 @@ The model bench first took any "singular matrix" line in an ngspice log as a fai
 Slew in the first model
 -----------------------
 
-The model's first slew limit was the tail current over the two Miller capacitors, 0.259, 0.168 and 0.416 V/us at tt_3v3_27c, ss_3v0_m40c and ff_3v6_125c, some 25 % above the 0.206, 0.135 and 0.326 V/us of the slew bench. A transient of the slew bench on the schematic, with the tail, fold and cascode currents printed, showed the tail's 2.07 uA flowing out of the a and b nodes as expected, but the gates ramping down at about a quarter of the output's rate. Under the 20 kOhm load the output stage must carry more current as the output rises, so its gates move against the output by the gate slope g (-0.28 at tt_3v3_27c), and each Miller capacitor swings 1 - g times the output. The model now divides by 1 - g, the same factor that its distortion uses, and reads 0.202, 0.129 and 0.329 V/us (2 % low, 5 % low and 1 % high).
+The model's first slew limit was the tail current over the two Miller capacitors, 0.259, 0.168 and 0.416 V/us at tt_3v3_27c, ss_3v0_m40c and ff_3v6_125c, some 25 % above the 0.206, 0.135 and 0.326 V/us of the slew bench. A transient of the slew bench on the schematic, with the tail, fold and cascode currents printed, showed the tail's 2.07 uA flowing out of the a and b nodes as expected, but the gates ramping down at about a quarter of the output's rate. Under the 20 kOhm load the output stage must carry more current as the output rises, so its gates move against the output by the gate slope g (-0.28 at tt_3v3_27c), and each Miller capacitor swings 1 - g times the output. The model now divides by 1 - g, the same factor that its distortion uses, and read 0.202, 0.129 and 0.329 V/us (2 % low, 5 % low and 1 % high) in the model bench of the commit that made the fix (7165be5).
 
 Input range of the first model
 ------------------------------
 
-The model bench first gave the input and output range as the input levels at which the unloaded buffer stays within 1 mV of its input. That reached 2.42 V at ss_3v0_m40c, where the input pair's source would lie above the 3.0 V supply and the tail is starved, because 135 dB of gain hides a starved pair in a DC error. The range is now the span around 1.2 V where the buffer's incremental gain stays within 1e-4 of one, which is what 80 dB of loop gain gives and which also counts the common-mode error. It ends at 2.24 V at ss_3v0_m40c.
+The model bench first gave the input and output range as the input levels at which the unloaded buffer stays within 1 mV of its input. That reached 2.42 V at ss_3v0_m40c, where the input pair's source would lie above the 3.0 V supply and the tail is starved, because 135 dB of gain hides a starved pair in a DC error. The range is now the span around 1.2 V where the buffer's incremental gain stays within 1e-4 of one, which is what 80 dB of loop gain gives and which also counts the common-mode error. It ended at 2.24 V at ss_3v0_m40c in the model bench of the commit that made the change (09b4753).
 
 Devices over the kit's PCell limits
 -----------------------------------
@@ -247,6 +247,16 @@ Core area
 ---------
 
 The drawn core grew from 19,022 to 30,313 um2 (167.9 x 180.6 um). The output path's 2 um lanes and trunks, the current limits and the start-up hold with its two small MIMs, the cascodes and replica units of the floating branch, and the fingers that the PCell limits added need a fifth tier. The strip beside the rppd block under the small MIMs (about 50 x 42 um) stays empty, because the tiers stack only above the block. With the fold nodes' trunks at different places, fr's lanes ran 57 um beside la, iabn, b and vcp, and the extracted loads of fl and fr read 50.8 and 66.7 fF (24 % apart). Both trunks now stand together, and fl and fr read 54.3 and 56.5 fF (3.9 % apart, ``signoff extract signoff/wd_core.toml wd_core``, every capacitor on each net summed).
+
+The en sweep between its levels
+-------------------------------
+
+The pins bench sweeps en from 0 to vdd and back in DC. Between about 0.3 and 0.5 vdd the first inverter's output pd passes through mid-supply, the core is partly on, and at tt_3v3_27c the supply current reaches 333 uA. In that window ngspice converges at two sweep points only through its transient fallback, which signoff notes for the bench. A sweep of 0 to 0.3 vdd and one of 0.5 vdd to vdd on a copy of the run's deck converged at every point without it, and the en levels are read outside the window, where pd is within 10 % of a rail. The datasheet therefore asks for en driven rail to rail.
+
+Two drawings at once
+--------------------
+
+``make large_loads`` and ``make mismatch`` started together both rebuilt the GDS, and one stopped in the kit's PCell library, which writes and removes a fixed file (/tmp/via_stack_code_pre.py) while it draws a via stack. The records targets are run one after the other.
 
 Records
 =======

@@ -53,7 +53,7 @@ signoff/wd_core.toml checks DRC, LVS and the phase margin of the extracted core 
 |---|---|
 | vdd | supply, 3.0 to 3.6 V |
 | vss | ground and substrate |
-| en | enable, a CMOS input driven rail to rail, high is on; low turns every branch off and leaves out in high impedance |
+| en | enable, a CMOS input driven rail to rail. High is on, and low turns every branch off and leaves out in high impedance |
 | inp | non-inverting input, 0.1 V to vdd - 0.8 V, where the buffer's gain stays within 1e-4 of one |
 | inn | inverting input, tied to out for the unity-gain buffer |
 | out | output, sources and sinks 100 uA, limited to about 1 mA into a short |
@@ -87,7 +87,7 @@ Each fault is a patch that signoff applies to a copy, and each must be caught.
 
 ## Records
 
-Runs too long for CI or outside its corners are make targets, and doc/design_notes.rst records their results. The headroom bench, benches/headroom.sp, probes devices by name and so runs on the schematic only; records/headroom.py writes it.
+Runs too long for CI or outside its corners are make targets, and doc/design_notes.rst records their results. The headroom bench, benches/headroom.sp, probes devices by name and so runs on the schematic only. records/headroom.py writes it.
 
 | Target | Runs |
 |---|---|
