@@ -363,12 +363,12 @@ Tenfold tolerances on the THD bench
 Mismatch, 100 samples
 ---------------------
 
-``make mismatch`` ran 100 samples at tt_3v3_27c. On the schematic, the offset sigma is 1.54 mV, with samples from -3.63 to 4.21 mV. With the core extracted, the supply current has a sigma of 0.43 uA and samples from 12.06 to 14.10 uA, against the 16 uA limit (13.18 uA without mismatch). The 30-sample offset_sigma row reads 1.39 mV on the extracted core in signoff run, and read 1.76 mV with the same seeds before the floating NMOS was resized. Over 200 further seeds the first and the compact drawing gave 1.53 and 1.55 mV, so the 30-sample figure moves this much with the instance order of the netlist alone. The model gives 1.51 mV.
+``make mismatch`` ran 100 samples at tt_3v3_27c at 769de81. On the schematic, the offset sigma is 1.47 mV, with samples from -3.43 to 3.41 mV. With the core extracted, the supply current has a sigma of 0.38 uA and samples from 11.95 to 14.03 uA, against the 16 uA limit (13.04 uA without mismatch). The 30-sample offset_sigma row reads 1.19 mV on the extracted core in the signoff run of the same commit, against 1.39 mV at 7328c0d, when the drawn halves and units of the matched devices were still one netlist device each. The 30-sample figure moves this much with the netlist's devices and their order alone, as 200 further seeds showed on the earlier drawings (1.53 and 1.55 mV). The model gives 1.52 mV.
 
 Large loads
 -----------
 
-``make large_loads`` runs the loop bench on the extracted core at 30 to 200 pF at the three corners. The phase margins, nominal and worst of 10 mismatch samples:
+``make large_loads`` runs the loop bench on the extracted core at 30 to 200 pF at the three corners. The phase margins at 769de81, nominal and worst of 10 mismatch samples:
 
 .. list-table::
    :header-rows: 1
@@ -378,35 +378,35 @@ Large loads
      - ss_3v0_m40c (deg)
      - ff_3v6_125c (deg)
    * - 30 pF
-     - 68.4, 65.9
-     - 70.5, 67.3
-     - 65.6, 63.7
+     - 66.8, 64.8
+     - 69.1, 66.7
+     - 63.8, 62.3
    * - 50 pF
-     - 59.3, 56.5
-     - 61.7, 58.2
-     - 56.2, 54.2
+     - 57.5, 55.5
+     - 60.2, 57.6
+     - 54.3, 52.8
    * - 60 pF
-     - 55.8, 53.0
-     - 58.2, 54.6
-     - 52.7, 50.6
+     - 54.0, 51.9
+     - 56.7, 54.1
+     - 50.7, 49.2
    * - 70 pF
-     - 52.7, 49.9
-     - 55.2, 51.6
-     - 49.6, 47.6
+     - 50.9, 48.9
+     - 53.6, 51.0
+     - 47.8, 46.3
    * - 80 pF
-     - 50.1, 47.3
-     - 52.5, 49.0
-     - 47.0, 45.1
+     - 48.3, 46.4
+     - 51.0, 48.4
+     - 45.2, 43.8
    * - 100 pF
-     - 45.8, 43.1
-     - 48.1, 44.7
-     - 42.8, 41.0
+     - 44.1, 42.2
+     - 46.6, 44.2
+     - 41.1, 39.8
    * - 200 pF
-     - 33.7, 31.5
-     - 35.6, 32.8
-     - 31.3, 29.8
+     - 32.3, 30.8
+     - 34.4, 32.4
+     - 30.0, 28.9
 
-The margin holds 50 deg to 60 pF at every corner and in every sample, and nominally to 80 pF at tt_3v3_27c and ss_3v0_m40c. It holds 45 deg to 80 pF at every corner and in every sample, and nominally to 100 pF at tt_3v3_27c and ss_3v0_m40c. signoff sim exits non-zero for this target, because the loads past 60 pF miss the 50 deg row.
+The margin holds 50 deg to 50 pF at every corner and in every sample, and nominally to 60 pF at every corner. It holds 45 deg to 70 pF at every corner and in every sample, and nominally to 80 pF. At 7328c0d the same run gave 50 deg to 60 pF and 45 deg to 80 pF in every sample, so the repairs cost about 1.5 deg at each large load, most of it at ff_3v6_125c. signoff sim exits non-zero for this target, because the loads past 50 pF miss the 50 deg row.
 
 The model's records
 -------------------

@@ -86,7 +86,7 @@ The architecture was reviewed before design work by working concrete cases throu
      - The phase margin is 47 deg at 100 pF and under 20 deg at 1 nF, and no largest load was stated.
      - minor
      - The datasheet states the largest load for 50 and 45 deg.
-     - ``make large_loads`` (loop at 30 to 200 pF at the three corners with 10 mismatch samples), recorded in doc/design_notes.rst: 50 deg holds to 60 pF and 45 deg to 80 pF at every corner and in every sample.
+     - ``make large_loads`` (loop at 30 to 200 pF at the three corners with 10 mismatch samples), recorded in doc/design_notes.rst: 50 deg holds to 60 pF and 45 deg to 80 pF at every corner and in every sample at 7328c0d, and to 50 and 70 pF at 769de81.
    * - F6
      - A plain operating point of the disabled circuit did not converge, because fl, fr, tail, dm3, dm4 and lb floated.
      - minor
