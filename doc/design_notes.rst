@@ -208,7 +208,7 @@ The floating NMOS xmabn had a - b across it, 2.6 V at 3.6 V and 3 V at 3.96 V, a
      - -119.7, -176.7
      - 126.1, -0.9
 
-The phase margin at 10 pF moved by less than 1 deg in every case. At ff and 125 C the gain now turns negative between 4.3 and 4.4 V. The gain at ff_3v6_125c fell from 130.4 to 124.7 dB on the schematic, because the old figure was helped by the negative conductance that it now lacks. The own row gain_supply_edge holds the gain at 3.96 V and both ends of the temperature range to at least 80 dB at every corner.
+The phase margin at 10 pF moved by less than 1 deg in every case. At ff and 125 C the gain now turns negative between 4.3 and 4.4 V. The gain at ff_3v6_125c fell from 130.4 to 124.7 dB on the schematic, because the old figure was helped by the negative conductance that it now lacks. With the 20 kOhm load of the thd bench the loop gain at 10 mHz falls likewise, and the model's finite-gain error at 1.2 V at ff_3v6_125c rose from 33.8 uV (model bench at 7328c0d) to 88.1 uV (at 769de81). The own row gain_supply_edge holds the gain at 3.96 V and both ends of the temperature range to at least 80 dB at every corner.
 
 With the replica built of xmabn's unit, lb sits at b only where xmabn carries exactly half the branch, and that share moves with temperature. lb - b now spans -4.7 to +3.4 mV over the three corners (headroom bench, schematic), against +1.6 to +2.0 mV before. xmabp (4.9 um) and xd4 (5.7 um) were set from the typical operating point to centre it, which also put the output quiescent current back at 4.84 uA.
 

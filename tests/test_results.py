@@ -58,7 +58,7 @@ def test_the_table_and_the_readme(tmp_path):
     assert results.main([str(readme), f"{config}={values}"]) == 0
     text = readme.read_text()
     assert "old" not in text and text.endswith("tail\n")
-    assert "| gain | dB | at least 80 | specification | 131.2 | 130.1 | 124.7 |" in text
+    assert "| gain | dB | at least 80 | locked | 131.2 | 130.1 | 124.7 |" in text
     assert "| thd_typical | dBc | at most -65 | stretch | -74.5 |  |  |" in text
     assert "| shift | mV | at most 20 | own | 0.0123 | 0.2 | 0.13 |" in text
 

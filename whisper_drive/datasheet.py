@@ -361,11 +361,11 @@ def collect(runs, core, large, mismatch, rules, gds):
     put("startup_1m", per_corner(startup, "startup", " tramp=1m"), 1)
     put("reenable", per_corner(row("reenable"), "reenable"), 1)
 
-    put("short_source", per_corner(row("short_source_current"), "short source"), 1)
-    put("short_sink", per_corner(row("short_sink_current"), "short sink"), 1)
+    put("short_source", per_corner(row("short_source_current"), "short source"), 2)
+    put("short_sink", per_corner(row("short_sink_current"), "short sink"), 2)
     overshoot = row("startup_overshoot")
-    put("overshoot_1u", per_corner_at(overshoot, "overshoot", tramp="1u"), 0)
-    put("overshoot_1m", per_corner_at(overshoot, "overshoot", tramp="1m"), 0)
+    put("overshoot_1u", per_corner_at(overshoot, "overshoot", tramp="1u"), 1)
+    put("overshoot_1m", per_corner_at(overshoot, "overshoot", tramp="1m"), 1)
     edge = row("gain_supply_edge")
     put("gain_edge_cold", per_corner_at(edge, "supply edge", cload="10p", temp="-40",
                                         vdd="3.96"), 1)
@@ -442,9 +442,9 @@ ROWS = [
     ("Drive within 20 mV, sinking", "DC, out at 1.2 V", "drive_sink", "mA", "",
      "extracted", "S, model bench"),
     ("Short-circuit current, sourcing", "out shorted to vss, magnitude", "short_source", "mA",
-     "own_short_source", "extracted", "S"),
+     "own_short_source_current", "extracted", "S"),
     ("Short-circuit current, sinking", "out shorted to vdd, magnitude", "short_sink", "mA",
-     "own_short_sink", "extracted", "S"),
+     "own_short_sink_current", "extracted", "S"),
     ("Largest continuous output current", "drawn output path at the kit's current "
      "densities for 11 years at 105 C", "continuous", "mA", "", "layout", "G"),
     ("Output leakage, disabled", "en low, out forced to vss, 1.2 V and vdd, the largest "

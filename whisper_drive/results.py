@@ -97,7 +97,7 @@ def table(sections):
             if row.get("stretch"):
                 kind = "stretch"
             else:
-                kind = "specification" if name in locked else "own"
+                kind = "locked" if name in locked else "own"
             lines.append(f"| {name} | {row.get('unit', '')} | {limit_text(row)} | {kind} | "
                          + " | ".join(figure(value) for value in figures) + " |")
     return "\n".join(lines) + "\n"

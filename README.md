@@ -62,12 +62,45 @@ inp, inn and out are bare gates and drains with no ESD protection, for on-chip n
 
 ## Results
 
-RESULTS_INTRO
+The table below comes from one run of `signoff run signoff/whisper_drive.toml` (the models configuration, with the core simulated as its extracted layout and the reference as its schematic) and one of `signoff run signoff/wd_core.toml` (the drawn core alone, core_phase_margin), both at commit 769de81, the circuit, benches and layout of this release. Both runs end in SIGNOFF PASS. signoff labels the amplifier's rows "met on the schematic", because the reference is not drawn yet, and its netlists folder shows wd_core.spice extracted by Magic. A row without a figure at a corner is judged at the typical corner only.
 
 <!-- results table: written by whisper_drive/results.py (make datasheet) from the runs named above; do not edit by hand -->
+
+| Row | Unit | Limit | Kind | tt_3v3_27c | ss_3v0_m40c | ff_3v6_125c |
+|---|---|---|---|---|---|---|
+| supply_current | uA | at most 16 | locked | 13.04 |  |  |
+| supply_current_mismatch | uA | at most 16 | locked | 13.71 |  |  |
+| open_loop_gain | dB | at least 80 | locked | 131.0 | 131.1 | 124.1 |
+| phase_margin | deg | at least 50 | locked | 72.69 | 74.64 | 70.08 |
+| source_shift | mV | at most 20 | locked | 0.0117 | 0.0082 | 0.1296 |
+| sink_shift | mV | at most 20 | locked | 0.0246 | 0.0243 | 0.0403 |
+| slew_rise | V/us | at least 0.1 | locked | 0.2001 | 0.1317 | 0.3141 |
+| slew_fall | V/us | at least 0.1 | locked | 0.2037 | 0.1334 | 0.3223 |
+| thd | dBc | at most -55 | locked | -74.31 | -71.67 | -77.08 |
+| thd_typical | dBc | at most -65 | stretch | -74.31 |  |  |
+| offset_sigma | mV | at most 2 | stretch | 1.193 |  |  |
+| function_typical | mV | at most 20 | locked | 0.0114 |  |  |
+| function | mV | at most 20 | locked | 0.0114 | 0.00838 | 0.124 |
+| startup | us | at most 100 | locked | 12.41 | 20.05 | 8.216 |
+| model_agreement | dB | at most 4 | locked | 0.4859 | 0.4654 | 0.5655 |
+| disabled_current | uA | at most 0.1 | own | 7.24e-06 | 2.38e-07 | 0.00642 |
+| reenable | us | at most 100 | own | 9.928 | 14.14 | 5.522 |
+| gain_supply_edge | dB | at least 80 | own | 128.3 | 130.0 | 125.4 |
+| disable_time | us | at most 45 | own | 2.309 | 2.475 | 2.187 |
+| disabled_leakage | nA | at most 100 | own | 0.00535 | 0.000152 | 2.729 |
+| en_off_level | vdd | at least 0.3 | own | 0.344 | 0.366 | 0.318 |
+| en_on_level | vdd | at most 0.7 | own | 0.414 | 0.41 | 0.424 |
+| phase_margin_mismatch | deg | at least 50 | own | 71 | 72.59 | 68.78 |
+| source_shift_mismatch | mV | at most 20 | own | 0.0161 | 0.0125 | 0.1685 |
+| sink_shift_mismatch | mV | at most 20 | own | 0.0321 | 0.0342 | 0.0468 |
+| short_source_current | mA | at most 2.9 | own | 0.8819 | 0.625 | 1.282 |
+| short_sink_current | mA | at most 2.9 | own | 0.8841 | 0.6664 | 1.221 |
+| startup_overshoot | mV | at most 50 | own | 1.203 | 1.151 | 0.7805 |
+| core_phase_margin | deg | at least 50 | locked | 72.65 | 74.57 | 70.06 |
+
 <!-- end of results table -->
 
-The kind column says whose row it is: the specification's binding rows (locked in signoff/whisper_drive.limits.toml and signoff/wd_core.limits.toml), its stretch rows, which gate nothing, and the project's own rows. Each figure is the worst of the row's runs at that corner (over loads, ramps, mismatch samples and the 3.96 V and temperature runs of gain_supply_edge). doc/datasheet.rst lists every figure with its source and run, with min, typ and max, and the model's figures.
+The kind column says whose row it is: the locked rows, which hold the specification's binding rows, the main function, start-up and the model's agreement (signoff/whisper_drive.limits.toml and signoff/wd_core.limits.toml), the specification's stretch rows, which gate nothing, and the project's own rows. Each figure is the worst of the row's runs at that corner (over loads, ramps, mismatch samples and the 3.96 V and temperature runs of gain_supply_edge). doc/datasheet.rst lists every figure with its source and run, with min, typ and max, and the model's figures.
 
 There is no logic in this IP. The enable path is a pair of sg13_hv inverters inside wd_bias, so no logic bench, synthesis or digital flow is built, and signoff's logic checks read N/A.
 
