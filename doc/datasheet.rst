@@ -143,22 +143,22 @@ The runs are:
      - Commit
    * - S
      - ``signoff run signoff/whisper_drive.toml``, the models configuration, with the model bench
-     - 7328c0d
+     - 769de81
    * - C
      - ``signoff run signoff/wd_core.toml``, the drawn core alone
-     - 7328c0d
+     - 769de81
    * - L
      - ``make large_loads``
-     - 7328c0d
+     - 769de81
    * - M
      - ``make mismatch``
-     - 7328c0d
+     - 769de81
    * - R
      - ``make model_records``, on the model bench's folders of run S
-     - 7328c0d
+     - 769de81
    * - G
      - ``make layout`` and ``make rules``, the drawn core's GDS and layout/rules.py on it
-     - 7328c0d
+     - 769de81
 
 .. include:: datasheet_figures.rst
 

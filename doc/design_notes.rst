@@ -406,7 +406,7 @@ Large loads
      - 34.4, 32.4
      - 30.0, 28.9
 
-The margin holds 50 deg to 50 pF at every corner and in every sample, and nominally to 60 pF at every corner. It holds 45 deg to 70 pF at every corner and in every sample, and nominally to 80 pF. At 7328c0d the same run gave 50 deg to 60 pF and 45 deg to 80 pF in every sample, so the repairs cost about 1.5 deg at each large load, most of it at ff_3v6_125c. signoff sim exits non-zero for this target, because the loads past 50 pF miss the 50 deg row.
+The margin holds 50 deg to 50 pF at every corner and in every sample, and nominally to 60 pF at every corner. It holds 45 deg to 70 pF at every corner and in every sample, and nominally to 80 pF. At 7328c0d the same run gave 50 deg to 60 pF and 45 deg to 80 pF in every sample, so the repairs cost 1.5 to 2 deg at each large load. signoff sim exits non-zero for this target, because the loads past 50 pF miss the 50 deg row.
 
 The model's records
 -------------------

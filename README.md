@@ -34,7 +34,7 @@ The core is drawn, and every row of signoff/whisper_drive.toml simulates its ext
 
 ## Layout
 
-layout/wd_core.py draws wd_core as one cell from the kit's PCells and writes its GDS (`make layout`, build/gds/wd_core.gds, never committed). It reads every device's kind, nets and size from the block netlists through layout/netlist.py, draws each netlist instance as exactly one piece, and refuses a device without a place or a place without a device, so the drawing and the simulated netlist cannot differ. The transistors are placed in rows that stand side by side in four tiers, each NMOS row above a ptap strip and each PMOS group in its own NWell above an ntap strip. The rppd resistors fill one block of horizontal segments below the tiers, and the two compensation capacitors sit side by side over that block. Every terminal is strapped on Metal2 to a Metal3 lane of its net in the channel above its tier or above the block. Lanes of different nets share a track where they do not overlap. Nets that reach more than one channel join on Metal4 trunks. The lanes and trunks of out, vdd and vss are 2 um wide, and every strip of an output unit has a column of Via1 and a Metal2 strap with two Via2, so that the path carries the limited output current.
+layout/wd_core.py draws wd_core as one cell from the kit's PCells and writes its GDS (`make layout`, build/gds/wd_core.gds, never committed). It reads every device's kind, nets and size from the block netlists through layout/netlist.py, draws each netlist instance as exactly one piece, and refuses a device without a place or a place without a device, so the drawing and the simulated netlist cannot differ. The transistors are placed in rows that stand side by side in five tiers, each NMOS row above a ptap strip and each PMOS group in its own NWell above an ntap strip. The output units and their current-limit sense devices fill the top tier. The rppd resistors fill one block of horizontal segments below the tiers, the two compensation capacitors sit side by side over that block, and the two small MIMs of the start-up hold stand beside it. Every terminal is strapped on Metal2 to a Metal3 lane of its net in the channel above its tier or above the block. Lanes of different nets share a track where they do not overlap. Nets that reach more than one channel join on Metal4 trunks. The lanes and trunks of out, vdd and vss are 2 um wide, and every strip of an output unit has a column of Via1 and a Metal2 strap with two Via2, so that the path carries the limited output current.
 
 | Structure | Arrangement |
 |---|---|
