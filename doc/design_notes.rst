@@ -48,7 +48,7 @@ The first step toward smaller fold-sink vdsat kept their 180 um2 and raised W/L 
 Headroom left at 125 C while driving
 ------------------------------------
 
-The design target is 50 mV of vds - vdsat for every signal-path device at the corners and crossings. The headroom bench (benches/headroom.sp, schematic) finds these misses, all at 125 C or with the passives against the transistors. With the output at full drive, the output device's Vsg has fallen toward its minimum current, and the cascode under it has no more room.
+The design target is 50 mV of vds - vdsat for every signal-path device at the corners and crossings. The headroom bench (benches/headroom.sp, schematic) finds these misses at 769de81 (``make crossings`` and the headroom bench of records/records.toml at tt_3v3_27c and ff_3v6_125c), all at 125 C or with the passives against the transistors. With the output at full drive, the output device's Vsg has fallen toward its minimum current, and the cascode under it has no more room.
 
 .. list-table::
    :header-rows: 1
@@ -58,39 +58,45 @@ The design target is 50 mV of vds - vdsat for every signal-path device at the co
      - vds - vdsat (mV)
    * - xmn6, NMOS cascode under node b
      - ff_3v6_125c, sourcing 100 uA
-     - -81
+     - -77
    * - xmn6
      - ff, 3.0 V, 125 C, sourcing 100 uA
-     - -78
+     - -74
    * - xmn6
      - ff, 3.6 V, 125 C, wcs passives, sourcing 100 uA
-     - -76
+     - -72
    * - xmn6
      - tt, 3.3 V, 125 C, sourcing 100 uA
-     - -38
+     - -33
    * - xmn6
      - ss, 3.0 V, 125 C, sourcing 100 uA
-     - 4
+     - 10
    * - xmp6, PMOS cascode under node a
      - ff_3v6_125c, sinking 100 uA
-     - -28
+     - -42
+   * - xmp6
+     - ff_3v6_125c, at rest
+     - 43
    * - xmp6
      - ff, 3.0 V, 125 C, sinking 100 uA
-     - -24
+     - -38
+   * - xmp6
+     - ff, 3.0 V, 125 C, at rest
+     - 47
    * - xmp6
      - ff, 3.6 V, 125 C, wcs passives, sinking 100 uA
-     - -33
+     - -46
    * - xmp6
      - ff, 3.6 V, 125 C, wcs passives, at rest
-     - 44
+     - 34
    * - xmp6
      - tt, 3.3 V, 125 C, sinking 100 uA
-     - 20
-   * - xmn3, xmn4, fold sinks
+     - 7
+   * - xmn3a/b, xmn4a/b, fold sinks
      - ss, 3.0 V, -40 C, bcs passives, at rest and driving
-     - 49 to 50
+     - 48 to 49
 
-The xmn6 misses grew when the floating NMOS was lengthened (see Negative DC loop gain at 3.6 V), because b now falls to about 0.33 V while sourcing at 125 C. The rows that these cases move are source_shift and sink_shift at ff_3v6_125c, which read 0.133 and 0.005 mV against 20 mV in signoff run (0.188 mV at worst over 10 mismatch samples). At the three corners every device keeps 52 mV or more at rest (headroom bench of records/records.toml at the three corners, schematic).
+The xmn6 misses grew when the floating NMOS was lengthened (see Negative DC loop gain at 3.6 V), because b falls to about 0.33 V while sourcing at 125 C. xmp6 lost about 8 mV at rest at ff_3v6_125c when the top mirror and its cascodes were split into fingers of 10 um or less, and now keeps 43 mV there. The rows that these cases move are source_shift and sink_shift at ff_3v6_125c, which read 0.130 and 0.040 mV against 20 mV in signoff run at 769de81 (0.169 mV at worst over 10 mismatch samples), and the gain there, 124.1 dB. Every other device keeps 50 mV or more at rest at the three corners.
 
 Start-up sense current at cold, high supply
 -------------------------------------------
@@ -266,7 +272,7 @@ The runs below are too long for CI or lie outside its corners. Each is a make ta
 Crossings of the ranges
 -----------------------
 
-``make crossings`` runs startup (1 us ramp), drive, headroom (schematic), loop at 2 and 20 pF, and iq at each crossing and writes build/records/crossings/table.md. The crossings of passives against transistors use two corners of records/records.toml, which CI does not run. Every block works at every crossing. The supply current is judged at 3.3 V, 27 C and typical process only, and it reads 16.5 uA at tt and 125 C and 18.2 uA at ff, 3.0 V and 125 C, where the reference current has grown with absolute temperature. Every loop run gave a positive DC loop gain, the 3.6 V crossings included. records/crossings_summary.py writes the table below from build/records/crossings/table.md.
+``make crossings`` runs startup (1 us ramp), drive, headroom (schematic), loop at 2 and 20 pF (with the 3.96 V runs of gain_supply_edge), and iq at each crossing and writes build/records/crossings/table.md. The crossings of passives against transistors use two corners of records/records.toml, which CI does not run. At 769de81 every block works at every crossing. The supply current is judged at 3.3 V, 27 C and typical process only, and it reads 16.40 uA at tt and 125 C and 18.10 uA at ff, 3.0 V and 125 C, where the reference current has grown with absolute temperature. Every loop run gave a positive DC loop gain. records/crossings_summary.py writes the table below from build/records/crossings/table.md.
 
 .. list-table::
    :header-rows: 1
@@ -281,79 +287,79 @@ Crossings of the ranges
      - lb - b (mV)
      - Supply (uA)
    * - ss, 3.0 V, -40 C
-     - 5.1
-     - 0.038
-     - 131.4
-     - 86.9 / 75.9
-     - 0.023
-     - 53 / 52
-     - 2.0
-     - 9.50
-   * - ff, 3.0 V, 125 C
-     - 3.7
-     - 0.027
-     - 124.2
-     - 84.9 / 71.1
-     - 0.121
-     - 56 / -78
-     - 0.6
-     - 18.24
-   * - tt, 3.3 V, 125 C
-     - 4.8
-     - 0.032
-     - 128.1
-     - 85.8 / 73.4
-     - 0.054
-     - 85 / -38
-     - 0.1
-     - 16.54
-   * - ss, 3.0 V, 125 C
-     - 5.5
+     - 20.0
+     - 0.043
+     - 130.0
+     - 86.0 / 74.5
      - 0.024
-     - 128.9
-     - 86.2 / 74.8
-     - 0.031
-     - 82 / 4
-     - -1.1
-     - 14.68
-   * - ff, 3.6 V, -40 C
-     - 4.5
-     - 0.066
-     - 136.9
-     - 86.0 / 73.2
-     - 0.014
-     - 60 / 59
-     - 4.4
-     - 12.66
-   * - ss, 3.6 V, -40 C
-     - 6.2
-     - 0.058
-     - 134.0
-     - 87.3 / 76.7
-     - 0.018
-     - 59 / 58
+     - 52 / 51
      - 2.8
-     - 10.07
-   * - ss, 3.0 V, -40 C, bcs passives
+     - 9.42
+   * - ff, 3.0 V, 125 C
+     - 8.5
+     - 0.063
+     - 123.6
+     - 83.9 / 69.5
+     - 0.131
+     - 47 / -74
+     - -6.0
+     - 18.10
+   * - tt, 3.3 V, 125 C
+     - 10.6
+     - 0.057
+     - 128.3
+     - 85.3 / 72.7
+     - 0.055
+     - 84 / -33
+     - -5.8
+     - 16.40
+   * - ss, 3.0 V, 125 C
+     - 13.9
+     - 0.051
+     - 130.0
+     - 86.0 / 74.5
+     - 0.033
+     - 81 / 10
+     - -6.2
+     - 14.58
+   * - ff, 3.6 V, -40 C
+     - 10.8
+     - 0.054
+     - 131.3
+     - 85.4 / 72.1
+     - 0.023
+     - 59 / 59
      - 4.1
-     - 0.038
-     - 129.7
-     - 85.3 / 72.0
-     - 0.026
-     - 50 / 49
-     - 1.8
-     - 11.74
+     - 12.43
+   * - ss, 3.6 V, -40 C
+     - 15.7
+     - 0.044
+     - 131.8
+     - 86.6 / 75.4
+     - 0.022
+     - 58 / 58
+     - 3.3
+     - 9.91
+   * - ss, 3.0 V, -40 C, bcs passives
+     - 17.3
+     - 0.052
+     - 128.1
+     - 84.3 / 70.4
+     - 0.027
+     - 49 / 48
+     - 2.8
+     - 11.66
    * - ff, 3.6 V, 125 C, wcs passives
-     - 5.1
-     - 0.041
-     - 147.7
-     - 86.7 / 75.6
-     - 0.109
-     - 44 / -76
-     - 1.6
-     - 15.40
+     - 11.6
+     - 0.052
+     - 127.9
+     - 86.2 / 74.7
+     - 0.098
+     - 34 / -72
+     - -4.6
+     - 15.21
 
-The shift is the larger of the two drive shifts, the vds - vdsat the least over every signal-path device (headroom bench, schematic), and the supply current is from iq, all on the extracted core but the headroom.
+The shift is the larger of the two drive shifts, the vds - vdsat the least over every signal-path device but the class-AB pair and its cascodes (headroom bench, schematic), and the supply current is from iq, all on the extracted core but the headroom.
 
 Tenfold tolerances on the THD bench
 -----------------------------------
