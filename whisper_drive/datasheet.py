@@ -56,14 +56,14 @@ def read_values(path):
     return table
 
 
-def read_printed(path):
-    """Figures that a bench printed as "name = number"."""
+def read_printed(path, pattern=PRINTED):
+    """Figures printed as "name = number", by a bench or (with RULES_LINE) by layout/rules.py."""
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"{path}: no such file")
     figures = {}
     for line in path.read_text(errors="replace").splitlines():
-        match = PRINTED.match(line)
+        match = pattern.match(line)
         if match:
             try:
                 figures[match.group(1)] = float(match.group(2))
@@ -93,18 +93,9 @@ def samples(row, name, corner, suffix=""):
 
 def read_rules(path):
     """Figures that layout/rules.py printed as "name = number  # note"."""
-    path = Path(path)
-    if not path.is_file():
+    if not Path(path).is_file():
         raise DatasheetError(f"{path}: no such file, run make rules")
-    figures = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = RULES_LINE.match(line)
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise DatasheetError(f"{path}: not a number: {line.strip()!r}")
-    return figures
+    return read_printed(path, RULES_LINE)
 
 
 def read_limits(path):

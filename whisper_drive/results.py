@@ -1,10 +1,11 @@
 import argparse
-import csv
 import sys
 import tomllib
 from pathlib import Path
 
-CORNERS = ("tt_3v3_27c", "ss_3v0_m40c", "ff_3v6_125c")
+from whisper_drive import datasheet
+
+CORNERS = datasheet.CORNERS
 BEGIN = "<!-- results table: written by whisper_drive/results.py (make datasheet) from the runs named above; do not edit by hand -->"
 END = "<!-- end of results table -->"
 
@@ -35,21 +36,11 @@ def read_rows(config):
 
 def read_values(path):
     """{row: [(where, value)]} from a signoff values.csv."""
-    path = Path(path)
-    if not path.is_file():
-        raise ResultsError(f"{path}: no such file")
-    values = {}
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise ResultsError(f"{path}: not a values table")
-        for line, record in enumerate(reader, start=2):
-            try:
-                value = float(record["value"])
-            except (TypeError, ValueError):
-                raise ResultsError(f"{path}:{line}: not a number: {record['value']!r}")
-            values.setdefault(record["row"], []).append((record["where"], value))
-    return values
+    try:
+        table = datasheet.read_values(path)
+    except datasheet.DatasheetError as error:
+        raise ResultsError(str(error))
+    return {row: list(values.items()) for row, values in table.items()}
 
 
 def worst_at(row, values, corner):
