@@ -364,7 +364,7 @@ The shift is the larger of the two drive shifts, the vds - vdsat the least over 
 Tenfold tolerances on the THD bench
 -----------------------------------
 
-``make thd_fine`` ran the thd bench as it stands (maxstep 0.2 us, reltol 1e-5) and a copy with maxstep 0.02 us and reltol 1e-6 at the three corners, on the extracted core. On the core with the lengthened floating NMOS, THD was -74.997, -72.195 and -77.793 dBc at tt_3v3_27c, ss_3v0_m40c and ff_3v6_125c as the bench stands, and -74.997, -72.196 and -77.793 dBc with the tenfold tolerances, so the change is at most 0.001 dB, as it was on the repaired schematic before the core was drawn and on the first compact core. The floor on the linear RC node was -209 to -232 dBc.
+``make thd_fine`` ran the thd bench as it stands (maxstep 0.2 us, reltol 1e-5) and a copy with maxstep 0.02 us and reltol 1e-6 at the three corners, on the extracted core at 769de81. THD was -74.308, -71.666 and -77.077 dBc at tt_3v3_27c, ss_3v0_m40c and ff_3v6_125c both as the bench stands and with the tenfold tolerances, so the change is under 0.001 dB, as it was on every earlier core. The floor on the linear RC node was -206 to -231 dBc.
 
 Mismatch, 100 samples
 ---------------------
