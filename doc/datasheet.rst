@@ -146,7 +146,7 @@ The runs are:
      - 769de81
    * - C
      - ``signoff run signoff/wd_core.toml``, the drawn core alone
-     - 769de81
+     - 5a5b97b
    * - L
      - ``make large_loads``
      - 769de81

@@ -62,7 +62,7 @@ inp, inn and out are bare gates and drains with no ESD protection, for on-chip n
 
 ## Results
 
-The table below comes from one run of `signoff run signoff/whisper_drive.toml` (the models configuration, with the core simulated as its extracted layout and the reference as its schematic) and one of `signoff run signoff/wd_core.toml` (the drawn core alone, core_phase_margin), both at commit 769de81, the circuit, benches and layout of this release. Both runs end in SIGNOFF PASS. signoff labels the amplifier's rows "met on the schematic", because the reference is not drawn yet, and its netlists folder shows wd_core.spice extracted by Magic. A row without a figure at a corner is judged at the typical corner only.
+The table below comes from one run of `signoff run signoff/whisper_drive.toml` (the models configuration, with the core simulated as its extracted layout and the reference as its schematic) at commit 769de81, and one of `signoff run signoff/wd_core.toml` (the drawn core alone, core_phase_margin) at 5a5b97b. Between the two commits only documents, generators, tests, a device comment and that configuration's list of cells changed, so both runs hold the circuit, benches and layout of this release. Both runs end in SIGNOFF PASS. signoff labels the amplifier's rows "met on the schematic", because the reference is not drawn yet, and its netlists folder shows wd_core.spice extracted by Magic. A row without a figure at a corner is judged at the typical corner only.
 
 <!-- results table: written by whisper_drive/results.py (make datasheet) from the runs named above; do not edit by hand -->
 
@@ -155,7 +155,7 @@ A release is judged by `signoff run --release` on each configuration, which allo
 
 The project needs ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Python 3 with numpy, scipy and pytest for the measurements and the model, matplotlib for the datasheet's plots, the klayout Python package (and psutil, which the kit's PCell library imports) for the layout, and signoff, the sign-off command installed on the machine (`signoff help`). signoff runs the benches at every corner and holds each figure to the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 
-.ci/run runs `make test`, which makes the virtual environment build/venv with those packages on first use, and prints signoff/pending. The whole of .ci/run took 5 min 11 s on 8 cores in a fresh clone of af56275 with an empty HOME, the Python environment included.
+.ci/run runs `make test`, which makes the virtual environment build/venv with those packages on first use, and prints signoff/pending. The whole of .ci/run took 7 min 11 s on 8 cores in a fresh clone of d00cd17 with an empty HOME, the Python environment included.
 
 ## Documents
 
