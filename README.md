@@ -62,7 +62,7 @@ inp, inn and out are bare gates and drains with no ESD protection, for on-chip n
 
 ## Results
 
-The table below comes from one run of `signoff run signoff/whisper_drive.toml` (the models configuration, with the core simulated as its extracted layout and the reference as its schematic) at commit 769de81, and one of `signoff run signoff/wd_core.toml` (the drawn core alone, core_phase_margin) at 5a5b97b. Between the two commits only documents, generators, tests, a device comment and that configuration's list of cells changed, so both runs hold the circuit, benches and layout of this release. Both runs end in SIGNOFF PASS. signoff labels the amplifier's rows "met on the schematic", because the reference is not drawn yet, and its netlists folder shows wd_core.spice extracted by Magic. A row without a figure at a corner is judged at the typical corner only.
+The table below comes from one run of `signoff run signoff/whisper_drive.toml` (the models configuration, with the core simulated as its extracted layout and the reference as its schematic) at commit 769de81, and one of `signoff run signoff/wd_core.toml` (the drawn core alone, core_phase_margin) at 5a5b97b. Between the two commits only documents, generators, tests, the CI script, the pending list, a device comment and that configuration's list of cells changed, so both runs hold the circuit, benches and layout of this release. Both runs end in SIGNOFF PASS. signoff labels the amplifier's rows "met on the schematic", because the reference is not drawn yet, and its netlists folder shows wd_core.spice extracted by Magic. A row without a figure at a corner is judged at the typical corner only.
 
 <!-- results table: written by whisper_drive/results.py (make datasheet) from the runs named above; do not edit by hand -->
 
