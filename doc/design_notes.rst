@@ -233,12 +233,12 @@ Drawing and netlist
 
 LVS merges parallel devices and joins series resistors before it compares, so the drawn core matched a netlist that listed the floating NMOS, D2, D4, the fold sinks, the top mirror and the output devices as one device each where the drawing had two or ten, and each long rppd drop as one resistor where the drawing had fifteen segments. The mismatch runs then drew one sample where the chip has several devices. Every drawn unit is now its own netlist instance, and layout/wd_core.py reads every device's kind, nets and size from the block netlists through layout/netlist.py, so the drawing cannot differ from what is simulated. The script refuses a netlist device without a place, a placed name that the netlist lacks, and a resistor chain that is not in series. Both class-AB loop groups have a dummy at each end.
 
-The fold nodes fl and fr carried different wire loads. In the extraction of signoff/wd_core.toml (``signoff extract``), summing every capacitor on each net, fl and fr read 47.7 and 57.8 fF on the earlier drawing (21 % apart). Their figures on the drawing as it stands are under Core area. The 8.65 and 0.91 fF named in the review were not reproduced by that sum, which counts device capacitance as well as wire.
+The fold nodes fl and fr carried different wire loads. In the extraction of signoff/wd_core.toml (``signoff extract``), summing every capacitor on each net, fl and fr read 47.7 and 57.8 fF on the earlier drawing (21 % apart). Their figures on the drawing as it stands are under Core area. The 8.65 and 0.91 fF named in finding G5 of the design review were not reproduced by that sum, which counts the coupling to every other net as well as to ground. On the drawing as it stands, 7.95 fF of fl and 9.65 fF of fr go to vss, and the rest couples to neighbouring lanes such as pd, vcn, lb and ib.
 
 Output current into a short
 ---------------------------
 
-The output stage drove 6.7 to 7.2 mA into a 1 Ohm short to vss and 7.8 to 8.4 mA into a short to vdd at the three corners (benches/short.sp in a scratch deck on the netlists of 1b59dc1), and the review measured 10.6 and 15.3 mA. The PCell's Metal1 strips of the output units alone cannot carry that for the kit's lifetime, so each output device now has a current limit. A sense copy of MPout (1/640 of its W/L, gate on a) and of MNout (three series units, 1/600) is compared with two units of the bias current, and only the excess flows into a diode, which a mirror with a gain of 20 puts onto a or b. Every inner node is a diode, so a and b stay the only slow nodes of the limit loop, which does not ring. Below the limit every reference sits in triode carrying the sense current of a few nanoamperes, so the limit costs no supply current of note.
+The output stage drove 6.7 to 7.2 mA into a 1 Ohm short to vss and 7.8 to 8.4 mA into a short to vdd at the three corners (benches/short.sp in a scratch deck on the netlists of 1b59dc1), and finding G2 of the design review gives 10.6 and 15.3 mA. The PCell's Metal1 strips of the output units alone cannot carry that for the kit's lifetime, so each output device now has a current limit. A sense copy of MPout (1/640 of its W/L, gate on a) and of MNout (three series units, 1/600) is compared with two units of the bias current, and only the excess flows into a diode, which a mirror with a gain of 20 puts onto a or b. Every inner node is a diode, so a and b stay the only slow nodes of the limit loop, which does not ring. Below the limit every reference sits in triode carrying the sense current of a few nanoamperes, so the limit costs no supply current of note.
 
 Three things went wrong on the way. The first sense ratios gave 2.8 to 3.7 mA at ff_3v6_125c, because a narrower sense device raises the limit and does not lower it. With the mirror gates pl and nm floating below the limit, the drive bench's DC sweep at ss_3v0_m40c found a false solution with a source shift of 502 mV. Half units (xmpkeep, xmnkeep) now hold those gates at their rails. The limit was then set about 20 % lower, under what the output units' Metal1 strips carry. The short bench now reads 0.61 to 1.28 mA settled over the three corners and 3.96 V, with a peak of up to 1.7 mA for about a microsecond when the start-up hold lets go (signoff sim of short).
 
