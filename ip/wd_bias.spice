@@ -14,6 +14,7 @@ xmp2 pg pg vdd vdd sg13_hv_pmos w=4u l=10u
 
 * nmos pair
 * 40 um2 unit for a small pair offset, w/l of 10 keeps it in weak inversion
+* up to 27 C (gm/id 24 to 31) and moderate at 125 C fast (gm/id 18)
 xmn1 ng ng vss vss sg13_hv_nmos w=20u l=2u ng=2
 * eight units of xmn1 for the 1:8 ratio
 xmn8 pg ng ns vss sg13_hv_nmos w=160u l=2u ng=16

@@ -87,8 +87,9 @@ xmn6 b vcn fr vss sg13_hv_nmos w=8u l=1u ng=2
 * 15 kohm degeneration, 20 mV at 1.25 uA, takes a quarter off the mirror's offset share
 xrm3 vdd sm3 vss rppd w=0.5u l=30u b=0
 xrm4 vdd sm4 vss rppd w=0.5u l=30u b=0
-* weak inversion at 27 C and moderate at 125 C, since the mirror and its
-* cascode must fit under the vsg of the output device, 0.49 V at 125 C fast.
+* weak to moderate inversion (gm/id 22 slow and cold, 17 at 27 C, 12 at 125 C
+* fast), since the mirror and its cascode must fit under the vsg of the output
+* device, 0.48 V at 125 C fast.
 * each side is two halves of the abba row
 xmp3a dm3 la sm3 vdd sg13_hv_pmos w=24u l=3u ng=3
 xmp3b dm3 la sm3 vdd sg13_hv_pmos w=24u l=3u ng=3

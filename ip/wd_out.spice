@@ -34,7 +34,7 @@ xmnout10 out b vss vss sg13_hv_nmos w=4.5u l=1.8u ng=1
 * only slow node
 * 1/640 of the pmos output's w/l
 xmpsense sl a vdd vdd sg13_hv_pmos w=1.25u l=10u ng=1
-* two nmos units of ib, 1 uA
+* two nmos units of ib, a 1 uA reference, in triode below the limit
 xmpref1 sl ib vss vss sg13_hv_nmos w=11.2u l=7u ng=2
 xmpref2 sl ib vss vss sg13_hv_nmos w=11.2u l=7u ng=2
 * mirror gain of 20 onto a
@@ -50,7 +50,7 @@ xmplc a pl vdd vdd sg13_hv_pmos w=10u l=1u ng=1
 xmnsense1 nl b ns1 vss sg13_hv_nmos w=1u l=8u ng=1
 xmnsense2 ns1 b ns2 vss sg13_hv_nmos w=1u l=8u ng=1
 xmnsense3 ns2 b vss vss sg13_hv_nmos w=1u l=8u ng=1
-* two pmos units of the bias line, 1 uA
+* two pmos units of the bias line, a 1 uA reference, in triode below the limit
 xmnref1 nl vbp vdd vdd sg13_hv_pmos w=2u l=4u ng=1
 xmnref2 nl vbp vdd vdd sg13_hv_pmos w=2u l=4u ng=1
 * mirror gain of 20 onto b
