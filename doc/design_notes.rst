@@ -264,6 +264,16 @@ Two drawings at once
 
 ``make large_loads`` and ``make mismatch`` started together both rebuilt the GDS, and one stopped in the kit's PCell library, which writes and removes a fixed file (/tmp/via_stack_code_pre.py) while it draws a via stack. The records targets are run one after the other.
 
+Fingers off the drawing grid
+----------------------------
+
+The first drawing of the split fold sinks failed DRC, because 26.3 um in three fingers put the PCell's shapes off the 5 nm grid. The script now places each device from its drawn active area, and the PCell draws 8.765 um fingers for the netlist's 8.7667 um, which LVS accepts within its tolerance.
+
+Device comments against the operating point
+-------------------------------------------
+
+An operating point of every device at the three corners (headroom deck of the runs at 769de81, schematic) contradicted four comments. The reference pair xmn1 was said to be in weak inversion, but at ff_3v6_125c its gm/id is 18, moderate inversion. The top mirror was said to be in weak inversion at 27 C, but its gm/id is 17 there (22 slow and cold, 12 at 125 C fast), and the output device's vsg at 125 C fast is 0.48 V, not 0.49 V. The references of the two current limits were given as 1 uA, the current that they can sink, while below the limit they sit in triode and carry the few nanoamperes of the sense devices. The comments now say so.
+
 Records
 =======
 
