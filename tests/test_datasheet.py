@@ -108,23 +108,31 @@ def test_rules_figure_is_read_and_a_missing_or_garbled_one_fails(tmp_path):
 
 
 def test_limits_come_from_the_configuration(tmp_path):
+    locked = tmp_path / "locked.toml"
+    locked.write_text('[[spec]]\nname = "thd"\nmax = -55\n')
     path = tmp_path / "config.toml"
-    path.write_text('include = "x.toml"\n\n[[spec]]\nname = "en_off_level"\nmin = 0.3\n\n'
+    path.write_text(f'include = "{locked}"\n\n[[spec]]\nname = "en_off_level"\nmin = 0.3\n\n'
                     '[[spec]]\nname = "disabled_leakage"\nmax = 100\n\n'
-                    '[[spec]]\nname = "window"\nmin = 1\nmax = 2\n\n'
-                    '[[spec]]\nname = "bare"\n')
+                    '[[spec]]\nname = "window"\nmin = 1\nmax = 2\n')
     limits = datasheet.read_limits(path)
     assert datasheet.limit_text(limits, "en_off_level") == "at least 0.3, own row"
     assert datasheet.limit_text(limits, "disabled_leakage") == "at most 100, own row"
     assert datasheet.limit_text(limits, "window") == "at least 1, at most 2, own row"
-    for name in ("bare", "nothing"):
-        with pytest.raises(datasheet.DatasheetError):
-            datasheet.limit_text(limits, name)
+    assert datasheet.limit_text(limits, "thd", "binding") == "at most -55, binding"
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.limit_text(limits, "nothing")
+    # a row without a bound, a garbled file, a missing file or include
+    path.write_text(f'include = "{locked}"\n[[spec]]\nname = "bare"\n')
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_limits(path)
     path.write_text("[[spec]\nname = ")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.read_limits(path)
     with pytest.raises(datasheet.DatasheetError):
         datasheet.read_limits(tmp_path / "missing.toml")
+    path.write_text(f'include = "{tmp_path / "none.toml"}"\n')
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_limits(path)
 
 
 def write_cell(path, labels, box=(-2.7, -0.2, 132.26, 145.265), tops=1):

@@ -98,17 +98,27 @@ def read_rules(path):
     return read_printed(path, RULES_LINE)
 
 
+def read_rows(config):
+    """The [[spec]] rows of a signoff configuration and of the files that it
+    includes (paths from the project's root), in order."""
+    config = Path(config)
+    if not config.is_file():
+        raise DatasheetError(f"{config}: no such file")
+    try:
+        data = tomllib.loads(config.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{config}: {error}")
+    rows = read_rows(data["include"]) if data.get("include") else []
+    for spec in data.get("spec", []):
+        if "name" not in spec or not ("min" in spec or "max" in spec):
+            raise DatasheetError(f"{config}: a row without a name or a bound")
+        rows.append(spec)
+    return rows
+
+
 def read_limits(path):
     """min and max of each row of a signoff configuration."""
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path}: no such file")
-    try:
-        config = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise DatasheetError(f"{path}: {error}")
-    return {row["name"]: (row.get("min"), row.get("max"))
-            for row in config.get("spec", []) if "name" in row}
+    return {row["name"]: (row.get("min"), row.get("max")) for row in read_rows(path)}
 
 
 def limit_text(limits, name, kind="own row"):

@@ -435,13 +435,13 @@ def startup_figures(time, vout, vinp, iref, istart, isense, tramp, temp_c):
 
 # second enable
 
-def rising_edges(time, signal):
-    """Times where signal rises through half its largest value."""
+def enable_edges(time, signal, rising=True):
+    """Times where signal rises (or falls) through half its largest value."""
     signal = np.asarray(signal, dtype=float)
     high = float(np.max(signal))
     if not high > 0:
         raise MeasureError("enable never goes high")
-    return _crossings(np.asarray(time, dtype=float), signal, 0.5 * high, True)
+    return _crossings(np.asarray(time, dtype=float), signal, 0.5 * high, rising)
 
 
 def reenable_figures(time, vout, vinp, ven):
@@ -450,7 +450,7 @@ def reenable_figures(time, vout, vinp, ven):
     There is no value unless the output ends within the band.
     """
     time = np.asarray(time, dtype=float)
-    edges = rising_edges(time, ven)
+    edges = enable_edges(time, ven)
     if edges.size < 2:
         raise MeasureError(f"enable rises {edges.size} times, at least 2 needed")
     edge = edges[1]
@@ -532,15 +532,6 @@ def leakage_figures(time, ileak, steps=LEAK_STEPS, window=LEAK_WINDOW):
     return figures
 
 
-def falling_edges(time, signal):
-    """Times where signal falls through half its largest value."""
-    signal = np.asarray(signal, dtype=float)
-    high = float(np.max(signal))
-    if not high > 0:
-        raise MeasureError("enable never goes high")
-    return _crossings(np.asarray(time, dtype=float), signal, 0.5 * high, False)
-
-
 def disable_time(time, isupply, ven, limit=DISABLED_LIMIT_UA * 1e-6):
     """Seconds from the last fall of ven until the supply current stays under limit.
 
@@ -548,7 +539,7 @@ def disable_time(time, isupply, ven, limit=DISABLED_LIMIT_UA * 1e-6):
     edge, a lower bound.
     """
     time = np.asarray(time, dtype=float)
-    edges = falling_edges(time, ven)
+    edges = enable_edges(time, ven, rising=False)
     if edges.size == 0:
         raise MeasureError("enable never falls")
     edge = edges[-1]

@@ -16,22 +16,10 @@ class ResultsError(Exception):
 
 def read_rows(config):
     """The [[spec]] rows of a configuration and of the files it includes, in order."""
-    config = Path(config)
-    if not config.is_file():
-        raise ResultsError(f"{config}: no such file")
     try:
-        data = tomllib.loads(config.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise ResultsError(f"{config}: {error}")
-    rows = []
-    include = data.get("include")
-    if include:
-        rows += read_rows(include)
-    for spec in data.get("spec", []):
-        if "name" not in spec or not ("min" in spec or "max" in spec):
-            raise ResultsError(f"{config}: a row without a name or a bound")
-        rows.append(spec)
-    return rows
+        return datasheet.read_rows(config)
+    except datasheet.DatasheetError as error:
+        raise ResultsError(str(error))
 
 
 def read_values(path):
