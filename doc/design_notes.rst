@@ -154,7 +154,7 @@ The model bench first gave the input and output range as the input levels at whi
 Devices over the kit's PCell limits
 -----------------------------------
 
-The kit's nmosHV and pmosHV PCells take a finger of at most 10 um and a gate of at most 10 um (maxW and maxL in their technology table), yet neither the PCells, the DRC deck nor LVS refuse a larger one. Thirteen devices broke the limits: the fold sinks xmn3 and xmn4 (13.15 um a finger), the top mirror and its cascodes xmp3 to xmp6 (12 um), the NMOS copies of ib xmnb, xmnbp and xmnab (11.2 um), the reference pair xmn1 and xmn8 and the sense device xmsn (20 um), and the start-up pull-up xmsp (0.4/910 um). Every device now keeps its total width in more fingers, and tests/test_pcell_limits.py reads every MOS of ip/ and fails a finger or a gate over 10 um. The finger widths moved the NMOS copies of ib slightly closer to their drawn ratios, so the fold current rose by about 2 % and the output quiescent current at tt_3v3_27c fell from 4.83 to 4.64 uA on the schematic (signoff sim of the headroom bench, --schematic).
+The kit's nmosHV and pmosHV PCells take a finger of at most 10 um and a gate of at most 10 um (maxW and maxL in their technology table), yet neither the PCells, the DRC deck nor LVS refuse a larger one. Thirteen devices broke the limits: the fold sinks xmn3 and xmn4 (13.15 um a finger), the top mirror and its cascodes xmp3 to xmp6 (12 um), the NMOS copies of ib xmnb, xmnbp and xmnab (11.2 um), the reference pair xmn1 and xmn8 and the sense device xmsn (20 um), and the start-up pull-up xmsp (0.4/910 um). Every device now keeps its total width in more fingers, and tests/test_pcell_limits.py reads every MOS of ip/ and fails a finger or a gate over 10 um. The finger widths moved the NMOS copies of ib slightly closer to their drawn ratios, so the fold current rose by about 2 % and the output quiescent current at tt_3v3_27c fell from 4.83 to 4.64 uA on the schematic (signoff sim of the headroom bench, --schematic, at 5c1d079).
 
 Start-up pull-up within the limits
 ----------------------------------
@@ -214,7 +214,7 @@ The floating NMOS xmabn had a - b across it, 2.6 V at 3.6 V and 3 V at 3.96 V, a
      - -119.7, -176.7
      - 126.1, -0.9
 
-The phase margin at 10 pF moved by less than 1 deg in every case. At ff and 125 C the gain now turns negative between 4.3 and 4.4 V. The gain at ff_3v6_125c fell from 130.4 to 124.7 dB on the schematic, because the old figure was helped by the negative conductance that it now lacks. With the 20 kOhm load of the thd bench the loop gain at 10 mHz falls likewise, and the model's finite-gain error at 1.2 V at ff_3v6_125c rose from 33.8 uV (model bench at 7328c0d) to 88.1 uV (at 769de81). The own row gain_supply_edge holds the gain at 3.96 V and both ends of the temperature range to at least 80 dB at every corner.
+The phase margin at 10 pF moved by less than 1 deg in every case. At ff and 125 C the gain now turns negative between 4.3 and 4.4 V. The gain at ff_3v6_125c fell from 132.0 dB (signoff run at 7328c0d) to 124.1 dB (at 769de81), because the old figure was helped by the negative conductance that it now lacks. With the 20 kOhm load of the thd bench the loop gain at 10 mHz falls likewise, and the model's finite-gain error at 1.2 V at ff_3v6_125c rose from 33.8 uV (model bench at 7328c0d) to 88.1 uV (at 769de81). The own row gain_supply_edge holds the gain at 3.96 V and both ends of the temperature range to at least 80 dB at every corner.
 
 With the replica built of xmabn's unit, lb sits at b only where xmabn carries exactly half the branch, and that share moves with temperature. lb - b now spans -4.7 to +3.4 mV over the three corners (headroom bench, schematic), against +1.6 to +2.0 mV before. xmabp (4.9 um) and xd4 (5.7 um) were set from the typical operating point to centre it, which also put the output quiescent current back at 4.84 uA.
 
@@ -240,7 +240,7 @@ Output current into a short
 
 The output stage drove 6.7 to 7.2 mA into a 1 Ohm short to vss and 7.8 to 8.4 mA into a short to vdd at the three corners (benches/short.sp in a scratch deck on the netlists of 1b59dc1), and finding G2 of the design review gives 10.6 and 15.3 mA. The PCell's Metal1 strips of the output units alone cannot carry that for the kit's lifetime, so each output device now has a current limit. A sense copy of MPout (1/640 of its W/L, gate on a) and of MNout (three series units, 1/600) is compared with two units of the bias current, and only the excess flows into a diode, which a mirror with a gain of 20 puts onto a or b. Every inner node is a diode, so a and b stay the only slow nodes of the limit loop, which does not ring. Below the limit every reference sits in triode carrying the sense current of a few nanoamperes, so the limit costs no supply current of note.
 
-Three things went wrong on the way. The first sense ratios gave 2.8 to 3.7 mA at ff_3v6_125c, because a narrower sense device raises the limit and does not lower it. With the mirror gates pl and nm floating below the limit, the drive bench's DC sweep at ss_3v0_m40c found a false solution with a source shift of 502 mV. Half units (xmpkeep, xmnkeep) now hold those gates at their rails. The limit was then set about 20 % lower, under what the output units' Metal1 strips carry. The short bench now reads 0.61 to 1.28 mA settled over the three corners and 3.96 V, with a peak of up to 1.7 mA for about a microsecond when the start-up hold lets go (signoff sim of short).
+Three things went wrong on the way. The first sense ratios gave 2.8 to 3.7 mA at ff_3v6_125c, because a narrower sense device raises the limit and does not lower it. With the mirror gates pl and nm floating below the limit, the drive bench's DC sweep at ss_3v0_m40c found a false solution with a source shift of 502 mV. Half units (xmpkeep, xmnkeep) now hold those gates at their rails. The limit was then set about 20 % lower, under what the output units' Metal1 strips carry. The short bench reads 0.63 to 1.28 mA settled at the three corners, with a peak of up to 1.72 mA for about a microsecond when the start-up hold lets go (signoff run at 769de81), and at most 1.28 mA at 3.96 V (signoff sim of short on the schematic).
 
 Power-up overshoot
 ------------------
