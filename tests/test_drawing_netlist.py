@@ -119,7 +119,8 @@ def test_drawing_script_refuses_a_garbled_netlist(tmp_path):
     (tmp_path / "layout").mkdir()
     (tmp_path / "ip").mkdir()
     script.write_text((ROOT / "layout" / "wd_core.py").read_text())
-    (tmp_path / "layout" / "netlist.py").write_text((ROOT / "layout" / "netlist.py").read_text())
+    for helper in ("netlist.py", "draw.py"):
+        (tmp_path / "layout" / helper).write_text((ROOT / "layout" / helper).read_text())
     for block in wd_core.BLOCKS:
         text = (ROOT / "ip" / f"{block}.spice").read_text()
         if block == "wd_fc":
