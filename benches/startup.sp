@@ -1,5 +1,4 @@
 whisper_drive start-up on a supply ramp with en tied high
-.include ../ip/whisper_drive.spice
 
 vsupply supply 0 pwl(0 0 {tramp} {vdd})
 rsupply supply vdd 1
@@ -7,7 +6,14 @@ rsupply supply vdd 1
 * input follows the supply up to 1.2 V
 vsource source 0 pwl(0 0 {tramp*1.2/vdd} 1.2)
 rsource source inp 1k
-xdut vdd 0 vdd inp out out whisper_drive
+
+* the two blocks of whisper_drive, joined as in its netlist, with ammeters on
+* the reference's supply and its output, since the drawn reference renames
+* its devices
+vbias_supply vdd vdd_bias 0
+xbias vdd_bias 0 vdd ib_source pd pdb wd_bias
+vib ib_source ib_sink 0
+xcore vdd 0 inp out out ib_sink pd pdb wd_core
 
 * 24 kohm trim divider with its comparator input at the tap
 rtop out tap 12k
@@ -18,19 +24,18 @@ cload out 0 10p
 .tran 0.1u {tramp+300u}
 .control
 set num_threads=1
-save v(out) v(inp) v(vdd) v(xdut.ib) v(xdut.xcore.a) v(xdut.xcore.b) @n.xdut.xbias.xmn1.nsg13_hv_nmos[ids] @n.xdut.xbias.xmst.nsg13_hv_nmos[ids] @n.xdut.xbias.xmsn.nsg13_hv_nmos[ids]
+save v(out) v(inp) v(vdd) v(ib_sink) v(xcore.a) v(xcore.b) i(vib) i(vbias_supply)
 run
 set wr_singlescale
 set wr_vecnames
-let iref = @n.xdut.xbias.xmn1.nsg13_hv_nmos[ids]
-let istart = @n.xdut.xbias.xmst.nsg13_hv_nmos[ids]
-let isense = @n.xdut.xbias.xmsn.nsg13_hv_nmos[ids]
+let ib = i(vib)
+let bias_supply = i(vbias_supply)
 let vout = v(out)
 let vinp = v(inp)
 let vsupply = v(vdd)
-let vib = v(xdut.ib)
-let va = v(xdut.xcore.a)
-let vb = v(xdut.xcore.b)
-wrdata startup.dat vout vinp iref istart isense vsupply vib va vb
+let vib = v(ib_sink)
+let va = v(xcore.a)
+let vb = v(xcore.b)
+wrdata startup.dat vout vinp ib bias_supply vsupply vib va vb
 .endc
 .end

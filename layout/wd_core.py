@@ -5,10 +5,10 @@ import klayout.db as db
 
 import netlist
 from draw import (LANE, LANE_END_GAP, LANE_MIN_RUN, LANE_SPACE, LANE_WIDE, M1_VIA_PAD, METAL1,
-                  METAL2, METAL3, METAL3_LABEL, METAL4, METAL5, MN_MIN_AREA_PAD, STRAP, TIE_GAP,
-                  TIE_WIDTH, TOPMETAL1, TOPMETAL1_TAB, TOPVIA1, TOPVIA1_M5_PAD, TOPVIA1_SIZE,
-                  TOPVIA1_TM1_ENCLOSURE, VIA2, VIA3, VIA4, VIA_ENCLOSURE, VIA_PITCH, VIA_SIZE,
-                  WELL_MARGIN, Drawing, chain_order, snap, um)
+                  METAL2, METAL3, METAL3_LABEL, METAL4, METAL4_LABEL, METAL5, MN_MIN_AREA_PAD,
+                  STRAP, TIE_GAP, TIE_WIDTH, TOPMETAL1, TOPMETAL1_TAB, TOPVIA1, TOPVIA1_M5_PAD,
+                  TOPVIA1_SIZE, TOPVIA1_TM1_ENCLOSURE, VIA2, VIA3, VIA4, VIA_ENCLOSURE, VIA_PITCH,
+                  VIA_SIZE, WELL_MARGIN, Drawing, chain_order, snap, um)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BLOCKS = ["wd_fc", "wd_ab", "wd_out", "wd_comp", "wd_core"]
@@ -296,8 +296,9 @@ def place(core, heights):
     return channels, block_width
 
 
-# trunks near the middle of their straps, lanes packed left-edge first
-def route(channels, windows):
+# trunks near the middle of their straps, lanes packed left-edge first. every
+# port gets a trunk, which the whole IP's wires meet at the top edge
+def route(channels, windows, ports=()):
     spread = {}
     where = {}
     for index, (_, straps) in enumerate(channels):
@@ -307,7 +308,7 @@ def route(channels, windows):
     left = min(x for xs in spread.values() for x in xs)
     right = max(x for xs in spread.values() for x in xs)
 
-    needed = [net for net in where if len(where[net]) > 1 or net in windows]
+    needed = [net for net in where if len(where[net]) > 1 or net in windows or net in ports]
     needed.sort(key=lambda n: (n not in windows, n not in WIDE_NETS, -len(spread[n]), n))
     middles = {net: sorted(xs)[len(xs) // 2] for net, xs in spread.items()}
     for group in PAIRED_TRUNKS:
@@ -374,7 +375,7 @@ def build(path):
     dry = Core(devices)
     channels, block_width = place(dry, [0.0] * (len(TIERS) + 1))
     windows, pad_y = dry.capacitor_windows(block_width, -EXTBLOCK_OVERHANG)
-    trunks, plans = route(channels, windows)
+    trunks, plans = route(channels, windows, ports)
 
     core = Core(devices)
     channels, _ = place(core, [height for _, height in plans])
@@ -399,11 +400,16 @@ def build(path):
             if net in trunks:
                 core.via_array(VIA3, trunks[net][0], center, trunks[net][1], width)
 
-    # trunks, down to the capacitor pads where a top plate hangs on them
+    # trunks, down to the capacitor pads where a top plate hangs on them, and
+    # the ports' up to the top edge
+    edge = channels[-1][0] + plans[-1][1]
     for net, (x, width) in trunks.items():
         ends = levels[net] + [pads[net][1]] if net in pads else levels[net]
         reach = max(STRAP, lane_width(net)) / 2
-        core.box(METAL4, x - width / 2, min(ends) - reach, x + width / 2, max(ends) + reach)
+        high = edge if net in ports else max(ends) + reach
+        core.box(METAL4, x - width / 2, min(ends) - reach, x + width / 2, high)
+        if net in ports:
+            core.label((METAL4, METAL4_LABEL), net, x, edge)
 
     # port labels on the lowest lane of each port
     for net in ports:

@@ -31,7 +31,7 @@ def read(table):
         bench = run.split()[0]
         if bench == "startup":
             found["settle"] = float(figures["settle_us"])
-            found["sense"] = float(figures["isense_ua"])
+            found["sense"] = float(figures["overhead_ua"])
         elif bench == "drive":
             found["shift"] = max(float(figures["source_shift_mv"]),
                                  float(figures["sink_shift_mv"]))

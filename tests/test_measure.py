@@ -256,16 +256,17 @@ def test_loop_matches_ngspice_two_pole(tmp_path):
 
 # start-up
 
-def startup_case(error_points, iref=-0.5e-6, istart=0.002e-6, isense=0.04e-6):
+def startup_case(error_points, ib=0.5e-6, overhead=0.04e-6):
     time = np.linspace(0, 300e-6, 3001)
     vinp = np.full_like(time, 1.2)
     vout = vinp + np.interp(time, *zip(*error_points))
-    return (time, vout, vinp, np.full_like(time, iref), np.full_like(time, istart),
-            np.full_like(time, isense))
+    # the supply source's current is negative, as ngspice gives it
+    return (time, vout, vinp, np.full_like(time, ib),
+            np.full_like(time, -(3 * abs(ib) + overhead)))
 
 
 def test_settle_never_settles():
-    case = startup_case([(0, 0.5), (300e-6, 0.05)], iref=0.0, istart=0.0, isense=0.0)
+    case = startup_case([(0, 0.5), (300e-6, 0.05)], ib=0.0, overhead=0.0)
     result = measure.startup_figures(*case, tramp=1e-6, temp_c=27)
     assert result["settled"] == 0.0
     assert result["settle_us"] == pytest.approx(299.0)
@@ -301,35 +302,33 @@ def test_settle_takes_the_last_exit():
 def test_startup_current_gates():
     settled = [(0, 0.1), (20e-6, 0.0), (300e-6, 0.0)]
     result = measure.startup_figures(*startup_case(settled), tramp=1e-6, temp_c=27)
-    assert result["iref_ua"] == pytest.approx(0.5)
-    assert result["istart_ua"] == pytest.approx(0.002)
-    assert result["isense_ua"] == pytest.approx(0.04)
+    assert result["ib_ua"] == pytest.approx(0.5)
+    assert result["overhead_ua"] == pytest.approx(0.04)
 
-    with pytest.raises(GateError):
-        measure.startup_figures(*startup_case(settled, iref=-0.2e-6), tramp=1e-6, temp_c=27)
-    with pytest.raises(GateError):
-        measure.startup_figures(*startup_case(settled, iref=1.2e-6), tramp=1e-6, temp_c=27)
+    with pytest.raises(GateError, match="reference current"):
+        measure.startup_figures(*startup_case(settled, ib=-0.2e-6), tramp=1e-6, temp_c=27)
+    with pytest.raises(GateError, match="reference current"):
+        measure.startup_figures(*startup_case(settled, ib=1.2e-6), tramp=1e-6, temp_c=27)
+
 
 def test_startup_sense_current_gate():
     settled = [(0, 0.1), (20e-6, 0.0), (300e-6, 0.0)]
     with pytest.raises(GateError, match="sense"):
-        measure.startup_figures(*startup_case(settled, isense=0.12e-6), tramp=1e-6, temp_c=27)
-    with pytest.raises(GateError, match="sense"):
-        measure.startup_figures(*startup_case(settled, isense=-0.12e-6), tramp=1e-6, temp_c=27)
+        measure.startup_figures(*startup_case(settled, overhead=0.12e-6), tramp=1e-6, temp_c=27)
 
-    # the injection current is printed, and the sense current alone is gated
-    result = measure.startup_figures(*startup_case(settled, istart=0.3e-6, isense=0.06e-6),
+    # three times ib comes off the supply, not ib once or twice
+    result = measure.startup_figures(*startup_case(settled, ib=0.6e-6, overhead=0.06e-6),
                                      tramp=1e-6, temp_c=27)
-    assert result["istart_ua"] == pytest.approx(0.3)
-    assert result["isense_ua"] == pytest.approx(0.06)
+    assert result["overhead_ua"] == pytest.approx(0.06)
+    assert result["ib_ua"] == pytest.approx(0.6)
 
 
 def test_startup_reference_window_follows_temperature():
     settled = [(0, 0.1), (20e-6, 0.0), (300e-6, 0.0)]
-    hot = measure.startup_figures(*startup_case(settled, iref=1.2e-6), tramp=1e-6, temp_c=125)
-    assert hot["iref_ua"] == pytest.approx(1.2)
+    hot = measure.startup_figures(*startup_case(settled, ib=1.2e-6), tramp=1e-6, temp_c=125)
+    assert hot["ib_ua"] == pytest.approx(1.2)
     with pytest.raises(GateError):
-        measure.startup_figures(*startup_case(settled, iref=0.3e-6), tramp=1e-6, temp_c=125)
+        measure.startup_figures(*startup_case(settled, ib=0.3e-6), tramp=1e-6, temp_c=125)
 
 
 def ramp_case(vout_points, tramp=1e-6, stop=300e-6):
@@ -603,46 +602,45 @@ def test_cli_loop_gate(tmp_path):
 def test_cli_startup(tmp_path, tramp, settle):
     time = np.linspace(0, 1.3e-3, 2601)
     vout = 1.2 + np.interp(time, [0, 50e-6, 1.3e-3], [0.1, 0.0, 0.0])
-    write_dat(tmp_path / "startup.dat", ["time", "vout", "vinp", "iref", "istart", "isense"],
-              [time, vout, np.full_like(time, 1.2), np.full_like(time, -0.6e-6),
-               np.full_like(time, 1e-9), np.full_like(time, 0.05e-6)])
+    write_dat(tmp_path / "startup.dat", ["time", "vout", "vinp", "ib", "bias_supply"],
+              [time, vout, np.full_like(time, 1.2), np.full_like(time, 0.6e-6),
+               np.full_like(time, 1.85e-6)])
     result = run_cli("startup", tmp_path, SIGNOFF_TRAMP=tramp, SIGNOFF_TEMP="27")
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
     assert found["settle_us"] == pytest.approx(settle, abs=0.1)
     assert found["overshoot_mv"] == pytest.approx(100.0, abs=0.01)
-    assert found["iref_ua"] == pytest.approx(0.6)
-    assert found["istart_ua"] == pytest.approx(0.001)
-    assert found["isense_ua"] == pytest.approx(0.05)
+    assert found["ib_ua"] == pytest.approx(0.6)
+    assert found["overhead_ua"] == pytest.approx(0.05)
 
 
 def test_cli_startup_sense_gate(tmp_path):
     time = np.linspace(0, 301e-6, 302)
-    write_dat(tmp_path / "startup.dat", ["time", "vout", "vinp", "iref", "istart", "isense"],
+    write_dat(tmp_path / "startup.dat", ["time", "vout", "vinp", "ib", "bias_supply"],
               [time, np.full_like(time, 1.2), np.full_like(time, 1.2),
-               np.full_like(time, 0.5e-6), np.zeros_like(time), np.full_like(time, 0.11e-6)])
+               np.full_like(time, 0.5e-6), np.full_like(time, 1.61e-6)])
     result = run_cli("startup", tmp_path, SIGNOFF_TRAMP="1u", SIGNOFF_TEMP="27")
     assert result.returncode != 0
     assert result.stdout == ""
     assert "sense" in result.stderr
 
 
-def test_cli_startup_needs_sense_current(tmp_path):
+def test_cli_startup_needs_the_reference_supply(tmp_path):
     time = np.linspace(0, 301e-6, 302)
-    write_dat(tmp_path / "startup.dat", ["time", "vout", "vinp", "iref", "istart"],
+    write_dat(tmp_path / "startup.dat", ["time", "vout", "vinp", "ib"],
               [time, np.full_like(time, 1.2), np.full_like(time, 1.2),
-               np.full_like(time, 0.5e-6), np.zeros_like(time)])
+               np.full_like(time, 0.5e-6)])
     result = run_cli("startup", tmp_path, SIGNOFF_TRAMP="1u", SIGNOFF_TEMP="27")
     assert result.returncode != 0
     assert result.stdout == ""
-    assert "isense" in result.stderr
+    assert "bias_supply" in result.stderr
 
 
 def test_cli_startup_needs_input_vector(tmp_path):
     time = np.linspace(0, 301e-6, 302)
-    write_dat(tmp_path / "startup.dat", ["time", "vout", "iref", "istart", "isense"],
-              [time, np.full_like(time, 1.2), np.full_like(time, 0.5e-6), np.zeros_like(time),
-               np.zeros_like(time)])
+    write_dat(tmp_path / "startup.dat", ["time", "vout", "ib", "bias_supply"],
+              [time, np.full_like(time, 1.2), np.full_like(time, 0.5e-6),
+               np.full_like(time, 1.55e-6)])
     result = run_cli("startup", tmp_path, SIGNOFF_TRAMP="1u", SIGNOFF_TEMP="27")
     assert result.returncode != 0
     assert result.stdout == ""
@@ -651,9 +649,9 @@ def test_cli_startup_needs_input_vector(tmp_path):
 
 def test_cli_startup_not_settled(tmp_path):
     time = np.linspace(0, 301e-6, 302)
-    write_dat(tmp_path / "startup.dat", ["time", "vout", "vinp", "iref", "istart", "isense"],
+    write_dat(tmp_path / "startup.dat", ["time", "vout", "vinp", "ib", "bias_supply"],
               [time, np.zeros_like(time), np.full_like(time, 1.2), np.zeros_like(time),
-               np.zeros_like(time), np.zeros_like(time)])
+               np.zeros_like(time)])
     result = run_cli("startup", tmp_path, SIGNOFF_TRAMP="1u", SIGNOFF_TEMP="-40")
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
@@ -665,9 +663,9 @@ def test_cli_startup_not_settled(tmp_path):
 
 def test_cli_startup_needs_ramp(tmp_path):
     time = np.linspace(0, 300e-6, 301)
-    write_dat(tmp_path / "startup.dat", ["time", "vout", "vinp", "iref", "istart", "isense"],
+    write_dat(tmp_path / "startup.dat", ["time", "vout", "vinp", "ib", "bias_supply"],
               [time, np.full_like(time, 1.2), np.full_like(time, 1.2),
-               np.full_like(time, 0.5e-6), np.zeros_like(time), np.zeros_like(time)])
+               np.full_like(time, 0.5e-6), np.full_like(time, 1.55e-6)])
     result = run_cli("startup", tmp_path, SIGNOFF_TEMP="27")
     assert result.returncode != 0
     assert result.stdout == ""

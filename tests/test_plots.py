@@ -38,8 +38,8 @@ def build_runs(runs):
         inp = 1.2 * np.minimum(time / 1e-6, 1.0)
         out = inp * (1 - np.exp(-time / (2e-6 * (index + 1))))
         rest = np.zeros_like(time)
-        write_dat(startup / "startup.dat", ["time", "vout", "vinp", "iref", "istart", "isense"],
-                  [time, out, inp, rest + 5e-7, rest, rest])
+        write_dat(startup / "startup.dat", ["time", "vout", "vinp", "ib", "bias_supply"],
+                  [time, out, inp, rest + 5e-7, rest + 1.54e-6])
 
         current = np.linspace(-100e-6, 100e-6, 21)
         write_dat(model / "load.dat", ["i-sweep", "v(inp)", "v(out)"],

@@ -402,19 +402,24 @@ def _check_run_length(time, start, event):
         )
 
 
-def startup_figures(time, vout, vinp, iref, istart, isense, tramp, temp_c):
+def startup_figures(time, vout, vinp, ib, bias_supply, tramp, temp_c):
+    """Settle, overshoot and the reference's currents at the end of a start-up run.
+
+    ib is the reference's output into the core and bias_supply the reference
+    block's own supply current. The reference's three mirror branches each
+    carry ib, so what the block draws beyond three times ib is the start-up
+    sense branch, the enable inverters and the branches' mismatch.
+    """
     time = np.asarray(time, dtype=float)
     ramp_end = tramp
     _check_run_length(time, ramp_end, "the ramp ends")
     error = np.asarray(vout, dtype=float) - np.asarray(vinp, dtype=float)
     settle, settled = settle_time(time, error, ramp_end)
-    reference = abs(float(iref[-1]))
-    injection = abs(float(istart[-1]))
-    sense = abs(float(isense[-1]))
+    reference = abs(float(ib[-1]))
+    overhead = abs(float(bias_supply[-1])) - 3.0 * reference
     figures = {"settle_us": settle * 1e6, "settled": float(settled),
                "overshoot_mv": overshoot_mv(vout, vinp),
-               "iref_ua": reference * 1e6, "istart_ua": injection * 1e6,
-               "isense_ua": sense * 1e6}
+               "ib_ua": reference * 1e6, "overhead_ua": overhead * 1e6}
 
     # the current gates judge only a reference that has started
     if not settled:
@@ -425,10 +430,10 @@ def startup_figures(time, vout, vinp, iref, istart, isense, tramp, temp_c):
             f"reference current {reference * 1e6:.4g} uA is outside "
             f"{0.5 * nominal * 1e6:.4g} to {2.0 * nominal * 1e6:.4g} uA"
         )
-    if not sense < SENSE_LIMIT:
+    if not overhead < SENSE_LIMIT:
         raise GateError(
-            f"start-up sense branch draws {sense * 1e6:.4g} uA, not below "
-            f"{SENSE_LIMIT * 1e6:g} uA"
+            f"start-up sense and enable draw {overhead * 1e6:.4g} uA beyond the "
+            f"reference's three branches, not below {SENSE_LIMIT * 1e6:g} uA"
         )
     return figures
 
@@ -613,8 +618,8 @@ def bench_startup(table):
     tramp = spice_number(environment("SIGNOFF_TRAMP"))
     temp_c = spice_number(environment("SIGNOFF_TEMP"))
     figures = startup_figures(
-        time, vector(table, "vout"), vector(table, "vinp"), vector(table, "iref"),
-        vector(table, "istart"), vector(table, "isense"), tramp, temp_c,
+        time, vector(table, "vout"), vector(table, "vinp"), vector(table, "ib"),
+        vector(table, "bias_supply"), tramp, temp_c,
     )
     if not figures["settled"]:
         print("startup: output is outside the band at the end of the run, so settle_us "
