@@ -11,6 +11,9 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 test: layout pytest signoff
 
 GDS = build/gds/wd_core.gds
+BIAS_GDS = build/gds/wd_bias.gds
+IP_GDS = build/gds/whisper_drive.gds
+IP_LEF = build/lef/whisper_drive.lef
 RUNS = build/signoff/whisper_drive/spec
 
 venv: $(STAMP)
@@ -24,11 +27,13 @@ $(STAMP): Makefile
 pytest: $(STAMP)
 	python3 -m pytest -q tests
 
-# the amplifier simulates the drawn core extracted, so the GDS comes first
+# the amplifier simulates both drawn leaves extracted, so the GDS comes first
 signoff: $(STAMP) layout
 	status=0; \
 	signoff run $(CONFIG) || status=1; \
 	signoff run signoff/wd_core.toml || status=1; \
+	signoff run signoff/wd_bias.toml || status=1; \
+	signoff run signoff/whisper_drive_top.toml || status=1; \
 	exit $$status
 
 function: $(STAMP) layout
@@ -38,10 +43,12 @@ function: $(STAMP) layout
 sim: $(STAMP) layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# the core's drawing, built from its script and never committed
+# the drawings and the LEF, built from their scripts and never committed
 layout: $(STAMP)
-	mkdir -p build/gds
+	mkdir -p build/gds build/lef
 	python3 layout/wd_core.py $(GDS)
+	python3 layout/wd_bias.py $(BIAS_GDS)
+	python3 layout/whisper_drive.py $(GDS) $(BIAS_GDS) $(IP_GDS) $(IP_LEF)
 
 # own measurement of LU.b, the wide-line spacing and the output path's
 # current on the drawn core, kept in build/records for the datasheet

@@ -381,6 +381,48 @@ def test_startup_figures_carry_the_overshoot():
     assert result["settle_us"] == pytest.approx(10 + 10 * 5 / 7 - 1, abs=0.01)
 
 
+def test_ip_startup_figures():
+    time, vout, vinp, *_ = startup_case([(0, 0.1), (20e-6, 0.0), (30e-6, 0.03), (40e-6, 0.0),
+                                         (300e-6, 0.0)])
+    result = measure.ip_startup_figures(time, vout, vinp, tramp=1e-6)
+    assert result["settle_us"] == pytest.approx(40 - 10 * 2 / 3 - 1, abs=0.1)
+    assert result["settled"] == 1.0
+    assert result["overshoot_mv"] == pytest.approx(100.0, abs=0.01)
+
+    # out below its input to the end, never settled
+    time, vout, vinp, *_ = startup_case([(0, -0.5), (300e-6, -0.05)])
+    result = measure.ip_startup_figures(time, vout, vinp, tramp=1e-6)
+    assert result["settled"] == 0.0
+    assert result["settle_us"] == pytest.approx(299.0)
+    assert result["overshoot_mv"] == 0.0
+
+
+def test_cli_ip_startup(tmp_path):
+    time = np.linspace(0, 301e-6, 3011)
+    vout = 1.2 + np.interp(time, [0, 50e-6, 301e-6], [0.1, 0.0, 0.0])
+    write_dat(tmp_path / "ip_startup.dat", ["time", "vout", "vinp"],
+              [time, vout, np.full_like(time, 1.2)])
+    result = run_cli("ip_startup", tmp_path, SIGNOFF_TRAMP="1u")
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["settle_us"] == pytest.approx(39.0, abs=0.1)
+    assert found["overshoot_mv"] == pytest.approx(100.0, abs=0.01)
+
+
+def test_cli_ip_startup_needs_its_vectors(tmp_path):
+    time = np.linspace(0, 301e-6, 302)
+    write_dat(tmp_path / "ip_startup.dat", ["time", "vout"], [time, np.full_like(time, 1.2)])
+    result = run_cli("ip_startup", tmp_path, SIGNOFF_TRAMP="1u")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "vinp" in result.stderr
+
+    (tmp_path / "ip_startup.dat").write_text("time vout vinp\n0 1.2 garbled\n")
+    result = run_cli("ip_startup", tmp_path, SIGNOFF_TRAMP="1u")
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
 # second enable
 
 def reenable_case(error_points, edges=(20e-6, 200e-6, 300e-6), stop=550e-6):

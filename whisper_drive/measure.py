@@ -438,6 +438,17 @@ def startup_figures(time, vout, vinp, ib, bias_supply, tramp, temp_c):
     return figures
 
 
+def ip_startup_figures(time, vout, vinp, tramp):
+    """Settle and overshoot of the whole drawn IP, whose inner currents have
+    no probe once it is extracted as one cell."""
+    time = np.asarray(time, dtype=float)
+    _check_run_length(time, tramp, "the ramp ends")
+    error = np.asarray(vout, dtype=float) - np.asarray(vinp, dtype=float)
+    settle, settled = settle_time(time, error, tramp)
+    return {"settle_us": settle * 1e6, "settled": float(settled),
+            "overshoot_mv": overshoot_mv(vout, vinp)}
+
+
 # second enable
 
 def enable_edges(time, signal, rising=True):
@@ -627,6 +638,16 @@ def bench_startup(table):
     return figures
 
 
+def bench_ip_startup(table):
+    time = time_scale(table)
+    tramp = spice_number(environment("SIGNOFF_TRAMP"))
+    figures = ip_startup_figures(time, vector(table, "vout"), vector(table, "vinp"), tramp)
+    if not figures["settled"]:
+        print("ip_startup: output is outside the band at the end of the run, so settle_us "
+              "is the run's length past the ramp", file=sys.stderr)
+    return figures
+
+
 def bench_reenable(table):
     time = time_scale(table)
     return reenable_figures(
@@ -666,6 +687,7 @@ BENCHES = {
     "slew": bench_slew,
     "loop": bench_loop,
     "startup": bench_startup,
+    "ip_startup": bench_ip_startup,
     "reenable": bench_reenable,
     "function": bench_function,
     "iq": bench_iq,

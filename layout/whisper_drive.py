@@ -1,0 +1,217 @@
+import os
+import sys
+
+import klayout.db as db
+
+import netlist
+from draw import (METAL1, METAL2, METAL3, METAL4, METAL4_LABEL, METAL5, TOPMETAL1, VIA4,
+                  VIA_ENCLOSURE, VIA_SIZE, Drawing, snap)
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+TOP = "whisper_drive"
+BLOCKS = ["wd_bias", "wd_fc", "wd_ab", "wd_out", "wd_comp", "wd_core", TOP]
+METAL4_PIN = (50, 2)
+
+# the reference stands left of the core with its top edge in line, and the
+# joins run on Metal5 tracks in a channel above both, one track a net
+JOINS = ["vdd", "vss", "ib", "pd", "pdb"]
+PINS = {"vdd": "core", "vss": "core", "en": "bias", "inp": "core", "inn": "core",
+        "out": "core"}
+DIRECTIONS = {"vdd": ("INOUT", "POWER"), "vss": ("INOUT", "GROUND"), "en": ("INPUT", "SIGNAL"),
+              "inp": ("INPUT", "SIGNAL"), "inn": ("INPUT", "SIGNAL"), "out": ("OUTPUT", "SIGNAL")}
+WIDE_NETS = {"vdd", "vss"}
+
+# own pitches (um)
+BLOCK_GAP = 5.0
+TRACK = 0.6
+TRACK_WIDE = 2.0              # the core's 2 um supply trunks, 4 mA at 2 mA/um
+TRACK_SPACE = 1.0
+CHANNEL_MARGIN = 1.5
+PIN_DEPTH = 1.0
+VIA4_PITCH = 0.48             # Vn.b1 in arrays over 3 x 3
+
+# layers named as the kit's LEF names them, and those an obstruction covers
+LEF_METALS = {METAL1: "Metal1", METAL2: "Metal2", METAL3: "Metal3", METAL4: "Metal4",
+              METAL5: "Metal5", TOPMETAL1: "TopMetal1"}
+
+
+def read_cell(path, name, target):
+    """Copy the top cell of a GDS file into target under its own name, and
+    return it with the trunk tops that its Metal4 port labels mark."""
+    source = db.Layout()
+    try:
+        source.read(path)
+    except RuntimeError as error:
+        raise SystemExit(f"whisper_drive.py: cannot read {path}: {error}")
+    tops = source.top_cells()
+    if len(tops) != 1 or tops[0].name != name:
+        raise SystemExit(f"whisper_drive.py: {path} must hold the one top cell {name}")
+    cell = target.create_cell(name)
+    cell.copy_tree(tops[0])
+
+    metal = source.find_layer(*METAL4)
+    ports = {}
+    for spec in (METAL4_LABEL, METAL4):
+        index = source.find_layer(*spec)
+        if index is None:
+            continue
+        for shape in tops[0].shapes(index).each():
+            if not shape.is_text():
+                continue
+            point = shape.dtext.position()
+            probe = db.DBox(point.x - 0.001, point.y - 0.001, point.x + 0.001, point.y + 0.001)
+            under = [s.dbox for s in tops[0].shapes(metal).each_overlapping(probe)
+                     if not s.is_text()]
+            if not under:
+                raise SystemExit(f"whisper_drive.py: label {shape.text_string} of {name} "
+                                 f"lies on no Metal4")
+            trunk = max(under, key=lambda box: box.height())
+            ports[shape.text_string.lower()] = (point.x, trunk.width())
+
+    # the child's own labels are dropped, so that only the top's pins name nets
+    for index in cell.layout().layer_indexes():
+        texts = [shape for shape in cell.shapes(index).each() if shape.is_text()]
+        for shape in texts:
+            cell.shapes(index).erase(shape)
+    return cell, ports, tops[0].dbbox()
+
+
+def schematic_ports():
+    try:
+        subckts = netlist.read([os.path.join(ROOT, "ip", f"{name}.spice")
+                                for name in BLOCKS])
+    except (OSError, netlist.NetlistError) as error:
+        raise SystemExit(f"whisper_drive.py: {error}")
+    subckts_ports = {name: subckt.ports for name, subckt in subckts.items()}
+    instances = {device.model: dict(zip(subckts_ports[device.model], device.nets))
+                 for device in subckts[TOP].devices}
+    return subckts_ports, instances
+
+
+def check_nets(cell_ports, instances, found):
+    """Every join and pin lands on the block port that the top's netlist
+    names for it, and every block port is reached."""
+    problems = []
+    for block, mapping in instances.items():
+        side = "core" if block == "wd_core" else "bias"
+        for port, net in mapping.items():
+            if port not in found[side]:
+                problems.append(f"{block} has no trunk label for its port {port}")
+            if port != net:
+                problems.append(f"{block} port {port} is on the top's net {net}")
+            if net not in JOINS and net not in PINS:
+                problems.append(f"{block} port {port} is neither joined nor a pin")
+    for net in JOINS:
+        for block in ("wd_bias", "wd_core"):
+            if net not in instances[block].values():
+                problems.append(f"join {net} is no port of {block}")
+    for net, side in PINS.items():
+        block = "wd_core" if side == "core" else "wd_bias"
+        if net not in instances[block].values() or net not in cell_ports[TOP]:
+            problems.append(f"pin {net} is no port of {block} and {TOP}")
+    if problems:
+        raise SystemExit("whisper_drive.py: the drawing does not match the netlist\n  "
+                         + "\n  ".join(problems))
+
+
+def width(net):
+    return TRACK_WIDE if net in WIDE_NETS else TRACK
+
+
+def via4_array(ip, x, y, across, up):
+    columns = max(1, int((across - 2 * VIA_ENCLOSURE - VIA_SIZE) / VIA4_PITCH) + 1)
+    rows = max(1, int((up - 2 * VIA_ENCLOSURE - VIA_SIZE) / VIA4_PITCH) + 1)
+    for column in range(columns):
+        for row in range(rows):
+            ip.square(VIA4, x + (column - (columns - 1) / 2) * VIA4_PITCH,
+                      y + (row - (rows - 1) / 2) * VIA4_PITCH, VIA_SIZE)
+
+
+def build(core_gds, bias_gds, gds_path, lef_path):
+    cell_ports, instances = schematic_ports()
+    ip = Drawing(TOP, {})
+    core, core_ports, core_box = read_cell(core_gds, "wd_core", ip.layout)
+    bias, bias_ports, bias_box = read_cell(bias_gds, "wd_bias", ip.layout)
+    check_nets(cell_ports, instances, {"core": core_ports, "bias": bias_ports})
+
+    # placement: the whole IP from (0, 0), tops in line
+    bias_dx = -bias_box.left
+    bias_dy = core_box.top - bias_box.top
+    core_dx = bias_dx + bias_box.right + BLOCK_GAP - core_box.left
+    bottom = min(core_box.bottom, bias_box.bottom + bias_dy)
+    bias_dy -= bottom
+    core_dy = -bottom
+    ip.place(bias, db.DTrans(db.DVector(snap(bias_dx), snap(bias_dy))))
+    ip.place(core, db.DTrans(db.DVector(snap(core_dx), snap(core_dy))))
+    edge = snap(core_box.top + core_dy)
+    trunks = {"core": {net: (snap(x + core_dx), w) for net, (x, w) in core_ports.items()},
+              "bias": {net: (snap(x + bias_dx), w) for net, (x, w) in bias_ports.items()}}
+
+    # channel tracks, widest first at the bottom
+    tracks = {}
+    y = edge + CHANNEL_MARGIN
+    for net in sorted(JOINS, key=lambda n: (-width(n), JOINS.index(n))):
+        tracks[net] = snap(y + width(net) / 2)
+        y += width(net) + TRACK_SPACE
+    top = snap(y - TRACK_SPACE + CHANNEL_MARGIN + PIN_DEPTH)
+
+    risers = []
+    for net in JOINS:
+        ends = [trunks[side][net][0] for side in ("bias", "core")]
+        ip.box(METAL5, min(ends) - width(net) / 2, tracks[net] - width(net) / 2,
+               max(ends) + width(net) / 2, tracks[net] + width(net) / 2)
+        for side in ("bias", "core"):
+            x, trunk = trunks[side][net]
+            via4_array(ip, x, tracks[net], trunk, width(net))
+            if PINS.get(net) != side:
+                risers.append((x, trunk, tracks[net] + width(net) / 2))
+    pins = {}
+    for net, side in PINS.items():
+        x, trunk = trunks[side][net]
+        risers.append((x, trunk, top))
+        pins[net] = (x - trunk / 2, top - PIN_DEPTH, x + trunk / 2, top)
+        ip.box(METAL4_PIN, *pins[net])
+        ip.label((METAL4, METAL4_LABEL), net, x, top - PIN_DEPTH / 2)
+    for x, trunk, high in risers:
+        ip.box(METAL4, x - trunk / 2, edge, x + trunk / 2, high)
+
+    ip.layout.write(gds_path)
+    write_lef(ip, cell_ports[TOP], pins, lef_path)
+
+
+def write_lef(ip, ports, pins, path):
+    """Size, the six pins on their Metal4 and every metal layer under an
+    obstruction, Metal4 short of the pins' strip along the top edge."""
+    box = ip.top.dbbox()
+    if abs(box.left) > 1e-6 or abs(box.bottom) > 1e-6:
+        raise SystemExit(f"whisper_drive.py: the cell does not start at (0, 0): {box}")
+    lines = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
+             f"MACRO {TOP}", "  CLASS BLOCK ;", "  ORIGIN 0 0 ;", f"  FOREIGN {TOP} 0 0 ;",
+             f"  SIZE {box.width():.3f} BY {box.height():.3f} ;", "  SYMMETRY X Y ;"]
+    for net in ports:
+        direction, use = DIRECTIONS[net]
+        x0, y0, x1, y1 = pins[net]
+        lines += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;",
+                  "    PORT", "      LAYER Metal4 ;",
+                  f"        RECT {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f} ;",
+                  "    END", f"  END {net}"]
+    lines.append("  OBS")
+    for spec, name in LEF_METALS.items():
+        index = ip.layout.find_layer(*spec)
+        if index is None:
+            continue
+        used = ip.top.dbbox_per_layer(index)
+        if used.empty():
+            continue
+        high = min(used.top, box.top - PIN_DEPTH) if spec == METAL4 else used.top
+        lines += [f"    LAYER {name} ;",
+                  f"      RECT {used.left:.3f} {used.bottom:.3f} {used.right:.3f} {high:.3f} ;"]
+    lines += ["  END", f"END {TOP}", "", "END LIBRARY", ""]
+    with open(path, "w") as stream:
+        stream.write("\n".join(lines))
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 5:
+        raise SystemExit("usage: whisper_drive.py WD_CORE.gds WD_BIAS.gds OUTPUT.gds OUTPUT.lef")
+    build(*sys.argv[1:])
