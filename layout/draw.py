@@ -19,6 +19,7 @@ METAL3 = (30, 0)
 METAL3_LABEL = (30, 25)
 VIA3 = (49, 0)
 METAL4 = (50, 0)
+METAL4_LABEL = (50, 25)
 VIA4 = (66, 0)
 METAL5 = (67, 0)
 METAL5_PIN = (67, 2)
@@ -34,6 +35,7 @@ CONT_TO_ACTIV = 0.14          # Cnt.e, gate contact
 POLY_OVER_CONT = 0.07         # Cnt.d
 VIA_SIZE = 0.19               # V1.a, Vn.a
 M1_VIA_PAD = 0.29             # V1.c1 on every side
+M1_MIN_AREA = 0.09            # M1.d
 M1_MIN_AREA_PAD = 0.31        # M1.d, a lone pad
 MN_MIN_AREA_PAD = 0.4         # Mn.d, a lone pad on Metal2 to Metal4
 TOPVIA1_SIZE = 0.42           # TV1.a
@@ -218,7 +220,11 @@ class Drawing:
                     self.square(VIA1, cx, lowest + step * VIA_PITCH, VIA_SIZE)
                 self.straps.append((net, cx, lowest, STRAP_OUTPUT, 2))
             else:
-                self.via1(cx, top - M1_VIA_PAD / 2)
+                # a strip shorter than about 0.33 um leaves its via pad under M1.d
+                pad = M1_VIA_PAD
+                if pad * pad + max(0.0, finger - pad) * strip.width() < M1_MIN_AREA:
+                    pad = M1_MIN_AREA_PAD
+                self.via1(cx, top - M1_VIA_PAD / 2, pad)
                 self.straps.append((net, cx, top - M1_VIA_PAD / 2, STRAP, 1))
         gy = top + max(CONT_TO_ACTIV, GATE_END + POLY_OVER_CONT) + CONT_SIZE / 2
         self.box(GATPOLY, gates[0].left + dx, top + GATE_END, gates[-1].right + dx,
