@@ -1,0 +1,127 @@
+import copy
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "layout"))
+import wd_bias  # noqa: E402
+
+PORTS = ["vdd", "vss", "en", "ib", "pd", "pdb"]
+
+
+# the arrangement against the ip
+
+def test_every_device_has_one_place():
+    devices, ports = wd_bias.read_devices()
+    wd_bias.check_arrangement(devices)
+    assert ports == PORTS
+
+
+def test_reference_pair_is_a_common_centroid():
+    devices, _ = wd_bias.read_devices()
+    rows = [tier[0][1] for tier in wd_bias.TIERS[:3]]
+    assert rows[1][2] == "xmn1"
+    units = [name for row in rows for name in row[1:-1] if name != "xmn1"]
+    assert sorted(units) == [f"xmn8{unit}" for unit in "abcdefgh"]
+    assert all(row[0] in wd_bias.DUMMIES and row[-1] in wd_bias.DUMMIES for row in rows)
+    assert {devices[name].params["w"] for name in units + ["xmn1"]} == {20.0}
+
+
+def test_unplaced_device_fails(monkeypatch):
+    tiers = copy.deepcopy(wd_bias.TIERS)
+    tiers[0][1][1].remove("xmst")
+    monkeypatch.setattr(wd_bias, "TIERS", tiers)
+    devices, _ = wd_bias.read_devices()
+    with pytest.raises(SystemExit, match="xmst .* has no place"):
+        wd_bias.check_arrangement(devices)
+
+
+def test_unplaced_resistor_fails(monkeypatch):
+    monkeypatch.setattr(wd_bias, "CHAIN", ["xr1", "xr2", "xr3"])
+    devices, _ = wd_bias.read_devices()
+    with pytest.raises(SystemExit, match="xr4 .* has no place"):
+        wd_bias.check_arrangement(devices)
+
+
+def test_name_outside_the_netlist_fails(monkeypatch):
+    tiers = copy.deepcopy(wd_bias.TIERS)
+    tiers[1][1][1].append("xmn8i")
+    monkeypatch.setattr(wd_bias, "TIERS", tiers)
+    devices, _ = wd_bias.read_devices()
+    with pytest.raises(SystemExit, match="xmn8i is placed but is not in the netlist"):
+        wd_bias.check_arrangement(devices)
+
+
+def test_device_placed_twice_or_in_the_wrong_row_fails(monkeypatch):
+    tiers = copy.deepcopy(wd_bias.TIERS)
+    tiers[2][0][1].append("xmn1")
+    tiers[1][1][1].append("xmpd")
+    tiers[2][1][1].remove("xmpd")
+    monkeypatch.setattr(wd_bias, "TIERS", tiers)
+    devices, _ = wd_bias.read_devices()
+    with pytest.raises(SystemExit) as error:
+        wd_bias.check_arrangement(devices)
+    assert "xmn1 is placed 2 times" in str(error.value)
+    assert "xmpd is a pmos placed as a nmos" in str(error.value)
+
+
+def test_drawing_script_refuses_a_garbled_netlist(tmp_path):
+    (tmp_path / "layout").mkdir()
+    (tmp_path / "ip").mkdir()
+    for script in ("wd_bias.py", "netlist.py", "draw.py"):
+        (tmp_path / "layout" / script).write_text((ROOT / "layout" / script).read_text())
+    text = (ROOT / "ip" / "wd_bias.spice").read_text()
+    (tmp_path / "ip" / "wd_bias.spice").write_text(text.replace("xmn8c pg ng ns", "xmn8c pg ng"))
+    result = subprocess.run([sys.executable, str(tmp_path / "layout" / "wd_bias.py"),
+                             str(tmp_path / "out.gds")], capture_output=True, text=True, timeout=120)
+    assert result.returncode != 0
+    assert "xmn8c has 3 nets" in result.stderr
+    assert not (tmp_path / "out.gds").exists()
+
+
+# the ports as the top cell will meet them
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    path = tmp_path_factory.mktemp("bias") / "wd_bias.gds"
+    wd_bias.build(str(path))
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout, layout.top_cell()
+
+
+def shapes(layout, cell, spec):
+    index = layout.find_layer(*spec)
+    if index is None:
+        return []
+    return [found.shape().dbbox().transformed(found.dtrans())
+            for found in cell.begin_shapes_rec(index).each() if not found.shape().is_text()]
+
+
+def test_port_trunks_reach_the_top_edge(drawn):
+    layout, cell = drawn
+    top = cell.dbbox().top
+    metal4 = shapes(layout, cell, (50, 0))
+    assert not shapes(layout, cell, (67, 0))
+    trunks = {}
+    for spec in ((50, 0), (50, 25)):
+        texts = [shape for shape in cell.shapes(layout.find_layer(*spec)).each() if shape.is_text()]
+        assert sorted(text.text_string for text in texts) == sorted(PORTS)
+        for text in texts:
+            point = text.text_dpos
+            assert top - point.y < 1.0
+            hits = [box for box in metal4 if box.contains(point) and box.top == top]
+            assert len(hits) == 1, text.text_string
+            trunks[text.text_string] = hits[0]
+    for net, box in trunks.items():
+        assert box.width() >= (2.0 if net in ("vdd", "vss") else 0.4) - 1e-9
+        assert box.height() >= 3.0
+        window = db.DBox(box.left - 1.5, top - 3.0, box.right + 1.5, top)
+        others = [other for other in metal4 if other != box and other.overlaps(window)]
+        assert not others, net
+    tops = sorted(trunks.values(), key=lambda box: box.left)
+    assert all(second.left - first.right >= 2.0 - 1e-9 for first, second in zip(tops, tops[1:]))
