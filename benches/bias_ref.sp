@@ -17,10 +17,10 @@ rexpect expect 0 1meg
 .control
 set num_threads=1
 save i(vsupply) i(vib) v(expect)
-tran 0.1u 300u
-meas tran ib_avg avg i(vib) from=200u to=300u
-meas tran supply_avg avg i(vsupply) from=200u to=300u
-meas tran expect_avg avg v(expect) from=200u to=300u
+tran 0.1u 100u
+meas tran ib_avg avg i(vib) from=50u to=100u
+meas tran supply_avg avg i(vsupply) from=50u to=100u
+meas tran expect_avg avg v(expect) from=50u to=100u
 let ib_ua = 1e6*ib_avg
 let bias_supply_ua = -1e6*supply_avg
 let ib_ratio = ib_ua/expect_avg

@@ -17,7 +17,7 @@ xmp2b pg pg vdd vdd sg13_hv_pmos w=2u l=10u
 
 * nmos pair
 * 40 um2 unit for a small pair offset, w/l of 10 keeps it in weak inversion
-* up to 27 C (gm/id 24 to 31) and moderate at 125 C fast (gm/id 18)
+* up to 27 C (gm/id 24 to 31) and moderate at 125 C (gm/id 18)
 xmn1 ng ng vss vss sg13_hv_nmos w=20u l=2u ng=2
 * eight units of xmn1 for the 1:8 ratio
 xmn8a pg ng ns vss sg13_hv_nmos w=20u l=2u ng=2
@@ -40,10 +40,10 @@ xmpoa ib pg vdd vdd sg13_hv_pmos w=2u l=10u
 xmpob ib pg vdd vdd sg13_hv_pmos w=2u l=10u
 
 * start-up
-* 0.075 of xmp2's width on the mirror gate, so the sense pull-up draws under a
-* tenth of the reference current once it runs (0.064 uA at most at the corners
-* and crossings), and its current below threshold lifts su while the reference
-* is off
+* 0.075 of xmp2's width on the mirror gate, so the sense pull-up draws about a
+* tenth of the reference current once it runs (0.09 to 0.12 of it, 0.063 uA at
+* most at the corners and crossings), and its current below threshold lifts su
+* while the reference is off
 xmsp su pg vdd vdd sg13_hv_pmos w=0.3u l=10u
 * copy of xmn1, sinks about ten times the pull-up once the reference runs
 xmsn su ng vss vss sg13_hv_nmos w=20u l=2u ng=2
