@@ -41,13 +41,13 @@ WIDE_TRUNKS = {"vdd", "vss"}
 TRUNK = 0.4
 TRUNK_WIDE = 2.0
 # every trunk keeps this much room on each side, which also clears the
-# ports' top ends for the cell above
+# ports' top ends for the top cell's wires
 TRUNK_SPACE = 2.0
 TRUNK_STEP = 0.05
 TRUNK_RISE = 1.0
 LABEL_DEPTH = 0.5
 
-RES_PITCH = 1.9              # pSD.b, EXTB.b 0.31 and Sal.b 0.42 between the PCells
+RES_PITCH = 1.9               # pSD.b, EXTB.b 0.31 and Sal.b 0.42 between the PCells
 RES_X = 0.2
 RES_CLEAR = 0.9               # the PCell's EXTBlock reaches 0.61 um past a body end
 EXTBLOCK_OVERHANG = 0.2
@@ -172,7 +172,7 @@ def place(bias, heights):
 
 
 # a trunk for every port and every net in more than one channel, each near
-# the middle of its straps; lanes packed from the left
+# the middle of its straps, and lanes packed from the left
 def route(channels, ports):
     spread = {}
     where = {}
@@ -247,10 +247,10 @@ def build(path):
     bias = Bias(devices)
     channels = place(bias, [height for _, height in plans])
 
-    # straps into their lanes, from above or below
+    # straps to their lanes
     levels = {}
     for (bottom, straps), (lanes, _) in zip(channels, plans):
-        for net, x, y_from, width, vias in straps:
+        for net, x, y_from, width, _ in straps:
             center = bottom + lanes[net][0]
             reach = VIA_SIZE / 2 + VIA_ENCLOSURE
             bias.box(METAL2, x - width / 2, min(y_from - STRAP / 2, center - reach),
@@ -278,8 +278,8 @@ def build(path):
     shift = db.DVector(-snap(box.left), -snap(box.bottom))
     bias.top.transform(db.DTrans(shift))
     bias.layout.write(path)
-    return {net: (snap(x + shift.x), width) for net, (x, width) in trunks.items() if net in ports}, \
-        bias.top.dbbox()
+    tops = {net: (snap(x + shift.x), width) for net, (x, width) in trunks.items() if net in ports}
+    return tops, bias.top.dbbox()
 
 
 if __name__ == "__main__":
