@@ -7,7 +7,7 @@ import klayout.db as db
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "layout"))
+sys.path.append(str(ROOT / "layout"))
 import wd_bias  # noqa: E402
 
 PORTS = ["vdd", "vss", "en", "ib", "pd", "pdb"]

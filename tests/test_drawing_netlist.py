@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "layout"))
+sys.path.append(str(ROOT / "layout"))
 import netlist  # noqa: E402
 import wd_core  # noqa: E402
 

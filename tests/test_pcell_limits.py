@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "layout"))
+sys.path.append(str(ROOT / "layout"))
 import netlist  # noqa: E402
 
 # nmosHV and pmosHV in the kit's PCell technology table (maxW, maxL), in um
