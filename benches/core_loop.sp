@@ -19,10 +19,9 @@ vib source_ib ib 0
 xdut vdd 0 inp inn out ib 0 vdd wd_core
 cload out 0 {cload}
 
-* loop opened at inn, closed for dc through the inductor
-lbreak out inn 1G
-cinject inn stimulus 1
-vstimulus stimulus 0 dc 0 ac 1
+* loop broken at the gate inn by a series source, which closes it at dc, so
+* that the operating point is the follower's
+vinject inn out dc 0 ac 1
 
 .nodeset v(ib)=0.7 v(out)=1.2
 * the extracted rppd bodies hang on 1e15 ohm, below the default pivot
@@ -30,13 +29,18 @@ vstimulus stimulus 0 dc 0 ac 1
 .options pivtol=1e-20
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+* where newton fails, the transient fallback runs long enough for the
+* follower to settle (10 us by default)
+optran 1 1 1 100n 300u 0
 op
 let ib_ua = 1e6*i(vib)
 let rsense_kohm = 1000*v(rsense)
 print ib_ua rsense_kohm
+let split = v(out) - v(inp)
+wrdata loop_op.dat split
 ac dec 40 10m 100meg
-set wr_singlescale
-set wr_vecnames
 wrdata loop.dat v(out) v(inn)
 .endc
 .end

@@ -10,9 +10,12 @@ xdut vdd 0 vdd inp out out whisper_drive
 * positive load current is drawn from out
 iload out 0 dc 0
 
-.nodeset v(xdut.ib)=0.7
+.nodeset v(xdut.ib)=0.7 v(out)=1.2
 .control
 set num_threads=1
+* where newton fails, the transient fallback runs long enough for the
+* reference to start and the follower to settle (10 us by default)
+optran 1 1 1 100n 300u 0
 save v(out) v(vdd) v(xdut.xcore.a) v(xdut.xcore.b)
 dc iload -100u 100u 5u
 

@@ -8,22 +8,25 @@ rsource source inp 1k
 xdut vdd 0 vdd inp inn out whisper_drive
 cload out 0 {cload}
 
-* loop opened at inn, closed for dc through the inductor
-lbreak out inn 1G
-cinject inn stimulus 1
-vstimulus stimulus 0 dc 0 ac 1
+* loop broken at the gate inn by a series source, which closes it at dc, so
+* that the operating point is the follower's
+vinject inn out dc 0 ac 1
 
-* out starts at the input level, since the newton solution of one mismatch
-* sample failed from zero and the transient fallback cannot settle through lbreak
 .nodeset v(xdut.ib)=0.7 v(out)=1.2
 * the extracted rppd bodies hang on 1e15 ohm, below the default pivot
 * threshold at 10 mhz, and the pivot order chosen there is kept up the sweep
 .options pivtol=1e-20
 .control
 set num_threads=1
-ac dec 40 10m 100meg
 set wr_singlescale
 set wr_vecnames
+* where newton fails, the transient fallback runs long enough for the
+* reference to start and the follower to settle (10 us by default)
+optran 1 1 1 100n 300u 0
+op
+let split = v(out) - v(inp)
+wrdata loop_op.dat split
+ac dec 40 10m 100meg
 wrdata loop.dat v(out) v(inn)
 .endc
 .end

@@ -1,11 +1,23 @@
 import os
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
 
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
 sys.path += [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")]
-import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+# the kit's PCell library writes and deletes fixed file names in the temp
+# folder while it loads, so two drawings started at once break each other.
+# each load gets a folder of its own
+_private = tempfile.mkdtemp(prefix="sg13g2_pycells_")
+tempfile.tempdir = _private
+try:
+    import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+finally:
+    tempfile.tempdir = None
+    shutil.rmtree(_private, ignore_errors=True)
 
 # layers
 ACTIV = (1, 0)

@@ -56,6 +56,7 @@ def test_samples_of_one_corner(tmp_path):
 
 def test_the_command_fails_without_its_runs(tmp_path):
     assert datasheet.main([str(tmp_path), str(tmp_path), str(tmp_path), str(tmp_path),
+                           str(tmp_path), str(tmp_path),
                            str(tmp_path / "rules.txt"), str(tmp_path / "cell.gds"),
                            str(tmp_path / "table.rst"), str(tmp_path / "pins.rst")]) == 1
     assert not (tmp_path / "table.rst").exists()
@@ -133,6 +134,18 @@ def test_limits_come_from_the_configuration(tmp_path):
     path.write_text(f'include = "{tmp_path / "none.toml"}"\n')
     with pytest.raises(datasheet.DatasheetError):
         datasheet.read_limits(path)
+
+
+def test_limits_of_several_configurations_must_not_repeat_a_row(tmp_path):
+    first, second = tmp_path / "first.toml", tmp_path / "second.toml"
+    first.write_text('[[spec]]\nname = "startup"\nmax = 100\n')
+    second.write_text('[[spec]]\nname = "reference_current"\nmin = 0.8\nmax = 1.25\n')
+    limits = datasheet.read_all_limits([first, second])
+    assert datasheet.limit_text(limits, "reference_current") == "at least 0.8, at most 1.25, own row"
+    assert datasheet.limit_text(limits, "startup") == "at most 100, own row"
+    second.write_text('[[spec]]\nname = "startup"\nmax = 50\n')
+    with pytest.raises(datasheet.DatasheetError, match="startup"):
+        datasheet.read_all_limits([first, second])
 
 
 def write_cell(path, labels, box=(-2.7, -0.2, 132.26, 145.265), tops=1):

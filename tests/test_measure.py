@@ -619,10 +619,16 @@ def test_cli_slew(tmp_path):
     assert found["fall_v_per_us"] == pytest.approx(0.125, rel=0.01)
 
 
+def write_split(folder, split, supply=3.3):
+    write_dat(folder / "loop_op.dat", ["supply", "split"],
+              [np.atleast_1d(supply), np.atleast_1d(split)])
+
+
 def test_cli_loop(tmp_path):
     gain, _ = two_pole(70.0)
     out, inn = as_bench(gain)
     write_dat(tmp_path / "loop.dat", ["frequency", "out", "inn"], [FREQUENCY, out, inn])
+    write_split(tmp_path, 1.3e-6)
     result = run_cli("loop", tmp_path)
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
@@ -635,9 +641,45 @@ def test_cli_loop_gate(tmp_path):
     s = 1j * FREQUENCY
     out, inn = as_bench(1e5 / ((1 + s / 10.0) * (1 + s / 1e5) ** 2))
     write_dat(tmp_path / "loop.dat", ["frequency", "out", "inn"], [FREQUENCY, out, inn])
+    write_split(tmp_path, 1.3e-6)
     result = run_cli("loop", tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+@pytest.mark.parametrize("split", [0.025, -0.025, 0.33])
+def test_cli_loop_refuses_an_unsettled_operating_point(tmp_path, split):
+    gain, _ = two_pole(70.0)
+    out, inn = as_bench(gain)
+    write_dat(tmp_path / "loop.dat", ["frequency", "out", "inn"], [FREQUENCY, out, inn])
+    write_split(tmp_path, split)
+    result = run_cli("loop", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "from its input at the operating point" in result.stderr
+
+    # just inside the band, either sign
+    write_split(tmp_path, -0.019)
+    assert run_cli("loop", tmp_path).returncode == 0
+
+
+def test_cli_loop_needs_its_operating_point(tmp_path):
+    gain, _ = two_pole(70.0)
+    out, inn = as_bench(gain)
+    write_dat(tmp_path / "loop.dat", ["frequency", "out", "inn"], [FREQUENCY, out, inn])
+    result = run_cli("loop", tmp_path)
+    assert result.returncode != 0
+    assert "loop_op.dat" in result.stderr
+
+    # two rows, a garbled value, no split column
+    write_split(tmp_path, [1e-6, 2e-6], [3.3, 3.3])
+    assert run_cli("loop", tmp_path).returncode != 0
+    (tmp_path / "loop_op.dat").write_text(" supply split\n 3.3 garbled\n")
+    assert run_cli("loop", tmp_path).returncode != 0
+    write_dat(tmp_path / "loop_op.dat", ["supply"], [np.atleast_1d(3.3)])
+    result = run_cli("loop", tmp_path)
+    assert result.returncode != 0
+    assert "split" in result.stderr
 
 
 @pytest.mark.parametrize("tramp, settle", [("1u", 39.0), ("30u", 10.0), ("1m", 0.0)])

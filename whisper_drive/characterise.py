@@ -44,6 +44,9 @@ MATCHED = [
 ]
 FC = "xdut.xcore.xfc"
 
+# largest out - inp at the loop deck's operating point, the benches' band
+SETTLED_SPLIT = 0.02
+
 NAMED = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 
 
@@ -89,7 +92,7 @@ def follower(load):
         "rsource source inp 1k",
         "xdut vdd 0 vdd inp out out whisper_drive",
     ]
-    return lines + load + [".nodeset v(xdut.ib)=0.7"]
+    return lines + load + [f".nodeset v(xdut.ib)=0.7 v(out)={REST}"]
 
 
 def deck_operating_point(header):
@@ -172,21 +175,24 @@ def deck_loop(header, netlist):
         "cload out 0 10p",
         "rload out mid 20k",
         f"vmid mid 0 {REST}",
-        "lbreak out inn 1G",
-        "cinject inn stimulus 1",
-        "vstimulus stimulus 0 dc 0 ac 1",
-        ".nodeset v(xdut.ib)=0.7",
+        "* loop broken at the gate inn by a series source, as in the loop bench",
+        "vinject inn out dc 0 ac 1",
+        f".nodeset v(xdut.ib)=0.7 v(out)={REST}",
         "* as in the loop bench, the extracted rppd bodies need a low pivot threshold",
         ".options pivtol=1e-20",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
+        "optran 1 1 1 100n 300u 0",
+        "op",
+        "let split = v(out) - v(inp)",
+        'echo "split = $&split"',
         "ac dec 40 10m 100meg",
         "wrdata loop.dat v(out) v(inn)",
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n", []
+    return "\n".join(lines) + "\n", ["split"]
 
 
 def deck_noise(header, netlist):
@@ -199,7 +205,7 @@ def deck_noise(header, netlist):
         "rsource source inp 1k noisy=0",
         "xdut vdd 0 vdd inp out out whisper_drive",
         "cload out 0 10p",
-        ".nodeset v(xdut.ib)=0.7",
+        f".nodeset v(xdut.ib)=0.7 v(out)={REST}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -265,7 +271,12 @@ def simulate(folder, header, netlist, vdd):
     parameters = {"op": run_deck(folder, "op", text, expected)}
     text, expected = deck_transfer(header, netlist, vdd)
     parameters["transfer"] = run_deck(folder, "transfer", text, expected)
-    for name, builder in (("loop", deck_loop), ("noise", deck_noise), ("thd", deck_thd)):
+    text, expected = deck_loop(header, netlist)
+    split = run_deck(folder, "loop", text, expected)["split"]
+    if not abs(split) < SETTLED_SPLIT:
+        raise CharacteriseError(f"loop: out lies {split * 1e3:.1f} mV from its input at the "
+                                f"operating point, so the sweep is not about the follower's")
+    for name, builder in (("noise", deck_noise), ("thd", deck_thd)):
         text, expected = builder(header, netlist)
         run_deck(folder, name, text, expected)
     parameters["vdd"] = vdd

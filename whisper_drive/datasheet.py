@@ -14,7 +14,7 @@ TYPICAL = CORNERS[0]
 LOAD_GRID = ("30p", "40p", "50p", "60p", "70p", "80p", "100p", "200p")
 PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 RULES_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*(#.*)?$")
-CONFIG = Path("signoff/whisper_drive.toml")
+CONFIGS = ["signoff/whisper_drive.toml", "signoff/wd_bias.toml", "signoff/whisper_drive_top.toml"]
 
 # the current that the drawn output path carries within the kit's densities,
 # as layout/rules.py prints it
@@ -119,6 +119,17 @@ def read_rows(config):
 def read_limits(path):
     """min and max of each row of a signoff configuration."""
     return {row["name"]: (row.get("min"), row.get("max")) for row in read_rows(path)}
+
+
+def read_all_limits(paths):
+    """The rows of several configurations, whose names must not repeat."""
+    limits = {}
+    for path in paths:
+        for name, bounds in read_limits(path).items():
+            if name in limits:
+                raise DatasheetError(f"{path}: row {name} is also a row of another configuration")
+            limits[name] = bounds
+    return limits
 
 
 def limit_text(limits, name, kind="own row"):
@@ -269,9 +280,22 @@ def spread(values):
     return (min(values), values[0], max(values))
 
 
-def collect(runs, core, large, mismatch, rules, gds):
+def area(folder, cell):
+    report = Path(folder) / "report.json"
+    if not report.is_file():
+        raise DatasheetError(f"{report}: no such file")
+    try:
+        return json.loads(report.read_text())["figures"][f"{cell}.area_um2"]
+    except (ValueError, KeyError, TypeError):
+        raise DatasheetError(f"{report}: no {cell}.area_um2")
+
+
+def collect(runs, core, bias, top, large, mismatch, rules, gds):
     runs, core, large, mismatch = Path(runs), Path(core), Path(large), Path(mismatch)
+    bias, top = Path(bias), Path(top)
     spec = read_values(runs / "values.csv")
+    bias_spec = read_values(bias / "spec" / "values.csv")
+    top_spec = read_values(top / "spec" / "values.csv")
     model = [read_printed(runs / "model" / corner / "command.log") for corner in CORNERS]
     loop = [read_printed(runs / "loop" / f"{corner}_cload_10p" / "post.log") for corner in CORNERS]
     core_spec = read_values(core / "spec" / "values.csv")
@@ -357,9 +381,14 @@ def collect(runs, core, large, mismatch, rules, gds):
     put("noise_density", printed(model, "dotnoise_1khz_nv_per_rthz"), 0)
     put("noise_rms", printed(model, "dotnoise_rms_uv"), 1)
 
+    put("reference", per_corner(need(bias_spec, "reference_current", "reference run"),
+                                "reference"), 3)
+
     startup = row("startup")
     put("startup_1u", per_corner(startup, "startup", " tramp=1u"), 1)
     put("startup_1m", per_corner(startup, "startup", " tramp=1m"), 1)
+    put("startup_ip", per_corner(need(top_spec, "ip_startup", "whole IP run"), "whole IP",
+                                 " tramp=1u"), 1)
     put("reenable", per_corner(row("reenable"), "reenable"), 1)
 
     put("short_source", per_corner(row("short_source_current"), "short source"), 2)
@@ -380,18 +409,12 @@ def collect(runs, core, large, mismatch, rules, gds):
     continuous = need(read_rules(rules), RULES_CURRENT, "make rules")
     put_one("continuous", continuous, 2)
 
-    left, bottom, right, top = cell_box(gds)
+    left, bottom, right, high = cell_box(gds)
     put_one("width", right - left, 2)
-    put_one("height", top - bottom, 2)
-
-    report = core / "report.json"
-    if not report.is_file():
-        raise DatasheetError(f"{report}: no such file")
-    try:
-        area = json.loads(report.read_text())["figures"]["wd_core.area_um2"]
-    except (ValueError, KeyError, TypeError):
-        raise DatasheetError(f"{report}: no wd_core.area_um2")
-    figures["area"] = ("", f"{area:,.0f}", "")
+    put_one("height", high - bottom, 2)
+    figures["area"] = ("", f"{area(top, 'whisper_drive'):,.0f}", "")
+    figures["core_area"] = ("", f"{area(core, 'wd_core'):,.0f}", "")
+    figures["bias_area"] = ("", f"{area(bias, 'wd_bias'):,.0f}", "")
     return figures
 
 
@@ -409,6 +432,8 @@ ROWS = [
      "", "extracted", "S, model bench"),
     ("Disabled supply current", "en low, 45 to 55 us after en falls", "disabled", "nA",
      "at most 100, own row", "extracted", "S"),
+    ("Reference current over 0.5 uA x T / 300 K", "wd_bias alone into the core's input diode",
+     "reference", "", "own_reference_current", "extracted", "B"),
     ("Output quiescent current", "each output device at rest", "quiescent", "uA", "",
      "schematic", "S, model bench"),
     ("DC",),
@@ -498,6 +523,8 @@ ROWS = [
      "startup_1u", "us", "at most 100, locked row", "extracted", "S"),
     ("Start-up time", "1 ms supply ramp, same", "startup_1m", "us", "at most 100, locked row",
      "extracted", "S"),
+    ("Start-up time of the whole drawn IP", "1 us supply ramp, same, whisper_drive extracted "
+     "as one cell", "startup_ip", "us", "own_ip_startup", "extracted", "T"),
     ("Settling after a second enable", "en high again after 100 us low", "reenable", "us",
      "at most 100, own row", "extracted", "S"),
     ("Start-up overshoot", "1 us supply ramp, largest out - inp over the run",
@@ -512,9 +539,13 @@ ROWS = [
     ("en high level", "lowest en, over vdd, from which pd stays at or below 0.1 vdd and out "
      "within 20 mV of inp", "en_on", "vdd", "own_en_on_level", "extracted", "S"),
     ("Physical",),
-    ("Core area", "wd_core as drawn; wd_bias is not drawn", "area", "um2", "", "layout", "C"),
-    ("Core width", "bounding box of wd_core", "width", "um", "", "layout", "G"),
-    ("Core height", "bounding box of wd_core", "height", "um", "", "layout", "G"),
+    ("Area", "whisper_drive as drawn, both blocks and their wires", "area", "um2", "", "layout",
+     "T"),
+    ("Width", "bounding box of whisper_drive", "width", "um", "", "layout", "G"),
+    ("Height", "bounding box of whisper_drive, pins on the top edge", "height", "um", "",
+     "layout", "G"),
+    ("Core area", "wd_core as drawn", "core_area", "um2", "", "layout", "C"),
+    ("Reference area", "wd_bias as drawn", "bias_area", "um2", "", "layout", "B"),
 ]
 
 
@@ -554,21 +585,24 @@ def main(argv=None):
     )
     parser.add_argument("runs", help="spec folder of signoff run signoff/whisper_drive.toml")
     parser.add_argument("core", help="folder of signoff run signoff/wd_core.toml")
+    parser.add_argument("bias", help="folder of signoff run signoff/wd_bias.toml")
+    parser.add_argument("top", help="folder of signoff run signoff/whisper_drive_top.toml")
     parser.add_argument("large", help="spec folder of make large_loads")
     parser.add_argument("mismatch", help="folder of make mismatch")
     parser.add_argument("rules", help="output of make rules")
-    parser.add_argument("gds", help="GDS of the drawn core")
+    parser.add_argument("gds", help="GDS of the whole drawn IP")
     parser.add_argument("output")
-    parser.add_argument("pins", help="pin table of the drawn core")
-    parser.add_argument("--config", default=str(CONFIG), help="signoff configuration")
-    parser.add_argument("--schematic", default="ip/wd_core.spice",
-                        help="netlist with the core's .subckt")
+    parser.add_argument("pins", help="pin table of the whole drawn IP")
+    parser.add_argument("--config", action="append", help="signoff configuration, repeated "
+                        f"for each (default {' '.join(CONFIGS)})")
+    parser.add_argument("--schematic", default="ip/whisper_drive.spice",
+                        help="netlist with the IP's .subckt")
     options = parser.parse_args(argv)
     try:
-        figures = collect(options.runs, options.core, options.large, options.mismatch,
-                          options.rules, options.gds)
-        text = table(figures, read_limits(options.config))
-        ports = subckt_ports(options.schematic, "wd_core")
+        figures = collect(options.runs, options.core, options.bias, options.top, options.large,
+                          options.mismatch, options.rules, options.gds)
+        text = table(figures, read_all_limits(options.config or CONFIGS))
+        ports = subckt_ports(options.schematic, "whisper_drive")
         pins = pin_table(read_pins(options.gds, ports), cell_box(options.gds))
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)

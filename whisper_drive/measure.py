@@ -72,7 +72,7 @@ def vector_key(name):
 
 # wrdata reader
 
-def read_wrdata(path):
+def read_wrdata(path, min_rows=MIN_ROWS):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
     Returns a dict from vector name to array, keyed by vector_key, with
@@ -90,8 +90,8 @@ def read_wrdata(path):
     if any(NUMBER.fullmatch(name) for name in header):
         raise MeasureError(f"{path}: first line is not a header of vector names")
     rows = lines[1:]
-    if len(rows) < MIN_ROWS:
-        raise MeasureError(f"{path}: {len(rows)} data rows, at least {MIN_ROWS} needed")
+    if len(rows) < min_rows:
+        raise MeasureError(f"{path}: {len(rows)} data rows, at least {min_rows} needed")
 
     width = len(rows[0])
     for number, row in enumerate(rows, start=2):
@@ -617,7 +617,15 @@ def bench_slew(table):
     return {"rise_v_per_us": rise, "fall_v_per_us": fall}
 
 
-def bench_loop(table):
+def bench_loop(table, operating_point):
+    # the loop is closed at dc, so out must sit at its input within the band,
+    # or the operating point that the sweep linearises is not the follower's
+    split = vector(operating_point, "split")
+    if split.size != 1 or not np.isfinite(split[0]):
+        raise MeasureError("loop_op.dat must hold one finite split")
+    if not abs(split[0]) < BAND:
+        raise GateError(f"out lies {split[0] * 1e3:.1f} mV from its input at the operating "
+                        f"point, outside the {BAND * 1e3:g} mV band")
     frequency = vector(table, "frequency")
     return loop_figures(
         frequency, vector(table, "out", real=False), vector(table, "inn", real=False)
@@ -695,7 +703,10 @@ BENCHES = {
 }
 
 # benches that write more than BENCH.dat
-FILES = {"pins": ("pins_up", "pins_down", "pins_leak")}
+FILES = {"pins": ("pins_up", "pins_down", "pins_leak"), "loop": ("loop", "loop_op")}
+
+# files of one operating point, a single row
+OPERATING_POINTS = {"loop_op"}
 
 
 def format_figure(value):
@@ -721,7 +732,8 @@ def main(argv=None):
     try:
         run_folder = environment("SIGNOFF_DIR")
         names = FILES.get(options.bench, (options.bench,))
-        tables = [read_wrdata(Path(run_folder) / f"{name}.dat") for name in names]
+        tables = [read_wrdata(Path(run_folder) / f"{name}.dat",
+                              1 if name in OPERATING_POINTS else MIN_ROWS) for name in names]
         figures = BENCHES[options.bench](*tables)
     except GateError as error:
         print_figures(error.figures)
