@@ -92,7 +92,7 @@ def follower(load):
         "rsource source inp 1k",
         "xdut vdd 0 vdd inp out out whisper_drive",
     ]
-    return lines + load + [f".nodeset v(xdut.ib)=0.7 v(out)={REST}"]
+    return lines + load + [".nodeset v(xdut.ib)=0.7"]
 
 
 def deck_operating_point(header):
@@ -205,7 +205,7 @@ def deck_noise(header, netlist):
         "rsource source inp 1k noisy=0",
         "xdut vdd 0 vdd inp out out whisper_drive",
         "cload out 0 10p",
-        f".nodeset v(xdut.ib)=0.7 v(out)={REST}",
+        ".nodeset v(xdut.ib)=0.7",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",

@@ -30,11 +30,11 @@ THD_MIN_POINTS = 2
 
 RUN = "signoff run signoff/whisper_drive.toml"
 SOURCES = {
-    "loop": f"extracted core, {RUN}",
-    "startup": f"extracted core (reference from its schematic), {RUN}",
-    "shift": f"extracted core, model bench DC sweep, {RUN}",
+    "loop": f"extracted core and reference, {RUN}",
+    "startup": f"extracted core and reference, {RUN}",
+    "shift": f"extracted core and reference, model bench DC sweep, {RUN}",
     "thd": "model (whisper_drive.model), parameters from the model bench",
-    "noise": f"extracted core, from ngspice .noise in the model bench, {RUN}",
+    "noise": f"extracted core and reference, from ngspice .noise in the model bench, {RUN}",
 }
 
 

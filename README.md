@@ -30,7 +30,7 @@ A PMOS-input folded cascode drives a common-source push-pull output stage throug
 
 Every block is transistors and kit passives (rppd, cap_cmim), and every MOS keeps the kit's PCell limits of 10 um a finger and 10 um of gate, which tests/test_pcell_limits.py checks. The floating NMOS has a cascode of its own, whose gate line sits one PMOS diode above the NMOS stack, so that the floating NMOS keeps under 1 V across it up to 3.96 V. Each output device has a current limit: a sense copy of 1/640 (PMOS) or 1/600 (NMOS) of the output device is compared with two units of the bias current, and the excess is mirrored onto the output gate with a gain of 20, which caps a short at 0.6 to 1.3 mA and draws no current below the limit. A start-up hold on a MIM capacitor keeps both output devices off from power-up or enable until the bias current runs, so the output does not overshoot while the loop is not yet biased.
 
-The core is drawn, and every row of signoff/whisper_drive.toml simulates its extracted netlist (capacitance only). The reference is simulated as its schematic with estimated wire loads.
+Both blocks are drawn, and every row of signoff/whisper_drive.toml simulates their extracted netlists (capacitance only). The whole IP is one drawn cell, whisper_drive, with its six pins on its top edge and a LEF abstract.
 
 ## Layout
 
