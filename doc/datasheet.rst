@@ -31,7 +31,7 @@ Block diagram
    * - Block
      - Function
    * - wd_bias
-     - Beta-multiplier reference (0.5 uA at 27 C, proportional to absolute temperature) with a start-up branch, and the inverters that make pd and pdb from en. Not drawn.
+     - Beta-multiplier reference (0.5 uA at 27 C, proportional to absolute temperature) with a start-up branch, and the inverters that make pd and pdb from en.
    * - wd_fc
      - PMOS-input folded cascode with a 2 uA tail, weak-inversion top mirror, and the cascode and class-AB bias lines.
    * - wd_ab
@@ -130,7 +130,7 @@ Characteristics
 
 Every figure is given at the specification's three corners: tt_3v3_27c (typical, 3.3 V, 27 C), ss_3v0_m40c (slow MOS with worst-case passives, 3.0 V, -40 C) and ff_3v6_125c (fast MOS with best-case passives, 3.6 V, 125 C). Typ is the figure at tt_3v3_27c, and min and max are the least and the largest over the three corners, unless the conditions name one corner. Unless stated otherwise, the amplifier is a unity-gain buffer (inn tied to out) with inp driven at 1.2 V through 1 kOhm and en high.
 
-The source column says what was simulated. Extracted means the core (wd_fc, wd_ab, wd_out and wd_comp) as its extracted layout with capacitances, beside the reference as its schematic with estimated wire loads. Schematic means every block as its schematic. Model means whisper_drive/model.py, with parameters from the model bench's simulations at the same corner. The limit column gives the specification's bar for its binding and stretch rows, the locked rows of the sign-off configuration beside them, and the project's own rows.
+The source column says what was simulated. Extracted means the core (wd_fc, wd_ab, wd_out and wd_comp) and the reference (wd_bias) as their extracted layouts with capacitances, joined by the top's netlist, except in run T, where the whole IP is extracted as one cell. Schematic means every block as its schematic. Model means whisper_drive/model.py, with parameters from the model bench's simulations at the same corner. The limit column gives the specification's bar for its binding and stretch rows, the locked rows of the sign-off configuration beside them, and the project's own rows.
 
 The runs are:
 
@@ -143,22 +143,28 @@ The runs are:
      - Commit
    * - S
      - ``signoff run signoff/whisper_drive.toml``, the models configuration, with the model bench
-     - 769de81
+     - 78fbf79
    * - C
      - ``signoff run signoff/wd_core.toml``, the drawn core alone
-     - 5a5b97b
+     - 78fbf79
+   * - B
+     - ``signoff run signoff/wd_bias.toml``, the drawn reference alone
+     - 78fbf79
+   * - T
+     - ``signoff run signoff/whisper_drive_top.toml``, the whole IP drawn as one cell
+     - 78fbf79
    * - L
      - ``make large_loads``
-     - 769de81
+     - 78fbf79
    * - M
      - ``make mismatch``
-     - 769de81
+     - 78fbf79
    * - R
      - ``make model_records``, on the model bench's folders of run S
-     - 769de81
+     - 78fbf79
    * - G
-     - ``make layout`` and ``make rules``, the drawn core's GDS and layout/rules.py on it
-     - 769de81
+     - ``make layout`` and ``make rules``, the GDS files and layout/rules.py on the drawn core and the whole IP
+     - 78fbf79
 
 .. include:: datasheet_figures.rst
 
@@ -204,15 +210,27 @@ The bench also runs the thd bench's deck on the same netlist and prints thd_erro
 Layout
 ------
 
+.. figure:: whisper_drive_layout.png
+
+   The whole IP, whisper_drive, with the reference on the left and the core on the right (layout/picture.py from the GDS that layout/whisper_drive.py writes).
+
+whisper_drive is one cell with its six pins on its top edge, on Metal4, and a LEF abstract written by the same script. The reference and the core are placed as instances with their top edges in line, and vdd, vss, ib, pd and pdb join on straight Metal5 tracks in a channel above both. The cell is DRC and LVS clean, and its LEF passes signoff's check, in run T. Its size is given under Physical in the table above, and its pins and boundary, from the GDS of run G, are:
+
+.. include:: datasheet_pins.rst
+
+Every metal layer that the cell uses is obstructed in the LEF over the area it covers, Metal4 up to the strip of the pins. The top's out, vdd and vss continue the core's 2 um Metal4 trunks, 4 mA at the kit's density.
+
 .. figure:: wd_core_layout.png
 
    The drawn core, wd_core (layout/picture.py from the GDS that layout/wd_core.py writes).
 
-The core is drawn by layout/wd_core.py from the kit's PCells, reading every device from the block netlists, and is DRC and LVS clean in run C. The input pair is a 2 x 4 common-centroid array of 6/2 um units with dummies, the class-AB loop devices are interleaved with their partners with a dummy at each end of every group, and each drawn unit is its own netlist device. The reference, wd_bias, is not drawn. Its size is given under Physical in the table above.
+The core is drawn by layout/wd_core.py from the kit's PCells, reading every device from the block netlists, and is DRC and LVS clean in run C. The input pair is a 2 x 4 common-centroid array of 6/2 um units with dummies, the class-AB loop devices are interleaved with their partners with a dummy at each end of every group, and each drawn unit is its own netlist device.
 
-The ports of wd_core are labels on Metal3 lanes inside the cell, not pins on its edge. Their places, from the GDS of run G:
+.. figure:: wd_bias_layout.png
 
-.. include:: datasheet_pins.rst
+   The drawn reference, wd_bias (layout/picture.py from the GDS that layout/wd_bias.py writes).
+
+The reference is drawn by layout/wd_bias.py, and is DRC and LVS clean in run B. Its 1:8 pair is a 3 x 3 common centroid of 20/2 um units with xmn1 in the middle and a dummy at each end of every row, and the PMOS mirror and the output copy are interleaved in two rows with one centroid.
 
 The output path (out, vdd and vss from the output devices to their lanes) is drawn for the current limit. layout/rules.py counts the contacts and vias of each output unit and takes the narrowest metal of the path at the kit's current densities for 11 years at 105 C (process specification, section "Maximum Current Densities"). That figure is the largest continuous output current in the table, and the short-circuit rows hold the limited current under it.
 

@@ -262,7 +262,7 @@ The pins bench sweeps en from 0 to vdd and back in DC. Between about 0.3 and 0.5
 Two drawings at once
 --------------------
 
-``make large_loads`` and ``make mismatch`` started together both rebuilt the GDS, and one stopped in the kit's PCell library, which writes and removes a fixed file (/tmp/via_stack_code_pre.py) while it draws a via stack. The records targets are run one after the other.
+``make large_loads`` and ``make mismatch`` started together both rebuilt the GDS, and one stopped in the kit's PCell library, which writes and removes a fixed file (/tmp/via_stack_code_pre.py) while it loads. The records targets are run one after the other. Once the reference was drawn, the same failure stopped the planted fault open_startup in signoff run, because its build draws the reference while the build of half_stack_current draws the core. layout/draw.py now points the library at a temp folder of its own while it loads, and four drawings of wd_bias started at once then all finished.
 
 Fingers off the drawing grid
 ----------------------------
@@ -274,6 +274,32 @@ Device comments against the operating point
 
 An operating point of every device at the three corners (headroom deck of the runs at 769de81, schematic) contradicted four comments. The reference pair xmn1 was said to be in weak inversion, but at ff_3v6_125c its gm/id is 18, moderate inversion. The top mirror was said to be in weak inversion at 27 C, but its gm/id is 17 there (22 slow and cold, 12 at 125 C fast), and the output device's vsg at 125 C fast is 0.48 V, not 0.49 V. The references of the two current limits were given as 1 uA, the current that they can sink, while below the limit they sit in triode and carry the few nanoamperes of the sense devices. The comments now say so.
 
+An operating point of the reference's schematic at the three corners and at six crossings (ss and ff at 3.6 V and -40 C, ff at 3.0 V and 125 C, ss at 3.0 V and 125 C, tt at 125 C and at -40 C), once its units were split for the drawing, contradicted two more comments. The sense pull-up xmsp was said to draw under a tenth of the reference current, but it draws 0.09 to 0.12 of it (0.116 at ss_3v0_m40c), at most 0.063 uA at ff_3v6_125c. xmn1 was said to reach moderate inversion at 125 C on the fast corner only, but tt at 125 C gives a gm/id of 17.9 too. Both comments now say so.
+
+Drawing the reference
+---------------------
+
+The first drawing of wd_bias stood its four 119 um rppd segments at a 1.4 um pitch, and DRC failed pSD.b and EXTB.b, because the PCells' pSD and EXTBlock rims came within 0.31 um of each other. At 1.8 um Sal.b (0.42 um) failed, so the segments stand at 1.9 um. The 0.3 um wide start-up pull-up xmsp failed M1.d, because a 0.29 um via pad on its 0.3 um strips leaves 0.086 um2 of Metal1. layout/draw.py now gives the 0.31 um pad to a strip whose area would fall short. The core's narrowest fingers are 0.35 um wide, so its drawing did not change.
+
+The 119 um resistor column sets the cell's height (69.7 x 125.6 um), and the lower right of the cell (about 58 x 60 um) stays empty. In the whole IP (242.6 x 195.4 um, 47,392 um2) the core sets the height, so the reference costs its width of 70 um over the whole height, and the strip under it stays empty too. The two cells alone take 39,236 um2. A narrower reference standing its rows in one column beside the resistor, about 45 um wide, would save about a tenth of the IP's area. It was not drawn.
+
+Reference currents with the reference drawn
+-------------------------------------------
+
+The startup bench read the reference current from xmn1, the injection from xmst and the sense branch from xmsn by their device names. The extracted reference renames its devices, so once its layout was keyed in every startup run stopped on the missing vectors. The bench now instantiates the two blocks itself, joined as in whisper_drive, with a 0 V source on ib and another on the reference's supply. The reference gate reads ib, which xmpo copies from the branch, and the sense gate reads what the reference draws beyond three times ib, that is the sense branch, the enable inverters and the branches' own differences. At tt_3v3_27c on the schematic that figure is 0.050 uA (signoff sim of startup at 3b20389 with the bench changed), against 0.043 uA for xmsn alone in the signoff run at 769de81, so the gate is about 7 nA stricter than before. The injection current is no longer printed.
+
+Loop operating point with the reference drawn
+---------------------------------------------
+
+With the reference extracted, gain_supply_edge read 58.7 dB at ss_3v0_m40c, 3.96 V and -40 C (signoff run at 67d6bcc). ngspice had failed its Newton operating point, gmin stepping and source stepping, and its transient fallback of 10 us cannot settle the loop through the 1 GH break inductor, so out sat at 0.53 V and inn at 1.2 mV. A nodeset on inn, nodesets on the reference's gates and on a and b, rshunt, and the default pivot threshold each only moved the failure to other runs. With each of them 1 to 6 of the configuration's 48 loop runs still fell back, and one that came back with out settled at its input still read 65 dB, because the sweep's own operating point had fallen back again.
+
+The loop is now broken by a 0 V source in series at inn that carries the AC stimulus (vinject), as in Middlebrook's voltage injection. It closes the loop at DC, so the operating point is the follower's, and since inn is a gate the injected voltage sees no load. ngspice's transient fallback (optran) now runs for 300 us, long enough for the reference to start and the follower to settle. The loop measure gives no value unless out lies within 20 mV of its input at the operating point. At 10 pF at the three corners the gain moved by at most 0.03 dB and the margin by at most 0.01 deg against the inductor's runs that had converged by Newton, and the runs that still fall back to the transient settle out within a few microvolts of its input. core_loop and the model's loop deck changed alike, and the offset and drive benches got the same 300 us fallback, because a 10 us fallback left mismatch sample 30 of the offset bench 0.27 mV from its Newton solution. The drive bench now also starts out at 1.2 V. The model's follower decks kept their nodesets, because a nodeset on out stopped the transfer deck's DC sweep of the input at ss_3v0_m40c at 2.53 V.
+
+Offset over 30 samples with the reference drawn
+-----------------------------------------------
+
+offset_sigma over the configuration's 30 samples moved from 1.19 mV (signoff run at 769de81) to 1.52 mV (at 78fbf79), and over 100 schematic samples from 1.47 to 1.62 mV (make mismatch at the same commits). The model gives 1.52 mV at tt_3v3_27c. The reference's own mismatch moves every current alike and the offset hardly at all, so the change is taken to come from the draws of the core's devices, which differ once the reference's units are devices of their own, as the 30-sample figure moved with the netlist's devices before (see Mismatch, 100 samples). That was not isolated. Sample 60 of the 100 reads 6.37 mV, both at its Newton operating point and at the end of a 400 us transient from a supply ramp, so it is a sample of the circuit and not a false solution.
+
 Records
 =======
 
@@ -282,7 +308,7 @@ The runs below are too long for CI or lie outside its corners. Each is a make ta
 Crossings of the ranges
 -----------------------
 
-``make crossings`` runs startup (1 us ramp), drive, headroom (schematic), loop at 2 and 20 pF (with the 3.96 V runs of gain_supply_edge), and iq at each crossing and writes build/records/crossings/table.md. The crossings of passives against transistors use two corners of records/records.toml, which CI does not run. At 769de81 every block works at every crossing. The supply current is judged at 3.3 V, 27 C and typical process only, and it reads 16.40 uA at tt and 125 C and 18.10 uA at ff, 3.0 V and 125 C, where the reference current has grown with absolute temperature. Every loop run gave a positive DC loop gain. records/crossings_summary.py writes the table below from build/records/crossings/table.md.
+``make crossings`` runs startup (1 us ramp), drive, headroom (schematic), loop at 2 and 20 pF (with the 3.96 V runs of gain_supply_edge), and iq at each crossing and writes build/records/crossings/table.md. The crossings of passives against transistors use two corners of records/records.toml, which CI does not run. At 78fbf79, with both blocks extracted, every block works at every crossing. The supply current is judged at 3.3 V, 27 C and typical process only, and it reads 16.40 uA at tt and 125 C and 18.10 uA at ff, 3.0 V and 125 C, where the reference current has grown with absolute temperature. Every loop run gave a positive DC loop gain. The sense column is what the reference draws beyond three times ib (see Reference currents with the reference drawn), at most 0.060 uA at ff, 3.0 V and 125 C. records/crossings_summary.py writes the table below from build/records/crossings/table.md.
 
 .. list-table::
    :header-rows: 1
@@ -297,17 +323,17 @@ Crossings of the ranges
      - lb - b (mV)
      - Supply (uA)
    * - ss, 3.0 V, -40 C
-     - 20.0
-     - 0.043
+     - 15.1
+     - 0.041
      - 130.0
      - 86.0 / 74.5
      - 0.024
-     - 52 / 51
+     - 52 / 52
      - 2.8
      - 9.42
    * - ff, 3.0 V, 125 C
-     - 8.5
-     - 0.063
+     - 7.6
+     - 0.060
      - 123.6
      - 83.9 / 69.5
      - 0.131
@@ -315,8 +341,8 @@ Crossings of the ranges
      - -6.0
      - 18.10
    * - tt, 3.3 V, 125 C
-     - 10.6
-     - 0.057
+     - 9.4
+     - 0.055
      - 128.3
      - 85.3 / 72.7
      - 0.055
@@ -324,8 +350,8 @@ Crossings of the ranges
      - -5.8
      - 16.40
    * - ss, 3.0 V, 125 C
-     - 13.9
-     - 0.051
+     - 11.2
+     - 0.049
      - 130.0
      - 86.0 / 74.5
      - 0.033
@@ -333,8 +359,8 @@ Crossings of the ranges
      - -6.2
      - 14.58
    * - ff, 3.6 V, -40 C
-     - 10.8
-     - 0.054
+     - 10.1
+     - 0.051
      - 131.3
      - 85.4 / 72.1
      - 0.023
@@ -342,17 +368,17 @@ Crossings of the ranges
      - 4.1
      - 12.43
    * - ss, 3.6 V, -40 C
-     - 15.7
-     - 0.044
-     - 131.8
+     - 14.9
+     - 0.042
+     - 131.7
      - 86.6 / 75.4
      - 0.022
      - 58 / 58
      - 3.3
      - 9.91
    * - ss, 3.0 V, -40 C, bcs passives
-     - 17.3
-     - 0.052
+     - 10.7
+     - 0.050
      - 128.1
      - 84.3 / 70.4
      - 0.027
@@ -360,8 +386,8 @@ Crossings of the ranges
      - 2.8
      - 11.66
    * - ff, 3.6 V, 125 C, wcs passives
-     - 11.6
-     - 0.052
+     - 10.9
+     - 0.050
      - 127.9
      - 86.2 / 74.7
      - 0.098
@@ -374,17 +400,17 @@ The shift is the larger of the two drive shifts, the vds - vdsat the least over 
 Tenfold tolerances on the THD bench
 -----------------------------------
 
-``make thd_fine`` ran the thd bench as it stands (maxstep 0.2 us, reltol 1e-5) and a copy with maxstep 0.02 us and reltol 1e-6 at the three corners, on the extracted core at 769de81. THD was -74.308, -71.666 and -77.077 dBc at tt_3v3_27c, ss_3v0_m40c and ff_3v6_125c both as the bench stands and with the tenfold tolerances, so the change is under 0.001 dB, as it was on every earlier core. The floor on the linear RC node was -206 to -231 dBc.
+``make thd_fine`` ran the thd bench as it stands (maxstep 0.2 us, reltol 1e-5) and a copy with maxstep 0.02 us and reltol 1e-6 at the three corners, on the extracted blocks at 78fbf79. THD was -74.308, -71.666 and -77.076 dBc at tt_3v3_27c, ss_3v0_m40c and ff_3v6_125c both as the bench stands and with the tenfold tolerances, so the change is under 0.001 dB, as it was on every earlier drawing. The floor on the linear RC node was -206 to -229 dBc.
 
 Mismatch, 100 samples
 ---------------------
 
-``make mismatch`` ran 100 samples at tt_3v3_27c at 769de81. On the schematic, the offset sigma is 1.47 mV, with samples from -3.43 to 3.41 mV. With the core extracted, the supply current has a sigma of 0.38 uA and samples from 11.95 to 14.03 uA, against the 16 uA limit (13.04 uA without mismatch). The 30-sample offset_sigma row reads 1.19 mV on the extracted core in the signoff run of the same commit, against 1.39 mV at 7328c0d, when the drawn halves and units of the matched devices were still one netlist device each. The 30-sample figure moves this much with the netlist's devices and their order alone, as 200 further seeds showed on the earlier drawings (1.53 and 1.55 mV). The model gives 1.52 mV.
+``make mismatch`` ran 100 samples at tt_3v3_27c at 78fbf79. On the schematic, the offset sigma is 1.62 mV, with samples from -2.63 to 6.37 mV. With both blocks extracted, the supply current has a sigma of 0.45 uA and samples from 12.23 to 14.35 uA, against the 16 uA limit (13.04 uA without mismatch). The 30-sample offset_sigma row reads 1.52 mV on the extracted blocks in the signoff run of the same commit, against 1.19 mV at 769de81 and 1.39 mV at 7328c0d, when the drawn halves and units of the matched devices were still one netlist device each. The 30-sample figure moves this much with the netlist's devices and their order alone, as 200 further seeds showed on the earlier drawings (1.53 and 1.55 mV). The model gives 1.52 mV.
 
 Large loads
 -----------
 
-``make large_loads`` runs the loop bench on the extracted core at 30 to 200 pF at the three corners. The phase margins at 769de81, nominal and worst of 10 mismatch samples:
+``make large_loads`` runs the loop bench on the extracted blocks at 30 to 200 pF at the three corners. The phase margins at 78fbf79, nominal and worst of 10 mismatch samples:
 
 .. list-table::
    :header-rows: 1
@@ -395,39 +421,39 @@ Large loads
      - ff_3v6_125c (deg)
    * - 30 pF
      - 66.8, 64.8
-     - 69.1, 66.7
-     - 63.8, 62.3
+     - 69.1, 66.8
+     - 63.8, 62.2
    * - 50 pF
-     - 57.5, 55.5
+     - 57.5, 55.4
      - 60.2, 57.6
-     - 54.3, 52.8
+     - 54.3, 52.6
    * - 60 pF
-     - 54.0, 51.9
-     - 56.7, 54.1
-     - 50.7, 49.2
+     - 54.0, 51.8
+     - 56.7, 54.0
+     - 50.7, 49.1
    * - 70 pF
-     - 50.9, 48.9
+     - 51.0, 48.8
      - 53.6, 51.0
-     - 47.8, 46.3
+     - 47.8, 46.1
    * - 80 pF
-     - 48.3, 46.4
+     - 48.3, 46.2
      - 51.0, 48.4
-     - 45.2, 43.8
+     - 45.2, 43.6
    * - 100 pF
-     - 44.1, 42.2
-     - 46.6, 44.2
-     - 41.1, 39.8
+     - 44.1, 42.1
+     - 46.6, 44.1
+     - 41.1, 39.6
    * - 200 pF
-     - 32.3, 30.8
+     - 32.3, 30.7
      - 34.4, 32.4
-     - 30.0, 28.9
+     - 30.0, 28.8
 
-The margin holds 50 deg to 50 pF at every corner and in every sample, and nominally to 60 pF at every corner. It holds 45 deg to 70 pF at every corner and in every sample, and nominally to 80 pF. At 7328c0d the same run gave 50 deg to 60 pF and 45 deg to 80 pF in every sample, so the repairs cost 1.5 to 2 deg at each large load. signoff sim exits non-zero for this target, because the loads past 50 pF miss the 50 deg row.
+The margin holds 50 deg to 50 pF at every corner and in every sample, and nominally to 60 pF at every corner. It holds 45 deg to 70 pF at every corner and in every sample, and nominally to 80 pF. Each figure lies within 0.2 deg of the run at 769de81, when the reference was still a schematic. At 7328c0d the same run gave 50 deg to 60 pF and 45 deg to 80 pF in every sample, so the repairs cost 1.5 to 2 deg at each large load. signoff sim exits non-zero for this target, because the loads past 50 pF miss the 50 deg row.
 
 The model's records
 -------------------
 
-``make model_records`` reads the model bench's folders of the signoff run and prints the model's THD against amplitude and frequency and its offset over 100,000 amplifiers drawn from the kit's Pelgrom coefficients. No transient is run for these figures. From the run at 769de81, at 1 kHz the THD rises from -88.9 dBc at 0.05 V to -73.5 dBc at 1 V at tt_3v3_27c (-86.1 to -71.7 dBc at ss_3v0_m40c), and at 0.5 V it rises by about 20 dB a decade of frequency, from -94.8 dBc at 100 Hz to -54.9 dBc at 10 kHz, because the loop gain falls at that rate. The offset sigma is 1.52 mV at tt_3v3_27c, with shares of 0.92 mV from the input pair, 1.10 mV from the fold sinks and 0.51 mV from the top mirror, and 4.8 % of the drawn amplifiers lie beyond 3 mV.
+``make model_records`` reads the model bench's folders of the signoff run and prints the model's THD against amplitude and frequency and its offset over 100,000 amplifiers drawn from the kit's Pelgrom coefficients. No transient is run for these figures. From the run at 78fbf79, which gave the same figures as the run at 769de81, at 1 kHz the THD rises from -88.9 dBc at 0.05 V to -73.5 dBc at 1 V at tt_3v3_27c (-86.1 to -71.7 dBc at ss_3v0_m40c), and at 0.5 V it rises by about 20 dB a decade of frequency, from -94.8 dBc at 100 Hz to -54.9 dBc at 10 kHz, because the loop gain falls at that rate. The offset sigma is 1.52 mV at tt_3v3_27c, with shares of 0.92 mV from the input pair, 1.10 mV from the fold sinks and 0.51 mV from the top mirror, and 4.8 % of the drawn amplifiers lie beyond 3 mV.
 
 The model's fault
 -----------------
@@ -466,47 +492,57 @@ tests/faults/half_stack_current.patch draws the two class-AB stack sources at ha
      - 75.9, 26.8
      - 71.8, 19.9
 
-signoff catches the fault with the phase_margin row, because the output stage's gm and with it the second pole fall. It still does at 769de81, where the patch touches only wd_fc and the drawing follows it (faults in signoff run). The model follows the fault within 3 dB. At ff_3v6_125c its THD lies 3.0 dB under the transistors', because with 0.8 uA in the output devices the distortion is no longer small against the loop's correction.
+signoff catches the fault with the phase_margin row, because the output stage's gm and with it the second pole fall. It still does at 78fbf79, where the patch touches only wd_fc and the drawing follows it (faults in signoff run). The model follows the fault within 3 dB. At ff_3v6_125c its THD lies 3.0 dB under the transistors', because with 0.8 uA in the output devices the distortion is no longer small against the loop's correction.
 
 Layout rules
 ------------
 
-``make rules`` measures the drawn core with layout/rules.py. The kit's DRC deck, which signoff runs, judges the same spacing rules, but it passes an N+ strip whose near end touches a tie region however far its other end lies (LU.b), and it misses the space between two wide lines, because the wide line's own edge shields its check (M1.e, Mn.e, Mn.f, TM2.bR). Both were shown on small test layouts run through the deck alone. The script measures the real figures, and also the current that the output path carries at the kit's densities for 11 years at 105 C (process specification, section "Maximum Current Densities"). It traces out, vdd and vss from their labels through the vias, counts the contacts, Via1 and Via2 of the worst output unit and the narrowest Metal1 and Metal2 over its strips, each times the ten units, and adds the lanes, the trunks and the Via3 at each lane-trunk crossing. The figures from ``make rules`` at 769de81:
+``make rules`` measures the drawn core and the whole IP with layout/rules.py. The kit's DRC deck, which signoff runs, judges the same spacing rules, but it passes an N+ strip whose near end touches a tie region however far its other end lies (LU.b), and it misses the space between two wide lines, because the wide line's own edge shields its check (M1.e, Mn.e, Mn.f, TM2.bR). Both were shown on small test layouts run through the deck alone. The script measures the real figures, and on the core also the current that the output path carries at the kit's densities for 11 years at 105 C (process specification, section "Maximum Current Densities"). It traces out, vdd and vss from their labels through the vias, counts the contacts, Via1 and Via2 of the worst output unit and the narrowest Metal1 and Metal2 over its strips, each times the ten units, and adds the lanes, the trunks and the Via3 at each lane-trunk crossing. The whole IP holds the reference and the core, so its LU.b and spacing figures cover the reference too. The figures from ``make rules`` at 78fbf79:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Drawn core
+     - Whole IP
      - Limit
    * - farthest N+ outside NWell from a substrate tie (LU.b)
+     - 11.00 um
      - 11.00 um
      - at most 20 um
    * - space beside a Metal1 line wider than 0.3 um, run above 1 um
      - no such space under 1.1 um
+     - no such space under 1.1 um
      - at least 0.22 um
    * - the same on Metal2
+     - 0.29 um
      - 0.29 um
      - at least 0.24 um
    * - the same on Metal3
      - 0.40 um
+     - 0.40 um
      - at least 0.24 um
    * - the same on Metal4
+     - 0.44 um
      - 0.44 um
      - at least 0.24 um
    * - the same on Metal5
      - no such space under 1.2 um
+     - 1.00 um, between the top's tracks
      - at least 0.24 um
    * - space beside a Metal5 line wider than 10 um, run above 10 um
+     - 3.00 um
      - 3.00 um
      - at least 0.6 um
    * - Metal2 to Metal4 lines wider than 10 um, TopMetal2 lines wider than 5 um
      - none drawn
+     - none drawn
      -
    * - current that the output path carries (out, vdd and vss alike)
      - 2.90 mA, limited by the PCell's 0.29 um Metal1 strips of the ten units
+     - not measured, the top's out, vdd and vss continue the core's 2 um Metal4 trunks
      - at least the short-circuit current, 1.28 mA at worst
 
 The short-circuit rows take 2.9 mA as their limit. Every other link of the path carries more: 4.0 mA in the 2 um lanes and trunks, 6.4 mA in the 16 Via3 of each lane-trunk crossing, and 8 mA or more in the units' Via2, straps, Via1 and contacts.
 
-The kit's own deck reports no DRC error in signoff's run of signoff/wd_core.toml at 769de81.
+The kit's own deck reports no DRC error in signoff's runs of signoff/wd_core.toml, signoff/wd_bias.toml and signoff/whisper_drive_top.toml at 78fbf79.

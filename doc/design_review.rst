@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work by working concrete cases through it. R1 to R8 are its findings. C1 and C2 come from a second reading of the architecture against the specification. F1 to F7 come from a review of the first cut on transistors, which read the netlists and simulated them at the corners and crossings. G1 to G8 come from a review of the signed-off IP at 1b59dc1, as a designer at the three corners and as an integrator following the README on a fresh clone, with benches at the supply edge, under overload and with larger loads. Each line gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Figures named "signoff run" come from ``signoff run signoff/whisper_drive.toml``, the models configuration with the drawn core extracted, at the three corners, at 7328c0d for R1 to F7 and at 769de81 for G1 to G8. Figures named "make crossings", "make thd_fine", "make mismatch" and "make rules" come from those targets, whose results doc/design_notes.rst records.
+The architecture was reviewed before design work by working concrete cases through it. R1 to R8 are its findings. C1 and C2 come from a second reading of the architecture against the specification. F1 to F7 come from a review of the first cut on transistors, which read the netlists and simulated them at the corners and crossings. G1 to G8 come from a review of the signed-off IP at 1b59dc1, as a designer at the three corners and as an integrator following the README on a fresh clone, with benches at the supply edge, under overload and with larger loads. B1 to B5 come from a review of the architecture's steps beyond the specification (the whole IP drawn, the trimmed offset and the sleep range) against the landed netlists, and H1 from a review of the sleep range against the repaired IP on schematic copies. Each line gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Figures named "signoff run" come from ``signoff run signoff/whisper_drive.toml``, the models configuration with the drawn core extracted, at the three corners, at 7328c0d for R1 to F7 and at 769de81 for G1 to G8. Figures named "make crossings", "make thd_fine", "make mismatch" and "make rules" come from those targets, whose results doc/design_notes.rst records.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +137,33 @@ The architecture was reviewed before design work by working concrete cases throu
      - minor
      - Removed. Device probes need --schematic by the tool's design, and the extracted name of a block's inner net reaches it, so nothing stays open there.
      - signoff/pending read at this review.
+   * - B1
+     - Asleep, the cascode bias drops on xrcb and xrpb fall to about 2 UT, so the fold sinks and the top mirror leave saturation and cascode mismatch adds about 1.7 mV of offset sigma.
+     - serious
+     - Planned: the drop resistors switch to four times their length asleep.
+     - Not built yet. The sleep range stands in signoff/pending (sleep_range), and its offset row asleep and the vds - vdsat of the four devices asleep will cover it.
+   * - B2
+     - A trim step copied from ib follows absolute temperature while the offset that it cancels is nearly constant, so the range falls to 6.0 mV at -40 C and a code found at 27 C leaves a third of the offset at 125 C.
+     - serious
+     - Planned: the trim unit current tracks gm1 (about ib / T), and the step is specified at every corner.
+     - Not built yet. The trimmed offset stands in signoff/pending (trimmed_offset) with its step, range and residual rows.
+   * - B3
+     - Asleep, the loop gain at 1 kHz falls by 10 to 12 dB and the 25 uA peak grows to 21 times the output quiescent current, so THD at 1 kHz lands near -48 to -55 dBc.
+     - serious
+     - Planned: the THD row asleep is taken at 250 Hz, a quarter of the awake frequency, and the awake rows are unchanged.
+     - Not built yet, with the sleep range (sleep_range in signoff/pending).
+   * - B4
+     - Devices of the signed-off core beyond the start-up pull-up broke the kit's PCell limits.
+     - moderate
+     - G1's fix, before anything more was drawn.
+     - tests/test_pcell_limits.py reads every MOS of ip/, the drawn reference's units included. Both drawn blocks and the whole IP are DRC and LVS clean in signoff run of signoff/wd_bias.toml and signoff/whisper_drive_top.toml at 78fbf79.
+   * - B5
+     - If the reference were scaled asleep, xmsn would sink 0.097 uA at -40 C, under the 0.1 uA that the pull-up may source, so the start-up would keep injecting.
+     - serious if the reference is scaled
+     - Planned: the reference keeps its awake current, and only its output mirror is switched.
+     - Not built yet, with the sleep range (sleep_range in signoff/pending), whose start-up row with slp high will cover it.
+   * - H1
+     - Asleep, gm1 falls to 0.32 of its awake value while the pair's current falls to 0.25, so a trim unit scaled with ib gives 0.77 of the awake step, and the awake code leaves up to 0.86 mV asleep.
+     - serious
+     - Planned: the trim unit follows gm1 across the mode change, through a slp-switched mirror of its own or a correction that does not depend on gm1.
+     - Not built yet. Both steps stand in signoff/pending (trimmed_offset, sleep_range), and the trim rows asleep with the awake code will cover it.

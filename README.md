@@ -45,7 +45,17 @@ layout/wd_core.py draws wd_core as one cell from the kit's PCells and writes its
 | D4, the floating NMOS and its replica | xd4a, four replica units and the two floating units interleaved, xd4b, with a dummy at each end, and their cascodes in a row of their own in the same order |
 | rppd | horizontal straight segments in series, each its own instance, at most 110 um each, with xrm3 and xrm4 side by side in one row |
 
-signoff/wd_core.toml checks DRC, LVS and the phase margin of the extracted core alone, with ib fed at the reference's current of each corner. `make rules` measures on the drawing with layout/rules.py what the kit's DRC deck does not judge: the farthest N+ outside NWell from a substrate tie (LU.b, at most 20 um), the least space beside wide lines, and the current that the output path carries within the kit's densities. doc/design_notes.rst gives its figures with their run. doc/wd_core_layout.png is generated from the GDS by `python3 layout/picture.py build/gds/wd_core.gds doc/wd_core_layout.png`.
+layout/wd_bias.py draws wd_bias the same way from ip/wd_bias.spice, with the shared placement and via helpers of layout/draw.py and wiring of its own. The reference pair is a 3 x 3 common centroid of 20/2 um units, xmn1 in the middle and the eight units of xmn8 around it, with a dummy at each end of its three rows. The mirror's two rows interleave xmp1, xmp2 and xmpo in mirrored order (xmp1a xmp2a xmpoa, then xmpob xmp2b xmp1b), so that the three share one centroid. The four rppd segments stand upright in one column beside the tiers.
+
+Both leaves bring each port up a Metal4 trunk to their top edge. layout/whisper_drive.py places wd_bias beside wd_core with their top edges in line, joins vdd, vss, ib, pd and pdb on straight Metal5 tracks in a channel above both, and carries the six ports up Metal4 to pins on the top edge of whisper_drive. The same script writes the LEF abstract (build/lef/whisper_drive.lef, never committed) with the cell's size, the six pins and an obstruction on every metal layer that the cell uses. The script reads both leaves' port labels and the top's netlist, and refuses a port that has no trunk or that the netlist joins to another net.
+
+| Cell | Configuration | Checks |
+|---|---|---|
+| wd_core | signoff/wd_core.toml | DRC, LVS and the phase margin of the extracted core alone, with ib fed at the reference's current of each corner |
+| wd_bias | signoff/wd_bias.toml | DRC, LVS and the reference current of the extracted reference alone into the core's input diode, against 0.5 uA x T / 300 K |
+| whisper_drive | signoff/whisper_drive_top.toml | DRC, LVS and the LEF of the whole IP, and its start-up after a 1 us supply ramp, extracted as one cell so that the top's own wires are simulated |
+
+`make rules` measures with layout/rules.py what the kit's DRC deck does not judge: the farthest N+ outside NWell from a substrate tie (LU.b, at most 20 um) and the least space beside wide lines, on the drawn core and on the whole IP, and the current that the core's output path carries within the kit's densities. The top's out, vdd and vss continue the core's 2 um Metal4 trunks to the pins, so they add no narrower link. doc/design_notes.rst gives the figures with their run. The pictures doc/wd_core_layout.png, doc/wd_bias_layout.png and doc/whisper_drive_layout.png are generated from the GDS files by layout/picture.py (`make datasheet`).
 
 ## Pins
 
@@ -62,41 +72,43 @@ inp, inn and out are bare gates and drains with no ESD protection, for on-chip n
 
 ## Results
 
-The table below comes from one run of `signoff run signoff/whisper_drive.toml` (the models configuration, with the core simulated as its extracted layout and the reference as its schematic) at commit 769de81, and one of `signoff run signoff/wd_core.toml` (the drawn core alone, core_phase_margin) at 5a5b97b. Between the two commits only documents, generators, tests, the CI script, the pending list, a device comment and that configuration's list of cells changed, so both runs hold the circuit, benches and layout of this release. Both runs end in SIGNOFF PASS. signoff labels the amplifier's rows "met on the schematic", because the reference is not drawn yet, and its netlists folder shows wd_core.spice extracted by Magic. A row without a figure at a corner is judged at the typical corner only.
+The table below comes from one run of `signoff run` on each of the four configurations at commit 78fbf79: signoff/whisper_drive.toml (the models configuration, with both blocks simulated as their extracted layouts), signoff/wd_core.toml (the drawn core alone, core_phase_margin), signoff/wd_bias.toml (the drawn reference alone, reference_current) and signoff/whisper_drive_top.toml (the whole IP extracted as one cell, ip_startup). All four end in SIGNOFF PASS. A row without a figure at a corner is judged at the typical corner only.
 
 <!-- results table: written by whisper_drive/results.py (make datasheet) from the runs named above; do not edit by hand -->
 
 | Row | Unit | Limit | Kind | tt_3v3_27c | ss_3v0_m40c | ff_3v6_125c |
 |---|---|---|---|---|---|---|
 | supply_current | uA | at most 16 | locked | 13.04 |  |  |
-| supply_current_mismatch | uA | at most 16 | locked | 13.71 |  |  |
-| open_loop_gain | dB | at least 80 | locked | 131.0 | 131.1 | 124.1 |
-| phase_margin | deg | at least 50 | locked | 72.69 | 74.64 | 70.08 |
+| supply_current_mismatch | uA | at most 16 | locked | 13.85 |  |  |
+| open_loop_gain | dB | at least 80 | locked | 131.0 | 131.0 | 124.1 |
+| phase_margin | deg | at least 50 | locked | 72.7 | 74.65 | 70.09 |
 | source_shift | mV | at most 20 | locked | 0.0117 | 0.0082 | 0.1296 |
 | sink_shift | mV | at most 20 | locked | 0.0246 | 0.0243 | 0.0403 |
-| slew_rise | V/us | at least 0.1 | locked | 0.2001 | 0.1317 | 0.3141 |
-| slew_fall | V/us | at least 0.1 | locked | 0.2037 | 0.1334 | 0.3223 |
+| slew_rise | V/us | at least 0.1 | locked | 0.2001 | 0.1317 | 0.3142 |
+| slew_fall | V/us | at least 0.1 | locked | 0.2037 | 0.1334 | 0.3222 |
 | thd | dBc | at most -55 | locked | -74.31 | -71.67 | -77.08 |
 | thd_typical | dBc | at most -65 | stretch | -74.31 |  |  |
-| offset_sigma | mV | at most 2 | stretch | 1.193 |  |  |
+| offset_sigma | mV | at most 2 | stretch | 1.522 |  |  |
 | function_typical | mV | at most 20 | locked | 0.0114 |  |  |
 | function | mV | at most 20 | locked | 0.0114 | 0.00838 | 0.124 |
-| startup | us | at most 100 | locked | 12.41 | 20.05 | 8.216 |
-| model_agreement | dB | at most 4 | locked | 0.4859 | 0.4654 | 0.5655 |
-| disabled_current | uA | at most 0.1 | own | 7.24e-06 | 2.38e-07 | 0.00642 |
-| reenable | us | at most 100 | own | 9.928 | 14.14 | 5.522 |
+| startup | us | at most 100 | locked | 11.21 | 15.09 | 7.558 |
+| model_agreement | dB | at most 4 | locked | 0.4868 | 0.4662 | 0.5665 |
+| disabled_current | uA | at most 0.1 | own | 6.15e-06 | 1.95e-07 | 0.00631 |
+| reenable | us | at most 100 | own | 9.591 | 13.65 | 5.07 |
 | gain_supply_edge | dB | at least 80 | own | 128.3 | 130.0 | 125.4 |
-| disable_time | us | at most 45 | own | 2.309 | 2.475 | 2.187 |
-| disabled_leakage | nA | at most 100 | own | 0.00535 | 0.000152 | 2.729 |
+| disable_time | us | at most 45 | own | 2.312 | 2.477 | 2.188 |
+| disabled_leakage | nA | at most 100 | own | 0.00535 | 0.0348 | 2.729 |
 | en_off_level | vdd | at least 0.3 | own | 0.344 | 0.366 | 0.318 |
-| en_on_level | vdd | at most 0.7 | own | 0.414 | 0.41 | 0.424 |
-| phase_margin_mismatch | deg | at least 50 | own | 71 | 72.59 | 68.78 |
-| source_shift_mismatch | mV | at most 20 | own | 0.0161 | 0.0125 | 0.1685 |
-| sink_shift_mismatch | mV | at most 20 | own | 0.0321 | 0.0342 | 0.0468 |
-| short_source_current | mA | at most 2.9 | own | 0.8819 | 0.625 | 1.282 |
-| short_sink_current | mA | at most 2.9 | own | 0.8841 | 0.6664 | 1.221 |
-| startup_overshoot | mV | at most 50 | own | 1.203 | 1.151 | 0.7805 |
-| core_phase_margin | deg | at least 50 | locked | 72.65 | 74.57 | 70.06 |
+| en_on_level | vdd | at most 0.7 | own | 0.414 | 0.41 | 0.434 |
+| phase_margin_mismatch | deg | at least 50 | own | 71.01 | 72.7 | 68.71 |
+| source_shift_mismatch | mV | at most 20 | own | 0.0169 | 0.0134 | 0.187 |
+| sink_shift_mismatch | mV | at most 20 | own | 0.0346 | 0.038 | 0.0496 |
+| short_source_current | mA | at most 2.9 | own | 0.8819 | 0.6251 | 1.282 |
+| short_sink_current | mA | at most 2.9 | own | 0.8842 | 0.6665 | 1.221 |
+| startup_overshoot | mV | at most 50 | own | 1.595 | 1.326 | 0.7803 |
+| core_phase_margin | deg | at least 50 | locked | 72.66 | 74.58 | 70.07 |
+| reference_current | ratio | 0.8 to 1.25 | own | 1.006 | 0.9268 | 1.097 |
+| ip_startup | us | at most 100 | own | 11.21 | 15.11 | 7.554 |
 
 <!-- end of results table -->
 
@@ -117,6 +129,7 @@ Each fault is a patch that signoff applies to a copy, and each must be caught.
 | tests/faults/open_startup.patch | the start-up injection drives a node that nothing else touches | spec:startup (the reference never starts at ss_3v0_m40c) |
 | tests/faults/half_stack_current.patch | the two class-AB stack sources drawn as half units | spec:phase_margin (the output stage idles at a fraction of its current, and the model's THD follows) |
 | tests/faults/pair_drain_swap.patch | one input unit's drain strapped to the other fold node in the drawing | lvs in signoff/wd_core.toml |
+| tests/faults/crossed_power_down.patch | the tracks of pd and pdb leave the reference from each other's trunk in the whole IP | lvs in signoff/whisper_drive_top.toml |
 
 ## Records
 
@@ -129,8 +142,8 @@ Runs too long for CI or outside its corners are make targets, and doc/design_not
 | `make mismatch` | 100 mismatch samples of offset (schematic) and iq at tt_3v3_27c |
 | `make large_loads` | loop at 30 to 200 pF at the three corners, nominal and over 10 mismatch samples |
 | `make model_records` | the model's THD against amplitude and frequency and its offset over 100,000 drawn samples, from the model bench's folders of a finished run |
-| `make rules` | layout/rules.py on the drawn core: the largest distance from N+ outside NWell to a substrate tie, the space beside wide lines, and the current that the output path carries, into build/records/rules.txt |
-| `make datasheet` | the datasheet's tables (doc/datasheet_figures.rst, doc/datasheet_pins.rst), the results table of this README and the plots, from finished runs of both configurations, `make large_loads`, `make mismatch` and `make rules` |
+| `make rules` | layout/rules.py on the drawn core (the largest distance from N+ outside NWell to a substrate tie, the space beside wide lines, and the current that the output path carries) into build/records/rules.txt, and on the whole IP (the first two) into build/records/rules_ip.txt |
+| `make datasheet` | the datasheet's tables (doc/datasheet_figures.rst, doc/datasheet_pins.rst), the results table of this README, the plots and the layout pictures, from finished runs of the four configurations, `make large_loads`, `make mismatch` and `make rules` |
 
 ## Use
 
@@ -138,7 +151,7 @@ The main job, the whole amplifier from supply ramp and enable through four input
 
     make function
 
-The tests, which build the core's GDS, run pytest on the measurements, the model and the scripts, and then run `signoff run` whole on signoff/whisper_drive.toml and signoff/wd_core.toml:
+The tests, which build the three GDS files and the LEF, run pytest on the measurements, the model and the scripts, and then run `signoff run` whole on signoff/whisper_drive.toml, signoff/wd_core.toml, signoff/wd_bias.toml and signoff/whisper_drive_top.toml:
 
     make test
 
@@ -150,6 +163,8 @@ A release is judged by `signoff run --release` on each configuration, which allo
 
     signoff run signoff/whisper_drive.toml --release
     signoff run signoff/wd_core.toml --release
+    signoff run signoff/wd_bias.toml --release
+    signoff run signoff/whisper_drive_top.toml --release
 
 ## Tools
 
