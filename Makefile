@@ -51,15 +51,17 @@ layout: $(STAMP)
 	python3 layout/whisper_drive.py $(GDS) $(BIAS_GDS) $(IP_GDS) $(IP_LEF)
 
 # own measurement of LU.b, the wide-line spacing and the output path's
-# current on the drawn core, and of LU.b and the spacing on the whole IP,
-# kept in build/records for the datasheet
+# current on the drawn core, and of LU.b and the spacing on the reference and
+# the whole IP, kept in build/records for the datasheet
 rules: layout
 	mkdir -p build/records
 	python3 layout/rules.py $(GDS) > build/records/rules.txt.part
 	mv build/records/rules.txt.part build/records/rules.txt
+	python3 layout/rules.py $(BIAS_GDS) --no-path > build/records/rules_bias.txt.part
+	mv build/records/rules_bias.txt.part build/records/rules_bias.txt
 	python3 layout/rules.py $(IP_GDS) --no-path > build/records/rules_ip.txt.part
 	mv build/records/rules_ip.txt.part build/records/rules_ip.txt
-	cat build/records/rules.txt build/records/rules_ip.txt
+	cat build/records/rules.txt build/records/rules_bias.txt build/records/rules_ip.txt
 
 # shortest bench of each block at the crossings of the ranges, outside CI
 crossings: $(STAMP) layout

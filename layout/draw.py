@@ -5,29 +5,20 @@ import tempfile
 
 import klayout.db as db
 
-KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
-sys.path += [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")]
-
-# the kit's PCell library writes and deletes fixed file names in the temp
-# folder while it loads, so two drawings started at once break each other.
-# each load gets a folder of its own
-_private = tempfile.mkdtemp(prefix="sg13g2_pycells_")
-tempfile.tempdir = _private
-try:
-    import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
-finally:
-    tempfile.tempdir = None
-    shutil.rmtree(_private, ignore_errors=True)
+KIT = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "klayout", "python")
 
 # layers
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
+NSD_BLOCK = (7, 21)
+PSD = (14, 0)
 METAL1 = (8, 0)
 VIA1 = (19, 0)
 METAL2 = (10, 0)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
+METAL3_PIN = (30, 2)
 METAL3_LABEL = (30, 25)
 VIA3 = (49, 0)
 METAL4 = (50, 0)
@@ -38,7 +29,9 @@ METAL5_PIN = (67, 2)
 METAL5_LABEL = (67, 25)
 TOPVIA1 = (125, 0)
 TOPMETAL1 = (126, 0)
+TOPMETAL2 = (134, 0)
 NWELL = (31, 0)
+PWELL_BLOCK = (46, 21)
 THICKGATEOX = (44, 0)
 
 # kit rules (um)
@@ -78,6 +71,25 @@ GATE_END = 0.18               # the PCell's poly end past Activ
 WELL_MARGIN = 1.0
 GROUP_GAP = WELL_SPACE_OTHER_NET + TIE_OVERHANG + 2 * WELL_MARGIN + 0.2
 ROW_GAP = GROUP_GAP
+
+
+def load_kit():
+    """Register the kit's PCell library SG13_dev, once."""
+    if "sg13g2_pycell_lib" in sys.modules:
+        return
+    if not os.path.isdir(KIT):
+        raise SystemExit(f"no kit PCell library at {KIT} (is PDK_ROOT set?)")
+    sys.path += [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")]
+    # the library writes and deletes fixed file names in the temp folder while
+    # it loads, so two drawings started at once break each other. each load
+    # gets a folder of its own
+    private = tempfile.mkdtemp(prefix="sg13g2_pycells_")
+    tempfile.tempdir = private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401
+    finally:
+        tempfile.tempdir = None
+        shutil.rmtree(private, ignore_errors=True)
 
 
 def um(value):
@@ -125,11 +137,43 @@ def chain_order(devices, chain):
     return chain, (first_net, last_net)
 
 
+def check_places(devices, placed, dummies, script):
+    """placed lists (name, kind) for every piece of a drawing, dummies too.
+    Every netlist device must be drawn exactly once as its own kind, every
+    dummy must copy a netlist unit of the kind of its row, and nothing else
+    may be drawn."""
+    wanted = {}
+    problems = []
+    for name, kind in placed:
+        if name in dummies:
+            like = dummies[name][1]
+            if like not in devices or devices[like].kind != kind:
+                problems.append(f"dummy {name} copies {like}, not a {kind} of the netlist")
+        else:
+            wanted.setdefault(name, []).append(kind)
+    for name, kinds in sorted(wanted.items()):
+        if name not in devices:
+            problems.append(f"{name} is placed but is not in the netlist")
+        elif len(kinds) > 1:
+            problems.append(f"{name} is placed {len(kinds)} times")
+        elif devices[name].kind != kinds[0]:
+            problems.append(f"{name} is a {devices[name].kind} placed as a {kinds[0]}")
+    for name in sorted(set(devices) - set(wanted)):
+        problems.append(f"{name} ({devices[name].where}) has no place in the drawing")
+    for name, device in devices.items():
+        if device.kind == "rppd" and (device.nets[2] != "vss" or device.params.get("b", 0)):
+            problems.append(f"{name} must be a straight rppd on vss")
+    if problems:
+        raise SystemExit(f"{script}: the drawing does not match the netlist\n  "
+                         + "\n  ".join(problems))
+
+
 class Drawing:
     """One cell drawn from kit PCells. Every terminal leaves a strap record
     (net, x, y from, width, vias), which the cell's script carries up to its lanes."""
 
     def __init__(self, name, devices, dummies=None, heavy_nets=()):
+        load_kit()
         self.devices = devices
         self.dummies = dummies or {}
         self.heavy_nets = set(heavy_nets)

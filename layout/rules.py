@@ -7,12 +7,8 @@ import klayout.db as db
 import numpy as np
 from scipy.ndimage import maximum_filter1d
 
-# kit layer map (sg13g2.lyp)
-ACTIV = (1, 0)
-NSD_BLOCK = (7, 21)
-PSD = (14, 0)
-NWELL = (31, 0)
-PWELL_BLOCK = (46, 21)
+from draw import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL3_LABEL, METAL3_PIN, METAL4,
+                  METAL5, NSD_BLOCK, NWELL, PSD, PWELL_BLOCK, TOPMETAL2, VIA1, VIA2, VIA3, VIA4)
 
 LU_B_LIMIT = 20.0
 
@@ -26,16 +22,16 @@ SAMPLE_STEP = 0.01
 # kit deck M1.e, Mn.e and Mn.f (rule_decks/beol), TM2.bR (recommended rule)
 WIDE_CASES = [
     # name, layer, label, width above, run above, limit
-    ("metal1_wide_space_um", (8, 0), "Metal1", 0.3, 1.0, 0.22),
-    ("metal2_wide_space_um", (10, 0), "Metal2", 0.39, 1.0, 0.24),
-    ("metal3_wide_space_um", (30, 0), "Metal3", 0.39, 1.0, 0.24),
-    ("metal4_wide_space_um", (50, 0), "Metal4", 0.39, 1.0, 0.24),
-    ("metal5_wide_space_um", (67, 0), "Metal5", 0.39, 1.0, 0.24),
-    ("metal2_wide10_space_um", (10, 0), "Metal2", 10.0, 10.0, 0.6),
-    ("metal3_wide10_space_um", (30, 0), "Metal3", 10.0, 10.0, 0.6),
-    ("metal4_wide10_space_um", (50, 0), "Metal4", 10.0, 10.0, 0.6),
-    ("metal5_wide10_space_um", (67, 0), "Metal5", 10.0, 10.0, 0.6),
-    ("topmetal2_wide_space_um", (134, 0), "TopMetal2", 5.0, 50.0, 5.0),
+    ("metal1_wide_space_um", METAL1, "Metal1", 0.3, 1.0, 0.22),
+    ("metal2_wide_space_um", METAL2, "Metal2", 0.39, 1.0, 0.24),
+    ("metal3_wide_space_um", METAL3, "Metal3", 0.39, 1.0, 0.24),
+    ("metal4_wide_space_um", METAL4, "Metal4", 0.39, 1.0, 0.24),
+    ("metal5_wide_space_um", METAL5, "Metal5", 0.39, 1.0, 0.24),
+    ("metal2_wide10_space_um", METAL2, "Metal2", 10.0, 10.0, 0.6),
+    ("metal3_wide10_space_um", METAL3, "Metal3", 10.0, 10.0, 0.6),
+    ("metal4_wide10_space_um", METAL4, "Metal4", 10.0, 10.0, 0.6),
+    ("metal5_wide10_space_um", METAL5, "Metal5", 10.0, 10.0, 0.6),
+    ("topmetal2_wide_space_um", TOPMETAL2, "TopMetal2", 5.0, 50.0, 5.0),
 ]
 
 # spaces up to this multiple of the limit are searched
@@ -48,11 +44,9 @@ DENSITY_METAL = 2.0
 DENSITY_CONT = 0.3
 DENSITY_VIA = 0.4
 
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0)]
-VIAS = [(19, 0), (29, 0), (49, 0), (66, 0)]
-METAL3_TEXTS = [(30, 0), (30, 2), (30, 25)]
+METALS = [METAL1, METAL2, METAL3, METAL4, METAL5]
+VIAS = [VIA1, VIA2, VIA3, VIA4]
+METAL3_TEXTS = [METAL3, METAL3_PIN, METAL3_LABEL]
 SUPPLIES = {"vdd": "pmos", "vss": "nmos"}
 
 

@@ -4,9 +4,9 @@ import sys
 import klayout.db as db
 
 import netlist
-from draw import (LANE, LANE_END_GAP, LANE_MIN_RUN, LANE_SPACE, METAL1, METAL2, METAL3, METAL4,
-                  METAL4_LABEL, STRAP, TIE_GAP, TIE_WIDTH, VIA2, VIA3, VIA_ENCLOSURE, VIA_SIZE,
-                  WELL_MARGIN, Drawing, chain_order, snap, um)
+from draw import (LANE, LANE_MIN_RUN, LANE_SPACE, METAL1, METAL2, METAL3, METAL4, METAL4_LABEL, STRAP, TIE_GAP,
+                  TIE_WIDTH, VIA2, VIA3, VIA_ENCLOSURE, VIA_SIZE, WELL_MARGIN, Drawing,
+                  chain_order, check_places, snap, um)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 NETLIST = os.path.join(ROOT, "ip", "wd_bias.spice")
@@ -37,13 +37,26 @@ TIERS = [
 # the rppd segments stand upright in one column left of the tiers
 CHAIN = ["xr1", "xr2", "xr3", "xr4"]
 
+# the lanes of the channel above each tier, from the bottom, one track a net
+CHANNELS = [
+    ["vss", "kick", "ns", "su", "pdb", "ng", "pg"],
+    ["vss", "pdb", "ns", "pd", "ng", "en", "pg"],
+    ["vss", "vdd", "ns", "pd", "ng", "su", "en", "pg", "pdb"],
+    ["vdd", "ng", "ib", "pg"],
+    ["ns", "ng", "vss", "vdd", "pg", "ib"],
+]
+
+# Metal4 trunks (x in um from the rppd column's edge) for the ports and the
+# nets of more than one channel, each near the middle of its straps
+TRUNKS = {"ns": 20.69, "ng": 26.69, "pg": 29.13, "vss": 32.81, "vdd": 40.69, "pd": 48.24,
+          "su": 50.67, "pdb": 53.12, "ib": 56.37, "en": 58.92}
+
 WIDE_TRUNKS = {"vdd", "vss"}
 TRUNK = 0.4
 TRUNK_WIDE = 2.0
 # every trunk keeps this much room on each side, which also clears the
 # ports' top ends for the top cell's wires
 TRUNK_SPACE = 2.0
-TRUNK_STEP = 0.05
 TRUNK_RISE = 1.0
 LABEL_DEPTH = 0.5
 
@@ -115,39 +128,9 @@ def read_devices():
 
 def check_arrangement(devices):
     """Every netlist device drawn exactly once, and nothing else drawn."""
-    wanted = {}
-    for rows in TIERS:
-        for kind, names in rows:
-            for name in names:
-                if name not in DUMMIES:
-                    wanted.setdefault(name, []).append(kind + "mos")
-    for name in CHAIN:
-        wanted.setdefault(name, []).append("rppd")
-
-    problems = []
-    for name, kinds in sorted(wanted.items()):
-        if name not in devices:
-            problems.append(f"{name} is placed but is not in the netlist")
-        elif len(kinds) > 1:
-            problems.append(f"{name} is placed {len(kinds)} times")
-        elif devices[name].kind != kinds[0]:
-            problems.append(f"{name} is a {devices[name].kind} placed as a {kinds[0]}")
-    for name in sorted(set(devices) - set(wanted)):
-        problems.append(f"{name} ({devices[name].where}) has no place in the drawing")
-    for rows in TIERS:
-        for kind, names in rows:
-            for name in names:
-                if name in DUMMIES:
-                    like = DUMMIES[name][1]
-                    if like not in devices or devices[like].kind != kind + "mos":
-                        problems.append(f"dummy {name} copies {like}, not a {kind}mos "
-                                        f"of the netlist")
-    for name, device in devices.items():
-        if device.kind == "rppd" and (device.nets[2] != "vss" or device.params.get("b", 0)):
-            problems.append(f"{name} must be a straight rppd on vss")
-    if problems:
-        raise SystemExit("wd_bias.py: the drawing does not match the netlist\n  "
-                         + "\n  ".join(problems))
+    placed = [(name, kind + "mos") for rows in TIERS for kind, names in rows for name in names]
+    placed += [(name, "rppd") for name in CHAIN]
+    check_places(devices, placed, DUMMIES, "wd_bias.py")
 
 
 def trunk_width(net):
@@ -171,114 +154,101 @@ def place(bias, heights):
     return channels
 
 
-# a trunk for every port and every net in more than one channel, each near
-# the middle of its straps, and lanes packed from the left
-def route(channels, ports):
-    spread = {}
+def channel_height(channel):
+    return CHANNEL_MARGIN * 2 + len(channel) * LANE + (len(channel) - 1) * LANE_SPACE
+
+
+# each channel's lanes as CHANNELS lists them, each from its first strap or
+# trunk to its last, and the trunks where TRUNKS puts them
+def plan(channels, ports):
     where = {}
     for index, (_, straps) in enumerate(channels):
-        for net, x, *_ in straps:
-            spread.setdefault(net, []).append(x)
+        for net, *_ in straps:
             where.setdefault(net, set()).add(index)
-    missing = [net for net in ports if net not in spread]
-    if missing:
-        raise SystemExit(f"wd_bias.py: no terminal on the ports {', '.join(missing)}")
-    left = min(x for xs in spread.values() for x in xs)
-    right = max(x for xs in spread.values() for x in xs)
+    problems = []
+    for index, (_, straps) in enumerate(channels):
+        found = {net for net, *_ in straps}
+        listed = CHANNELS[index]
+        if len(set(listed)) != len(listed):
+            problems.append(f"channel {index + 1} lists a net twice")
+        for net in sorted(found - set(listed)):
+            problems.append(f"{net} has straps in channel {index + 1} but no lane there")
+        for net in sorted(set(listed) - found):
+            problems.append(f"channel {index + 1} has a lane for {net} but no strap of it")
+    needed = {net for net in where if len(where[net]) > 1 or net in ports}
+    for net in sorted(needed - set(TRUNKS)):
+        problems.append(f"{net} needs a trunk")
+    for net in sorted(set(TRUNKS) - needed):
+        problems.append(f"{net} has a trunk but joins no two channels and is no port")
+    placed = sorted((x, net) for net, x in TRUNKS.items())
+    for (x, net), (other_x, other) in zip(placed, placed[1:]):
+        if other_x - x < (trunk_width(net) + trunk_width(other)) / 2 + TRUNK_SPACE:
+            problems.append(f"the trunks of {net} and {other} are too close")
+    if problems:
+        raise SystemExit("wd_bias.py: the wiring does not match the netlist\n  "
+                         + "\n  ".join(problems))
 
-    needed = [net for net in where if len(where[net]) > 1 or net in ports]
-    needed.sort(key=lambda n: (n not in WIDE_TRUNKS, n not in ports, -len(spread[n]), n))
-    trunks = {}
-    for net in needed:
-        width = trunk_width(net)
-        xs = sorted(spread[net])
-        want = xs[len(xs) // 2]
-        for step in range(int((right - left) / TRUNK_STEP) * 2 + 2):
-            offset = (step + 1) // 2 * TRUNK_STEP * (1 if step % 2 else -1)
-            x = snap(want + offset, 0.01)
-            if not left <= x <= right:
-                continue
-            if all(abs(x - other) >= (width + other_width) / 2 + TRUNK_SPACE
-                   for other, other_width in trunks.values()):
-                trunks[net] = (x, width)
-                break
-        else:
-            raise SystemExit(f"wd_bias.py: no room for the trunk of {net}")
-
-    plans = []
-    for _, straps in channels:
+    lanes = []
+    for index, (_, straps) in enumerate(channels):
         spans = {}
         for net, x, *_ in straps:
             low, high = spans.get(net, (x, x))
             spans[net] = (min(low, x), max(high, x))
-        for net, (x, width) in trunks.items():
-            if net in spans:
+        for net in spans:
+            if net in TRUNKS:
+                reach = max(0.0, trunk_width(net) / 2 - STRAP / 2)
                 low, high = spans[net]
-                reach = max(0.0, width / 2 - STRAP / 2)
-                spans[net] = (min(low, x - reach), max(high, x + reach))
+                spans[net] = (min(low, TRUNKS[net] - reach), max(high, TRUNKS[net] + reach))
         for net, (low, high) in spans.items():
             spans[net] = (low, max(high, low + LANE_MIN_RUN))
-        tracks = []
-        assigned = {}
-        for net in sorted(spans, key=lambda n: (spans[n][0], n)):
-            for number, end in enumerate(tracks):
-                if end + LANE_END_GAP <= spans[net][0]:
-                    tracks[number] = spans[net][1]
-                    assigned[net] = number
-                    break
-            else:
-                tracks.append(spans[net][1])
-                assigned[net] = len(tracks) - 1
-        centers = [CHANNEL_MARGIN + LANE / 2 + number * (LANE + LANE_SPACE)
-                   for number in range(len(tracks))]
-        height = CHANNEL_MARGIN * 2 + len(tracks) * LANE + (len(tracks) - 1) * LANE_SPACE
-        plans.append(({net: (centers[assigned[net]], spans[net]) for net in spans}, height))
-    return trunks, plans
+        lanes.append({net: (CHANNEL_MARGIN + LANE / 2 + number * (LANE + LANE_SPACE), spans[net])
+                      for number, net in enumerate(CHANNELS[index])})
+    return lanes
 
 
 def build(path):
     devices, ports = read_devices()
     check_arrangement(devices)
-
-    # a dry run finds where every strap lands
-    dry = Bias(devices)
-    trunks, plans = route(place(dry, [0.0] * len(TIERS)), ports)
+    if len(CHANNELS) != len(TIERS):
+        raise SystemExit("wd_bias.py: CHANNELS must list one channel a tier")
 
     bias = Bias(devices)
-    channels = place(bias, [height for _, height in plans])
+    channels = place(bias, [channel_height(channel) for channel in CHANNELS])
+    lanes = plan(channels, ports)
 
     # straps to their lanes
     levels = {}
-    for (bottom, straps), (lanes, _) in zip(channels, plans):
+    for (bottom, straps), channel in zip(channels, lanes):
         for net, x, y_from, width, _ in straps:
-            center = bottom + lanes[net][0]
+            center = bottom + channel[net][0]
             reach = VIA_SIZE / 2 + VIA_ENCLOSURE
             bias.box(METAL2, x - width / 2, min(y_from - STRAP / 2, center - reach),
                      x + width / 2, max(y_from + STRAP / 2, center + reach))
             bias.square(VIA2, x, center, VIA_SIZE)
-        for net, (offset, (low, high)) in lanes.items():
+        for net, (offset, (low, high)) in channel.items():
             center = bottom + offset
             bias.box(METAL3, low - STRAP / 2, center - LANE / 2, high + STRAP / 2,
                      center + LANE / 2)
             levels.setdefault(net, []).append(center)
-            if net in trunks:
-                bias.via_array(VIA3, trunks[net][0], center, trunks[net][1], LANE)
+            if net in TRUNKS:
+                bias.via_array(VIA3, TRUNKS[net], center, trunk_width(net), LANE)
 
     # trunks, the ports' up to the top edge of the cell with their labels there
     top = snap(bias.top.dbbox().top + TRUNK_RISE)
     reach = STRAP / 2
-    for net, (x, width) in sorted(trunks.items()):
+    for net, x in sorted(TRUNKS.items()):
+        width = trunk_width(net)
         high = top if net in ports else max(levels[net]) + reach
         bias.box(METAL4, x - width / 2, min(levels[net]) - reach, x + width / 2, high)
     for net in ports:
-        bias.label((METAL4, METAL4_LABEL), net, trunks[net][0], top - LABEL_DEPTH)
+        bias.label((METAL4, METAL4_LABEL), net, TRUNKS[net], top - LABEL_DEPTH)
 
     # origin at the lower left corner of the cell
     box = bias.top.dbbox()
     shift = db.DVector(-snap(box.left), -snap(box.bottom))
     bias.top.transform(db.DTrans(shift))
     bias.layout.write(path)
-    tops = {net: (snap(x + shift.x), width) for net, (x, width) in trunks.items() if net in ports}
+    tops = {net: (snap(TRUNKS[net] + shift.x), trunk_width(net)) for net in ports}
     return tops, bias.top.dbbox()
 
 

@@ -8,7 +8,7 @@ from draw import (LANE, LANE_END_GAP, LANE_MIN_RUN, LANE_SPACE, LANE_WIDE, M1_VI
                   METAL2, METAL3, METAL3_LABEL, METAL4, METAL4_LABEL, METAL5, MN_MIN_AREA_PAD,
                   STRAP, TIE_GAP, TIE_WIDTH, TOPMETAL1, TOPMETAL1_TAB, TOPVIA1, TOPVIA1_M5_PAD,
                   TOPVIA1_SIZE, TOPVIA1_TM1_ENCLOSURE, VIA2, VIA3, VIA4, VIA_ENCLOSURE, VIA_PITCH,
-                  VIA_SIZE, WELL_MARGIN, Drawing, chain_order, snap, um)
+                  VIA_SIZE, WELL_MARGIN, Drawing, chain_order, check_places, snap, um)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BLOCKS = ["wd_fc", "wd_ab", "wd_out", "wd_comp", "wd_core"]
@@ -233,46 +233,11 @@ def read_devices():
 
 def check_arrangement(devices):
     """Every netlist device drawn exactly once, and nothing else drawn."""
-    wanted = {}
-    for rows in TIERS:
-        for kind, names in rows:
-            for name in names:
-                if name not in DUMMIES:
-                    wanted.setdefault(name, []).append(kind + "mos")
-    for _, names in SHORT_ROWS:
-        for name in names:
-            wanted.setdefault(name, []).append("rppd")
-    for chain in CHAINS:
-        for name in chain:
-            wanted.setdefault(name, []).append("rppd")
-    for name in CAPACITOR_PAIR + SMALL_CAPACITORS:
-        wanted.setdefault(name, []).append("cmim")
-
-    problems = []
-    for name, kinds in sorted(wanted.items()):
-        if name not in devices:
-            problems.append(f"{name} is placed but is not in the netlist")
-        elif len(kinds) > 1:
-            problems.append(f"{name} is placed {len(kinds)} times")
-        elif devices[name].kind != kinds[0]:
-            problems.append(f"{name} is a {devices[name].kind} placed as a {kinds[0]}")
-    for name in sorted(set(devices) - set(wanted)):
-        problems.append(f"{name} ({devices[name].where}) has no place in the drawing")
-    for rows in TIERS:
-        for kind, names in rows:
-            for name in names:
-                if name in DUMMIES:
-                    like = DUMMIES[name][1]
-                    if like not in devices or devices[like].kind != kind + "mos":
-                        problems.append(f"dummy {name} copies {like}, not a {kind}mos "
-                                        f"of the netlist")
-    for name in devices:
-        device = devices[name]
-        if device.kind == "rppd" and (device.nets[2] != "vss" or device.params.get("b", 0)):
-            problems.append(f"{name} must be a straight rppd on vss")
-    if problems:
-        raise SystemExit("wd_core.py: the drawing does not match the netlist\n  "
-                         + "\n  ".join(problems))
+    placed = [(name, kind + "mos") for rows in TIERS for kind, names in rows for name in names]
+    placed += [(name, "rppd") for _, names in SHORT_ROWS for name in names]
+    placed += [(name, "rppd") for chain in CHAINS for name in chain]
+    placed += [(name, "cmim") for name in CAPACITOR_PAIR + SMALL_CAPACITORS]
+    check_places(devices, placed, DUMMIES, "wd_core.py")
 
 
 def lane_width(net):

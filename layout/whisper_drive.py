@@ -4,8 +4,8 @@ import sys
 import klayout.db as db
 
 import netlist
-from draw import (METAL1, METAL2, METAL3, METAL4, METAL4_LABEL, METAL5, TOPMETAL1, VIA4,
-                  VIA_ENCLOSURE, VIA_SIZE, Drawing, snap)
+from draw import (METAL1, METAL2, METAL3, METAL4, METAL4_LABEL, METAL5, TOPMETAL1, VIA4, Drawing,
+                  snap)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOP = "whisper_drive"
@@ -28,7 +28,6 @@ TRACK_WIDE = 2.0              # the core's 2 um supply trunks, 4 mA at 2 mA/um
 TRACK_SPACE = 1.0
 CHANNEL_MARGIN = 1.5
 PIN_DEPTH = 1.0
-VIA4_PITCH = 0.48             # Vn.b1 in arrays over 3 x 3
 
 # layers named as the kit's LEF names them, and those an obstruction covers
 LEF_METALS = {METAL1: "Metal1", METAL2: "Metal2", METAL3: "Metal3", METAL4: "Metal4",
@@ -118,15 +117,6 @@ def width(net):
     return TRACK_WIDE if net in WIDE_NETS else TRACK
 
 
-def via4_array(ip, x, y, across, up):
-    columns = max(1, int((across - 2 * VIA_ENCLOSURE - VIA_SIZE) / VIA4_PITCH) + 1)
-    rows = max(1, int((up - 2 * VIA_ENCLOSURE - VIA_SIZE) / VIA4_PITCH) + 1)
-    for column in range(columns):
-        for row in range(rows):
-            ip.square(VIA4, x + (column - (columns - 1) / 2) * VIA4_PITCH,
-                      y + (row - (rows - 1) / 2) * VIA4_PITCH, VIA_SIZE)
-
-
 def build(core_gds, bias_gds, gds_path, lef_path):
     cell_ports, instances = schematic_ports()
     ip = Drawing(TOP, {})
@@ -162,7 +152,7 @@ def build(core_gds, bias_gds, gds_path, lef_path):
                max(ends) + width(net) / 2, tracks[net] + width(net) / 2)
         for side in ("bias", "core"):
             x, trunk = trunks[side][net]
-            via4_array(ip, x, tracks[net], trunk, width(net))
+            ip.via_array(VIA4, x, tracks[net], trunk, width(net))
             if PINS.get(net) != side:
                 risers.append((x, trunk, tracks[net] + width(net) / 2))
     pins = {}

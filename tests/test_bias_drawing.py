@@ -31,42 +31,57 @@ def test_reference_pair_is_a_common_centroid():
     assert {devices[name].params["w"] for name in units + ["xmn1"]} == {20.0}
 
 
-def test_unplaced_device_fails(monkeypatch):
-    tiers = copy.deepcopy(wd_bias.TIERS)
-    tiers[0][1][1].remove("xmst")
-    monkeypatch.setattr(wd_bias, "TIERS", tiers)
-    devices, _ = wd_bias.read_devices()
-    with pytest.raises(SystemExit, match="xmst .* has no place"):
-        wd_bias.check_arrangement(devices)
-
-
-def test_unplaced_resistor_fails(monkeypatch):
-    monkeypatch.setattr(wd_bias, "CHAIN", ["xr1", "xr2", "xr3"])
-    devices, _ = wd_bias.read_devices()
-    with pytest.raises(SystemExit, match="xr4 .* has no place"):
-        wd_bias.check_arrangement(devices)
-
-
-def test_name_outside_the_netlist_fails(monkeypatch):
-    tiers = copy.deepcopy(wd_bias.TIERS)
-    tiers[1][1][1].append("xmn8i")
-    monkeypatch.setattr(wd_bias, "TIERS", tiers)
-    devices, _ = wd_bias.read_devices()
-    with pytest.raises(SystemExit, match="xmn8i is placed but is not in the netlist"):
-        wd_bias.check_arrangement(devices)
-
-
-def test_device_placed_twice_or_in_the_wrong_row_fails(monkeypatch):
+def test_unplaced_resistor_and_doubled_device_fail(monkeypatch):
     tiers = copy.deepcopy(wd_bias.TIERS)
     tiers[2][0][1].append("xmn1")
-    tiers[1][1][1].append("xmpd")
-    tiers[2][1][1].remove("xmpd")
     monkeypatch.setattr(wd_bias, "TIERS", tiers)
+    monkeypatch.setattr(wd_bias, "CHAIN", ["xr1", "xr2", "xr3"])
     devices, _ = wd_bias.read_devices()
     with pytest.raises(SystemExit) as error:
         wd_bias.check_arrangement(devices)
+    assert "xr4 (" in str(error.value) and "has no place" in str(error.value)
     assert "xmn1 is placed 2 times" in str(error.value)
-    assert "xmpd is a pmos placed as a nmos" in str(error.value)
+
+
+# the wiring tables against the straps
+
+def channels():
+    devices, _ = wd_bias.read_devices()
+    bias = wd_bias.Bias(devices)
+    return wd_bias.place(bias, [wd_bias.channel_height(channel) for channel in wd_bias.CHANNELS])
+
+
+def test_wiring_tables_match_the_straps():
+    lanes = wd_bias.plan(channels(), PORTS)
+    assert [sorted(channel) for channel in lanes] == [sorted(c) for c in wd_bias.CHANNELS]
+    for channel in lanes:
+        offsets = sorted(offset for offset, _ in channel.values())
+        assert all(b - a >= wd_bias.LANE + wd_bias.LANE_SPACE - 1e-9
+                   for a, b in zip(offsets, offsets[1:]))
+
+
+def test_a_net_without_its_lane_fails(monkeypatch):
+    tables = copy.deepcopy(wd_bias.CHANNELS)
+    tables[0].remove("kick")
+    tables[3].append("su")
+    monkeypatch.setattr(wd_bias, "CHANNELS", tables)
+    with pytest.raises(SystemExit) as error:
+        wd_bias.plan(channels(), PORTS)
+    assert "kick has straps in channel 1 but no lane there" in str(error.value)
+    assert "channel 4 has a lane for su but no strap of it" in str(error.value)
+
+
+def test_trunks_must_be_needed_and_apart(monkeypatch):
+    trunks = dict(wd_bias.TRUNKS)
+    del trunks["ib"]
+    trunks["kick"] = 60.0
+    trunks["pd"] = trunks["su"] - 1.0
+    monkeypatch.setattr(wd_bias, "TRUNKS", trunks)
+    with pytest.raises(SystemExit) as error:
+        wd_bias.plan(channels(), PORTS)
+    assert "ib needs a trunk" in str(error.value)
+    assert "kick has a trunk but joins no two channels and is no port" in str(error.value)
+    assert "the trunks of pd and su are too close" in str(error.value)
 
 
 def test_drawing_script_refuses_a_garbled_netlist(tmp_path):

@@ -139,16 +139,18 @@ def test_limits_come_from_the_configuration(tmp_path):
 def test_limits_of_several_configurations_must_not_repeat_a_row(tmp_path):
     first, second = tmp_path / "first.toml", tmp_path / "second.toml"
     first.write_text('[[spec]]\nname = "startup"\nmax = 100\n')
-    second.write_text('[[spec]]\nname = "reference_current"\nmin = 0.8\nmax = 1.25\n')
+    second.write_text('[[spec]]\nname = "bias_current"\nmin = 0.8\nmax = 1.25\n')
     limits = datasheet.read_all_limits([first, second])
-    assert datasheet.limit_text(limits, "reference_current") == "at least 0.8, at most 1.25, own row"
+    assert datasheet.limit_text(limits, "bias_current") == "at least 0.8, at most 1.25, own row"
     assert datasheet.limit_text(limits, "startup") == "at most 100, own row"
     second.write_text('[[spec]]\nname = "startup"\nmax = 50\n')
     with pytest.raises(datasheet.DatasheetError, match="startup"):
         datasheet.read_all_limits([first, second])
 
 
-def write_cell(path, labels, box=(-2.7, -0.2, 132.26, 145.265), tops=1):
+def write_cell(path, labels, box=(-2.7, -0.2, 132.26, 145.265), tops=1, pin_width=2.0):
+    """A cell with one metal box and labels, each over a pin shape of its
+    metal pin_width wide (none where pin_width is None)."""
     import klayout.db as db
 
     layout = db.Layout()
@@ -157,9 +159,14 @@ def write_cell(path, labels, box=(-2.7, -0.2, 132.26, 145.265), tops=1):
         cell = layout.create_cell("wd_core" if number == 0 else f"other{number}")
         metal = cell.shapes(layout.layer(30, 0))
         metal.insert(db.DBox(*box))
+        pins = set()
         for name, (layer, datatype), x, y in labels:
             text = db.DText(name, db.DTrans(db.DVector(x, y)))
             cell.shapes(layout.layer(layer, datatype)).insert(text)
+            if pin_width is not None and (layer, x, y) not in pins:
+                pins.add((layer, x, y))
+                cell.shapes(layout.layer(layer, 2)).insert(
+                    db.DBox(x - pin_width / 2, y - 0.5, x + pin_width / 2, y + 0.5))
     layout.write(str(path))
 
 
@@ -169,14 +176,15 @@ PORTS = ["vdd", "vss", "out"]
 def test_pins_are_read_once_per_metal_in_port_order(tmp_path):
     path = tmp_path / "cell.gds"
     write_cell(path, [("out", (30, 0), -0.28, 49.7), ("out", (30, 25), -0.28, 49.7),
-                      ("vss", (50, 0), 54.34, 52.1), ("vdd", (30, 25), -1.9, 46.6)])
+                      ("vss", (50, 0), 54.34, 52.1), ("vdd", (30, 25), -1.9, 46.6)],
+               pin_width=0.4)
     pins = datasheet.read_pins(path, PORTS)
-    assert pins == [("vdd", "Metal3", -1.9, 46.6), ("vss", "Metal4", 54.34, 52.1),
-                    ("out", "Metal3", -0.28, 49.7)]
+    assert pins == [("vdd", "Metal3", -1.9, 46.6, 0.4), ("vss", "Metal4", 54.34, 52.1, 0.4),
+                    ("out", "Metal3", -0.28, 49.7, 0.4)]
     assert datasheet.cell_box(path) == pytest.approx((-2.7, -0.2, 132.26, 145.265))
     text = datasheet.pin_table(pins, datasheet.cell_box(path))
     assert text.startswith(datasheet.HEADER)
-    assert "   * - vss\n     - Metal4\n     - 54.340\n     - 52.100\n" in text
+    assert "   * - vss\n     - Metal4\n     - 54.340\n     - 52.100\n     - 0.400\n" in text
     assert "   * - upper right\n     - 132.260\n     - 145.265" in text
 
 
@@ -188,8 +196,16 @@ def test_pins_are_read_once_per_metal_in_port_order(tmp_path):
 ])
 def test_pins_fail_on_a_missing_stray_or_misplaced_label(tmp_path, labels):
     path = tmp_path / "cell.gds"
-    write_cell(path, labels)
+    write_cell(path, labels, pin_width=0.4)
     with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_pins(path, PORTS)
+
+
+def test_a_label_without_its_pin_shape_fails(tmp_path):
+    path = tmp_path / "cell.gds"
+    write_cell(path, [("vdd", (50, 0), 0, 0), ("vss", (50, 0), 10, 0), ("out", (50, 0), 20, 0)],
+               pin_width=None)
+    with pytest.raises(datasheet.DatasheetError, match="0 pin shapes"):
         datasheet.read_pins(path, PORTS)
 
 

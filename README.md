@@ -45,7 +45,7 @@ layout/wd_core.py draws wd_core as one cell from the kit's PCells and writes its
 | D4, the floating NMOS and its replica | xd4a, four replica units and the two floating units interleaved, xd4b, with a dummy at each end, and their cascodes in a row of their own in the same order |
 | rppd | horizontal straight segments in series, each its own instance, at most 110 um each, with xrm3 and xrm4 side by side in one row |
 
-layout/wd_bias.py draws wd_bias the same way from ip/wd_bias.spice, with the shared placement and via helpers of layout/draw.py and wiring of its own. The reference pair is a 3 x 3 common centroid of 20/2 um units, xmn1 in the middle and the eight units of xmn8 around it, with a dummy at each end of its three rows. The mirror's two rows interleave xmp1, xmp2 and xmpo in mirrored order (xmp1a xmp2a xmpoa, then xmpob xmp2b xmp1b), so that the three share one centroid. The four rppd segments stand upright in one column beside the tiers.
+layout/wd_bias.py draws wd_bias the same way from ip/wd_bias.spice, with the placement and via helpers that the three scripts share in layout/draw.py. Its wiring is written out in two tables, the lanes of each channel (one track a net) and the place of each Metal4 trunk, and the script refuses a table that the netlist's straps contradict. The reference pair is a 3 x 3 common centroid of 20/2 um units, xmn1 in the middle and the eight units of xmn8 around it, with a dummy at each end of its three rows. The mirror's two rows interleave xmp1, xmp2 and xmpo in mirrored order (xmp1a xmp2a xmpoa, then xmpob xmp2b xmp1b), so that the three share one centroid. The four rppd segments stand upright in one column beside the tiers.
 
 Both leaves bring each port up a Metal4 trunk to their top edge. layout/whisper_drive.py places wd_bias beside wd_core with their top edges in line, joins vdd, vss, ib, pd and pdb on straight Metal5 tracks in a channel above both, and carries the six ports up Metal4 to pins on the top edge of whisper_drive. The same script writes the LEF abstract (build/lef/whisper_drive.lef, never committed) with the cell's size, the six pins and an obstruction on every metal layer that the cell uses. The script reads both leaves' port labels and the top's netlist, and refuses a port that has no trunk or that the netlist joins to another net.
 
@@ -72,7 +72,7 @@ inp, inn and out are bare gates and drains with no ESD protection, for on-chip n
 
 ## Results
 
-The table below comes from one run of `signoff run` on each of the four configurations at commit 78fbf79: signoff/whisper_drive.toml (the models configuration, with both blocks simulated as their extracted layouts), signoff/wd_core.toml (the drawn core alone, core_phase_margin), signoff/wd_bias.toml (the drawn reference alone, reference_current) and signoff/whisper_drive_top.toml (the whole IP extracted as one cell, ip_startup). All four end in SIGNOFF PASS. A row without a figure at a corner is judged at the typical corner only.
+The table below comes from one run of `signoff run` on each of the four configurations at commit 78fbf79: signoff/whisper_drive.toml (the models configuration, with both blocks simulated as their extracted layouts), signoff/wd_core.toml (the drawn core alone, core_phase_margin), signoff/wd_bias.toml (the drawn reference alone, bias_current) and signoff/whisper_drive_top.toml (the whole IP extracted as one cell, startup_top). All four end in SIGNOFF PASS. A row without a figure at a corner is judged at the typical corner only.
 
 <!-- results table: written by whisper_drive/results.py (make datasheet) from the runs named above; do not edit by hand -->
 
