@@ -143,28 +143,30 @@ The runs are:
      - Commit
    * - S
      - ``signoff run signoff/whisper_drive.toml``, the models configuration, with the model bench
-     - 78fbf79
+     - 6427b57
    * - C
      - ``signoff run signoff/wd_core.toml``, the drawn core alone
-     - 78fbf79
+     - 6427b57
    * - B
      - ``signoff run signoff/wd_bias.toml``, the drawn reference alone
-     - 78fbf79
+     - 6427b57
    * - T
      - ``signoff run signoff/whisper_drive_top.toml``, the whole IP drawn as one cell
-     - 78fbf79
+     - 6427b57
    * - L
      - ``make large_loads``
-     - 78fbf79
+     - e59a5e2
    * - M
      - ``make mismatch``
-     - 78fbf79
+     - e59a5e2
    * - R
      - ``make model_records``, on the model bench's folders of run S
-     - 78fbf79
+     - 6427b57
    * - G
-     - ``make layout`` and ``make rules``, the GDS files and layout/rules.py on the drawn core and the whole IP
-     - 78fbf79
+     - ``make layout`` and ``make rules``, the GDS files and layout/rules.py on the drawn core, the reference and the whole IP
+     - 6427b57
+
+Between e59a5e2 and 6427b57 only the planted faults' patches changed, so runs L and M hold the circuits, benches and layout of the others.
 
 .. include:: datasheet_figures.rst
 
@@ -214,7 +216,7 @@ Layout
 
    The whole IP, whisper_drive, with the reference on the left and the core on the right (layout/picture.py from the GDS that layout/whisper_drive.py writes).
 
-whisper_drive is one cell with its six pins on its top edge, on Metal4, and a LEF abstract written by the same script. The reference and the core are placed as instances with their top edges in line, and vdd, vss, ib, pd and pdb join on straight Metal5 tracks in a channel above both. The cell is DRC and LVS clean, and its LEF passes signoff's check, in run T. Its size is given under Physical in the table above, and its pins and boundary, from the GDS of run G, are:
+whisper_drive is one cell with its six pins on its top edge, on Metal4, and a LEF abstract written by the same script. The reference and the core are placed as instances with their top edges in line, and vdd, vss, ib, pd and pdb join on straight Metal5 tracks in a channel above both. The cell is DRC and LVS clean, and its LEF passes signoff's check, in run T. Its size is given under Physical in the table above, and its pins and boundary, from the GDS of run G, are below. Each pin is a Metal4 shape 1 um deep from the top edge, x and y give its centre, and the width is its extent along the edge.
 
 .. include:: datasheet_pins.rst
 

@@ -281,7 +281,7 @@ Drawing the reference
 
 The first drawing of wd_bias stood its four 119 um rppd segments at a 1.4 um pitch, and DRC failed pSD.b and EXTB.b, because the PCells' pSD and EXTBlock rims came within 0.31 um of each other. At 1.8 um Sal.b (0.42 um) failed, so the segments stand at 1.9 um. The 0.3 um wide start-up pull-up xmsp failed M1.d, because a 0.29 um via pad on its 0.3 um strips leaves 0.086 um2 of Metal1. layout/draw.py now gives the 0.31 um pad to a strip whose area would fall short. The core's narrowest fingers are 0.35 um wide, so its drawing did not change.
 
-The 119 um resistor column sets the cell's height (69.7 x 125.6 um), and the lower right of the cell (about 58 x 60 um) stays empty. In the whole IP (242.6 x 195.4 um, 47,392 um2) the core sets the height, so the reference costs its width of 70 um over the whole height, and the strip under it stays empty too. The two cells alone take 39,236 um2. A narrower reference standing its rows in one column beside the resistor, about 45 um wide, would save about a tenth of the IP's area. It was not drawn.
+The 119 um resistor column sets the cell's height (69.7 x 126.3 um), and the lower right of the cell (about 58 x 60 um) stays empty. In the whole IP (242.6 x 195.4 um, 47,392 um2) the core sets the height, so the reference costs its width of 70 um over the whole height, and the strip under it stays empty too. The two cells alone take 39,285 um2. A narrower reference standing its rows in one column beside the resistor, about 45 um wide, would save about a tenth of the IP's area. It was not drawn.
 
 Reference currents with the reference drawn
 -------------------------------------------
@@ -293,12 +293,12 @@ Loop operating point with the reference drawn
 
 With the reference extracted, gain_supply_edge read 58.7 dB at ss_3v0_m40c, 3.96 V and -40 C (signoff run at 67d6bcc). ngspice had failed its Newton operating point, gmin stepping and source stepping, and its transient fallback of 10 us cannot settle the loop through the 1 GH break inductor, so out sat at 0.53 V and inn at 1.2 mV. A nodeset on inn, nodesets on the reference's gates and on a and b, rshunt, and the default pivot threshold each only moved the failure to other runs. With each of them 1 to 6 of the configuration's 48 loop runs still fell back, and one that came back with out settled at its input still read 65 dB, because the sweep's own operating point had fallen back again.
 
-The loop is now broken by a 0 V source in series at inn that carries the AC stimulus (vinject), as in Middlebrook's voltage injection. It closes the loop at DC, so the operating point is the follower's, and since inn is a gate the injected voltage sees no load. ngspice's transient fallback (optran) now runs for 300 us, long enough for the reference to start and the follower to settle. The loop measure gives no value unless out lies within 20 mV of its input at the operating point. At 10 pF at the three corners the gain moved by at most 0.03 dB and the margin by at most 0.01 deg against the inductor's runs that had converged by Newton, and the runs that still fall back to the transient settle out within a few microvolts of its input. core_loop and the model's loop deck changed alike, and the offset and drive benches got the same 300 us fallback, because a 10 us fallback left mismatch sample 30 of the offset bench 0.27 mV from its Newton solution. The drive bench now also starts out at 1.2 V. The model's follower decks kept their nodesets, because a nodeset on out stopped the transfer deck's DC sweep of the input at ss_3v0_m40c at 2.53 V.
+The loop is now broken by a 0 V source in series at inn that carries the AC stimulus (vinject), as in Middlebrook's voltage injection. It closes the loop at DC, so the operating point is the follower's, and since inn is a gate the injected voltage sees no load. ngspice's transient fallback (optran) now runs for 300 us, long enough for the reference to start and the follower to settle. The loop measure gives no value unless out lies within 20 mV of its input at the operating point. At 10 pF at the three corners the gain moved by at most 0.03 dB and the margin by at most 0.01 deg against the inductor's runs that had converged by Newton, and the three loop runs that still fall back to the transient in signoff run at 6427b57 settle out within 1.1 uV of its input, or at its offset of 0.42 mV in the one mismatch sample among them. core_loop and the model's loop deck changed alike, and the offset and drive benches got the same 300 us fallback, because a 10 us fallback left mismatch sample 30 of the offset bench 0.27 mV from its Newton solution. The drive bench now also starts out at 1.2 V. The model's follower decks kept their nodesets, because a nodeset on out stopped the transfer deck's DC sweep of the input at ss_3v0_m40c at 2.53 V.
 
 Offset over 30 samples with the reference drawn
 -----------------------------------------------
 
-offset_sigma over the configuration's 30 samples moved from 1.19 mV (signoff run at 769de81) to 1.52 mV (at 78fbf79), and over 100 schematic samples from 1.47 to 1.62 mV (make mismatch at the same commits). The model gives 1.52 mV at tt_3v3_27c. The reference's own mismatch moves every current alike and the offset hardly at all, so the change is taken to come from the draws of the core's devices, which differ once the reference's units are devices of their own, as the 30-sample figure moved with the netlist's devices before (see Mismatch, 100 samples). That was not isolated. Sample 60 of the 100 reads 6.37 mV, both at its Newton operating point and at the end of a 400 us transient from a supply ramp, so it is a sample of the circuit and not a false solution.
+offset_sigma over the configuration's 30 samples moved from 1.19 mV (signoff run at 769de81) to 1.52 mV (at 6427b57), and over 100 schematic samples from 1.47 to 1.62 mV (make mismatch at 769de81 and e59a5e2). The model gives 1.52 mV at tt_3v3_27c. The reference's own mismatch moves every current alike and the offset hardly at all, so the change is taken to come from the draws of the core's devices, which differ once the reference's units are devices of their own, as the 30-sample figure moved with the netlist's devices before (see Mismatch, 100 samples). That was not isolated. Sample 60 of the 100 reads 6.37 mV, both at its Newton operating point and at the end of a 400 us transient from a supply ramp, so it is a sample of the circuit and not a false solution.
 
 Records
 =======
@@ -308,7 +308,7 @@ The runs below are too long for CI or lie outside its corners. Each is a make ta
 Crossings of the ranges
 -----------------------
 
-``make crossings`` runs startup (1 us ramp), drive, headroom (schematic), loop at 2 and 20 pF (with the 3.96 V runs of gain_supply_edge), and iq at each crossing and writes build/records/crossings/table.md. The crossings of passives against transistors use two corners of records/records.toml, which CI does not run. At 78fbf79, with both blocks extracted, every block works at every crossing. The supply current is judged at 3.3 V, 27 C and typical process only, and it reads 16.40 uA at tt and 125 C and 18.10 uA at ff, 3.0 V and 125 C, where the reference current has grown with absolute temperature. Every loop run gave a positive DC loop gain. The sense column is what the reference draws beyond three times ib (see Reference currents with the reference drawn), at most 0.060 uA at ff, 3.0 V and 125 C. records/crossings_summary.py writes the table below from build/records/crossings/table.md.
+``make crossings`` runs startup (1 us ramp), drive, headroom (schematic), loop at 2 and 20 pF (with the 3.96 V runs of gain_supply_edge), and iq at each crossing and writes build/records/crossings/table.md. The crossings of passives against transistors use two corners of records/records.toml, which CI does not run. At e59a5e2, with both blocks extracted, every block works at every crossing. The supply current is judged at 3.3 V, 27 C and typical process only, and it reads 16.40 uA at tt and 125 C and 18.10 uA at ff, 3.0 V and 125 C, where the reference current has grown with absolute temperature. Every loop run gave a positive DC loop gain. The sense column is what the reference draws beyond three times ib (see Reference currents with the reference drawn), at most 0.060 uA at ff, 3.0 V and 125 C. records/crossings_summary.py writes the table below from build/records/crossings/table.md.
 
 .. list-table::
    :header-rows: 1
@@ -323,7 +323,7 @@ Crossings of the ranges
      - lb - b (mV)
      - Supply (uA)
    * - ss, 3.0 V, -40 C
-     - 15.1
+     - 15.0
      - 0.041
      - 130.0
      - 86.0 / 74.5
@@ -332,7 +332,7 @@ Crossings of the ranges
      - 2.8
      - 9.42
    * - ff, 3.0 V, 125 C
-     - 7.6
+     - 7.5
      - 0.060
      - 123.6
      - 83.9 / 69.5
@@ -341,7 +341,7 @@ Crossings of the ranges
      - -6.0
      - 18.10
    * - tt, 3.3 V, 125 C
-     - 9.4
+     - 9.3
      - 0.055
      - 128.3
      - 85.3 / 72.7
@@ -350,7 +350,7 @@ Crossings of the ranges
      - -5.8
      - 16.40
    * - ss, 3.0 V, 125 C
-     - 11.2
+     - 11.1
      - 0.049
      - 130.0
      - 86.0 / 74.5
@@ -359,7 +359,7 @@ Crossings of the ranges
      - -6.2
      - 14.58
    * - ff, 3.6 V, -40 C
-     - 10.1
+     - 10.0
      - 0.051
      - 131.3
      - 85.4 / 72.1
@@ -368,7 +368,7 @@ Crossings of the ranges
      - 4.1
      - 12.43
    * - ss, 3.6 V, -40 C
-     - 14.9
+     - 14.8
      - 0.042
      - 131.7
      - 86.6 / 75.4
@@ -377,7 +377,7 @@ Crossings of the ranges
      - 3.3
      - 9.91
    * - ss, 3.0 V, -40 C, bcs passives
-     - 10.7
+     - 10.5
      - 0.050
      - 128.1
      - 84.3 / 70.4
@@ -386,7 +386,7 @@ Crossings of the ranges
      - 2.8
      - 11.66
    * - ff, 3.6 V, 125 C, wcs passives
-     - 10.9
+     - 10.8
      - 0.050
      - 127.9
      - 86.2 / 74.7
@@ -400,17 +400,17 @@ The shift is the larger of the two drive shifts, the vds - vdsat the least over 
 Tenfold tolerances on the THD bench
 -----------------------------------
 
-``make thd_fine`` ran the thd bench as it stands (maxstep 0.2 us, reltol 1e-5) and a copy with maxstep 0.02 us and reltol 1e-6 at the three corners, on the extracted blocks at 78fbf79. THD was -74.308, -71.666 and -77.076 dBc at tt_3v3_27c, ss_3v0_m40c and ff_3v6_125c both as the bench stands and with the tenfold tolerances, so the change is under 0.001 dB, as it was on every earlier drawing. The floor on the linear RC node was -206 to -229 dBc.
+``make thd_fine`` ran the thd bench as it stands (maxstep 0.2 us, reltol 1e-5) and a copy with maxstep 0.02 us and reltol 1e-6 at the three corners, on the extracted blocks at 78fbf79. THD was -74.308, -71.666 and -77.076 dBc at tt_3v3_27c, ss_3v0_m40c and ff_3v6_125c both as the bench stands and with the tenfold tolerances, so the change is under 0.001 dB, as it was on every earlier drawing. The floor on the linear RC node was -206 to -229 dBc. The reference's wiring was written out as tables after that run (e59a5e2), which changed only the reference's extracted wire loads, and this run was not repeated.
 
 Mismatch, 100 samples
 ---------------------
 
-``make mismatch`` ran 100 samples at tt_3v3_27c at 78fbf79. On the schematic, the offset sigma is 1.62 mV, with samples from -2.63 to 6.37 mV. With both blocks extracted, the supply current has a sigma of 0.45 uA and samples from 12.23 to 14.35 uA, against the 16 uA limit (13.04 uA without mismatch). The 30-sample offset_sigma row reads 1.52 mV on the extracted blocks in the signoff run of the same commit, against 1.19 mV at 769de81 and 1.39 mV at 7328c0d, when the drawn halves and units of the matched devices were still one netlist device each. The 30-sample figure moves this much with the netlist's devices and their order alone, as 200 further seeds showed on the earlier drawings (1.53 and 1.55 mV). The model gives 1.52 mV.
+``make mismatch`` ran 100 samples at tt_3v3_27c at e59a5e2. On the schematic, the offset sigma is 1.62 mV, with samples from -2.63 to 6.37 mV. With both blocks extracted, the supply current has a sigma of 0.43 uA and samples from 12.21 to 14.44 uA, against the 16 uA limit (13.04 uA without mismatch). The 30-sample offset_sigma row reads 1.52 mV on the extracted blocks in the signoff run at 6427b57, against 1.19 mV at 769de81 and 1.39 mV at 7328c0d, when the drawn halves and units of the matched devices were still one netlist device each. The 30-sample figure moves this much with the netlist's devices and their order alone, as 200 further seeds showed on the earlier drawings (1.53 and 1.55 mV). The model gives 1.52 mV.
 
 Large loads
 -----------
 
-``make large_loads`` runs the loop bench on the extracted blocks at 30 to 200 pF at the three corners. The phase margins at 78fbf79, nominal and worst of 10 mismatch samples:
+``make large_loads`` runs the loop bench on the extracted blocks at 30 to 200 pF at the three corners. The phase margins at e59a5e2, nominal and worst of 10 mismatch samples:
 
 .. list-table::
    :header-rows: 1
@@ -436,12 +436,12 @@ Large loads
      - 53.6, 51.0
      - 47.8, 46.1
    * - 80 pF
-     - 48.3, 46.2
+     - 48.3, 46.3
      - 51.0, 48.4
      - 45.2, 43.6
    * - 100 pF
      - 44.1, 42.1
-     - 46.6, 44.1
+     - 46.6, 44.2
      - 41.1, 39.6
    * - 200 pF
      - 32.3, 30.7
@@ -453,7 +453,7 @@ The margin holds 50 deg to 50 pF at every corner and in every sample, and nomina
 The model's records
 -------------------
 
-``make model_records`` reads the model bench's folders of the signoff run and prints the model's THD against amplitude and frequency and its offset over 100,000 amplifiers drawn from the kit's Pelgrom coefficients. No transient is run for these figures. From the run at 78fbf79, which gave the same figures as the run at 769de81, at 1 kHz the THD rises from -88.9 dBc at 0.05 V to -73.5 dBc at 1 V at tt_3v3_27c (-86.1 to -71.7 dBc at ss_3v0_m40c), and at 0.5 V it rises by about 20 dB a decade of frequency, from -94.8 dBc at 100 Hz to -54.9 dBc at 10 kHz, because the loop gain falls at that rate. The offset sigma is 1.52 mV at tt_3v3_27c, with shares of 0.92 mV from the input pair, 1.10 mV from the fold sinks and 0.51 mV from the top mirror, and 4.8 % of the drawn amplifiers lie beyond 3 mV.
+``make model_records`` reads the model bench's folders of the signoff run and prints the model's THD against amplitude and frequency and its offset over 100,000 amplifiers drawn from the kit's Pelgrom coefficients. No transient is run for these figures. From the run at 6427b57, which gave the same figures as the run at 769de81, at 1 kHz the THD rises from -88.9 dBc at 0.05 V to -73.5 dBc at 1 V at tt_3v3_27c (-86.1 to -71.7 dBc at ss_3v0_m40c), and at 0.5 V it rises by about 20 dB a decade of frequency, from -94.8 dBc at 100 Hz to -54.9 dBc at 10 kHz, because the loop gain falls at that rate. The offset sigma is 1.52 mV at tt_3v3_27c, with shares of 0.92 mV from the input pair, 1.10 mV from the fold sinks and 0.51 mV from the top mirror, and 4.8 % of the drawn amplifiers lie beyond 3 mV.
 
 The model's fault
 -----------------
@@ -492,12 +492,12 @@ tests/faults/half_stack_current.patch draws the two class-AB stack sources at ha
      - 75.9, 26.8
      - 71.8, 19.9
 
-signoff catches the fault with the phase_margin row, because the output stage's gm and with it the second pole fall. It still does at 78fbf79, where the patch touches only wd_fc and the drawing follows it (faults in signoff run). The model follows the fault within 3 dB. At ff_3v6_125c its THD lies 3.0 dB under the transistors', because with 0.8 uA in the output devices the distortion is no longer small against the loop's correction.
+signoff catches the fault with the phase_margin row, because the output stage's gm and with it the second pole fall. It still does at 6427b57, where the patch touches only wd_fc and the drawing follows it (faults in signoff run). The model follows the fault within 3 dB. At ff_3v6_125c its THD lies 3.0 dB under the transistors', because with 0.8 uA in the output devices the distortion is no longer small against the loop's correction.
 
 Layout rules
 ------------
 
-``make rules`` measures the drawn core and the whole IP with layout/rules.py. The kit's DRC deck, which signoff runs, judges the same spacing rules, but it passes an N+ strip whose near end touches a tie region however far its other end lies (LU.b), and it misses the space between two wide lines, because the wide line's own edge shields its check (M1.e, Mn.e, Mn.f, TM2.bR). Both were shown on small test layouts run through the deck alone. The script measures the real figures, and on the core also the current that the output path carries at the kit's densities for 11 years at 105 C (process specification, section "Maximum Current Densities"). It traces out, vdd and vss from their labels through the vias, counts the contacts, Via1 and Via2 of the worst output unit and the narrowest Metal1 and Metal2 over its strips, each times the ten units, and adds the lanes, the trunks and the Via3 at each lane-trunk crossing. The whole IP holds the reference and the core, so its LU.b and spacing figures cover the reference too. The figures from ``make rules`` at 78fbf79:
+``make rules`` measures the drawn core and the whole IP with layout/rules.py. The kit's DRC deck, which signoff runs, judges the same spacing rules, but it passes an N+ strip whose near end touches a tie region however far its other end lies (LU.b), and it misses the space between two wide lines, because the wide line's own edge shields its check (M1.e, Mn.e, Mn.f, TM2.bR). Both were shown on small test layouts run through the deck alone. The script measures the real figures, and on the core also the current that the output path carries at the kit's densities for 11 years at 105 C (process specification, section "Maximum Current Densities"). It traces out, vdd and vss from their labels through the vias, counts the contacts, Via1 and Via2 of the worst output unit and the narrowest Metal1 and Metal2 over its strips, each times the ten units, and adds the lanes, the trunks and the Via3 at each lane-trunk crossing. The whole IP holds the reference and the core, so its LU.b and spacing figures cover the reference too. The figures from ``make rules`` at 6427b57:
 
 .. list-table::
    :header-rows: 1
@@ -545,4 +545,4 @@ Layout rules
 
 The short-circuit rows take 2.9 mA as their limit. Every other link of the path carries more: 4.0 mA in the 2 um lanes and trunks, 6.4 mA in the 16 Via3 of each lane-trunk crossing, and 8 mA or more in the units' Via2, straps, Via1 and contacts.
 
-The kit's own deck reports no DRC error in signoff's runs of signoff/wd_core.toml, signoff/wd_bias.toml and signoff/whisper_drive_top.toml at 78fbf79.
+The kit's own deck reports no DRC error in signoff's runs of signoff/wd_core.toml, signoff/wd_bias.toml and signoff/whisper_drive_top.toml at 6427b57.

@@ -156,7 +156,7 @@ The architecture was reviewed before design work by working concrete cases throu
      - Devices of the signed-off core beyond the start-up pull-up broke the kit's PCell limits.
      - moderate
      - G1's fix, before anything more was drawn.
-     - tests/test_pcell_limits.py reads every MOS of ip/, the drawn reference's units included. Both drawn blocks and the whole IP are DRC and LVS clean in signoff run of signoff/wd_bias.toml and signoff/whisper_drive_top.toml at 78fbf79.
+     - tests/test_pcell_limits.py reads every MOS of ip/, the drawn reference's units included. Both drawn blocks and the whole IP are DRC and LVS clean in signoff run of signoff/wd_bias.toml and signoff/whisper_drive_top.toml at 6427b57.
    * - B5
      - If the reference were scaled asleep, xmsn would sink 0.097 uA at -40 C, under the 0.1 uA that the pull-up may source, so the start-up would keep injecting.
      - serious if the reference is scaled

@@ -72,14 +72,14 @@ inp, inn and out are bare gates and drains with no ESD protection, for on-chip n
 
 ## Results
 
-The table below comes from one run of `signoff run` on each of the four configurations at commit 78fbf79: signoff/whisper_drive.toml (the models configuration, with both blocks simulated as their extracted layouts), signoff/wd_core.toml (the drawn core alone, core_phase_margin), signoff/wd_bias.toml (the drawn reference alone, bias_current) and signoff/whisper_drive_top.toml (the whole IP extracted as one cell, startup_top). All four end in SIGNOFF PASS. A row without a figure at a corner is judged at the typical corner only.
+The table below comes from one run of `signoff run` on each of the four configurations at commit 6427b57: signoff/whisper_drive.toml (the models configuration, with both blocks simulated as their extracted layouts), signoff/wd_core.toml (the drawn core alone, core_phase_margin), signoff/wd_bias.toml (the drawn reference alone, bias_current) and signoff/whisper_drive_top.toml (the whole IP extracted as one cell, startup_top). All four end in SIGNOFF PASS. A row without a figure at a corner is judged at the typical corner only.
 
 <!-- results table: written by whisper_drive/results.py (make datasheet) from the runs named above; do not edit by hand -->
 
 | Row | Unit | Limit | Kind | tt_3v3_27c | ss_3v0_m40c | ff_3v6_125c |
 |---|---|---|---|---|---|---|
 | supply_current | uA | at most 16 | locked | 13.04 |  |  |
-| supply_current_mismatch | uA | at most 16 | locked | 13.85 |  |  |
+| supply_current_mismatch | uA | at most 16 | locked | 13.47 |  |  |
 | open_loop_gain | dB | at least 80 | locked | 131.0 | 131.0 | 124.1 |
 | phase_margin | deg | at least 50 | locked | 72.7 | 74.65 | 70.09 |
 | source_shift | mV | at most 20 | locked | 0.0117 | 0.0082 | 0.1296 |
@@ -88,27 +88,27 @@ The table below comes from one run of `signoff run` on each of the four configur
 | slew_fall | V/us | at least 0.1 | locked | 0.2037 | 0.1334 | 0.3222 |
 | thd | dBc | at most -55 | locked | -74.31 | -71.67 | -77.08 |
 | thd_typical | dBc | at most -65 | stretch | -74.31 |  |  |
-| offset_sigma | mV | at most 2 | stretch | 1.522 |  |  |
+| offset_sigma | mV | at most 2 | stretch | 1.521 |  |  |
 | function_typical | mV | at most 20 | locked | 0.0114 |  |  |
 | function | mV | at most 20 | locked | 0.0114 | 0.00838 | 0.124 |
-| startup | us | at most 100 | locked | 11.21 | 15.09 | 7.558 |
+| startup | us | at most 100 | locked | 11.11 | 14.95 | 7.487 |
 | model_agreement | dB | at most 4 | locked | 0.4868 | 0.4662 | 0.5665 |
-| disabled_current | uA | at most 0.1 | own | 6.15e-06 | 1.95e-07 | 0.00631 |
-| reenable | us | at most 100 | own | 9.591 | 13.65 | 5.07 |
+| disabled_current | uA | at most 0.1 | own | 6.14e-06 | 1.94e-07 | 0.00631 |
+| reenable | us | at most 100 | own | 9.595 | 13.66 | 5.077 |
 | gain_supply_edge | dB | at least 80 | own | 128.3 | 130.0 | 125.4 |
-| disable_time | us | at most 45 | own | 2.312 | 2.477 | 2.188 |
+| disable_time | us | at most 45 | own | 2.312 | 2.476 | 2.186 |
 | disabled_leakage | nA | at most 100 | own | 0.00535 | 0.0348 | 2.729 |
 | en_off_level | vdd | at least 0.3 | own | 0.344 | 0.366 | 0.318 |
 | en_on_level | vdd | at most 0.7 | own | 0.414 | 0.41 | 0.434 |
-| phase_margin_mismatch | deg | at least 50 | own | 71.01 | 72.7 | 68.71 |
-| source_shift_mismatch | mV | at most 20 | own | 0.0169 | 0.0134 | 0.187 |
-| sink_shift_mismatch | mV | at most 20 | own | 0.0346 | 0.038 | 0.0496 |
+| phase_margin_mismatch | deg | at least 50 | own | 71.03 | 72.73 | 68.72 |
+| source_shift_mismatch | mV | at most 20 | own | 0.0166 | 0.013 | 0.1898 |
+| sink_shift_mismatch | mV | at most 20 | own | 0.0327 | 0.0352 | 0.0485 |
 | short_source_current | mA | at most 2.9 | own | 0.8819 | 0.6251 | 1.282 |
 | short_sink_current | mA | at most 2.9 | own | 0.8842 | 0.6665 | 1.221 |
-| startup_overshoot | mV | at most 50 | own | 1.595 | 1.326 | 0.7803 |
+| startup_overshoot | mV | at most 50 | own | 1.595 | 1.34 | 0.7803 |
 | core_phase_margin | deg | at least 50 | locked | 72.66 | 74.58 | 70.07 |
-| reference_current | ratio | 0.8 to 1.25 | own | 1.006 | 0.9268 | 1.097 |
-| ip_startup | us | at most 100 | own | 11.21 | 15.11 | 7.554 |
+| bias_current | ratio | 0.8 to 1.25 | own | 1.006 | 0.9268 | 1.097 |
+| startup_top | us | at most 100 | own | 11.12 | 14.97 | 7.485 |
 
 <!-- end of results table -->
 
