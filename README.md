@@ -68,7 +68,7 @@ Both leaves bring each port up a Metal4 trunk to their top edge. layout/whisper_
 | inn | inverting input, tied to out for the unity-gain buffer |
 | out | output, sources and sinks 100 uA, limited to about 1 mA into a short |
 
-inp, inn and out are bare gates and drains with no ESD protection, for on-chip nets only. doc/datasheet.rst gives the pin positions, the en levels and the integration figures.
+The six pins lie on the top edge of whisper_drive, on Metal4. inp, inn and out are bare gates and drains with no ESD protection, for on-chip nets only. doc/datasheet.rst gives the pin positions and widths, the en levels and the integration figures.
 
 ## Results
 
@@ -170,7 +170,7 @@ A release is judged by `signoff run --release` on each configuration, which allo
 
 The project needs ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Python 3 with numpy, scipy and pytest for the measurements and the model, matplotlib for the datasheet's plots, the klayout Python package (and psutil, which the kit's PCell library imports) for the layout, and signoff, the sign-off command installed on the machine (`signoff help`). signoff runs the benches at every corner and holds each figure to the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 
-.ci/run runs `make test`, which makes the virtual environment build/venv with those packages on first use, and prints signoff/pending. The whole of .ci/run took 7 min 11 s on 8 cores in a fresh clone of d00cd17 with an empty HOME, the Python environment included.
+.ci/run runs `make test`, which makes the virtual environment build/venv with those packages on first use, and prints signoff/pending. The whole of .ci/run took 8 min 24 s on 8 cores in a fresh clone of 33cf206 with an empty HOME, the Python environment included.
 
 ## Documents
 
