@@ -24,9 +24,8 @@ VIA3 = (49, 0)
 METAL4 = (50, 0)
 METAL4_LABEL = (50, 25)
 VIA4 = (66, 0)
+METAL4_PIN = (50, 2)
 METAL5 = (67, 0)
-METAL5_PIN = (67, 2)
-METAL5_LABEL = (67, 25)
 TOPVIA1 = (125, 0)
 TOPMETAL1 = (126, 0)
 TOPMETAL2 = (134, 0)
@@ -135,6 +134,23 @@ def chain_order(devices, chain):
     first_net = next(net for net in ends[0] if net != joints[0])
     last_net = next(net for net in ends[-1] if net != joints[-1])
     return chain, (first_net, last_net)
+
+
+def lane_spans(straps, trunks):
+    """The run of each net's lane in one channel, from its first strap to its
+    last and over its trunk (net: (x, width)) where it has one, at least
+    LANE_MIN_RUN long."""
+    spans = {}
+    for net, x, *_ in straps:
+        low, high = spans.get(net, (x, x))
+        spans[net] = (min(low, x), max(high, x))
+    for net, (low, high) in spans.items():
+        if net in trunks:
+            x, width = trunks[net]
+            reach = max(0.0, width / 2 - STRAP / 2)
+            low, high = min(low, x - reach), max(high, x + reach)
+        spans[net] = (low, max(high, low + LANE_MIN_RUN))
+    return spans
 
 
 def check_places(devices, placed, dummies, script):

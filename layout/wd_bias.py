@@ -4,9 +4,9 @@ import sys
 import klayout.db as db
 
 import netlist
-from draw import (LANE, LANE_MIN_RUN, LANE_SPACE, METAL1, METAL2, METAL3, METAL4, METAL4_LABEL, STRAP, TIE_GAP,
+from draw import (LANE, LANE_SPACE, METAL1, METAL2, METAL3, METAL4, METAL4_LABEL, STRAP, TIE_GAP,
                   TIE_WIDTH, VIA2, VIA3, VIA_ENCLOSURE, VIA_SIZE, WELL_MARGIN, Drawing,
-                  chain_order, check_places, snap, um)
+                  chain_order, check_places, lane_spans, snap, um)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 NETLIST = os.path.join(ROOT, "ip", "wd_bias.spice")
@@ -46,8 +46,9 @@ CHANNELS = [
     ["ns", "ng", "vss", "vdd", "pg", "ib"],
 ]
 
-# Metal4 trunks (x in um from the rppd column's edge) for the ports and the
-# nets of more than one channel, each near the middle of its straps
+# Metal4 trunks for the ports and the nets of more than one channel, each near
+# the middle of its straps. x in um as drawn, before the cell is moved to its
+# origin, with the rppd column from RES_X
 TRUNKS = {"ns": 20.69, "ng": 26.69, "pg": 29.13, "vss": 32.81, "vdd": 40.69, "pd": 48.24,
           "su": 50.67, "pdb": 53.12, "ib": 56.37, "en": 58.92}
 
@@ -190,17 +191,7 @@ def plan(channels, ports):
 
     lanes = []
     for index, (_, straps) in enumerate(channels):
-        spans = {}
-        for net, x, *_ in straps:
-            low, high = spans.get(net, (x, x))
-            spans[net] = (min(low, x), max(high, x))
-        for net in spans:
-            if net in TRUNKS:
-                reach = max(0.0, trunk_width(net) / 2 - STRAP / 2)
-                low, high = spans[net]
-                spans[net] = (min(low, TRUNKS[net] - reach), max(high, TRUNKS[net] + reach))
-        for net, (low, high) in spans.items():
-            spans[net] = (low, max(high, low + LANE_MIN_RUN))
+        spans = lane_spans(straps, {net: (x, trunk_width(net)) for net, x in TRUNKS.items()})
         lanes.append({net: (CHANNEL_MARGIN + LANE / 2 + number * (LANE + LANE_SPACE), spans[net])
                       for number, net in enumerate(CHANNELS[index])})
     return lanes
@@ -248,8 +239,6 @@ def build(path):
     shift = db.DVector(-snap(box.left), -snap(box.bottom))
     bias.top.transform(db.DTrans(shift))
     bias.layout.write(path)
-    tops = {net: (snap(TRUNKS[net] + shift.x), trunk_width(net)) for net in ports}
-    return tops, bias.top.dbbox()
 
 
 if __name__ == "__main__":

@@ -4,11 +4,12 @@ import sys
 import klayout.db as db
 
 import netlist
-from draw import (LANE, LANE_END_GAP, LANE_MIN_RUN, LANE_SPACE, LANE_WIDE, M1_VIA_PAD, METAL1,
+from draw import (LANE, LANE_END_GAP, LANE_SPACE, LANE_WIDE, M1_VIA_PAD, METAL1,
                   METAL2, METAL3, METAL3_LABEL, METAL4, METAL4_LABEL, METAL5, MN_MIN_AREA_PAD,
                   STRAP, TIE_GAP, TIE_WIDTH, TOPMETAL1, TOPMETAL1_TAB, TOPVIA1, TOPVIA1_M5_PAD,
                   TOPVIA1_SIZE, TOPVIA1_TM1_ENCLOSURE, VIA2, VIA3, VIA4, VIA_ENCLOSURE, VIA_PITCH,
-                  VIA_SIZE, WELL_MARGIN, Drawing, chain_order, check_places, snap, um)
+                  VIA_SIZE, WELL_MARGIN, Drawing, chain_order, check_places, lane_spans, snap,
+                  um)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BLOCKS = ["wd_fc", "wd_ab", "wd_out", "wd_comp", "wd_core"]
@@ -298,17 +299,7 @@ def route(channels, windows, ports=()):
 
     plans = []
     for index, (_, straps) in enumerate(channels):
-        spans = {}
-        for net, x, *_ in straps:
-            low, high = spans.get(net, (x, x))
-            spans[net] = (min(low, x), max(high, x))
-        for net, (x, width) in trunks.items():
-            if net in spans:
-                low, high = spans[net]
-                reach = max(0.0, width / 2 - STRAP / 2)
-                spans[net] = (min(low, x - reach), max(high, x + reach))
-        for net, (low, high) in spans.items():
-            spans[net] = (low, max(high, low + LANE_MIN_RUN))
+        spans = lane_spans(straps, trunks)
         tracks = []
         assigned = {}
         for net in sorted(spans, key=lambda n: (spans[n][0], n)):

@@ -4,13 +4,12 @@ import sys
 import klayout.db as db
 
 import netlist
-from draw import (METAL1, METAL2, METAL3, METAL4, METAL4_LABEL, METAL5, TOPMETAL1, VIA4, Drawing,
-                  snap)
+from draw import (METAL1, METAL2, METAL3, METAL4, METAL4_LABEL, METAL4_PIN, METAL5, TOPMETAL1,
+                  VIA4, Drawing, snap)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOP = "whisper_drive"
 BLOCKS = ["wd_bias", "wd_fc", "wd_ab", "wd_out", "wd_comp", "wd_core", TOP]
-METAL4_PIN = (50, 2)
 
 # the reference stands left of the core with its top edge in line, and the
 # joins run on Metal5 tracks in a channel above both, one track a net

@@ -381,17 +381,17 @@ def test_startup_figures_carry_the_overshoot():
     assert result["settle_us"] == pytest.approx(10 + 10 * 5 / 7 - 1, abs=0.01)
 
 
-def test_ip_startup_figures():
+def test_settle_figures():
     time, vout, vinp, *_ = startup_case([(0, 0.1), (20e-6, 0.0), (30e-6, 0.03), (40e-6, 0.0),
                                          (300e-6, 0.0)])
-    result = measure.ip_startup_figures(time, vout, vinp, tramp=1e-6)
+    result = measure.settle_figures(time, vout, vinp, tramp=1e-6)
     assert result["settle_us"] == pytest.approx(40 - 10 * 2 / 3 - 1, abs=0.1)
     assert result["settled"] == 1.0
     assert result["overshoot_mv"] == pytest.approx(100.0, abs=0.01)
 
     # out below its input to the end, never settled
     time, vout, vinp, *_ = startup_case([(0, -0.5), (300e-6, -0.05)])
-    result = measure.ip_startup_figures(time, vout, vinp, tramp=1e-6)
+    result = measure.settle_figures(time, vout, vinp, tramp=1e-6)
     assert result["settled"] == 0.0
     assert result["settle_us"] == pytest.approx(299.0)
     assert result["overshoot_mv"] == 0.0
@@ -661,6 +661,16 @@ def test_cli_loop_refuses_an_unsettled_operating_point(tmp_path, split):
     # just inside the band, either sign
     write_split(tmp_path, -0.019)
     assert run_cli("loop", tmp_path).returncode == 0
+
+
+def test_split_check_takes_the_magnitude():
+    measure.check_split(0.019)
+    measure.check_split(-0.019)
+    for split in (0.021, -0.021):
+        with pytest.raises(GateError):
+            measure.check_split(split)
+    with pytest.raises(MeasureError):
+        measure.check_split(float("nan"))
 
 
 def test_cli_loop_needs_its_operating_point(tmp_path):

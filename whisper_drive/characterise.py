@@ -9,7 +9,7 @@ import numpy as np
 
 from whisper_drive import model
 from whisper_drive.measure import (
-    MeasureError, environment, read_wrdata, thd_dbc, time_scale, vector,
+    MeasureError, check_split, environment, read_wrdata, thd_dbc, time_scale, vector,
 )
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -43,9 +43,6 @@ MATCHED = [
     ("top mirror", "pmos", ["xmp3a", "xmp3b"], "sm3"),
 ]
 FC = "xdut.xcore.xfc"
-
-# largest out - inp at the loop deck's operating point, the benches' band
-SETTLED_SPLIT = 0.02
 
 NAMED = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 
@@ -273,9 +270,10 @@ def simulate(folder, header, netlist, vdd):
     parameters["transfer"] = run_deck(folder, "transfer", text, expected)
     text, expected = deck_loop(header, netlist)
     split = run_deck(folder, "loop", text, expected)["split"]
-    if not abs(split) < SETTLED_SPLIT:
-        raise CharacteriseError(f"loop: out lies {split * 1e3:.1f} mV from its input at the "
-                                f"operating point, so the sweep is not about the follower's")
+    try:
+        check_split(split)
+    except MeasureError as error:
+        raise CharacteriseError(f"loop: {error}")
     for name, builder in (("noise", deck_noise), ("thd", deck_thd)):
         text, expected = builder(header, netlist)
         run_deck(folder, name, text, expected)

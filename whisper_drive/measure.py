@@ -410,19 +410,13 @@ def startup_figures(time, vout, vinp, ib, bias_supply, tramp, temp_c):
     carry ib, so what the block draws beyond three times ib is the start-up
     sense branch, the enable inverters and the branches' mismatch.
     """
-    time = np.asarray(time, dtype=float)
-    ramp_end = tramp
-    _check_run_length(time, ramp_end, "the ramp ends")
-    error = np.asarray(vout, dtype=float) - np.asarray(vinp, dtype=float)
-    settle, settled = settle_time(time, error, ramp_end)
+    figures = settle_figures(time, vout, vinp, tramp)
     reference = abs(float(ib[-1]))
     overhead = abs(float(bias_supply[-1])) - 3.0 * reference
-    figures = {"settle_us": settle * 1e6, "settled": float(settled),
-               "overshoot_mv": overshoot_mv(vout, vinp),
-               "ib_ua": reference * 1e6, "overhead_ua": overhead * 1e6}
+    figures.update({"ib_ua": reference * 1e6, "overhead_ua": overhead * 1e6})
 
     # the current gates judge only a reference that has started
-    if not settled:
+    if not figures["settled"]:
         return figures
     nominal = IREF_NOMINAL * (temp_c + 273.15) / 300.0
     if not 0.5 * nominal <= reference <= 2.0 * nominal:
@@ -438,9 +432,10 @@ def startup_figures(time, vout, vinp, ib, bias_supply, tramp, temp_c):
     return figures
 
 
-def ip_startup_figures(time, vout, vinp, tramp):
-    """Settle and overshoot of the whole drawn IP, whose inner currents have
-    no probe once it is extracted as one cell."""
+def settle_figures(time, vout, vinp, tramp):
+    """Settle and overshoot after a supply ramp. The whole drawn IP is judged
+    on these alone, since its inner currents have no probe once it is
+    extracted as one cell."""
     time = np.asarray(time, dtype=float)
     _check_run_length(time, tramp, "the ramp ends")
     error = np.asarray(vout, dtype=float) - np.asarray(vinp, dtype=float)
@@ -617,19 +612,32 @@ def bench_slew(table):
     return {"rise_v_per_us": rise, "fall_v_per_us": fall}
 
 
-def bench_loop(table, operating_point):
-    # the loop is closed at dc, so out must sit at its input within the band,
-    # or the operating point that the sweep linearises is not the follower's
-    split = vector(operating_point, "split")
-    if split.size != 1 or not np.isfinite(split[0]):
-        raise MeasureError("loop_op.dat must hold one finite split")
-    if not abs(split[0]) < BAND:
-        raise GateError(f"out lies {split[0] * 1e3:.1f} mV from its input at the operating "
+def check_split(split):
+    """The loop is closed at dc, so out must sit at its input within the band,
+    or the operating point that the sweep linearises is not the follower's."""
+    if not np.isfinite(split):
+        raise MeasureError("the operating point's split is not finite")
+    if not abs(split) < BAND:
+        raise GateError(f"out lies {split * 1e3:.1f} mV from its input at the operating "
                         f"point, outside the {BAND * 1e3:g} mV band")
+
+
+def bench_loop(table, operating_point):
+    split = vector(operating_point, "split")
+    if split.size != 1:
+        raise MeasureError("loop_op.dat must hold one split")
+    check_split(split[0])
     frequency = vector(table, "frequency")
     return loop_figures(
         frequency, vector(table, "out", real=False), vector(table, "inn", real=False)
     )
+
+
+def warn_unsettled(bench, figures):
+    if not figures["settled"]:
+        print(f"{bench}: output is outside the band at the end of the run, so settle_us "
+              "is the run's length past the ramp", file=sys.stderr)
+    return figures
 
 
 def bench_startup(table):
@@ -640,20 +648,14 @@ def bench_startup(table):
         time, vector(table, "vout"), vector(table, "vinp"), vector(table, "ib"),
         vector(table, "bias_supply"), tramp, temp_c,
     )
-    if not figures["settled"]:
-        print("startup: output is outside the band at the end of the run, so settle_us "
-              "is the run's length past the ramp", file=sys.stderr)
-    return figures
+    return warn_unsettled("startup", figures)
 
 
 def bench_ip_startup(table):
     time = time_scale(table)
     tramp = spice_number(environment("SIGNOFF_TRAMP"))
-    figures = ip_startup_figures(time, vector(table, "vout"), vector(table, "vinp"), tramp)
-    if not figures["settled"]:
-        print("ip_startup: output is outside the band at the end of the run, so settle_us "
-              "is the run's length past the ramp", file=sys.stderr)
-    return figures
+    figures = settle_figures(time, vector(table, "vout"), vector(table, "vinp"), tramp)
+    return warn_unsettled("ip_startup", figures)
 
 
 def bench_reenable(table):
