@@ -274,12 +274,16 @@ Device comments against the operating point
 
 An operating point of every device at the three corners (headroom deck of the runs at 769de81, schematic) contradicted four comments. The reference pair xmn1 was said to be in weak inversion, but at ff_3v6_125c its gm/id is 18, moderate inversion. The top mirror was said to be in weak inversion at 27 C, but its gm/id is 17 there (22 slow and cold, 12 at 125 C fast), and the output device's vsg at 125 C fast is 0.48 V, not 0.49 V. The references of the two current limits were given as 1 uA, the current that they can sink, while below the limit they sit in triode and carry the few nanoamperes of the sense devices. The comments now say so.
 
-An operating point of the reference's schematic at the three corners and at six crossings (ss and ff at 3.6 V and -40 C, ff at 3.0 V and 125 C, ss at 3.0 V and 125 C, tt at 125 C and at -40 C), once its units were split for the drawing, contradicted two more comments. The sense pull-up xmsp was said to draw under a tenth of the reference current, but it draws 0.09 to 0.12 of it (0.116 at ss_3v0_m40c), at most 0.063 uA at ff_3v6_125c. xmn1 was said to reach moderate inversion at 125 C on the fast corner only, but tt at 125 C gives a gm/id of 17.9 too. Both comments now say so.
+An operating point of the reference's schematic at the three corners and at six crossings (ss and ff at 3.6 V and -40 C, ff at 3.0 V and 125 C, ss at 3.0 V and 125 C, tt at 125 C and at -40 C), once its units were split for the drawing, contradicted three more comments. The sense pull-up xmsp was said to draw under a tenth of the reference current, but it draws 0.086 to 0.116 of it at the three corners (0.086 at ff_3v6_125c, 0.116 at ss_3v0_m40c), at most 0.063 uA at ff_3v6_125c. The sense device xmsn was said to sink about ten times the pull-up. It sits in triode at 3 to 4 mV and carries just the pull-up's current, while its capacity, xmn1's current, is 8.6 to 11.6 times that current. xmn1 was said to reach moderate inversion at 125 C on the fast corner only, but tt at 125 C gives a gm/id of 17.9 too. The comments now say so (operating point of bias_ref on the schematic at the three corners at 6427b57).
 
 Drawing the reference
 ---------------------
 
 The first drawing of wd_bias stood its four 119 um rppd segments at a 1.4 um pitch, and DRC failed pSD.b and EXTB.b, because the PCells' pSD and EXTBlock rims came within 0.31 um of each other. At 1.8 um Sal.b (0.42 um) failed, so the segments stand at 1.9 um. The 0.3 um wide start-up pull-up xmsp failed M1.d, because a 0.29 um via pad on its 0.3 um strips leaves 0.086 um2 of Metal1. layout/draw.py now gives the 0.31 um pad to a strip whose area would fall short. The core's narrowest fingers are 0.35 um wide, so its drawing did not change.
+
+The first drawing of the reference packed its lanes and placed its trunks with a copy of the core's lane and trunk search. The wiring is now written out in two tables in layout/wd_bias.py, the lanes of each channel with one track a net and the x of each trunk, which the script checks against the netlist's straps. The first version of the tables failed M3.d (0.144 um2) at three lanes that reach a single strap, until each lane was given the core's least run of 0.3 um again (lane_spans in layout/draw.py). With the tables, the planted fault open_startup no longer built, because its patch gives xmst's drain a net that no lane carried, and a fault whose build fails is no catch. The patch now gives that net a lane too, as a designer renaming it in both places would.
+
+pytest of the drawing scripts put layout/ first on the module path, so layout/whisper_drive.py hid the whisper_drive package from every test collected after it. The tests now append layout/ to the path, and load the top's script by its file path.
 
 The 119 um resistor column sets the cell's height (69.7 x 126.3 um), and the lower right of the cell (about 58 x 60 um) stays empty. In the whole IP (242.6 x 195.4 um, 47,392 um2) the core sets the height, so the reference costs its width of 70 um over the whole height, and the strip under it stays empty too. The two cells alone take 39,285 um2. A narrower reference standing its rows in one column beside the resistor, about 45 um wide, would save about a tenth of the IP's area. It was not drawn.
 

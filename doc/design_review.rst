@@ -76,7 +76,7 @@ The architecture was reviewed before design work by working concrete cases throu
      - The startup bench gated xmst, which is off by construction once the reference runs, and the sense chain drew 0.103 and 0.117 uA at 3.6 V and -40 C (ss and ff).
      - serious
      - The bench gates the sense branch's own current (xmsn, isense_ua). The pull-up is one 0.4/910 um PMOS with its gate at vss above an NMOS pass switch on pdb.
-     - startup in signoff run at every corner with the new gate (isense 0.038 to 0.041 uA). make crossings: 0.066 uA at ff, 3.6 V, -40 C and 0.058 uA at ss, 3.6 V, -40 C. open_startup is still caught by spec:startup at ss_3v0_m40c.
+     - startup in signoff run at every corner with the new gate (isense 0.038 to 0.041 uA). make crossings: 0.066 uA at ff, 3.6 V, -40 C and 0.058 uA at ss, 3.6 V, -40 C. open_startup is still caught by spec:startup at ss_3v0_m40c. With the reference drawn, its devices have no names in the extracted netlist, so the bench gates what the reference draws beyond three times ib, which holds the sense branch: 0.041 to 0.061 uA at the three corners in signoff run at 6427b57, at most 0.060 uA at the crossings (make crossings at e59a5e2), and open_startup is caught as before with the drawing following the patch.
    * - F4
      - ``make function`` failed on a fresh clone, because only .ci/run made the Python environment.
      - serious
@@ -111,12 +111,12 @@ The architecture was reviewed before design work by working concrete cases throu
      - The open-loop dc gain turned negative between 3.7 and 3.8 V at tt and ff and at 3.96 V at every process, from impact ionization in the floating NMOS with 2.6 V across it.
      - moderate
      - A cascode inside the floating branch, with its gate one PMOS diode above the NMOS stack, leaves the floating NMOS about 0.8 V.
-     - Own row gain_supply_edge (loop at 3.96 V, -40 and 125 C, 10 pF, every corner): 125.4 dB at worst in signoff run. doc/design_notes.rst, Cascode in the floating branch, gives the loop at 3.6, 3.8 and 3.96 V before and after.
+     - Own row gain_supply_edge (loop at 3.96 V, -40 and 125 C, 10 pF, every corner): 125.4 dB at worst in signoff run. doc/design_notes.rst, Cascode in the floating branch, gives the loop at 3.6, 3.8 and 3.96 V before and after. With the reference drawn the row first read 58.7 dB at ss_3v0_m40c from an operating point that had not converged. The loop bench now breaks the loop with a series source and refuses an unsettled operating point (doc/design_notes.rst, Loop operating point with the reference drawn), and the row reads 125.4 dB at worst in signoff run at 6427b57.
    * - G4
      - On a 1 us supply ramp out overshot its input by 276 to 596 mV for 2 to 4 us, and startup.sp left out unloaded.
      - moderate
      - startup.sp carries the divider and 10 pF of function.sp. A start-up hold on a MIM capacitor keeps both output devices off until the bias current runs.
-     - Own row startup_overshoot (largest out - inp over the run, both ramps, every corner): 0 mV after a 1 us ramp and 1.2 mV at worst after a 1 ms ramp in signoff run. pytest of the measure with known overshoots before, during and after the ramp.
+     - Own row startup_overshoot (largest out - inp over the run, both ramps, every corner): 0 mV after a 1 us ramp and 1.2 mV at worst after a 1 ms ramp in signoff run. pytest of the measure with known overshoots before, during and after the ramp. With the reference drawn the bench joins the two blocks itself with ammeters between them, and the row reads 0 mV after a 1 us ramp and 1.6 mV at worst after a 1 ms ramp in signoff run at 6427b57.
    * - G5
      - The drawn core was not the simulated netlist: merged pairs, a replica not built of the floating NMOS's unit, long rppd drops as one device, no dummies at the class-AB loop groups, and fl and fr with unequal wire loads.
      - moderate

@@ -41,11 +41,12 @@ xmpob ib pg vdd vdd sg13_hv_pmos w=2u l=10u
 
 * start-up
 * 0.075 of xmp2's width on the mirror gate, so the sense pull-up draws about a
-* tenth of the reference current once it runs (0.09 to 0.12 of it, 0.063 uA at
-* most at the corners and crossings), and its current below threshold lifts su
-* while the reference is off
+* tenth of the reference current once it runs (0.086 to 0.116 of it at the
+* corners, 0.063 uA at most at the corners and crossings), and its current below
+* threshold lifts su while the reference is off
 xmsp su pg vdd vdd sg13_hv_pmos w=0.3u l=10u
-* copy of xmn1, sinks about ten times the pull-up once the reference runs
+* copy of xmn1, which could sink about ten times the pull-up once the reference
+* runs (8.6 to 11.6 times), so it holds su within a few mV of vss in triode
 xmsn su ng vss vss sg13_hv_nmos w=20u l=2u ng=2
 * weak injection device, a wider one overshoots the reference on a fast ramp
 xmst kick su vss vss sg13_hv_nmos w=0.5u l=4u
