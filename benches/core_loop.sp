@@ -16,7 +16,7 @@ rbias source_ib 0 100meg
 vib source_ib ib 0
 .param rtypical=0.12236
 
-xdut vdd 0 inp inn out ib 0 vdd wd_core
+xdut vdd 0 inp inn out ib 0 vdd fl fr wd_core
 cload out 0 {cload}
 
 * loop broken at the gate inn by a series source, which closes it at dc, so

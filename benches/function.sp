@@ -10,7 +10,7 @@ renable en enpin 1k
 
 vsource source 0 pwl(0 0 10u 1.2 320u 1.2 320.01u 0.7 620u 0.7 620.01u 1.7 920u 1.7 920.01u 1.2)
 rsource source inp 1k
-xdut vdd 0 enpin inp out out whisper_drive
+xdut vdd 0 enpin inp out out 0 0 0 0 0 0 whisper_drive
 
 * 24 kohm trim divider with its comparator input at the tap
 rtop out tap 12k

@@ -7,7 +7,7 @@ rsupply supply vdd 1
 * input follows the supply up to 1.2 V
 vsource source 0 pwl(0 0 {tramp*1.2/vdd} 1.2)
 rsource source inp 1k
-xdut vdd 0 vdd inp out out whisper_drive
+xdut vdd 0 vdd inp out out 0 0 0 0 0 0 whisper_drive
 
 * 24 kohm trim divider with its comparator input at the tap
 rtop out tap 12k

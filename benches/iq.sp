@@ -7,7 +7,7 @@ rsupply supply vdd 1
 vsource source 0 pwl(0 0 10u 1.2)
 rsource source inp 1k
 
-xdut vdd 0 vdd inp out out whisper_drive
+xdut vdd 0 vdd inp out out 0 0 0 0 0 0 whisper_drive
 
 .control
 set num_threads=1

@@ -5,7 +5,16 @@ vsupply supply 0 {vdd}
 rsupply supply vdd 1
 vsource source 0 1.2
 rsource source inp 1k
-xdut vdd 0 vdd inp inn out whisper_drive
+xdut vdd 0 vdd inp inn out trim0 trim1 trim2 trim3 trim4 trim5 whisper_drive
+
+* trim word from the code parameter, two's complement, code 0 by default
+.param code=0
+vtrim0 trim0 0 {vdd*(floor((code+64)/1)-2*floor((code+64)/2))}
+vtrim1 trim1 0 {vdd*(floor((code+64)/2)-2*floor((code+64)/4))}
+vtrim2 trim2 0 {vdd*(floor((code+64)/4)-2*floor((code+64)/8))}
+vtrim3 trim3 0 {vdd*(floor((code+64)/8)-2*floor((code+64)/16))}
+vtrim4 trim4 0 {vdd*(floor((code+64)/16)-2*floor((code+64)/32))}
+vtrim5 trim5 0 {vdd*(floor((code+64)/32)-2*floor((code+64)/64))}
 cload out 0 {cload}
 
 * loop broken at the gate inn by a series source, which closes it at dc, so

@@ -11,7 +11,7 @@ renable en enpin 1k
 
 vsource source 0 1.2
 rsource source inp 1k
-xdut vdd 0 enpin inp out out whisper_drive
+xdut vdd 0 enpin inp out out 0 0 0 0 0 0 whisper_drive
 
 * out is forced to vss, 1.2 V and vdd while disabled. rforce is left open
 * for the en sweep and closed by alter before the transient.

@@ -8,9 +8,9 @@ vsource source 0 pwl(0 0 10u 1.2)
 rsource source inp 1k
 
 * one copy sources into a short to vss, the other sinks from a short to vdd
-xsource vdd 0 vdd inp outsource outsource whisper_drive
+xsource vdd 0 vdd inp outsource outsource 0 0 0 0 0 0 whisper_drive
 rshortsource outsource 0 1
-xsink vdd 0 vdd inp outsink outsink whisper_drive
+xsink vdd 0 vdd inp outsink outsink 0 0 0 0 0 0 whisper_drive
 rshortsink outsink vdd 1
 
 .control

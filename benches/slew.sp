@@ -5,7 +5,7 @@ vsupply supply 0 {vdd}
 rsupply supply vdd 1
 vsource source 0 pulse(0.7 1.7 40u 10n 10n 60u 200u)
 rsource source inp 1k
-xdut vdd 0 vdd inp out out whisper_drive
+xdut vdd 0 vdd inp out out 0 0 0 0 0 0 whisper_drive
 
 * 10 pF beside 20 kohm to 1.2 V
 cload out 0 10p

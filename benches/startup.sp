@@ -7,13 +7,14 @@ rsupply supply vdd 1
 vsource source 0 pwl(0 0 {tramp*1.2/vdd} 1.2)
 rsource source inp 1k
 
-* the two blocks of whisper_drive, joined as in its netlist, with ammeters on
+* the three blocks of whisper_drive, joined as in its netlist, with ammeters on
 * the reference's supply and its output, since the drawn reference renames
 * its devices
 vbias_supply vdd vdd_bias 0
 xbias vdd_bias 0 vdd ib_source pd pdb wd_bias
 vib ib_source ib_sink 0
-xcore vdd 0 inp out out ib_sink pd pdb wd_core
+xcore vdd 0 inp out out ib_sink pd pdb fl fr wd_core
+xtrim vdd 0 ib_sink pd pdb 0 0 0 0 0 0 fl fr wd_trim
 
 * 24 kohm trim divider with its comparator input at the tap
 rtop out tap 12k

@@ -1,6 +1,6 @@
 * wd_fc: pmos-input folded cascode with its bias lines
 
-.subckt wd_fc vdd vss inp inn ib pd pdb a b la lb iabp iabn vbp
+.subckt wd_fc vdd vss inp inn ib pd pdb a b la lb iabp iabn vbp fl fr
 
 * nmos bias diode, l of 7 um like every nmos copy of ib
 xmnb ib ib vss vss sg13_hv_nmos w=11.2u l=7u ng=2

@@ -27,7 +27,7 @@ vsupply supply 0 {vdd}
 rsupply supply vdd 1
 vsource source 0 1.2
 rsource source inp 1k
-xdut vdd 0 vdd inp out out whisper_drive
+xdut vdd 0 vdd inp out out 0 0 0 0 0 0 whisper_drive
 
 * positive load current is drawn from out
 iload out 0 dc 0

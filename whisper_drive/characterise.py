@@ -14,7 +14,7 @@ from whisper_drive.measure import (
 
 ROOT = Path(__file__).resolve().parent.parent
 IP = ROOT / "ip"
-SCHEMATIC = ["wd_bias", "wd_fc", "wd_ab", "wd_out", "wd_comp", "wd_core", "whisper_drive"]
+SCHEMATIC = ["wd_bias", "wd_fc", "wd_ab", "wd_out", "wd_comp", "wd_core", "wd_trim", "whisper_drive"]
 
 # conditions of the thd bench
 REST = 1.2
@@ -87,7 +87,7 @@ def follower(load):
         "rsupply supply vdd 1",
         f"vsource source 0 {REST}",
         "rsource source inp 1k",
-        "xdut vdd 0 vdd inp out out whisper_drive",
+        "xdut vdd 0 vdd inp out out 0 0 0 0 0 0 whisper_drive",
     ]
     return lines + load + [".nodeset v(xdut.ib)=0.7"]
 
@@ -168,7 +168,7 @@ def deck_loop(header, netlist):
         "rsupply supply vdd 1",
         f"vsource source 0 {REST}",
         "rsource source inp 1k",
-        "xdut vdd 0 vdd inp inn out whisper_drive",
+        "xdut vdd 0 vdd inp inn out 0 0 0 0 0 0 whisper_drive",
         "cload out 0 10p",
         "rload out mid 20k",
         f"vmid mid 0 {REST}",
@@ -200,7 +200,7 @@ def deck_noise(header, netlist):
         f"vsource source 0 dc {REST} ac 1",
         "* the source resistor is kept out of the noise, so the figure is the amplifier's",
         "rsource source inp 1k noisy=0",
-        "xdut vdd 0 vdd inp out out whisper_drive",
+        "xdut vdd 0 vdd inp out out 0 0 0 0 0 0 whisper_drive",
         "cload out 0 10p",
         ".nodeset v(xdut.ib)=0.7",
         ".control",
