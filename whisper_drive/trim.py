@@ -1,0 +1,261 @@
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from whisper_drive.measure import MeasureError, environment, read_wrdata, vector
+
+ROOT = Path(__file__).resolve().parent.parent
+CODES = np.arange(-32, 32)
+REST = 1.2
+SEARCH_SPAN = 16
+WINDOW = 5
+COLD = -40
+HOT = 125
+# the sweep and the search solve the same circuit, so their best offsets may
+# differ only by the solver's tolerance
+SEARCH_TOLERANCE_MV = 1e-3
+
+POINT = re.compile(r"^point (zero|up|down|window|cold|hot) (\S+) (\S+) (\S+)$")
+
+
+def bits(code):
+    """trim0 to trim5 of a two's-complement code."""
+    if not -32 <= code <= 31 or code != int(code):
+        raise MeasureError(f"code {code} is not a 6-bit two's-complement code")
+    return [(int(code) + 64) >> bit & 1 for bit in range(6)]
+
+
+def bit_sources():
+    """B sources that set trim0 to trim5 from the voltage of node code."""
+    lines = []
+    for bit in range(6):
+        low, high = 2 ** bit, 2 ** (bit + 1)
+        level = "(v(code)+64.5)"
+        lines.append(f"btrim{bit} trim{bit} 0 v={{vdd}}*(floor({level}/{low})-2*floor({level}/{high}))")
+    return lines
+
+
+# deck
+
+def deck(header, netlist, sweep):
+    lines = [
+        "whisper_drive offset trim search",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'ip' / 'whisper_drive.spice'}",
+        "vsupply vdd 0 {vdd}",
+        f"vsource source 0 {REST}",
+        "rsource source inp 1k",
+        "vcode code 0 0",
+        *bit_sources(),
+        "xdut vdd 0 vdd inp out out trim0 trim1 trim2 trim3 trim4 trim5 whisper_drive",
+        f".nodeset v(xdut.ib)=0.7 v(out)={REST}",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "optran 1 1 1 100n 300u 0",
+    ]
+    if sweep:
+        lines += [
+            "dc vcode -32 31 1",
+            "let offset = 1000*(v(out) - v(inp))",
+            "let supply = -1e6*i(vsupply)",
+            "wrdata sweep.dat offset supply",
+        ]
+
+    # offset at code 0 and the slope over 32 codes about it
+    for phase, code, name in (("zero", 0, "off0"), ("up", SEARCH_SPAN, "offup"),
+                              ("down", -SEARCH_SPAN, "offdown")):
+        lines += [
+            f"alter vcode dc = {code}",
+            "op",
+            "let off = 1000*(v(out) - v(inp))",
+            f'echo "point {phase} {code} 0 $&off"',
+            f'set {name} = "$&off"',
+        ]
+
+    # a window of codes about the estimate, at the corner and at both ends of
+    # the temperature range
+    lines += [
+        f"let slope = ($offup - $offdown)/{2 * SEARCH_SPAN}",
+        f"let first = floor((0 - $off0)/slope + 0.5) - {WINDOW // 2}",
+        "if first < -32",
+        "  let first = -32",
+        "end",
+        f"if first > {32 - WINDOW}",
+        f"  let first = {32 - WINDOW}",
+        "end",
+        'set first = "$&first"',
+    ]
+    offsets = " ".join(str(k) for k in range(WINDOW))
+    for phase, temperature in (("window", None), ("cold", COLD), ("hot", HOT)):
+        if temperature is not None:
+            lines.append(f"set temp = {temperature}")
+        lines += [
+            f"foreach k {offsets}",
+            "  let code = $first + $k",
+            "  alter vcode dc = $&code",
+            "  op",
+            "  let off = 1000*(v(out) - v(inp))",
+            f'  echo "point {phase} $first $k $&off"',
+            "end",
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run(folder, text):
+    (folder / "trim.sp").write_text(text)
+    with open(folder / "trim.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT)
+    output = (folder / "trim.log").read_text(errors="replace")
+    if result.returncode != 0:
+        raise MeasureError(f"ngspice stopped with status {result.returncode}, see trim.log")
+    for marker in ("Error", "error:", "Simulation interrupted", "Timestep too small"):
+        if marker in output:
+            raise MeasureError(f"trim.log: {marker!r} in the ngspice output")
+    return output
+
+
+# figures
+
+def read_points(output):
+    """The search's points: {phase: {code: offset_mv}}."""
+    points = {}
+    for line in output.splitlines():
+        match = POINT.match(line.strip())
+        if not match:
+            if line.strip().startswith("point"):
+                raise MeasureError(f"unparsed point line: {line.strip()!r}")
+            continue
+        phase, first, step, offset = match.groups()
+        try:
+            code = int(round(float(first))) + int(step)
+            value = float(offset)
+        except ValueError:
+            raise MeasureError(f"unparsed point line: {line.strip()!r}") from None
+        if not np.isfinite(value):
+            raise MeasureError(f"point {phase} {code}: offset is not finite")
+        points.setdefault(phase, {})[code] = value
+    for phase in ("zero", "up", "down"):
+        if len(points.get(phase, {})) != 1:
+            raise MeasureError(f"the search printed no single {phase} point")
+    window = points.get("window", {})
+    if len(window) != WINDOW:
+        raise MeasureError(f"the search printed {len(window)} window points, {WINDOW} expected")
+    for phase in ("cold", "hot"):
+        if set(points.get(phase, {})) != set(window):
+            raise MeasureError(f"the {phase} points are not the window's codes")
+    return points
+
+
+def best_code(window):
+    """The window's code of least |offset|, refused where the least lies on an
+    edge of the window that is not an end of the code range."""
+    codes = sorted(window)
+    if codes != list(range(codes[0], codes[0] + len(codes))):
+        raise MeasureError(f"window codes {codes} are not consecutive")
+    magnitudes = [abs(window[code]) for code in codes]
+    index = int(np.argmin(magnitudes))
+    code = codes[index]
+    if (index == 0 and code != CODES[0]) or (index == len(codes) - 1 and code != CODES[-1]):
+        raise MeasureError(f"least offset at code {code}, on the edge of the window {codes}")
+    return code
+
+
+def worst_magnitude(*values):
+    if not values:
+        raise MeasureError("no value to take the worst of")
+    return max(abs(value) for value in values)
+
+
+def search_figures(points):
+    window = points["window"]
+    code = best_code(window)
+    cold, hot = points["cold"][code], points["hot"][code]
+    return {
+        "offset0_mv": points["zero"][0],
+        "code": code,
+        "residual_mv": abs(window[code]),
+        "residual_cold_mv": abs(cold),
+        "residual_hot_mv": abs(hot),
+        "residual_temperature_mv": worst_magnitude(cold, hot),
+    }
+
+
+def sweep_figures(codes, offset, supply):
+    """Steps between adjacent codes, signed along the code, the smaller of the
+    two ranges from code 0, and the supply at both ends of the code range."""
+    codes = np.rint(np.asarray(codes, dtype=float)).astype(int)
+    offset = np.asarray(offset, dtype=float)
+    supply = np.asarray(supply, dtype=float)
+    if len(codes) != len(CODES) or not np.array_equal(codes, CODES):
+        raise MeasureError(f"the sweep holds codes {codes.min()} to {codes.max()} in "
+                           f"{len(codes)} points, not -32 to 31 in order")
+    if offset.shape != codes.shape or supply.shape != codes.shape:
+        raise MeasureError("the sweep's vectors differ in length")
+    zero = int(np.flatnonzero(codes == 0)[0])
+    return {
+        "steps_mv": np.diff(offset),
+        "range_mv": min(offset[-1] - offset[zero], offset[zero] - offset[0]),
+        "supply_ua": (abs(supply[-1]), abs(supply[0])),
+        "supply0_ua": abs(supply[zero]),
+        "best_code": int(codes[np.argmin(np.abs(offset))]),
+        "best_mv": float(np.min(np.abs(offset))),
+    }
+
+
+def bench(folder):
+    folder = Path(folder)
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    # a mismatch sample only searches, the nominal run also sweeps every code
+    sweep = not os.environ.get("SIGNOFF_SEED", "").strip()
+    output = run(folder, deck(header, netlist, sweep))
+    results = search_figures(read_points(output))
+
+    lines = []
+    if sweep:
+        table = read_wrdata(folder / "sweep.dat")
+        figures = sweep_figures(vector(table, "v-sweep"), vector(table, "offset"),
+                                vector(table, "supply"))
+        if results["residual_mv"] > figures["best_mv"] + SEARCH_TOLERANCE_MV:
+            raise MeasureError(f"the search stopped at code {results['code']} "
+                               f"({results['residual_mv']:.4f} mV), the sweep's best is code "
+                               f"{figures['best_code']} ({figures['best_mv']:.4f} mV)")
+        lines += [f"step_mv = {step:.6g}" for step in figures["steps_mv"]]
+        lines += [f"step_min_mv = {np.min(figures['steps_mv']):.6g}",
+                  f"step_max_mv = {np.max(figures['steps_mv']):.6g}",
+                  f"range_mv = {figures['range_mv']:.6g}"]
+        lines += [f"supply_ua = {value:.6g}" for value in figures["supply_ua"]]
+        lines += [f"supply0_ua = {figures['supply0_ua']:.6g}",
+                  f"extra_supply_ua = {max(figures['supply_ua']) - figures['supply0_ua']:.6g}"]
+    lines += [f"{name} = {value:.6g}" for name, value in results.items()]
+    print("\n".join(lines))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m whisper_drive.trim",
+        description="The trim bench: at $SIGNOFF_CORNER, search the code of least offset and "
+                    "take the same code to -40 and 125 C; without a mismatch seed, also sweep "
+                    "every code for the steps, the range and the supply current.",
+    )
+    parser.parse_args(argv)
+    try:
+        bench(environment("SIGNOFF_DIR"))
+    except MeasureError as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
