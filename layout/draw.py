@@ -72,6 +72,10 @@ GROUP_GAP = WELL_SPACE_OTHER_NET + TIE_OVERHANG + 2 * WELL_MARGIN + 0.2
 ROW_GAP = GROUP_GAP
 
 
+# poly resistors, whose third net is the substrate
+RESISTORS = ("rppd", "rhigh")
+
+
 def load_kit():
     """Register the kit's PCell library SG13_dev, once."""
     if "sg13g2_pycell_lib" in sys.modules:
@@ -117,7 +121,7 @@ def chain_order(devices, chain):
     node is only jumpered, so it must join exactly its two segments."""
     uses = {}
     for device in devices.values():
-        for net in device.nets[:2] if device.kind == "rppd" else device.nets:
+        for net in device.nets[:2] if device.kind in RESISTORS else device.nets:
             uses[net] = uses.get(net, 0) + 1
     ends = [devices[name].nets[:2] for name in chain]
     if len(chain) == 1:
@@ -177,8 +181,8 @@ def check_places(devices, placed, dummies, script):
     for name in sorted(set(devices) - set(wanted)):
         problems.append(f"{name} ({devices[name].where}) has no place in the drawing")
     for name, device in devices.items():
-        if device.kind == "rppd" and (device.nets[2] != "vss" or device.params.get("b", 0)):
-            problems.append(f"{name} must be a straight rppd on vss")
+        if device.kind in RESISTORS and (device.nets[2] != "vss" or device.params.get("b", 0)):
+            problems.append(f"{name} must be a straight {device.kind} on vss")
     if problems:
         raise SystemExit(f"{script}: the drawing does not match the netlist\n  "
                          + "\n  ".join(problems))
@@ -364,6 +368,15 @@ class Drawing:
         self.place(cell, trans)
         heads = sorted((head.transformed(trans) for head in self.shapes_of(cell, METAL1)),
                        key=lambda b: b.left)
+        return heads[0], heads[-1]
+
+    # one upright rhigh segment, body from y to y + length over x to x + w
+    def rhigh(self, length, w, x, y):
+        cell = self.pcell("rhigh", {"w": um(w), "l": um(length), "b": 0})
+        trans = db.DTrans(db.DVector(x, y))
+        self.place(cell, trans)
+        heads = sorted((head.transformed(trans) for head in self.shapes_of(cell, METAL1)),
+                       key=lambda b: b.bottom)
         return heads[0], heads[-1]
 
     def jumper(self, first, second):

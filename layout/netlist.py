@@ -7,6 +7,7 @@ MODELS = {
     "sg13_hv_nmos": ("nmos", 4),
     "sg13_hv_pmos": ("pmos", 4),
     "rppd": ("rppd", 3),
+    "rhigh": ("rhigh", 3),
     "cap_cmim": ("cmim", 2),
     "cparasitic": ("wire", 2),
 }
@@ -96,7 +97,7 @@ def device(fields, where, subckts):
         raise NetlistError(f"{where}: {name} uses the unknown model {model!r}")
     if len(nets) != count:
         raise NetlistError(f"{where}: {name} has {len(nets)} nets, {model} takes {count}")
-    if kind in ("nmos", "pmos", "rppd", "cmim"):
+    if kind in ("nmos", "pmos", "rppd", "rhigh", "cmim"):
         for key in ("w", "l"):
             if key not in params:
                 raise NetlistError(f"{where}: {name} has no {key}")

@@ -74,7 +74,7 @@ def test_chain_joint_with_a_tap_fails():
 def test_every_device_has_one_place():
     devices, ports = wd_core.read_devices()
     wd_core.check_arrangement(devices)
-    assert ports == ["vdd", "vss", "inp", "inn", "out", "ib", "pd", "pdb"]
+    assert ports == ["vdd", "vss", "inp", "inn", "out", "ib", "pd", "pdb", "fl", "fr"]
 
 
 def test_unplaced_device_fails(monkeypatch):
