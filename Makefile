@@ -12,6 +12,7 @@ test: layout pytest signoff
 
 GDS = build/gds/wd_core.gds
 BIAS_GDS = build/gds/wd_bias.gds
+TRIM_GDS = build/gds/wd_trim.gds
 IP_GDS = build/gds/whisper_drive.gds
 IP_LEF = build/lef/whisper_drive.lef
 RUNS = build/signoff/whisper_drive/spec
@@ -33,6 +34,7 @@ signoff: $(STAMP) layout
 	signoff run $(CONFIG) || status=1; \
 	signoff run signoff/wd_core.toml || status=1; \
 	signoff run signoff/wd_bias.toml || status=1; \
+	signoff run signoff/wd_trim.toml || status=1; \
 	signoff run signoff/whisper_drive_top.toml || status=1; \
 	exit $$status
 
@@ -48,20 +50,23 @@ layout: $(STAMP)
 	mkdir -p build/gds build/lef
 	python3 layout/wd_core.py $(GDS)
 	python3 layout/wd_bias.py $(BIAS_GDS)
-	python3 layout/whisper_drive.py $(GDS) $(BIAS_GDS) $(IP_GDS) $(IP_LEF)
+	python3 layout/wd_trim.py $(TRIM_GDS)
+	python3 layout/whisper_drive.py $(GDS) $(BIAS_GDS) $(TRIM_GDS) $(IP_GDS) $(IP_LEF)
 
 # own measurement of LU.b, the wide-line spacing and the output path's
-# current on the drawn core, and of LU.b and the spacing on the reference and
-# the whole IP, kept in build/records for the datasheet
+# current on the drawn core, and of LU.b and the spacing on the reference, the
+# trim and the whole IP, kept in build/records for the datasheet
 rules: layout
 	mkdir -p build/records
 	python3 layout/rules.py $(GDS) > build/records/rules.txt.part
 	mv build/records/rules.txt.part build/records/rules.txt
 	python3 layout/rules.py $(BIAS_GDS) --no-path > build/records/rules_bias.txt.part
 	mv build/records/rules_bias.txt.part build/records/rules_bias.txt
+	python3 layout/rules.py $(TRIM_GDS) --no-path > build/records/rules_trim.txt.part
+	mv build/records/rules_trim.txt.part build/records/rules_trim.txt
 	python3 layout/rules.py $(IP_GDS) --no-path > build/records/rules_ip.txt.part
 	mv build/records/rules_ip.txt.part build/records/rules_ip.txt
-	cat build/records/rules.txt build/records/rules_bias.txt build/records/rules_ip.txt
+	cat build/records/rules.txt build/records/rules_bias.txt build/records/rules_trim.txt build/records/rules_ip.txt
 
 # shortest bench of each block at the crossings of the ranges, outside CI
 crossings: $(STAMP) layout
@@ -103,4 +108,5 @@ datasheet: $(STAMP)
 	python3 -m whisper_drive.plots $(RUNS) doc
 	python3 layout/picture.py $(GDS) doc/wd_core_layout.png
 	python3 layout/picture.py $(BIAS_GDS) doc/wd_bias_layout.png
+	python3 layout/picture.py $(TRIM_GDS) doc/wd_trim_layout.png
 	python3 layout/picture.py $(IP_GDS) doc/whisper_drive_layout.png

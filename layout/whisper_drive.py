@@ -9,15 +9,21 @@ from draw import (METAL1, METAL2, METAL3, METAL4, METAL4_LABEL, METAL4_PIN, META
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOP = "whisper_drive"
-BLOCKS = ["wd_bias", "wd_fc", "wd_ab", "wd_out", "wd_comp", "wd_core", TOP]
+BLOCKS = ["wd_bias", "wd_fc", "wd_ab", "wd_out", "wd_comp", "wd_core", "wd_trim", TOP]
 
-# the reference stands left of the core with its top edge in line, and the
-# joins run on Metal5 tracks in a channel above both, one track a net
+# the reference, the trim and the core stand side by side from the left with
+# their top edges in line, and the joins run on Metal5 tracks in a channel
+# above all three, one track a net. the fold nodes run from the core's pair
+# of trunks to the trim's on two neighbouring tracks of one length
+SIDES = {"bias": "wd_bias", "trim": "wd_trim", "core": "wd_core"}
 JOINS = ["vdd", "vss", "ib", "pd", "pdb"]
+PAIR = ["fl", "fr"]
+PAIR_SIDES = ["trim", "core"]
 PINS = {"vdd": "core", "vss": "core", "en": "bias", "inp": "core", "inn": "core",
-        "out": "core"}
+        "out": "core", **{f"trim{bit}": "trim" for bit in range(6)}}
 DIRECTIONS = {"vdd": ("INOUT", "POWER"), "vss": ("INOUT", "GROUND"), "en": ("INPUT", "SIGNAL"),
-              "inp": ("INPUT", "SIGNAL"), "inn": ("INPUT", "SIGNAL"), "out": ("OUTPUT", "SIGNAL")}
+              "inp": ("INPUT", "SIGNAL"), "inn": ("INPUT", "SIGNAL"), "out": ("OUTPUT", "SIGNAL"),
+              **{f"trim{bit}": ("INPUT", "SIGNAL") for bit in range(6)}}
 WIDE_NETS = {"vdd", "vss"}
 
 # own pitches (um)
@@ -87,24 +93,25 @@ def schematic_ports():
 
 
 def check_nets(cell_ports, instances, found):
-    """Every join and pin lands on the block port that the top's netlist
-    names for it, and every block port is reached."""
+    """Every join, pair and pin lands on the block port that the top's
+    netlist names for it, and every block port is reached."""
     problems = []
     for block, mapping in instances.items():
-        side = "core" if block == "wd_core" else "bias"
+        side = next(side for side, name in SIDES.items() if name == block)
         for port, net in mapping.items():
             if port not in found[side]:
                 problems.append(f"{block} has no trunk label for its port {port}")
             if port != net:
                 problems.append(f"{block} port {port} is on the top's net {net}")
-            if net not in JOINS and net not in PINS:
+            if net not in JOINS and net not in PAIR and net not in PINS:
                 problems.append(f"{block} port {port} is neither joined nor a pin")
-    for net in JOINS:
-        for block in ("wd_bias", "wd_core"):
-            if net not in instances[block].values():
-                problems.append(f"join {net} is no port of {block}")
+    for nets, sides in ((JOINS, SIDES), (PAIR, PAIR_SIDES)):
+        for net in nets:
+            for side in sides:
+                if net not in instances[SIDES[side]].values():
+                    problems.append(f"join {net} is no port of {SIDES[side]}")
     for net, side in PINS.items():
-        block = "wd_core" if side == "core" else "wd_bias"
+        block = SIDES[side]
         if net not in instances[block].values() or net not in cell_ports[TOP]:
             problems.append(f"pin {net} is no port of {block} and {TOP}")
     if problems:
@@ -112,44 +119,63 @@ def check_nets(cell_ports, instances, found):
                          + "\n  ".join(problems))
 
 
+def check_pair(trunks):
+    """The pair's two tracks must be of one length, so the trim's trunks of
+    fl and fr must stand as far apart, and in the same order, as the core's."""
+    first, second = PAIR
+    spans = [abs(trunks["core"][net][0] - trunks["trim"][net][0]) for net in PAIR]
+    if abs(spans[0] - spans[1]) > 1e-6:
+        raise SystemExit(f"whisper_drive.py: the tracks of {first} and {second} would differ "
+                         f"in length ({spans[0]:.3f} and {spans[1]:.3f} um)")
+
+
 def width(net):
     return TRACK_WIDE if net in WIDE_NETS else TRACK
 
 
-def build(core_gds, bias_gds, gds_path, lef_path):
+def build(core_gds, bias_gds, trim_gds, gds_path, lef_path):
     cell_ports, instances = schematic_ports()
     ip = Drawing(TOP, {})
-    core, core_ports, core_box = read_cell(core_gds, "wd_core", ip.layout)
-    bias, bias_ports, bias_box = read_cell(bias_gds, "wd_bias", ip.layout)
-    check_nets(cell_ports, instances, {"core": core_ports, "bias": bias_ports})
+    paths = {"bias": bias_gds, "trim": trim_gds, "core": core_gds}
+    cells, found, boxes = {}, {}, {}
+    for side, block in SIDES.items():
+        cells[side], found[side], boxes[side] = read_cell(paths[side], block, ip.layout)
+    check_nets(cell_ports, instances, found)
 
     # placement: the whole IP from (0, 0), tops in line
-    bias_dx = -bias_box.left
-    bias_dy = core_box.top - bias_box.top
-    core_dx = bias_dx + bias_box.right + BLOCK_GAP - core_box.left
-    bottom = min(core_box.bottom, bias_box.bottom + bias_dy)
-    bias_dy -= bottom
-    core_dy = -bottom
-    ip.place(bias, db.DTrans(db.DVector(snap(bias_dx), snap(bias_dy))))
-    ip.place(core, db.DTrans(db.DVector(snap(core_dx), snap(core_dy))))
-    edge = snap(core_box.top + core_dy)
-    trunks = {"core": {net: (snap(x + core_dx), w) for net, (x, w) in core_ports.items()},
-              "bias": {net: (snap(x + bias_dx), w) for net, (x, w) in bias_ports.items()}}
+    shifts = {}
+    left = 0.0
+    top_edge = boxes["core"].top
+    for side, box in boxes.items():
+        shifts[side] = [left - box.left, top_edge - box.top]
+        left += box.width() + BLOCK_GAP
+    bottom = min(boxes[side].bottom + shifts[side][1] for side in SIDES)
+    for side in SIDES:
+        shifts[side][1] -= bottom
+        dx, dy = (snap(value) for value in shifts[side])
+        shifts[side] = (dx, dy)
+        ip.place(cells[side], db.DTrans(db.DVector(dx, dy)))
+    edge = snap(top_edge + shifts["core"][1])
+    trunks = {side: {net: (snap(x + shifts[side][0]), w) for net, (x, w) in found[side].items()}
+              for side in SIDES}
+    check_pair(trunks)
 
-    # channel tracks, widest first at the bottom
+    # channel tracks, widest first at the bottom, the pair last
+    nets = JOINS + PAIR
     tracks = {}
     y = edge + CHANNEL_MARGIN
-    for net in sorted(JOINS, key=lambda n: (-width(n), JOINS.index(n))):
+    for net in sorted(nets, key=lambda n: (-width(n), nets.index(n))):
         tracks[net] = snap(y + width(net) / 2)
         y += width(net) + TRACK_SPACE
     top = snap(y - TRACK_SPACE + CHANNEL_MARGIN + PIN_DEPTH)
 
     risers = []
-    for net in JOINS:
-        ends = [trunks[side][net][0] for side in ("bias", "core")]
+    for net in nets:
+        sides = SIDES if net in JOINS else PAIR_SIDES
+        ends = [trunks[side][net][0] for side in sides]
         ip.box(METAL5, min(ends) - width(net) / 2, tracks[net] - width(net) / 2,
                max(ends) + width(net) / 2, tracks[net] + width(net) / 2)
-        for side in ("bias", "core"):
+        for side in sides:
             x, trunk = trunks[side][net]
             ip.via_array(VIA4, x, tracks[net], trunk, width(net))
             if PINS.get(net) != side:
@@ -169,7 +195,7 @@ def build(core_gds, bias_gds, gds_path, lef_path):
 
 
 def write_lef(ip, ports, pins, path):
-    """Size, the six pins on their Metal4 and every metal layer under an
+    """Size, the pins on their Metal4 and every metal layer under an
     obstruction, Metal4 short of the pins' strip along the top edge."""
     box = ip.top.dbbox()
     if abs(box.left) > 1e-6 or abs(box.bottom) > 1e-6:
@@ -201,6 +227,7 @@ def write_lef(ip, ports, pins, path):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 5:
-        raise SystemExit("usage: whisper_drive.py WD_CORE.gds WD_BIAS.gds OUTPUT.gds OUTPUT.lef")
+    if len(sys.argv) != 6:
+        raise SystemExit("usage: whisper_drive.py WD_CORE.gds WD_BIAS.gds WD_TRIM.gds OUTPUT.gds "
+                         "OUTPUT.lef")
     build(*sys.argv[1:])

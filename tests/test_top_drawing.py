@@ -10,19 +10,23 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.append(str(ROOT / "layout"))
 import wd_bias  # noqa: E402
 import wd_core  # noqa: E402
+import wd_trim  # noqa: E402
 
 # the top's script shares its name with the python package, so it is loaded by path
 SPEC = importlib.util.spec_from_file_location("top_drawing", ROOT / "layout" / "whisper_drive.py")
 top_drawing = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(top_drawing)
 
-PINS = ["vdd", "vss", "en", "inp", "inn", "out"]
+PINS = ["vdd", "vss", "en", "inp", "inn", "out", "trim0", "trim1", "trim2", "trim3", "trim4",
+        "trim5"]
 
 
 def found_ports():
     found = {"core": {net: (1.0, 0.4) for net in ("vdd", "vss", "inp", "inn", "out", "ib", "pd",
-                                                  "pdb")},
-             "bias": {net: (1.0, 0.4) for net in ("vdd", "vss", "en", "ib", "pd", "pdb")}}
+                                                  "pdb", "fl", "fr")},
+             "bias": {net: (1.0, 0.4) for net in ("vdd", "vss", "en", "ib", "pd", "pdb")},
+             "trim": {net: (1.0, 0.4) for net in ("vdd", "vss", "ib", "pd", "pdb", "fl", "fr",
+                                                  *PINS[6:])}}
     return found
 
 
@@ -56,23 +60,40 @@ def test_pin_missing_from_the_top_fails():
         top_drawing.check_nets(cell_ports, instances, found_ports())
 
 
+def test_fold_pair_missing_from_the_trim_fails():
+    cell_ports, instances = top_drawing.schematic_ports()
+    del instances["wd_trim"]["fr"]
+    with pytest.raises(SystemExit, match="join fr is no port of wd_trim"):
+        top_drawing.check_nets(cell_ports, instances, found_ports())
+
+
+def test_fold_pair_of_two_lengths_fails():
+    trunks = {"core": {"fl": (20.7, 0.3), "fr": (20.0, 0.3)},
+              "trim": {"fl": (10.0, 0.4), "fr": (8.0, 0.4)}}
+    with pytest.raises(SystemExit, match="the tracks of fl and fr would differ in length"):
+        top_drawing.check_pair(trunks)
+    trunks["trim"]["fr"] = (9.3, 0.4)
+    top_drawing.check_pair(trunks)
+
+
 # the drawn ip and its lef
 
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
     folder = tmp_path_factory.mktemp("ip")
-    core, bias = folder / "wd_core.gds", folder / "wd_bias.gds"
+    core, bias, trim = folder / "wd_core.gds", folder / "wd_bias.gds", folder / "wd_trim.gds"
     wd_core.build(str(core))
     wd_bias.build(str(bias))
+    wd_trim.build(str(trim))
     gds, lef = folder / "whisper_drive.gds", folder / "whisper_drive.lef"
-    top_drawing.build(str(core), str(bias), str(gds), str(lef))
+    top_drawing.build(str(core), str(bias), str(trim), str(gds), str(lef))
     layout = db.Layout()
     layout.read(str(gds))
-    return layout, layout.top_cell(), lef.read_text()
+    return layout, layout.top_cell(), lef.read_text(), folder
 
 
 def test_pins_on_the_top_edge(drawn):
-    layout, cell, _ = drawn
+    layout, cell, *_ = drawn
     box = cell.dbbox()
     assert (box.left, box.bottom) == (0.0, 0.0)
     pins = [shape.dbox for shape in cell.shapes(layout.find_layer(50, 2)).each()]
@@ -86,14 +107,33 @@ def test_pins_on_the_top_edge(drawn):
 
 
 def test_children_carry_no_labels(drawn):
-    layout, cell, _ = drawn
+    layout, cell, *_ = drawn
     for child in cell.each_child_cell():
         for index in layout.layer_indexes():
             assert not any(shape.is_text() for shape in layout.cell(child).shapes(index).each())
 
 
+def test_fold_pair_runs_on_neighbouring_tracks_of_one_length(drawn):
+    layout, cell, *_ = drawn
+    tracks = sorted((shape.dbox for shape in cell.shapes(layout.find_layer(67, 0)).each()),
+                    key=lambda box: box.bottom)
+    assert len(tracks) == len(top_drawing.JOINS) + len(top_drawing.PAIR)
+    fl, fr = tracks[-2:]
+    assert fl.width() == pytest.approx(fr.width())
+    assert fr.left - fl.left == pytest.approx(fr.right - fl.right)
+    assert fr.bottom - fl.top == pytest.approx(top_drawing.TRACK_SPACE)
+
+
+def test_core_pair_stands_at_the_trim_pitch(drawn):
+    target = db.Layout()
+    _, core_ports, _ = top_drawing.read_cell(str(drawn[3] / "wd_core.gds"), "wd_core", target)
+    _, trim_ports, _ = top_drawing.read_cell(str(drawn[3] / "wd_trim.gds"), "wd_trim", target)
+    for ports in (core_ports, trim_ports):
+        assert ports["fl"][0] - ports["fr"][0] == pytest.approx(wd_trim.PAIR_PITCH)
+
+
 def test_lef_matches_the_drawing(drawn):
-    layout, cell, lef = drawn
+    layout, cell, lef, _ = drawn
     box = cell.dbbox()
     size = re.search(r"SIZE ([\d.]+) BY ([\d.]+) ;", lef)
     assert float(size.group(1)) == pytest.approx(box.width(), abs=1e-3)
@@ -117,5 +157,6 @@ def test_unreadable_leaf_fails(tmp_path):
     (tmp_path / "broken.gds").write_text("not a layout")
     with pytest.raises(SystemExit, match="cannot read"):
         top_drawing.build(str(tmp_path / "broken.gds"), str(tmp_path / "broken.gds"),
-                          str(tmp_path / "out.gds"), str(tmp_path / "out.lef"))
+                          str(tmp_path / "broken.gds"), str(tmp_path / "out.gds"),
+                          str(tmp_path / "out.lef"))
     assert not (tmp_path / "out.gds").exists()
