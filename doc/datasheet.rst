@@ -214,9 +214,9 @@ Layout
 
 .. figure:: whisper_drive_layout.png
 
-   The whole IP, whisper_drive, with the reference on the left and the core on the right (layout/picture.py from the GDS that layout/whisper_drive.py writes).
+   The whole IP, whisper_drive, with the reference on the left, the trim in the middle and the core on the right (layout/picture.py from the GDS that layout/whisper_drive.py writes).
 
-whisper_drive is one cell with its six pins on its top edge, on Metal4, and a LEF abstract written by the same script. The reference and the core are placed as instances with their top edges in line, and vdd, vss, ib, pd and pdb join on straight Metal5 tracks in a channel above both. The cell is DRC and LVS clean, and its LEF passes signoff's check, in run T. Its size is given under Physical in the table above, and its pins and boundary, from the GDS of run G, are below. Each pin is a Metal4 shape 1 um deep from the top edge, x and y give its centre, and the width is its extent along the edge.
+whisper_drive is one cell with its twelve pins on its top edge, on Metal4, and a LEF abstract written by the same script. The reference, the trim and the core are placed as instances with their top edges in line, and vdd, vss, ib, pd and pdb join on straight Metal5 tracks in a channel above all three. fl and fr run from the core's pair of trunks to the trim's on two neighbouring tracks of one length. The cell is DRC and LVS clean, and its LEF passes signoff's check, in run T. Its size is given under Physical in the table above, and its pins and boundary, from the GDS of run G, are below. Each pin is a Metal4 shape 1 um deep from the top edge, x and y give its centre, and the width is its extent along the edge.
 
 .. include:: datasheet_pins.rst
 
@@ -233,6 +233,12 @@ The core is drawn by layout/wd_core.py from the kit's PCells, reading every devi
    The drawn reference, wd_bias (layout/picture.py from the GDS that layout/wd_bias.py writes).
 
 The reference is drawn by layout/wd_bias.py, and is DRC and LVS clean in run B. Its 1:8 pair is a 3 x 3 common centroid of 20/2 um units with xmn1 in the middle and a dummy at each end of every row, and the PMOS mirror and the output copy are interleaved in two rows with one centroid.
+
+.. figure:: wd_trim_layout.png
+
+   The drawn offset trim, wd_trim (layout/picture.py from the GDS that layout/wd_trim.py writes).
+
+The trim is drawn by layout/wd_trim.py and signed off alone by signoff/wd_trim.toml. Its PMOS sources with their master and its NMOS sinks with theirs form two arrays of 4/5 um unit fingers, four rows and three, with a dummy finger at each end of every row. Bits 3 and 4 fill the outer rows of each array and share one centroid. The fifteen 145 um rhigh segments of the unit generator stand upright in one column beside the arrays. fl and fr run on neighbouring lanes of one length and leave on neighbouring trunks at the pitch of the core's pair.
 
 The output path (out, vdd and vss from the output devices to their lanes) is drawn for the current limit. layout/rules.py counts the contacts and vias of each output unit and takes the narrowest metal of the path at the kit's current densities for 11 years at 105 C (process specification, section "Maximum Current Densities"). That figure is the largest continuous output current in the table, and the short-circuit rows hold the limited current under it.
 

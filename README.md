@@ -25,12 +25,13 @@ A PMOS-input folded cascode drives a common-source push-pull output stage throug
 | floating class-AB control | ip/wd_ab.spice | vdd vss a b la lb iabp iabn pd pdb |
 | push-pull output stage with current limits | ip/wd_out.spice | vdd vss a b out ib vbp pd pdb |
 | Miller compensation | ip/wd_comp.spice | a b out vss |
-| core, blocks 2 to 5 | ip/wd_core.spice | vdd vss inp inn out ib pd pdb |
-| top | ip/whisper_drive.spice | vdd vss en inp inn out |
+| core, blocks 2 to 5 | ip/wd_core.spice | vdd vss inp inn out ib pd pdb fl fr |
+| offset trim | ip/wd_trim.spice | vdd vss ib pd pdb trim0 trim1 trim2 trim3 trim4 trim5 fl fr |
+| top | ip/whisper_drive.spice | vdd vss en inp inn out trim0 trim1 trim2 trim3 trim4 trim5 |
 
-Every block is transistors and kit passives (rppd, cap_cmim), and every MOS keeps the kit's PCell limits of 10 um a finger and 10 um of gate, which tests/test_pcell_limits.py checks. The floating NMOS has a cascode of its own, whose gate line sits one PMOS diode above the NMOS stack, so that the floating NMOS keeps under 1 V across it up to 3.96 V. Each output device has a current limit: a sense copy of 1/640 (PMOS) or 1/600 (NMOS) of the output device is compared with two units of the bias current, and the excess is mirrored onto the output gate with a gain of 20, which caps a short at 0.6 to 1.3 mA and draws no current below the limit. A start-up hold on a MIM capacitor keeps both output devices off from power-up or enable until the bias current runs, so the output does not overshoot while the loop is not yet biased.
+Every block is transistors and kit passives (rppd, rhigh, cap_cmim), and every MOS keeps the kit's PCell limits of 10 um a finger and 10 um of gate, which tests/test_pcell_limits.py checks. The floating NMOS has a cascode of its own, whose gate line sits one PMOS diode above the NMOS stack, so that the floating NMOS keeps under 1 V across it up to 3.96 V. Each output device has a current limit: a sense copy of 1/640 (PMOS) or 1/600 (NMOS) of the output device is compared with two units of the bias current, and the excess is mirrored onto the output gate with a gain of 20, which caps a short at 0.6 to 1.3 mA and draws no current below the limit. A start-up hold on a MIM capacitor keeps both output devices off from power-up or enable until the bias current runs, so the output does not overshoot while the loop is not yet biased.
 
-Both blocks are drawn, and every row of signoff/whisper_drive.toml simulates their extracted netlists (capacitance only). The whole IP is one drawn cell, whisper_drive, with its six pins on its top edge and a LEF abstract.
+The three blocks are drawn, and every row of signoff/whisper_drive.toml simulates their extracted netlists (capacitance only). The whole IP is one drawn cell, whisper_drive, with its twelve pins on its top edge and a LEF abstract.
 
 ## Layout
 
@@ -47,15 +48,18 @@ layout/wd_core.py draws wd_core as one cell from the kit's PCells and writes its
 
 layout/wd_bias.py draws wd_bias the same way from ip/wd_bias.spice, with the placement and via helpers that the three scripts share in layout/draw.py. Its wiring is written out in two tables, the lanes of each channel (one track a net) and the place of each Metal4 trunk, and the script refuses a table that the netlist's straps contradict. The reference pair is a 3 x 3 common centroid of 20/2 um units, xmn1 in the middle and the eight units of xmn8 around it, with a dummy at each end of its three rows. The mirror's two rows interleave xmp1, xmp2 and xmpo in mirrored order (xmp1a xmp2a xmpoa, then xmpob xmp2b xmp1b), so that the three share one centroid. The four rppd segments stand upright in one column beside the tiers.
 
-Both leaves bring each port up a Metal4 trunk to their top edge. layout/whisper_drive.py places wd_bias beside wd_core with their top edges in line, joins vdd, vss, ib, pd and pdb on straight Metal5 tracks in a channel above both, and carries the six ports up Metal4 to pins on the top edge of whisper_drive. The same script writes the LEF abstract (build/lef/whisper_drive.lef, never committed) with the cell's size, the six pins and an obstruction on every metal layer that the cell uses. The script reads both leaves' port labels and the top's netlist, and refuses a port that has no trunk or that the netlist joins to another net.
+layout/wd_trim.py draws wd_trim in the same style from ip/wd_trim.spice. The binary PMOS sources and their master xmtm form one array of four rows, and the NMOS sinks and xmtn another of three, both of 4 um by 5 um unit fingers with a dummy finger at each end of every row. The units of bits 3 and 4 fill the outer rows of each array, mirrored about its middle, so that both bits share one centroid, which the script checks. Bit 2 stands in the middle of an inner row beside the small bits, and the PMOS master fills the other inner row. The 24 steering switches share one tier, the four switches of fl and fr interleaved at its right end, and the inverters, clamps and the rest of the unit generator fill the top tier. The fifteen rhigh segments stand upright in one column left of the tiers. fl and fr run on neighbouring lanes of one length and leave on trunks 0.7 um apart, the pitch of the core's pair, which the script checks together with its lane and trunk tables.
+
+The three leaves bring each port up a Metal4 trunk to their top edge. layout/whisper_drive.py places wd_bias, wd_trim and wd_core side by side from the left with their top edges in line, joins vdd, vss, ib, pd and pdb on straight Metal5 tracks in a channel above all three, joins fl and fr from the core's pair of trunks to the trim's on two neighbouring tracks of one length, and carries the twelve ports up Metal4 to pins on the top edge of whisper_drive. The trim stands next to the core because the core's fl and fr trunks lie near its left edge, which keeps the two tracks short. The same script writes the LEF abstract (build/lef/whisper_drive.lef, never committed) with the cell's size, the pins and an obstruction on every metal layer that the cell uses. The script reads the leaves' port labels and the top's netlist, and refuses a port that has no trunk, that the netlist joins to another net, or a pair of fold-node trunks that would give tracks of two lengths.
 
 | Cell | Configuration | Checks |
 |---|---|---|
 | wd_core | signoff/wd_core.toml | DRC, LVS and the phase margin of the extracted core alone, with ib fed at the reference's current of each corner |
 | wd_bias | signoff/wd_bias.toml | DRC, LVS and the reference current of the extracted reference alone into the core's input diode, against 0.5 uA x T / 300 K |
+| wd_trim | signoff/wd_trim.toml | DRC, LVS and the current per code step of the extracted trim alone at code 31, with fl and fr held at 0.2 V and ib from the core's input diode |
 | whisper_drive | signoff/whisper_drive_top.toml | DRC, LVS and the LEF of the whole IP, and its start-up after a 1 us supply ramp, extracted as one cell so that the top's own wires are simulated |
 
-`make rules` measures with layout/rules.py what the kit's DRC deck does not judge: the farthest N+ outside NWell from a substrate tie (LU.b, at most 20 um) and the least space beside wide lines, on the drawn core and on the whole IP, and the current that the core's output path carries within the kit's densities. The top's out, vdd and vss continue the core's 2 um Metal4 trunks to the pins, so they add no narrower link. doc/design_notes.rst gives the figures with their run. The pictures doc/wd_core_layout.png, doc/wd_bias_layout.png and doc/whisper_drive_layout.png are generated from the GDS files by layout/picture.py (`make datasheet`).
+`make rules` measures with layout/rules.py what the kit's DRC deck does not judge: the farthest N+ outside NWell from a substrate tie (LU.b, at most 20 um) and the least space beside wide lines, on the drawn core and on the whole IP, and the current that the core's output path carries within the kit's densities. The top's out, vdd and vss continue the core's 2 um Metal4 trunks to the pins, so they add no narrower link. doc/design_notes.rst gives the figures with their run. The pictures doc/wd_core_layout.png, doc/wd_bias_layout.png, doc/wd_trim_layout.png and doc/whisper_drive_layout.png are generated from the GDS files by layout/picture.py (`make datasheet`).
 
 ## Pins
 
@@ -67,8 +71,9 @@ Both leaves bring each port up a Metal4 trunk to their top edge. layout/whisper_
 | inp | non-inverting input, 0.1 V to vdd - 0.8 V, where the buffer's gain stays within 1e-4 of one |
 | inn | inverting input, tied to out for the unity-gain buffer |
 | out | output, sources and sinks 100 uA, limited to about 1 mA into a short |
+| trim0 to trim5 | offset trim code, CMOS inputs driven rail to rail, in two's complement from -32 to +31 with trim5 as the sign. A positive code moves current into the fold node fl and as much out of fr, a negative one the other way, about 5.8 nA a step at 27 C |
 
-The six pins lie on the top edge of whisper_drive, on Metal4. inp, inn and out are bare gates and drains with no ESD protection, for on-chip nets only. doc/datasheet.rst gives the pin positions and widths, the en levels and the integration figures.
+The twelve pins lie on the top edge of whisper_drive, on Metal4. inp, inn and out are bare gates and drains with no ESD protection, for on-chip nets only. doc/datasheet.rst gives the pin positions and widths, the en levels and the integration figures.
 
 ## Results
 
@@ -142,7 +147,7 @@ Runs too long for CI or outside its corners are make targets, and doc/design_not
 | `make mismatch` | 100 mismatch samples of offset (schematic) and iq at tt_3v3_27c |
 | `make large_loads` | loop at 30 to 200 pF at the three corners, nominal and over 10 mismatch samples |
 | `make model_records` | the model's THD against amplitude and frequency and its offset over 100,000 drawn samples, from the model bench's folders of a finished run |
-| `make rules` | layout/rules.py on the drawn core (the largest distance from N+ outside NWell to a substrate tie, the space beside wide lines, and the current that the output path carries) into build/records/rules.txt, and on the whole IP (the first two) into build/records/rules_ip.txt |
+| `make rules` | layout/rules.py on the drawn core (the largest distance from N+ outside NWell to a substrate tie, the space beside wide lines, and the current that the output path carries) into build/records/rules.txt, and on the reference, the trim and the whole IP (the first two) into build/records/rules_bias.txt, rules_trim.txt and rules_ip.txt |
 | `make datasheet` | the datasheet's tables (doc/datasheet_figures.rst, doc/datasheet_pins.rst), the results table of this README, the plots and the layout pictures, from finished runs of the four configurations, `make large_loads`, `make mismatch` and `make rules` |
 
 ## Use
@@ -151,7 +156,7 @@ The main job, the whole amplifier from supply ramp and enable through four input
 
     make function
 
-The tests, which build the three GDS files and the LEF, run pytest on the measurements, the model and the scripts, and then run `signoff run` whole on signoff/whisper_drive.toml, signoff/wd_core.toml, signoff/wd_bias.toml and signoff/whisper_drive_top.toml:
+The tests, which build the four GDS files and the LEF, run pytest on the measurements, the model and the scripts, and then run `signoff run` whole on signoff/whisper_drive.toml, signoff/wd_core.toml, signoff/wd_bias.toml, signoff/wd_trim.toml and signoff/whisper_drive_top.toml:
 
     make test
 
@@ -164,6 +169,7 @@ A release is judged by `signoff run --release` on each configuration, which allo
     signoff run signoff/whisper_drive.toml --release
     signoff run signoff/wd_core.toml --release
     signoff run signoff/wd_bias.toml --release
+    signoff run signoff/wd_trim.toml --release
     signoff run signoff/whisper_drive_top.toml --release
 
 ## Tools
