@@ -6,7 +6,7 @@ STAMP = $(VENV)/installed
 # the post scripts run as python3, so the environment goes first on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test pytest signoff function sim venv layout rules crossings thd_fine mismatch large_loads datasheet model_records
+.PHONY: test pytest signoff function sim venv layout rules crossings thd_fine trim_records mismatch large_loads datasheet model_records
 
 test: layout pytest signoff
 
@@ -87,6 +87,13 @@ mismatch: $(STAMP) layout
 # mismatch samples of the configuration's own row, outside CI. signoff sim
 # exits non-zero because the larger loads miss the 50 deg row, and its
 # table in build/records/large_loads/spec holds every figure
+# loop and thd at both ends of the trim code and at code 0 at the typical
+# corner, and the trim bench with the passives against the transistors
+trim_records: $(STAMP) layout
+	signoff sim $(CONFIG) loop --corner tt_3v3_27c --samples 0 --at cload=10p,20p --at code=-32,0,31 --out build/records/trim/loop
+	signoff sim $(CONFIG) thd --corner tt_3v3_27c --samples 0 --at code=-32,0,31 --out build/records/trim/thd
+	signoff sim records/records.toml trim --corner ss_3v0_m40c_bcs,ff_3v6_125c_wcs --samples 0 --out build/records/trim/crossings
+
 large_loads: $(STAMP) layout
 	signoff sim $(CONFIG) loop --corner tt_3v3_27c,ss_3v0_m40c,ff_3v6_125c --at cload=30p,40p,50p,60p,70p,80p,100p,200p --out build/records/large_loads
 

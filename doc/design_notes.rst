@@ -304,6 +304,25 @@ Offset over 30 samples with the reference drawn
 
 offset_sigma over the configuration's 30 samples moved from 1.19 mV (signoff run at 769de81) to 1.52 mV (at 6427b57), and over 100 schematic samples from 1.47 to 1.62 mV (make mismatch at 769de81 and e59a5e2). The model gives 1.52 mV at tt_3v3_27c. The reference's own mismatch moves every current alike and the offset hardly at all, so the change is taken to come from the draws of the core's devices, which differ once the reference's units are devices of their own, as the 30-sample figure moved with the netlist's devices before (see Mismatch, 100 samples). That was not isolated. Sample 60 of the 100 reads 6.37 mV, both at its Newton operating point and at the end of a 400 us transient from a supply ramp, so it is a sample of the circuit and not a false solution.
 
+Offset trim
+-----------
+
+The trim word trim[5:0] moves the input offset by about a third of a millivolt a code. Each code moves a current into one fold node of the folded cascode and the same current out of the other, and that difference over gm1, the transconductance of one side of the input pair, is the correction referred to the input. A positive code sources its magnitude in half steps into fl from binary PMOS units and sinks as many half steps from fr through binary NMOS units, which raises the offset. A negative code does the same the other way round with the inverted bits and one unit more on each side (xmupx, xmunx), because the one's complement of a two's-complement code plus one is its magnitude. Code 0 sends no current to either fold node, and the trim pins drive only the gates of the steering switches and their inverters.
+
+gm1 is 18.1, 17.4 and 16.3 uS at -40, 27 and 125 C at tt (operating point of a schematic copy). ib grows with absolute temperature while the pair's gm/Id falls as 1/T and a little further as it nears moderate inversion at 125 C, so a unit copied from ib would give a step that follows absolute temperature, while the offset that it cancels is mostly threshold mismatch (design review, B2). The unit generator therefore sums two currents in the PMOS master xmtm. xmtf holds the gate voltage of xmtv, a 4/2 um device near 3 nA, across 6.4 MOhm of rhigh, and xmts adds a 1/75 copy of ib, which also starts the loop. The gate voltage falls by about 1.6 mV/K, faster than rhigh's resistance (-2300 ppm/K), so the first share falls with temperature, and the PTAT share lifts it back. The resistor is rhigh rather than rppd because the two shares balance only where the resistance times the PTAT share's current is near 0.45 V. At the 60 nA that the budget leaves, that is about 25,000 squares of rppd (260 Ohm/sq) but 4,700 of rhigh (1360 Ohm/sq), whose own negative temperature coefficient also takes part of the flattening.
+
+Each half step is a 4/5 um finger. The masters (xmtm, xmtq, xmtn) have 8 um fingers, because matched fingers would need 24 of them in xmtm alone. In weak inversion a narrow-width threshold shift between two finger widths becomes a current ratio of exp(dVt / n UT), which moves with temperature. With 1 um unit fingers the NMOS ratio moved from 0.67 to 0.85 of its nominal from -40 to 125 C (schematic copy), and the step from 0.90 to 1.07 of its value at 27 C. At 4 um the ratio moves by about 3 %.
+
+One-sided correction moved the output stage's current
+-----------------------------------------------------
+
+The first trim sourced the whole correction into one fold node from PMOS units. The pair then split its current to balance the top mirror, both branch currents of the fold fell by half the correction, and so did the current of the floating class-AB pair, whose gate-source voltages set the output stage's quiescent current. At codes 31 and -32 the supply current was 13.77 uA against 13.12 uA at code 0 (a schematic copy at tt_3v3_27c), 0.65 uA against the trim's budget of 0.3 uA at any code. The trim now takes as much current out of the other fold node as it puts into one, so the branch currents keep their values and the supply current grows only by the sources' own current, 0.11 uA at the extreme codes (trim bench, extracted, {RUN_TRIM}).
+
+The trim search
+---------------
+
+Every operating point of the IP falls back to gmin stepping, since ngspice's Newton iteration does not converge from its starting point, and takes about 1.7 s here. The node that stops it was not traced. A sweep of all 64 codes therefore costs about 2.5 minutes a run. The trim bench sweeps every code only in the nominal run of each corner, for the steps, the range and the supply current. Each run, mismatch samples included, searches: it takes the slope from codes 16 and -16, simulates five codes about the estimate, and refuses a least offset on the window's edge unless that edge is an end of the code range. The nominal runs also check that the search found the sweep's best code. The same five codes are then run at -40 and 125 C, and the code of least offset at the corner carries its offsets there into residual_temperature_mv. A run keeps its mismatch across these analyses, since they run in one ngspice session.
+
 Records
 =======
 

@@ -134,6 +134,7 @@ Each fault is a patch that signoff applies to a copy, and each must be caught.
 | tests/faults/open_startup.patch | the start-up injection drives a node that nothing else touches | spec:startup (the reference never starts at ss_3v0_m40c) |
 | tests/faults/half_stack_current.patch | the two class-AB stack sources drawn as half units | spec:phase_margin (the output stage idles at a fraction of its current, and the model's THD follows) |
 | tests/faults/pair_drain_swap.patch | one input unit's drain strapped to the other fold node in the drawing | lvs in signoff/wd_core.toml |
+| tests/faults/swapped_trim_bits.patch | trim3 and trim4 crossed between the top netlist and the trim block | spec:trim_step (the offset steps against the code) |
 | tests/faults/crossed_power_down.patch | the tracks of pd and pdb leave the reference from each other's trunk in the whole IP | lvs in signoff/whisper_drive_top.toml |
 
 ## Records
@@ -144,6 +145,7 @@ Runs too long for CI or outside its corners are make targets, and doc/design_not
 |---|---|
 | `make crossings` | startup (1 us ramp), drive, headroom, loop (2 and 20 pF) and iq at the crossings of the ranges and with the passives against the transistors, into build/records/crossings/table.md, which records/crossings_summary.py turns into the table of doc/design_notes.rst |
 | `make thd_fine` | the thd bench with maxstep and reltol divided by ten at the three corners, beside the bench as it stands |
+| `make trim_records` | loop (10 and 20 pF) and thd at trim codes -32, 0 and 31 at tt_3v3_27c, and the trim bench with the passives against the transistors |
 | `make mismatch` | 100 mismatch samples of offset (schematic) and iq at tt_3v3_27c |
 | `make large_loads` | loop at 30 to 200 pF at the three corners, nominal and over 10 mismatch samples |
 | `make model_records` | the model's THD against amplitude and frequency and its offset over 100,000 drawn samples, from the model bench's folders of a finished run |
