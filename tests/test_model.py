@@ -1,4 +1,5 @@
 import json
+import os
 
 import numpy as np
 import pytest
@@ -317,3 +318,193 @@ def test_the_bench_fails_without_its_environment(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert characterise.main([]) == 1
+
+
+# offset trim
+
+STEP = 0.333e-3
+
+
+def test_trim_step_is_the_unit_current_over_gm1():
+    assert model.trim_step(5.8e-9, 17.4e-6) == pytest.approx(5.8e-9 / 17.4e-6, rel=1e-12)
+    assert model.trim_step(5.8e-9, 17.4e-6) == pytest.approx(0.3333e-3, rel=1e-3)
+    for unit, gm in ((-5.8e-9, 17.4e-6), (5.8e-9, 0.0), (float("nan"), 17.4e-6)):
+        with pytest.raises(model.ModelError):
+            model.trim_step(unit, gm)
+
+
+def test_trim_code_goes_against_the_offset_to_the_nearest_code():
+    assert model.trim_code(3e-3, STEP) == -9
+    assert model.trim_code(-3e-3, STEP) == 9
+    assert model.trim_code(0.4 * STEP, STEP) == 0
+    assert model.trim_code(0.6 * STEP, STEP) == -1
+    assert model.trim_code(-2.6 * STEP, STEP) == 3
+
+
+def test_trim_code_is_clamped_to_the_word_at_both_ends():
+    assert model.trim_code(20e-3, STEP) == -32
+    assert model.trim_code(-20e-3, STEP) == 31
+    assert model.trim_code(-31.4 * STEP, STEP) == 31
+    assert model.trim_code(31.6 * STEP, STEP) == -32
+
+
+def test_trim_code_refuses_a_step_that_is_not_positive():
+    for step in (0.0, -STEP, float("nan")):
+        with pytest.raises(model.ModelError):
+            model.trim_code(3e-3, step)
+    with pytest.raises(model.ModelError):
+        model.trim_code(float("inf"), STEP)
+
+
+def test_trim_residual_adds_the_code_times_the_step():
+    # the code found at 27 C, taken to -40 C where the step is 0.313 mV
+    assert model.trim_residual(3e-3, -9, STEP) == pytest.approx(3e-6, abs=1e-12)
+    assert model.trim_residual(3e-3, -9, 0.313e-3) == pytest.approx(0.183e-3, rel=1e-9)
+    assert model.trim_residual(-3e-3, 9, 0.318e-3) == pytest.approx(-0.138e-3, rel=1e-9)
+
+
+def test_a_searched_code_leaves_at_most_half_a_step_inside_the_range():
+    for offset in np.linspace(-10e-3, 10e-3, 101):
+        code = model.trim_code(offset, STEP)
+        assert abs(model.trim_residual(offset, code, STEP)) <= STEP / 2 + 1e-15
+
+
+def test_trim_residual_refuses_a_code_outside_the_word_or_a_bad_step():
+    for code in (32, -33, 2.5):
+        with pytest.raises(model.ModelError):
+            model.trim_residual(3e-3, code, STEP)
+    with pytest.raises(model.ModelError):
+        model.trim_residual(3e-3, -9, 0.0)
+    with pytest.raises(model.ModelError):
+        model.trim_residual(float("nan"), -9, STEP)
+
+
+# the model bench's trim
+
+def test_unit_current_is_both_sides_over_the_code():
+    unit = characterise.unit_current(91.9e-9, 87.2e-9)
+    assert unit == pytest.approx((91.9e-9 + 87.2e-9) / 31, rel=1e-12)
+    assert characterise.unit_current(62e-9, 62e-9, code=16) == pytest.approx(7.75e-9)
+    for into_fl, from_fr in ((-91.9e-9, 87.2e-9), (91.9e-9, -87.2e-9), (0.0, 87.2e-9)):
+        with pytest.raises(characterise.CharacteriseError):
+            characterise.unit_current(into_fl, from_fr)
+
+
+def test_transistor_step_keeps_its_sign_along_the_code():
+    assert characterise.transistor_step(5.324e-3, -5.324e-3) == pytest.approx(0.33275e-3)
+    assert characterise.transistor_step(-5.324e-3, 5.324e-3) == pytest.approx(-0.33275e-3)
+    assert characterise.transistor_step(8.0e-3, -2.0e-3) == pytest.approx(10e-3 / 32)
+
+
+def test_trim_window_stays_inside_the_word():
+    assert characterise.trim_window(-9) == [-11, -10, -9, -8, -7]
+    assert characterise.trim_window(-32) == [-32, -31, -30, -29, -28]
+    assert characterise.trim_window(30) == [27, 28, 29, 30, 31]
+    for code in (32, -33, 1.5):
+        with pytest.raises(characterise.CharacteriseError):
+            characterise.trim_window(code)
+
+
+def trim_run(unit=5.8e-9, gm=17.4e-6, planted=3.0e-3):
+    # a trim whose transistors follow the model exactly, with the step
+    # 6 % lower cold and 5 % lower hot
+    scale = {"cold": 0.94, "room": 1.0, "hot": 0.95}
+    gm_values, steps = {}, {}
+    for name, factor in scale.items():
+        gm_values[f"pair_gm_{name}"] = gm
+        steps[f"unit_fl_{name}"] = 16 * factor * unit
+        steps[f"unit_fr_{name}"] = 15 * factor * unit
+        step = factor * unit / gm
+        steps[f"offset_up_{name}"] = planted + 16 * step
+        steps[f"offset_down_{name}"] = planted - 16 * step
+    steps["planted_offset"] = planted
+    room = unit / gm
+    window = {str(code): planted + code * room for code in range(-11, -6)}
+    ends = {f"residual_{name}": planted - 9 * scale[name] * room for name in ("cold", "hot")}
+    return {"gm": gm_values, "steps": steps, "window": window, "ends": ends}
+
+
+def test_trim_figures_of_a_trim_that_follows_the_model():
+    figures = characterise.trim_figures(trim_run())
+    step = 5.8e-9 / 17.4e-6
+    assert figures["trim_unit_na"] == pytest.approx(5.8)
+    assert figures["trim_unit_cold_na"] == pytest.approx(0.94 * 5.8)
+    assert figures["pair_gm_hot_us"] == pytest.approx(17.4)
+    assert figures["model_trim_step_mv"] == pytest.approx(1e3 * step)
+    assert figures["trim_step_mv"] == pytest.approx(1e3 * step)
+    assert figures["model_trim_step_hot_mv"] == pytest.approx(0.95e3 * step)
+    assert figures["trim_step_cold_mv"] == pytest.approx(0.94e3 * step)
+    assert figures["trim_planted_offset_mv"] == pytest.approx(3.0)
+    assert figures["model_trim_code"] == -9
+    assert figures["trim_code"] == -9
+    assert figures["trim_residual_mv"] == pytest.approx(3.0 - 9e3 * step)
+    assert figures["model_trim_residual_cold_mv"] == pytest.approx(3.0 - 9 * 0.94e3 * step)
+    assert figures["trim_residual_cold_mv"] == pytest.approx(3.0 - 9 * 0.94e3 * step)
+    assert figures["trim_residual_hot_mv"] == pytest.approx(3.0 - 9 * 0.95e3 * step)
+    assert figures["model_trim_residual_cold_mv"] > 0.15
+
+
+def test_trim_figures_take_the_transistors_own_code_in_the_window():
+    run = trim_run()
+    # the transistors' least offset one code above the model's
+    run["window"] = {str(code): 1e-3 * (code + 8) ** 2 + 1e-6 for code in range(-11, -6)}
+    figures = characterise.trim_figures(run)
+    assert figures["model_trim_code"] == -9
+    assert figures["trim_code"] == -8
+    assert figures["trim_residual_mv"] == pytest.approx(1e-3)
+    assert figures["model_trim_residual_mv"] == pytest.approx(3.0 - 8e3 * 5.8e-9 / 17.4e-6)
+
+
+def test_trim_figures_fail_on_a_missing_or_garbled_run():
+    run = trim_run()
+    del run["ends"]["residual_hot"]
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.trim_figures(run)
+    run = trim_run()
+    run["window"] = {str(code): 1e-3 * (code + 11) ** 2 for code in range(-11, -6)}
+    with pytest.raises(MeasureError):
+        characterise.trim_figures(run)
+    run = trim_run()
+    run["steps"]["unit_fr_room"] *= -1
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.trim_figures(run)
+
+
+def test_trim_decks_print_what_the_bench_reads():
+    decks = [characterise.deck_trim_gm("header.spice"),
+             characterise.deck_trim_step("header.spice", "cells.spice"),
+             characterise.deck_trim_window("header.spice", "cells.spice", [-11, -10, -9, -8, -7]),
+             characterise.deck_trim_ends("header.spice", "cells.spice", -9)]
+    for text, expected in decks:
+        for name in expected:
+            assert text.count(f'echo "{name} = $&{name}"') == 1
+    step = decks[1][0]
+    word = "xdut.ib xdut.pd xdut.pdb vdd vdd vdd vdd vdd 0 unit_fl unit_fr wd_trim"
+    assert f"xunit vdd 0 {word}" in step
+    assert "alter vplant dc = 0.003" in step
+    assert "vplant inp ext dc 0.003" in decks[2][0]
+    assert [line for line in decks[2][0].splitlines() if line.startswith("alter vcode")] == [
+        f"alter vcode dc = {code}" for code in (-11, -10, -9, -8, -7)]
+    assert "set temp = -40" in decks[3][0] and "set temp = 125" in decks[3][0]
+    assert "set temp = 27" not in decks[3][0]
+
+
+def fake_ngspice(folder, monkeypatch, output, status=0):
+    script = folder / "bin" / "ngspice"
+    script.parent.mkdir()
+    script.write_text(f"#!/bin/sh\nprintf '{output}'\nexit {status}\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{script.parent}:{os.environ['PATH']}")
+
+
+@pytest.mark.parametrize("output, status", [
+    ("pair_gm_cold = 1.8e-05\\npair_gm_room = 1.7e-05\\n", 0),
+    ("pair_gm_cold = 1.8e-05\\npair_gm_room = 1.7e-05\\npair_gm_hot = 1.6e-05\\n"
+     "Error: no such vector\\n", 0),
+    ("pair_gm_cold = 1.8e-05\\npair_gm_room = 1.7e-05\\npair_gm_hot = 1.6e-05\\n", 1),
+])
+def test_a_failed_trim_simulation_fails_the_bench(tmp_path, monkeypatch, output, status):
+    fake_ngspice(tmp_path, monkeypatch, output, status)
+    with pytest.raises(characterise.CharacteriseError, match="trim_gm"):
+        characterise.simulate_trim(tmp_path, "header.spice", "cells.spice")
+    assert not (tmp_path / "trim.json").exists()

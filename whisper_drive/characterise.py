@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from whisper_drive import model
+from whisper_drive import model, trim
 from whisper_drive.measure import (
     MeasureError, check_split, environment, read_wrdata, thd_dbc, time_scale, vector,
 )
@@ -43,6 +43,16 @@ MATCHED = [
     ("top mirror", "pmos", ["xmp3a", "xmp3b"], "sm3"),
 ]
 FC = "xdut.xcore.xfc"
+
+# offset trim, measured on a copy at code 31 (unit current), at codes 16 and
+# -16 (step) and with 3 mV planted at inp (search and residuals)
+TRIM_TEMPERATURES = (("cold", -40), ("room", 27), ("hot", 125))
+TRIM_SEARCH = "room"
+TRIM_UNIT_CODE = 31
+TRIM_SPAN = 16
+TRIM_WINDOW = 5
+TRIM_PLANT = 3e-3
+TIGHT = ".options reltol=1e-6 vntol=1e-9 abstol=1e-14"
 
 NAMED = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 
@@ -224,6 +234,101 @@ def deck_thd(header, netlist):
     return text.replace(include, "\n".join(top_lines(header, netlist))), []
 
 
+# decks of the offset trim
+
+def trim_follower(plant):
+    """The buffer with its trim word from node code and a source in series with inp."""
+    return [
+        "vsupply vdd 0 {vdd}",
+        f"vsource source 0 {REST}",
+        "rsource source ext 1k",
+        f"vplant inp ext dc {plant:g}",
+        "vcode code 0 0",
+        *trim.bit_sources(),
+        "xdut vdd 0 vdd inp out out trim0 trim1 trim2 trim3 trim4 trim5 whisper_drive",
+        f".nodeset v(xdut.ib)=0.7 v(out)={REST}",
+    ]
+
+
+def echo(name, expression):
+    return [f"let {name} = {expression}", f'echo "{name} = $&{name}"']
+
+
+def deck_trim_gm(header):
+    """gm1 at the three temperatures, on the schematic for its device probes."""
+    lines = ["whisper_drive model trim gm1", f".include {header}"]
+    lines += [f".include {IP / (block + '.spice')}" for block in SCHEMATIC]
+    lines += follower([]) + [TIGHT, ".control"]
+    pair = " + ".join(f"{probe(device, 'pmos')}[gm]" for device in MATCHED[0][2])
+    expected = []
+    for name, temperature in TRIM_TEMPERATURES:
+        lines += [f"set temp = {temperature}", "op"] + echo(f"pair_gm_{name}", pair)
+        expected.append(f"pair_gm_{name}")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", expected
+
+
+def deck_trim_step(header, netlist):
+    """Unit current of a second trim and the IP's step at three temperatures,
+    then the offset at code 0 with the plant in."""
+    lines = ["whisper_drive model trim step"] + top_lines(header, netlist)
+    lines += trim_follower(0)
+    word = ["vdd" if bit else "0" for bit in trim.bits(TRIM_UNIT_CODE)]
+    lines += [
+        "* second trim at code 31 on the IP's bias lines, whose ib is a gate only.",
+        "* its fl and fr are held at the IP's fold nodes, at every temperature",
+        f"xunit vdd 0 xdut.ib xdut.pd xdut.pdb {' '.join(word)} unit_fl unit_fr wd_trim",
+        "eheld_fl held_fl 0 xdut.fl 0 1",
+        "vunit_fl unit_fl held_fl 0",
+        "eheld_fr held_fr 0 xdut.fr 0 1",
+        "vunit_fr held_fr unit_fr 0",
+        TIGHT,
+        ".control",
+        "optran 1 1 1 100n 300u 0",
+    ]
+    expected = []
+    for name, temperature in TRIM_TEMPERATURES:
+        points = [("unit_fl", "i(vunit_fl)"), ("unit_fr", "i(vunit_fr)")]
+        lines += [f"set temp = {temperature}", "alter vcode dc = 0", "op"]
+        for point, expression in points:
+            lines += echo(f"{point}_{name}", expression)
+            expected.append(f"{point}_{name}")
+        for point, code in (("offset_up", TRIM_SPAN), ("offset_down", -TRIM_SPAN)):
+            lines += [f"alter vcode dc = {code}", "op"]
+            lines += echo(f"{point}_{name}", "v(out) - v(ext)")
+            expected.append(f"{point}_{name}")
+    lines += [f"set temp = {dict(TRIM_TEMPERATURES)[TRIM_SEARCH]}",
+              f"alter vplant dc = {TRIM_PLANT:g}", "alter vcode dc = 0", "op"]
+    lines += echo("planted_offset", "v(out) - v(ext)") + [".endc", ".end"]
+    return "\n".join(lines) + "\n", expected + ["planted_offset"]
+
+
+def deck_trim_window(header, netlist, codes):
+    """The planted offset at each code of a window, at the search's temperature."""
+    lines = ["whisper_drive model trim window"] + top_lines(header, netlist)
+    lines += trim_follower(TRIM_PLANT) + [TIGHT, ".control", "optran 1 1 1 100n 300u 0",
+                                          f"set temp = {dict(TRIM_TEMPERATURES)[TRIM_SEARCH]}"]
+    for index, code in enumerate(codes):
+        lines += [f"alter vcode dc = {code}", "op"] + echo(f"window{index}", "v(out) - v(ext)")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", [f"window{index}" for index in range(len(codes))]
+
+
+def deck_trim_ends(header, netlist, code):
+    """The planted offset left by one code at both ends of the temperature range."""
+    lines = ["whisper_drive model trim residual over temperature"] + top_lines(header, netlist)
+    lines += trim_follower(TRIM_PLANT) + [TIGHT, ".control", "optran 1 1 1 100n 300u 0",
+                                          f"alter vcode dc = {code}"]
+    expected = []
+    for name, temperature in TRIM_TEMPERATURES:
+        if name != TRIM_SEARCH:
+            lines += [f"set temp = {temperature}", "op"]
+            lines += echo(f"residual_{name}", "v(out) - v(ext)")
+            expected.append(f"residual_{name}")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", expected
+
+
 # runs
 
 def run_deck(folder, name, text, expected):
@@ -279,6 +384,35 @@ def simulate(folder, header, netlist, vdd):
         run_deck(folder, name, text, expected)
     parameters["vdd"] = vdd
     (folder / "parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
+
+
+def trim_window(code, size=TRIM_WINDOW):
+    """`size` consecutive codes about `code`, inside the word."""
+    low, high = model.TRIM_CODES
+    if code != int(code) or not low <= code <= high:
+        raise CharacteriseError(f"code {code} is not a 6-bit two's-complement code")
+    first = min(max(int(code) - size // 2, low), high + 1 - size)
+    return list(range(first, first + size))
+
+
+def simulate_trim(folder, header, netlist):
+    """Run the trim's decks in `folder`. The window of the search is centred
+    on the model's code, so the model's step is taken between the decks."""
+    text, expected = deck_trim_gm(header)
+    gm = run_deck(folder, "trim_gm", text, expected)
+    text, expected = deck_trim_step(header, netlist)
+    steps = run_deck(folder, "trim_step", text, expected)
+    search = model_trim_steps(gm, steps)[TRIM_SEARCH]
+    codes = trim_window(model.trim_code(steps["planted_offset"], search))
+    text, expected = deck_trim_window(header, netlist, codes)
+    window = run_deck(folder, "trim_window", text, expected)
+    window = {code: window[f"window{index}"] for index, code in enumerate(codes)}
+    code = trim.best_code(window)
+    text, expected = deck_trim_ends(header, netlist, code)
+    ends = run_deck(folder, "trim_ends", text, expected)
+    run = {"gm": gm, "steps": steps, "window": window, "ends": ends}
+    (folder / "trim.json").write_text(json.dumps(run, indent=1) + "\n")
+    return run
 
 
 # model from a run folder
@@ -396,6 +530,66 @@ def figures(run):
     }
 
 
+# the trim's figures
+
+def unit_current(into_fl, from_fr, code=TRIM_UNIT_CODE):
+    """Current per code step of a trim at `code`, from what it puts into fl
+    and what it takes from fr."""
+    if not (into_fl > 0 and from_fr > 0):
+        raise CharacteriseError(f"trim copy at code {code} puts {into_fl:.3g} A into fl and "
+                                f"takes {from_fr:.3g} A from fr, both must be positive")
+    return (into_fl + from_fr) / code
+
+
+def transistor_step(up, down, span=TRIM_SPAN):
+    """Offset moved per code from code -span to code span, signed along the code."""
+    return (up - down) / (2 * span)
+
+
+def model_trim_steps(gm, steps):
+    """The model's step at each temperature of the trim decks."""
+    modelled = {}
+    for name, _ in TRIM_TEMPERATURES:
+        unit = unit_current(steps[f"unit_fl_{name}"], steps[f"unit_fr_{name}"])
+        modelled[name] = model.trim_step(unit, gm[f"pair_gm_{name}"])
+    return modelled
+
+
+def trim_figures(run):
+    """The model's trim beside the transistors', in mV, nA and uS. Residuals
+    are signed, out - inp with the plant in."""
+    gm, steps, window, ends = run["gm"], run["steps"], run["window"], run["ends"]
+    window = {int(code): value for code, value in window.items()}
+    modelled = model_trim_steps(gm, steps)
+    planted = steps["planted_offset"]
+    code = trim.best_code(window)
+    residuals = {TRIM_SEARCH: window[code], **{name.removeprefix("residual_"): value
+                                               for name, value in ends.items()}}
+    missing = [name for name, _ in TRIM_TEMPERATURES if name not in residuals]
+    if missing:
+        raise CharacteriseError(f"no trim residual at the {' and '.join(missing)} temperature")
+    names = [(name, "" if name == TRIM_SEARCH else f"_{name}") for name, _ in TRIM_TEMPERATURES]
+
+    figures = {}
+    for name, suffix in names:
+        unit = unit_current(steps[f"unit_fl_{name}"], steps[f"unit_fr_{name}"])
+        figures[f"trim_unit{suffix}_na"] = 1e9 * unit
+    for name, suffix in names:
+        figures[f"pair_gm{suffix}_us"] = 1e6 * gm[f"pair_gm_{name}"]
+    for name, suffix in names:
+        figures[f"model_trim_step{suffix}_mv"] = 1e3 * modelled[name]
+        figures[f"trim_step{suffix}_mv"] = 1e3 * transistor_step(
+            steps[f"offset_up_{name}"], steps[f"offset_down_{name}"])
+    figures["trim_planted_offset_mv"] = 1e3 * planted
+    figures["model_trim_code"] = model.trim_code(planted, modelled[TRIM_SEARCH])
+    figures["trim_code"] = code
+    for name, suffix in names:
+        figures[f"model_trim_residual{suffix}_mv"] = 1e3 * model.trim_residual(
+            planted, code, modelled[name])
+        figures[f"trim_residual{suffix}_mv"] = 1e3 * residuals[name]
+    return figures
+
+
 def transistor_thd(folder):
     table = read_wrdata(Path(folder) / "thd.dat")
     time = time_scale(table)
@@ -424,15 +618,19 @@ def bench(folder):
     netlist = environment("SIGNOFF_NETLIST")
     vdd = float(environment("SIGNOFF_VDD"))
     simulate(folder, header, netlist, vdd)
+    trimmed = trim_figures(simulate_trim(folder, header, netlist))
 
     run = load_run(folder)
     results = figures(run)
     transistors, floor = transistor_thd(folder)
     results["transistor_thd_dbc"] = transistors
     results["floor_dbc"] = floor
+    results.update(trimmed)
     write_sweep(folder, run)
 
     print("dotnoise figures are input-referred noise from ngspice .noise")
+    print(f"trim residuals are signed, out - inp with {TRIM_PLANT * 1e3:g} mV planted in "
+          "series with inp")
     for name, value in results.items():
         print(f"{name} = {format_figure(value)}")
     # last, so that a floor too close to the transistors' THD leaves every other figure printed

@@ -312,3 +312,37 @@ def density_at(frequency, density, at):
     if not frequency[0] <= at <= frequency[-1]:
         raise ModelError(f"{at:g} Hz is outside the noise sweep")
     return float(np.exp(np.interp(np.log(at), np.log(frequency), np.log(density))))
+
+
+# offset trim
+
+TRIM_CODES = (-32, 31)
+
+
+def trim_step(unit_current, pair_gm):
+    """Offset in V that one code step adds: the unit current over gm1."""
+    _finite(unit_current, pair_gm)
+    if not (unit_current > 0 and pair_gm > 0):
+        raise ModelError("the trim step needs a positive unit current and gm1")
+    return float(unit_current / pair_gm)
+
+
+def trim_code(offset, step):
+    """Code that a search finds for `offset` at a temperature of step `step`:
+    -offset / step to the nearest code, clamped to the word."""
+    _finite(offset, step)
+    if not step > 0:
+        raise ModelError(f"trim step {step:g} V is not positive")
+    code = int(np.floor(-offset / step + 0.5))
+    return min(max(code, TRIM_CODES[0]), TRIM_CODES[1])
+
+
+def trim_residual(offset, code, step):
+    """Offset left by `code` at a temperature of step `step`. The offset
+    itself, threshold mismatch, is taken as constant over temperature."""
+    _finite(offset, step)
+    if code != int(code) or not TRIM_CODES[0] <= code <= TRIM_CODES[1]:
+        raise ModelError(f"code {code} is not a 6-bit two's-complement code")
+    if not step > 0:
+        raise ModelError(f"trim step {step:g} V is not positive")
+    return float(offset + code * step)
