@@ -21,7 +21,8 @@ Block diagram
                             │ wd_out   push-pull output ◄─────────────┘├──┼─► out
      inp ──────────────────►│ wd_comp  Ccp + Rzp out to a,             │  │
      inn ──────────────────►│          Ccn + Rzn out to b              │  │
-                            └──────────────────────────────────────────┘  │
+                            └──────▲───────────────────────────────────┘  │
+  trim[5:0] ──► wd_trim ─fl, fr────┘                                      │
               vss ──────────────────────────────────────────────────────┘
 
 .. list-table::
@@ -40,6 +41,8 @@ Block diagram
      - Common-source push-pull output (PMOS ten 8/1 um units, NMOS ten 4.5/1.8 um units), a current limit on each output device, and a start-up hold that keeps both off until the bias current runs.
    * - wd_comp
      - Two Miller capacitors of about 4 pF (cap_cmim), each with a 15 kOhm rppd nulling resistor, from out to a and to b.
+   * - wd_trim
+     - Offset trim. A unit generator on ib, whose unit follows the input pair's gm over temperature, feeds binary PMOS sources and NMOS sinks that the code steers into one fold node (fl or fr) and out of the other.
 
 Pins
 ----
@@ -69,6 +72,9 @@ Pins
    * - out
      - analog output
      - Buffer output, current limited.
+   * - trim0 to trim5
+     - digital inputs
+     - Offset trim code trim[5:0] in two's complement, trim0 the LSB and trim5 the sign, CMOS inputs driven to vss or vdd. A positive code raises out - inp (see Offset trim).
 
 The pins carry no ESD protection. inp, inn and out are bare MOS gates and drains, and en drives the gates of an inverter, so every pin must connect only to on-chip nets of the same supply domain. A pin that reaches a pad needs the chip's own protection in front of it.
 
@@ -128,7 +134,7 @@ Operating conditions
 Characteristics
 ---------------
 
-Every figure is given at the specification's three corners: tt_3v3_27c (typical, 3.3 V, 27 C), ss_3v0_m40c (slow MOS with worst-case passives, 3.0 V, -40 C) and ff_3v6_125c (fast MOS with best-case passives, 3.6 V, 125 C). Typ is the figure at tt_3v3_27c, and min and max are the least and the largest over the three corners, unless the conditions name one corner. Unless stated otherwise, the amplifier is a unity-gain buffer (inn tied to out) with inp driven at 1.2 V through 1 kOhm and en high.
+Every figure is given at the specification's three corners: tt_3v3_27c (typical, 3.3 V, 27 C), ss_3v0_m40c (slow MOS with worst-case passives, 3.0 V, -40 C) and ff_3v6_125c (fast MOS with best-case passives, 3.6 V, 125 C). Typ is the figure at tt_3v3_27c, and min and max are the least and the largest over the three corners, unless the conditions name one corner. Unless stated otherwise, the amplifier is a unity-gain buffer (inn tied to out) with inp driven at 1.2 V through 1 kOhm, en high and the trim at code 0.
 
 The source column says what was simulated. Extracted means the core (wd_fc, wd_ab, wd_out and wd_comp) and the reference (wd_bias) as their extracted layouts with capacitances, joined by the top's netlist, except in run T, where the whole IP is extracted as one cell. Schematic means every block as its schematic. Model means whisper_drive/model.py, with parameters from the model bench's simulations at the same corner. The limit column gives the specification's bar for its binding and stretch rows, the locked rows of the sign-off configuration beside them, and the project's own rows.
 
@@ -170,6 +176,15 @@ Between e59a5e2 and 6427b57 only the planted faults' patches changed, so runs L 
 
 .. include:: datasheet_figures.rst
 
+Offset trim
+-----------
+
+The trim word trim[5:0] moves the input offset in steps of about 0.33 mV from code -32 to code 31. A code moves its number of half units into one fold node and as many out of the other (into fl for positive codes), so each step of the code changes the current between fl and fr by one unit (about 5.8 nA at 27 C, typical). gm1, the transconductance of one side of the input pair (about 17.4 uS), refers it to the input. The unit generator makes the unit follow gm1 over temperature, so a code found at 27 C still cancels most of the offset at -40 and 125 C. The offset moves up with the code, so a positive offset needs a negative code.
+
+The trim bench searches the code of least offset at 27 C and takes it to -40 and 125 C, over 10 mismatch samples at tt_3v3_27c, and sweeps every code at each corner for the steps, the range and the supply current. The model bench measures the unit current on a second copy of wd_trim at code 31, biased from the IP and held at its fold-node voltages, and gm1 from the operating point. It plants 3 mV in series with inp, takes the model's code at 27 C and the transistors' own best code from five codes about it, and gives the residual of that code at -40 and 125 C beside the model's.
+
+.. include:: datasheet_trim.rst
+
 Typical curves
 --------------
 
@@ -195,6 +210,10 @@ The plots are drawn by whisper_drive/plots.py (``make datasheet``) from the fold
 
    Input-referred noise density from .noise (extracted, model bench of run S).
 
+.. figure:: trim.png
+
+   Offset against the trim code at the three corners (trim bench of run S).
+
 The model
 ---------
 
@@ -204,6 +223,7 @@ whisper_drive/model.py models the amplifier's errors from parameters that whispe
 - The offset sigma adds the threshold and mobility mismatch of the input pair, the fold sinks and the degenerated top mirror, each referred to the input by its gm over the pair's. The coefficients are the kit's for sg13_hv devices (7.0 and 4.5 mV um for the threshold, 0.5 and 0.4 % um for the mobility, NMOS and PMOS). The rppd degeneration resistors' own mismatch is not modelled. Their share is estimated at about 0.14 mV against 1.51 mV in all at tt_3v3_27c, from the kit's 1.5 % sheet-resistance coefficient taken over the square root of the area in square microns.
 - The finite-gain error is 1.2 V over abs(1 + T) at 10 mHz, the systematic offset is read from the operating point, and the slew limit is the tail current over (Ccp + Ccn)(1 - g), because the gates ramp against the output as the load current grows. The output stage's own limit is given at the 100 uA that the drive rows show, into 10 pF.
 - Input-referred noise comes from an ngspice .noise analysis of the buffer with the source resistor made noiseless. ngspice has no noise in its transient devices, so the noise figures come from .noise only.
+- The trim step at a temperature is the unit current per code over gm1 at that temperature. A search at 27 C finds the code -offset / step rounded to the nearest code and clamped to -32 and 31, and that code leaves offset + code x step at another temperature. The offset is taken as constant over temperature, as threshold mismatch is.
 
 The bench also runs the thd bench's deck on the same netlist and prints thd_error_db, the absolute difference between the model's THD and the transistors', only when the transistor run's floor (the THD of a linear RC node on the same source) lies 20 dB under the transistors' THD. The model_agreement row holds it to 4 dB at every corner.
 

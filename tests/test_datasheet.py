@@ -58,9 +58,11 @@ def test_the_command_fails_without_its_runs(tmp_path):
     assert datasheet.main([str(tmp_path), str(tmp_path), str(tmp_path), str(tmp_path),
                            str(tmp_path), str(tmp_path),
                            str(tmp_path / "rules.txt"), str(tmp_path / "cell.gds"),
-                           str(tmp_path / "table.rst"), str(tmp_path / "pins.rst")]) == 1
+                           str(tmp_path / "table.rst"), str(tmp_path / "pins.rst"),
+                           str(tmp_path / "trim.rst")]) == 1
     assert not (tmp_path / "table.rst").exists()
     assert not (tmp_path / "pins.rst").exists()
+    assert not (tmp_path / "trim.rst").exists()
 
 
 # integration figures
@@ -246,3 +248,136 @@ def test_an_own_row_needs_its_bound():
     del limits["disable_time"]
     with pytest.raises(datasheet.DatasheetError):
         datasheet.table(figures, limits)
+
+
+# offset trim
+
+def test_value_lists_keep_every_value_at_a_corner(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\ntrim_step,tt_3v3_27c,0.334,mV,configured\n"
+                    "trim_step,tt_3v3_27c,0.331,mV,configured\n"
+                    "trim_range,tt_3v3_27c,10.3,mV,configured\n")
+    lists = datasheet.read_value_lists(path)
+    assert lists["trim_step"] == {"tt_3v3_27c": [0.334, 0.331]}
+    assert datasheet.nominal(lists, "trim_step", "tt_3v3_27c") == [0.334, 0.331]
+    assert datasheet.read_values(path)["trim_range"] == {"tt_3v3_27c": 10.3}
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.nominal(lists, "trim_step", "ss_3v0_m40c")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.nominal(lists, "trim_residual", "tt_3v3_27c")
+
+
+def test_drawn_reads_the_layout_key_of_one_cell(tmp_path):
+    path = tmp_path / "config.toml"
+    path.write_text('[[cell]]\nname = "wd_core"\nlayout = "core.gds"\n\n'
+                    '[[cell]]\nname = "wd_trim"\nschematic = ["ip/wd_trim.spice"]\n')
+    assert datasheet.drawn(path, "wd_core")
+    assert not datasheet.drawn(path, "wd_trim")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.drawn(path, "wd_bias")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.drawn(tmp_path / "missing.toml", "wd_trim")
+
+
+# model bench at each corner: steps at 27, -40 and 125 C, then the planted
+# residuals, cold larger at tt and hot larger at ss and ff
+MODEL = {
+    "tt_3v3_27c": (0.333, 0.313, 0.318, 0.0066, 0.19, -0.14),
+    "ss_3v0_m40c": (0.321, 0.300, 0.306, -0.020, 0.11, -0.26),
+    "ff_3v6_125c": (0.340, 0.322, 0.330, 0.0410, 0.05, 0.23),
+}
+STEPS = {"tt_3v3_27c": (0.3345, 0.3326), "ss_3v0_m40c": (0.2990, 0.3041),
+         "ff_3v6_125c": (0.3328, 0.3244)}
+RANGES = {"tt_3v3_27c": 10.33, "ss_3v0_m40c": 9.31, "ff_3v6_125c": 10.13}
+
+
+def build_trim_runs(runs, residuals=(0.08, 0.21, 0.05), ends=(0.4, 0.72, 0.3)):
+    runs.mkdir(parents=True)
+    rows = ["row,where,value,unit,netlist"]
+    for corner in datasheet.CORNERS:
+        rows += [f"trim_step,{corner},{value},mV,configured" for value in STEPS[corner]]
+        rows.append(f"trim_range,{corner},{RANGES[corner]},mV,configured")
+        folder = runs / "model" / corner
+        folder.mkdir(parents=True)
+        room, cold, hot, residual, residual_cold, residual_hot = MODEL[corner]
+        lines = ["dotnoise figures are input-referred noise from ngspice .noise"]
+        for prefix in ("model_trim_step", "trim_step"):
+            lines += [f"{prefix}_mv = {room}", f"{prefix}_cold_mv = {cold}",
+                      f"{prefix}_hot_mv = {hot}"]
+        for prefix, scale in (("trim_residual", 1.0), ("model_trim_residual", 1.1)):
+            lines += [f"{prefix}_mv = {scale * residual}",
+                      f"{prefix}_cold_mv = {scale * residual_cold}",
+                      f"{prefix}_hot_mv = {scale * residual_hot}"]
+        (folder / "command.log").write_text("\n".join(lines) + "\n")
+    for number, value in enumerate(residuals, start=1):
+        rows.append(f"trim_residual,tt_3v3_27c sample {number},{value},mV,configured")
+    for number, value in enumerate(ends, start=1):
+        rows.append(f"trim_residual_temperature,tt_3v3_27c sample {number},{value},mV,configured")
+    (runs / "values.csv").write_text("\n".join(rows) + "\n")
+    bench = runs / "trim" / "tt_3v3_27c"
+    bench.mkdir(parents=True)
+    (bench / "command.log").write_text("step_mv = 0.3345\nsupply_ua = 13.2357\n"
+                                       "extra_supply_ua = 0.10567\n")
+    return runs
+
+
+def test_trim_figures_of_known_runs(tmp_path):
+    figures = datasheet.collect_trim(build_trim_runs(tmp_path / "spec"))
+    assert figures["trim_word"] == ("-32", "", "31")
+    assert figures["trim_step"] == ("0.299", "", "0.335")
+    assert figures["trim_step_model"] == ("0.300", "0.333", "0.340")
+    assert figures["trim_step_span"] == ("0.300", "0.333", "0.340")
+    assert figures["trim_range"] == ("9.31", "10.33", "")
+    assert figures["trim_residual"] == ("", "", "0.210")
+    assert figures["trim_residual_temperature"] == ("", "", "0.720")
+    assert figures["trim_planted"] == ("0.007", "0.007", "0.041")
+    assert figures["trim_planted_ends"] == ("0.190", "0.190", "0.260")
+    assert figures["trim_planted_model_ends"] == ("0.209", "0.209", "0.286")
+    assert figures["trim_supply"] == ("", "0.106", "")
+
+
+@pytest.mark.parametrize("residuals, ends", [((0.21, 0.08, 0.05), (0.72, 0.3, 0.4)),
+                                             ((0.05, 0.08, 0.21), (0.3, 0.4, 0.72))])
+def test_trim_residuals_take_the_largest_sample_in_any_order(tmp_path, residuals, ends):
+    figures = datasheet.collect_trim(build_trim_runs(tmp_path / "spec", residuals, ends))
+    assert figures["trim_residual"] == ("", "", "0.210")
+    assert figures["trim_residual_temperature"] == ("", "", "0.720")
+
+
+def test_trim_figures_fail_on_a_missing_or_garbled_run(tmp_path):
+    runs = build_trim_runs(tmp_path / "spec")
+    (runs / "trim" / "tt_3v3_27c" / "command.log").write_text("supply_ua = 13.2\n")
+    with pytest.raises(datasheet.DatasheetError, match="extra_supply_ua"):
+        datasheet.collect_trim(runs)
+    (runs / "trim" / "tt_3v3_27c" / "command.log").unlink()
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.collect_trim(runs)
+
+    runs = build_trim_runs(tmp_path / "garbled")
+    log = runs / "model" / "ff_3v6_125c" / "command.log"
+    log.write_text(log.read_text().replace("model_trim_step_hot_mv = 0.33",
+                                           "model_trim_step_hot_mv = 0.3.3"))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.collect_trim(runs)
+
+    runs = build_trim_runs(tmp_path / "unsampled", residuals=())
+    with pytest.raises(datasheet.DatasheetError, match="trim_residual"):
+        datasheet.collect_trim(runs)
+
+
+def test_trim_table_names_its_limits_and_the_trim_pins(tmp_path):
+    figures = datasheet.collect_trim(build_trim_runs(tmp_path / "spec"))
+    limits = {"trim_step": (0.23, 0.5), "trim_range": (7, None), "trim_residual": (None, 0.25),
+              "trim_residual_temperature": (None, 1.0)}
+    ports = ["vdd", "vss", "en", "inp", "inn", "out"] + [f"trim{bit}" for bit in range(6)]
+    text = datasheet.trim_table(figures, limits, ports, trim_drawn=True)
+    assert text.startswith(datasheet.HEADER)
+    assert "   * - Trim step\n" in text
+    assert "     - at least 0.23, at most 0.5, own row\n     - extracted\n     - S\n" in text
+    assert "     - at most 1, own row" in text
+    assert "trim schematic" in datasheet.trim_table(figures, limits, ports, trim_drawn=False)
+    with pytest.raises(datasheet.DatasheetError, match="trim5"):
+        datasheet.trim_table(figures, limits, ports[:-1], trim_drawn=True)
+    del limits["trim_range"]
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.trim_table(figures, limits, ports, trim_drawn=True)

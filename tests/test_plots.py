@@ -11,12 +11,13 @@ from whisper_drive.measure import MeasureError
 from wrdata import write_dat
 
 ROOT = Path(__file__).resolve().parents[1]
-NAMES = ("loop", "startup", "shift", "thd", "noise")
+NAMES = ("loop", "startup", "shift", "thd", "noise", "trim")
 
 GAIN0 = 1e5
 POLE_HZ = 10.0
 UGF_HZ = POLE_HZ * np.sqrt(GAIN0 ** 2 - 1)
 OUTPUT_OHMS = 200.0
+TRIM_STEP_MV = 0.333
 
 
 # synthetic run
@@ -26,7 +27,8 @@ def build_runs(runs):
         loop = runs / "loop" / f"{corner}_cload_10p"
         startup = runs / "startup" / f"{corner}_tramp_1u"
         model = runs / "model" / corner
-        for folder in (loop, startup, model):
+        trim = runs / "trim" / corner
+        for folder in (loop, startup, model, trim):
             folder.mkdir(parents=True)
 
         frequency = np.logspace(-2, 8, 101)
@@ -54,6 +56,10 @@ def build_runs(runs):
         frequency = np.logspace(0, 6, 25)
         write_dat(model / "noise.dat", ["frequency", "inoise_spectrum"],
                   [frequency, 50e-9 * np.sqrt(1 + 100 / frequency)])
+
+        codes = np.arange(-32, 32)
+        write_dat(trim / "sweep.dat", ["v-sweep", "offset", "supply"],
+                  [codes, TRIM_STEP_MV * codes + 0.5 * index, 13.1 + 0.003 * np.abs(codes)])
     return runs
 
 
@@ -65,6 +71,7 @@ def input_file(runs, name):
         "shift": runs / "model" / corner / "load.dat",
         "thd": runs / "model" / corner / "thd_sweep.csv",
         "noise": runs / "model" / corner / "noise.dat",
+        "trim": runs / "trim" / corner / "sweep.dat",
     }[name]
 
 
@@ -82,7 +89,7 @@ def runs(tmp_path):
 
 # plots
 
-def test_writes_five_plots(runs, tmp_path):
+def test_writes_every_plot(runs, tmp_path):
     outdir = tmp_path / "doc"
     outdir.mkdir()
     result = subprocess.run(
@@ -132,6 +139,26 @@ def test_startup_window(runs):
     curve = plots.read_startup(input_file(runs, "startup"))
     assert curve["time"][-1] == pytest.approx(30e-6)
     assert curve["inp"][-1] == pytest.approx(1.2)
+
+
+def test_trim_sweep_in_code_order(runs):
+    curve = plots.read_trim(input_file(runs, "trim"))
+    assert curve["code"][[0, -1]] == pytest.approx([-32, 31])
+    # ss_3v0_m40c is the second corner, 0.5 mV off at code 0
+    assert curve["offset_mv"][32] == pytest.approx(0.5)
+    assert curve["offset_mv"][-1] - curve["offset_mv"][0] == pytest.approx(63 * TRIM_STEP_MV)
+
+
+def test_trim_sweep_of_other_codes_fails(runs):
+    path = input_file(runs, "trim")
+    codes = np.arange(-32, 32)
+    for wrong in (codes[::-1], codes[1:], codes * 2):
+        write_dat(path, ["v-sweep", "offset", "supply"], [wrong, 0.3 * wrong, 0 * wrong + 13])
+        with pytest.raises(MeasureError, match="not -32 to 31"):
+            plots.read_trim(path)
+    write_dat(path, ["v-sweep", "supply"], [codes, 0 * codes + 13])
+    with pytest.raises(MeasureError, match="offset"):
+        plots.read_trim(path)
 
 
 # bad runs

@@ -38,12 +38,13 @@ class DatasheetError(Exception):
 
 # reading
 
-def read_values(path):
-    """Rows of a signoff values.csv as {row: {where: value}}."""
+def read_value_lists(path):
+    """Rows of a signoff values.csv as {row: {where: [values]}}, since a figure
+    printed several times (trim.step_mv) gives a row several values at one corner."""
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"{path}: no such file")
-    table = defaultdict(dict)
+    table = defaultdict(lambda: defaultdict(list))
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
         if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
@@ -53,8 +54,15 @@ def read_values(path):
                 value = float(record["value"])
             except (TypeError, ValueError):
                 raise DatasheetError(f"{path}:{line}: not a number: {record['value']!r}")
-            table[record["row"]][record["where"]] = value
-    return table
+            table[record["row"]][record["where"]].append(value)
+    return {row: dict(places) for row, places in table.items()}
+
+
+def read_values(path):
+    """Rows of a signoff values.csv as {row: {where: value}}, the last value
+    where a row has several at one corner."""
+    return {row: {where: values[-1] for where, values in places.items()}
+            for row, places in read_value_lists(path).items()}
 
 
 def read_printed(path, pattern=PRINTED):
@@ -565,7 +573,7 @@ ROWS = [
 ]
 
 
-def table(figures, limits=None):
+def table(figures, limits=None, rows=ROWS):
     lines = [
         ".. list-table::",
         "   :header-rows: 1",
@@ -575,7 +583,7 @@ def table(figures, limits=None):
     header = ["Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Limit", "Source", "Run"]
     lines.append(f"   * - {header[0]}")
     lines += [f"     - {cell}" for cell in header[1:]]
-    for entry in ROWS:
+    for entry in rows:
         if len(entry) == 1:
             lines.append(f"   * - **{entry[0]}**")
             lines += ["     -"] * 8
@@ -594,6 +602,118 @@ def table(figures, limits=None):
     return HEADER + "\n".join(lines) + "\n"
 
 
+# offset trim
+
+TRIM_WORD = [f"trim{bit}" for bit in range(6)]
+TRIM_CELL = "wd_trim"
+
+
+def drawn(config, cell):
+    """Whether a signoff configuration simulates `cell` as its layout."""
+    config = Path(config)
+    if not config.is_file():
+        raise DatasheetError(f"{config}: no such file")
+    try:
+        cells = tomllib.loads(config.read_text()).get("cell", [])
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{config}: {error}")
+    found = [entry for entry in cells if entry.get("name") == cell]
+    if len(found) != 1:
+        raise DatasheetError(f"{config}: {len(found)} cells named {cell}, one needed")
+    return "layout" in found[0]
+
+
+def nominal(lists, name, corner):
+    """Every value of a row at one corner, without its mismatch samples."""
+    values = need(need(lists, name, "signoff run"), corner, name)
+    if not values:
+        raise DatasheetError(f"{name}: no value at {corner}")
+    return values
+
+
+def collect_trim(runs):
+    """The trim's figures: its rows in values.csv, the trim bench's supply at
+    tt_3v3_27c and the model bench's trim at every corner."""
+    runs = Path(runs)
+    lists = read_value_lists(runs / "values.csv")
+    spec = read_values(runs / "values.csv")
+    model = [read_printed(runs / "model" / corner / "command.log") for corner in CORNERS]
+    bench = read_printed(runs / "trim" / TYPICAL / "command.log")
+
+    def printed(name, scale=1.0):
+        return [scale * need(table, name, "model bench") for table in model]
+
+    figures = {}
+
+    def put(key, values, digits, columns=(True, True, True)):
+        cells = spread(values)
+        figures[key] = tuple(f"{value:.{digits}f}" if shown else ""
+                             for value, shown in zip(cells, columns))
+
+    figures["trim_word"] = ("-32", "", "31")
+    steps = [nominal(lists, "trim_step", corner) for corner in CORNERS]
+    figures["trim_step"] = (f"{min(min(values) for values in steps):.3f}", "",
+                            f"{max(max(values) for values in steps):.3f}")
+    for key, name in (("trim_step_model", "model_trim_step"),
+                      ("trim_step_span", "trim_step")):
+        # typ is the first value, tt_3v3_27c at 27 C
+        room, cold, hot = (printed(f"{name}{suffix}_mv") for suffix in ("", "_cold", "_hot"))
+        put(key, room + cold + hot, 3)
+    put("trim_range", per_corner(need(spec, "trim_range", "signoff run"), "trim_range"), 2,
+        (True, True, False))
+    residual = max(samples(need(spec, "trim_residual", "signoff run"), "trim_residual",
+                           TYPICAL))
+    figures["trim_residual"] = ("", "", f"{residual:.3f}")
+    temperature = max(samples(need(spec, "trim_residual_temperature", "signoff run"),
+                              "trim_residual_temperature", TYPICAL))
+    figures["trim_residual_temperature"] = ("", "", f"{temperature:.3f}")
+    for key, name in (("trim_planted", "trim_residual"),
+                      ("trim_planted_model", "model_trim_residual")):
+        put(key, [abs(value) for value in printed(f"{name}_mv")], 3)
+        ends = zip(printed(f"{name}_cold_mv"), printed(f"{name}_hot_mv"))
+        put(f"{key}_ends", [max(abs(cold), abs(hot)) for cold, hot in ends], 3)
+    figures["trim_supply"] = ("", f"{need(bench, 'extra_supply_ua', 'trim bench'):.3f}", "")
+    return figures
+
+
+def trim_rows(source):
+    plant = "3 mV planted in series with inp, code from a window about the model's"
+    return [
+        ("Trim word", "trim5 to trim0 (trim[5:0]), two's complement, trim0 the LSB",
+         "trim_word", "code", "", "schematic", ""),
+        ("Trim step", "each of the 63 steps between adjacent codes", "trim_step", "mV",
+         "own_trim_step", source, "S"),
+        ("Trim step, model", "unit current per code over gm1, at -40, 27 and 125 C at every "
+         "corner", "trim_step_model", "mV", "", "model", "S, model bench"),
+        ("Trim step, code -16 to 16", "(offset at 16 - offset at -16) / 32, same "
+         "temperatures", "trim_step_span", "mV", "", source, "S, model bench"),
+        ("Trim range", "offset moved from code 0 to 31 or to -32, the smaller", "trim_range",
+         "mV", "own_trim_range", source, "S"),
+        ("Trimmed offset", "27 C, code of least offset, largest of 10 mismatch samples at "
+         "tt_3v3_27c", "trim_residual", "mV", "own_trim_residual", source, "S"),
+        ("Trimmed offset at -40 and 125 C", "code found at 27 C, same samples",
+         "trim_residual_temperature", "mV", "own_trim_residual_temperature", source, "S"),
+        ("Trimmed offset, planted", f"27 C, {plant}, magnitude", "trim_planted", "mV", "",
+         source, "S, model bench"),
+        ("Trimmed offset, planted, model", "27 C, offset + code x step for the same code",
+         "trim_planted_model", "mV", "", "model", "S, model bench"),
+        ("Trimmed offset, planted, at -40 and 125 C", "code found at 27 C, the larger "
+         "magnitude", "trim_planted_ends", "mV", "", source, "S, model bench"),
+        ("Trimmed offset, planted, at -40 and 125 C, model", "same code, step at each "
+         "temperature", "trim_planted_model_ends", "mV", "", "model", "S, model bench"),
+        ("Supply current of the extreme codes over code 0", "larger of codes 31 and -32, "
+         "tt_3v3_27c", "trim_supply", "uA", "", source, "S"),
+    ]
+
+
+def trim_table(figures, limits, ports, trim_drawn):
+    missing = [pin for pin in TRIM_WORD if pin not in ports]
+    if missing:
+        raise DatasheetError(f"whisper_drive has no port {' '.join(missing)}")
+    source = "extracted" if trim_drawn else "extracted, trim schematic"
+    return table(figures, limits, trim_rows(source))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m whisper_drive.datasheet",
@@ -609,22 +729,28 @@ def main(argv=None):
     parser.add_argument("gds", help="GDS of the whole drawn IP")
     parser.add_argument("output")
     parser.add_argument("pins", help="pin table of the whole drawn IP")
+    parser.add_argument("trim", help="table of the offset trim")
     parser.add_argument("--config", action="append", help="signoff configuration, repeated "
-                        f"for each (default {' '.join(CONFIGS)})")
+                        f"for each, the first that of the runs (default {' '.join(CONFIGS)})")
     parser.add_argument("--schematic", default="ip/whisper_drive.spice",
                         help="netlist with the IP's .subckt")
     options = parser.parse_args(argv)
     try:
         figures = collect(options.runs, options.core, options.bias, options.top, options.large,
                           options.mismatch, options.rules, options.gds)
-        text = table(figures, read_all_limits(options.config or CONFIGS))
+        configs = options.config or CONFIGS
+        limits = read_all_limits(configs)
+        text = table(figures, limits)
         ports = subckt_ports(options.schematic, "whisper_drive")
         pins = pin_table(read_pins(options.gds, ports), cell_box(options.gds))
+        trim = trim_table(collect_trim(options.runs), limits, ports,
+                          drawn(configs[0], TRIM_CELL))
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     Path(options.output).write_text(text)
     Path(options.pins).write_text(pins)
+    Path(options.trim).write_text(trim)
     return 0
 
 

@@ -11,6 +11,7 @@ import numpy as np
 from matplotlib.ticker import MultipleLocator
 
 from whisper_drive.measure import MeasureError, loop_figures, read_wrdata, time_scale, vector
+from whisper_drive.trim import CODES
 
 CORNERS = ("tt_3v3_27c", "ss_3v0_m40c", "ff_3v6_125c")
 COLOURS = {"tt_3v3_27c": "tab:green", "ss_3v0_m40c": "tab:blue", "ff_3v6_125c": "tab:red"}
@@ -35,6 +36,7 @@ SOURCES = {
     "shift": f"extracted core and reference, model bench DC sweep, {RUN}",
     "thd": "model (whisper_drive.model), parameters from the model bench",
     "noise": f"extracted core and reference, from ngspice .noise in the model bench, {RUN}",
+    "trim": f"trim bench sweep of every code, {RUN}",
 }
 
 
@@ -148,18 +150,29 @@ def read_noise(path):
     return {"frequency": frequency, "density_nv": density * 1e9}
 
 
+def read_trim(path):
+    table = read_wrdata(path)
+    codes = vector(table, "v-sweep")
+    if codes.shape != CODES.shape or np.any(np.abs(codes - CODES) > 1e-6):
+        raise MeasureError(f"{path}: the sweep holds codes {codes.min():g} to {codes.max():g} "
+                           f"in {codes.size} points, not -32 to 31 in order")
+    return {"code": CODES, "offset_mv": vector(table, "offset")}
+
+
 def read_runs(runs):
     folder(runs)
-    data = {name: {} for name in ("loop", "startup", "shift", "thd", "noise")}
+    data = {name: {} for name in ("loop", "startup", "shift", "thd", "noise", "trim")}
     for corner in CORNERS:
         loop = folder(runs, "loop", f"{corner}_cload_10p")
         startup = folder(runs, "startup", f"{corner}_tramp_1u")
         model = folder(runs, "model", corner)
+        trim = folder(runs, "trim", corner)
         data["loop"][corner] = read_loop(loop / "loop.dat")
         data["startup"][corner] = read_startup(startup / "startup.dat")
         data["shift"][corner] = read_load(model / "load.dat")
         data["thd"][corner] = read_thd(model / "thd_sweep.csv")
         data["noise"][corner] = read_noise(model / "noise.dat")
+        data["trim"][corner] = read_trim(trim / "sweep.dat")
     return data
 
 
@@ -257,6 +270,21 @@ def plot_noise(curves, outdir):
     return finish(fig, "noise", outdir, SOURCES["noise"])
 
 
+def plot_trim(curves, outdir):
+    fig, (axes,) = figure()
+    for corner, curve in curves.items():
+        axes.plot(curve["code"], curve["offset_mv"], "o-", color=COLOURS[corner], markersize=2,
+                  linewidth=0.8, label=corner)
+    axes.axhline(0.0, color="0.5", linewidth=0.6)
+    axes.set_xlim(CODES[0] - 1, CODES[-1] + 1)
+    axes.xaxis.set_major_locator(MultipleLocator(8))
+    axes.set_xlabel("trim code, trim[5:0] in two's complement")
+    axes.set_ylabel("offset, out - inp (mV)")
+    axes.set_title("Offset against trim code, unity gain at 1.2 V")
+    axes.legend(fontsize=7)
+    return finish(fig, "trim", outdir, SOURCES["trim"])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m whisper_drive.plots",
@@ -277,7 +305,7 @@ def main(argv=None):
         return 1
 
     plots = ((plot_loop, "loop"), (plot_startup, "startup"), (plot_shift, "shift"),
-             (plot_thd, "thd"), (plot_noise, "noise"))
+             (plot_thd, "thd"), (plot_noise, "noise"), (plot_trim, "trim"))
     with plt.rc_context(STYLE):
         for plot, name in plots:
             print(plot(data[name], options.outdir))
