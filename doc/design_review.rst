@@ -145,8 +145,8 @@ The architecture was reviewed before design work by working concrete cases throu
    * - B2
      - A trim step copied from ib follows absolute temperature while the offset that it cancels is nearly constant, so the range falls to 6.0 mV at -40 C and a code found at 27 C leaves a third of the offset at 125 C.
      - serious
-     - Planned: the trim unit current tracks gm1 (about ib / T), and the step is specified at every corner.
-     - Not built yet. The trimmed offset stands in signoff/pending (trimmed_offset) with its step, range and residual rows.
+     - The trim unit is the sum of a gate voltage across rhigh and a PTAT copy of ib, which follows gm1 within about 6 % from -40 to 125 C (Design notes, Offset trim), and the step is specified at every corner.
+     - trim_step and trim_range at the three corners, trim_residual and trim_residual_temperature over 10 samples at tt_3v3_27c ({TRIM_RUN}), and the model bench's step at -40, 27 and 125 C beside the transistors'.
    * - B3
      - Asleep, the loop gain at 1 kHz falls by 10 to 12 dB and the 25 uA peak grows to 21 times the output quiescent current, so THD at 1 kHz lands near -48 to -55 dBc.
      - serious
@@ -166,4 +166,4 @@ The architecture was reviewed before design work by working concrete cases throu
      - Asleep, gm1 falls to 0.32 of its awake value while the pair's current falls to 0.25, so a trim unit scaled with ib gives 0.77 of the awake step, and the awake code leaves up to 0.86 mV asleep.
      - serious
      - Planned: the trim unit follows gm1 across the mode change, through a slp-switched mirror of its own or a correction that does not depend on gm1.
-     - Not built yet. Both steps stand in signoff/pending (trimmed_offset, sleep_range), and the trim rows asleep with the awake code will cover it.
+     - Not built yet. The trim is built with a unit that does not yet switch with slp, and the sleep range stands in signoff/pending (sleep_range), whose trim rows asleep with the awake code will cover it.

@@ -58,7 +58,7 @@ def build_runs(runs):
                   [frequency, 50e-9 * np.sqrt(1 + 100 / frequency)])
 
         codes = np.arange(-32, 32)
-        write_dat(trim / "sweep.dat", ["v-sweep", "offset", "supply"],
+        write_dat(trim / "sweep.dat", ["code", "offset", "supply"],
                   [codes, TRIM_STEP_MV * codes + 0.5 * index, 13.1 + 0.003 * np.abs(codes)])
     return runs
 
@@ -153,10 +153,10 @@ def test_trim_sweep_of_other_codes_fails(runs):
     path = input_file(runs, "trim")
     codes = np.arange(-32, 32)
     for wrong in (codes[::-1], codes[1:], codes * 2):
-        write_dat(path, ["v-sweep", "offset", "supply"], [wrong, 0.3 * wrong, 0 * wrong + 13])
+        write_dat(path, ["code", "offset", "supply"], [wrong, 0.3 * wrong, 0 * wrong + 13])
         with pytest.raises(MeasureError, match="not -32 to 31"):
             plots.read_trim(path)
-    write_dat(path, ["v-sweep", "supply"], [codes, 0 * codes + 13])
+    write_dat(path, ["code", "supply"], [codes, 0 * codes + 13])
     with pytest.raises(MeasureError, match="offset"):
         plots.read_trim(path)
 

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from whisper_drive import trim
-from whisper_drive.measure import MeasureError
+from whisper_drive.measure import MeasureError, read_wrdata, vector
 
 
 def test_bits_are_twos_complement_with_trim0_first():
@@ -32,11 +32,6 @@ def test_bit_sources_give_the_bits_of_every_code():
     lines = trim.bit_sources()
     assert [line.split()[1] for line in lines] == [f"trim{bit}" for bit in range(6)]
     assert "/1)-2*floor" in lines[0] and "/32)-2*floor" in lines[5]
-
-
-def test_deck_sweeps_only_when_asked():
-    assert "dc vcode -32 31 1" in trim.deck("header.spice", "cells.spice", sweep=True)
-    assert "dc vcode" not in trim.deck("header.spice", "cells.spice", sweep=False)
 
 
 def linear_sweep(step=0.3, zero=0.01):
@@ -112,24 +107,24 @@ def test_worst_magnitude_in_both_orders():
 
 
 SEARCH = """\
-point zero 0 0 -1.25
-point up 16 0 4.05
-point down -16 0 -6.55
-point window 2 0 -0.59
-point window 2 1 -0.26
-point window 2 2 0.07
-point window 2 3 0.40
-point window 2 4 0.73
-point cold 2 0 -0.40
-point cold 2 1 -0.07
-point cold 2 2 0.30
-point cold 2 3 0.61
-point cold 2 4 0.95
-point hot 2 0 -0.75
-point hot 2 1 -0.45
-point hot 2 2 -0.12
-point hot 2 3 0.21
-point hot 2 4 0.55
+point zero 0 0 -1.25 13.1
+point up 16 0 4.05 13.1
+point down -16 0 -6.55 13.1
+point window 2 0 -0.59 13.1
+point window 2 1 -0.26 13.1
+point window 2 2 0.07 13.1
+point window 2 3 0.40 13.1
+point window 2 4 0.73 13.1
+point cold 2 0 -0.40 13.1
+point cold 2 1 -0.07 13.1
+point cold 2 2 0.30 13.1
+point cold 2 3 0.61 13.1
+point cold 2 4 0.95 13.1
+point hot 2 0 -0.75 13.1
+point hot 2 1 -0.45 13.1
+point hot 2 2 -0.12 13.1
+point hot 2 3 0.21 13.1
+point hot 2 4 0.55 13.1
 """
 
 
@@ -145,10 +140,32 @@ def test_search_figures_of_known_points():
 
 def test_read_points_refuses_garbled_or_missing_points():
     with pytest.raises(MeasureError):
-        trim.read_points(SEARCH.replace("point hot 2 4 0.55", "point hot 2 4 x0.55"))
+        trim.read_points(SEARCH.replace("point hot 2 4 0.55 13.1", "point hot 2 4 x0.55 13.1"))
     with pytest.raises(MeasureError):
-        trim.read_points(SEARCH.replace("point hot 2 4 0.55\n", ""))
+        trim.read_points(SEARCH.replace("point hot 2 4 0.55 13.1\n", ""))
     with pytest.raises(MeasureError):
-        trim.read_points(SEARCH.replace("point zero 0 0 -1.25\n", ""))
+        trim.read_points(SEARCH.replace("point zero 0 0 -1.25 13.1\n", ""))
     with pytest.raises(MeasureError):
-        trim.read_points(SEARCH.replace("point window 2 2 0.07", "point window 2 2 nan"))
+        trim.read_points(SEARCH.replace("point window 2 2 0.07 13.1", "point window 2 2 nan 13.1"))
+
+
+def test_sweep_points_keep_offset_and_supply_apart(tmp_path):
+    sweep = "".join(f"point sweep {code} 0 {0.3 * code:.4f} {13.0 + 0.01 * abs(code):.4f}\n"
+                    for code in trim.CODES)
+    points = trim.read_points(sweep + SEARCH)
+    assert points["sweep"][31] == pytest.approx(9.3)
+    assert points["supply"][-32] == pytest.approx(13.32)
+    assert points["zero"][0] == pytest.approx(-1.25)
+    codes = sorted(points["sweep"])
+    trim.write_sweep(tmp_path / "sweep.dat", codes, [points["sweep"][c] for c in codes],
+                     [points["supply"][c] for c in codes])
+    table = read_wrdata(tmp_path / "sweep.dat")
+    assert np.array_equal(vector(table, "code"), trim.CODES)
+    assert vector(table, "offset")[-1] == pytest.approx(9.3)
+
+
+def test_deck_runs_one_operating_point_a_code_when_sweeping():
+    text = trim.deck("header.spice", "cells.spice", sweep=True)
+    assert "foreach code " + " ".join(str(code) for code in trim.CODES) in text
+    assert "dc vcode" not in text
+    assert "foreach code" not in trim.deck("header.spice", "cells.spice", sweep=False)

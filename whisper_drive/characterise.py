@@ -284,7 +284,7 @@ def deck_trim_step(header, netlist):
         "vunit_fr held_fr unit_fr 0",
         TIGHT,
         ".control",
-        "optran 1 1 1 100n 300u 0",
+        trim.FALLBACK,
     ]
     expected = []
     for name, temperature in TRIM_TEMPERATURES:
@@ -306,7 +306,7 @@ def deck_trim_step(header, netlist):
 def deck_trim_window(header, netlist, codes):
     """The planted offset at each code of a window, at the search's temperature."""
     lines = ["whisper_drive model trim window"] + top_lines(header, netlist)
-    lines += trim_follower(TRIM_PLANT) + [TIGHT, ".control", "optran 1 1 1 100n 300u 0",
+    lines += trim_follower(TRIM_PLANT) + [TIGHT, ".control", trim.FALLBACK,
                                           f"set temp = {dict(TRIM_TEMPERATURES)[TRIM_SEARCH]}"]
     for index, code in enumerate(codes):
         lines += [f"alter vcode dc = {code}", "op"] + echo(f"window{index}", "v(out) - v(ext)")
@@ -317,7 +317,7 @@ def deck_trim_window(header, netlist, codes):
 def deck_trim_ends(header, netlist, code):
     """The planted offset left by one code at both ends of the temperature range."""
     lines = ["whisper_drive model trim residual over temperature"] + top_lines(header, netlist)
-    lines += trim_follower(TRIM_PLANT) + [TIGHT, ".control", "optran 1 1 1 100n 300u 0",
+    lines += trim_follower(TRIM_PLANT) + [TIGHT, ".control", trim.FALLBACK,
                                           f"alter vcode dc = {code}"]
     expected = []
     for name, temperature in TRIM_TEMPERATURES:
@@ -333,18 +333,20 @@ def deck_trim_ends(header, netlist, code):
 
 def run_deck(folder, name, text, expected):
     (folder / f"{name}.sp").write_text(text)
-    with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(
-            ["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT
-        )
+    # ngspice's notes go to stderr and could split a printed line, so they
+    # are kept in a file of their own
+    with open(folder / f"{name}.log", "w") as log, open(folder / f"{name}.err", "w") as notes:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                stderr=notes)
     output = (folder / f"{name}.log").read_text(errors="replace")
+    messages = output + (folder / f"{name}.err").read_text(errors="replace")
     if result.returncode != 0:
         raise CharacteriseError(f"{name}: ngspice exited with {result.returncode}")
     # gmin and source stepping may warn of a singular matrix on the way to
     # an operating point, so only a stopped analysis counts
     for marker in ("Error", "error:", "Simulation interrupted", "aborted",
                    "Timestep too small", "timestep too small"):
-        if marker in output:
+        if marker in messages:
             raise CharacteriseError(f"{name}: ngspice log holds {marker!r}, see {name}.log")
     return parse_values(output, expected, name)
 

@@ -152,7 +152,7 @@ def read_noise(path):
 
 def read_trim(path):
     table = read_wrdata(path)
-    codes = vector(table, "v-sweep")
+    codes = vector(table, "code")
     if codes.shape != CODES.shape or np.any(np.abs(codes - CODES) > 1e-6):
         raise MeasureError(f"{path}: the sweep holds codes {codes.min():g} to {codes.max():g} "
                            f"in {codes.size} points, not -32 to 31 in order")

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from whisper_drive.measure import MeasureError, environment, read_wrdata, vector
+from whisper_drive.measure import MeasureError, environment
 
 ROOT = Path(__file__).resolve().parent.parent
 CODES = np.arange(-32, 32)
@@ -20,7 +20,7 @@ HOT = 125
 # differ only by the solver's tolerance
 SEARCH_TOLERANCE_MV = 1e-3
 
-POINT = re.compile(r"^point (zero|up|down|window|cold|hot) (\S+) (\S+) (\S+)$")
+POINT = re.compile(r"^point (sweep|zero|up|down|window|cold|hot) (\S+) (\S+) (\S+) (\S+)$")
 
 
 def bits(code):
@@ -42,6 +42,25 @@ def bit_sources():
 
 # deck
 
+# ngspice's first Newton iteration from zero fails on this circuit and costs
+# more than the gmin stepping that follows, so the fallback starts with gmin
+# stepping (optran's first argument 0), which halves every operating point
+FALLBACK = "optran 0 1 1 100n 300u 0"
+
+
+def operating_point(phase, code_text, step_text="0"):
+    return [
+        "op",
+        "let off = 1000*(v(out) - v(inp))",
+        "let supply = -1e6*i(vsupply)",
+        f'echo "point {phase} {code_text} {step_text} $&off $&supply"',
+    ]
+
+
+def indented(lines):
+    return ["  " + line for line in lines]
+
+
 def deck(header, netlist, sweep):
     lines = [
         "whisper_drive offset trim search",
@@ -57,28 +76,21 @@ def deck(header, netlist, sweep):
         f".nodeset v(xdut.ib)=0.7 v(out)={REST}",
         ".control",
         "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "optran 1 1 1 100n 300u 0",
+        FALLBACK,
     ]
+
+    # every code, one operating point each, since a dc sweep of the code
+    # falls back to gmin stepping at every point and costs more
     if sweep:
-        lines += [
-            "dc vcode -32 31 1",
-            "let offset = 1000*(v(out) - v(inp))",
-            "let supply = -1e6*i(vsupply)",
-            "wrdata sweep.dat offset supply",
-        ]
+        codes = " ".join(str(code) for code in CODES)
+        lines += [f"foreach code {codes}", "  alter vcode dc = $code",
+                  *indented(operating_point("sweep", "$code")), "end"]
 
     # offset at code 0 and the slope over 32 codes about it
     for phase, code, name in (("zero", 0, "off0"), ("up", SEARCH_SPAN, "offup"),
                               ("down", -SEARCH_SPAN, "offdown")):
-        lines += [
-            f"alter vcode dc = {code}",
-            "op",
-            "let off = 1000*(v(out) - v(inp))",
-            f'echo "point {phase} {code} 0 $&off"',
-            f'set {name} = "$&off"',
-        ]
+        lines += [f"alter vcode dc = {code}", *operating_point(phase, str(code)),
+                  f'set {name} = "$&off"']
 
     # a window of codes about the estimate, at the corner and at both ends of
     # the temperature range
@@ -101,9 +113,7 @@ def deck(header, netlist, sweep):
             f"foreach k {offsets}",
             "  let code = $first + $k",
             "  alter vcode dc = $&code",
-            "  op",
-            "  let off = 1000*(v(out) - v(inp))",
-            f'  echo "point {phase} $first $k $&off"',
+            *indented(operating_point(phase, "$first", "$k")),
             "end",
         ]
     lines += [".endc", ".end"]
@@ -111,15 +121,17 @@ def deck(header, netlist, sweep):
 
 
 def run(folder, text):
+    """Run the deck, keeping ngspice's notes (stderr) apart from the printed points."""
     (folder / "trim.sp").write_text(text)
-    with open(folder / "trim.log", "w") as log:
+    with open(folder / "trim.log", "w") as log, open(folder / "trim.err", "w") as notes:
         result = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
+                                stderr=notes)
     output = (folder / "trim.log").read_text(errors="replace")
+    messages = output + (folder / "trim.err").read_text(errors="replace")
     if result.returncode != 0:
         raise MeasureError(f"ngspice stopped with status {result.returncode}, see trim.log")
     for marker in ("Error", "error:", "Simulation interrupted", "Timestep too small"):
-        if marker in output:
+        if marker in messages:
             raise MeasureError(f"trim.log: {marker!r} in the ngspice output")
     return output
 
@@ -127,7 +139,7 @@ def run(folder, text):
 # figures
 
 def read_points(output):
-    """The search's points: {phase: {code: offset_mv}}."""
+    """The bench's points: {phase: {code: (offset_mv, supply_ua)}}."""
     points = {}
     for line in output.splitlines():
         match = POINT.match(line.strip())
@@ -135,15 +147,15 @@ def read_points(output):
             if line.strip().startswith("point"):
                 raise MeasureError(f"unparsed point line: {line.strip()!r}")
             continue
-        phase, first, step, offset = match.groups()
+        phase, first, step, offset, supply = match.groups()
         try:
             code = int(round(float(first))) + int(step)
-            value = float(offset)
+            values = (float(offset), float(supply))
         except ValueError:
             raise MeasureError(f"unparsed point line: {line.strip()!r}") from None
-        if not np.isfinite(value):
-            raise MeasureError(f"point {phase} {code}: offset is not finite")
-        points.setdefault(phase, {})[code] = value
+        if not np.all(np.isfinite(values)):
+            raise MeasureError(f"point {phase} {code}: a value is not finite")
+        points.setdefault(phase, {})[code] = values
     for phase in ("zero", "up", "down"):
         if len(points.get(phase, {})) != 1:
             raise MeasureError(f"the search printed no single {phase} point")
@@ -153,7 +165,9 @@ def read_points(output):
     for phase in ("cold", "hot"):
         if set(points.get(phase, {})) != set(window):
             raise MeasureError(f"the {phase} points are not the window's codes")
-    return points
+    return {phase: {code: offset for code, (offset, _) in values.items()}
+            for phase, values in points.items()} | {
+        "supply": {code: supply for code, (_, supply) in points.get("sweep", {}).items()}}
 
 
 def best_code(window):
@@ -212,6 +226,13 @@ def sweep_figures(codes, offset, supply):
     }
 
 
+def write_sweep(path, codes, offset, supply):
+    """Offset (mV) and supply current (uA) against code, for the datasheet's plot."""
+    rows = ["code offset supply"]
+    rows += [f"{code} {value:.9g} {current:.9g}" for code, value, current in zip(codes, offset, supply)]
+    Path(path).write_text("\n".join(rows) + "\n")
+
+
 def bench(folder):
     folder = Path(folder)
     header = environment("SIGNOFF_HEADER")
@@ -219,13 +240,17 @@ def bench(folder):
     # a mismatch sample only searches, the nominal run also sweeps every code
     sweep = not os.environ.get("SIGNOFF_SEED", "").strip()
     output = run(folder, deck(header, netlist, sweep))
-    results = search_figures(read_points(output))
+    points = read_points(output)
+    results = search_figures(points)
 
     lines = []
     if sweep:
-        table = read_wrdata(folder / "sweep.dat")
-        figures = sweep_figures(vector(table, "v-sweep"), vector(table, "offset"),
-                                vector(table, "supply"))
+        sweep_points = points.get("sweep", {})
+        codes = sorted(sweep_points)
+        offset = [sweep_points[code] for code in codes]
+        supply = [points["supply"][code] for code in codes]
+        figures = sweep_figures(codes, offset, supply)
+        write_sweep(folder / "sweep.dat", codes, offset, supply)
         if results["residual_mv"] > figures["best_mv"] + SEARCH_TOLERANCE_MV:
             raise MeasureError(f"the search stopped at code {results['code']} "
                                f"({results['residual_mv']:.4f} mV), the sweep's best is code "
