@@ -16,22 +16,17 @@ xmtb tb tg vdd vdd sg13_hv_pmos w=4u l=5u
 xmtv tb ta vss vss sg13_hv_nmos w=4u l=2u
 * follower that puts vgs across the resistor
 xmtf tg tb ta vss sg13_hv_nmos w=2u l=2u
-* 6.4 mohm of rhigh, 60 nA at 27 C, in fifteen 145 um segments in series
-xrt1 ta rt1 vss rhigh w=0.5u l=145u b=0
-xrt2 rt1 rt2 vss rhigh w=0.5u l=145u b=0
-xrt3 rt2 rt3 vss rhigh w=0.5u l=145u b=0
-xrt4 rt3 rt4 vss rhigh w=0.5u l=145u b=0
-xrt5 rt4 rt5 vss rhigh w=0.5u l=145u b=0
-xrt6 rt5 rt6 vss rhigh w=0.5u l=145u b=0
-xrt7 rt6 rt7 vss rhigh w=0.5u l=145u b=0
-xrt8 rt7 rt8 vss rhigh w=0.5u l=145u b=0
-xrt9 rt8 rt9 vss rhigh w=0.5u l=145u b=0
-xrt10 rt9 rt10 vss rhigh w=0.5u l=145u b=0
-xrt11 rt10 rt11 vss rhigh w=0.5u l=145u b=0
-xrt12 rt11 rt12 vss rhigh w=0.5u l=145u b=0
-xrt13 rt12 rt13 vss rhigh w=0.5u l=145u b=0
-xrt14 rt13 rt14 vss rhigh w=0.5u l=145u b=0
-xrt15 rt14 vss vss rhigh w=0.5u l=145u b=0
+* 6.4 mohm of rhigh, 60 nA at 27 C, in ten 217.5 um segments in series
+xrt1 ta rt1 vss rhigh w=0.5u l=217.5u b=0
+xrt2 rt1 rt2 vss rhigh w=0.5u l=217.5u b=0
+xrt3 rt2 rt3 vss rhigh w=0.5u l=217.5u b=0
+xrt4 rt3 rt4 vss rhigh w=0.5u l=217.5u b=0
+xrt5 rt4 rt5 vss rhigh w=0.5u l=217.5u b=0
+xrt6 rt5 rt6 vss rhigh w=0.5u l=217.5u b=0
+xrt7 rt6 rt7 vss rhigh w=0.5u l=217.5u b=0
+xrt8 rt7 rt8 vss rhigh w=0.5u l=217.5u b=0
+xrt9 rt8 rt9 vss rhigh w=0.5u l=217.5u b=0
+xrt10 rt9 vss vss rhigh w=0.5u l=217.5u b=0
 
 * nmos master of 8 unit widths, fed with a third of the pmos master's current
 xmtq tn tg vdd vdd sg13_hv_pmos w=32u l=5u ng=4

@@ -11,11 +11,14 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOP = "whisper_drive"
 BLOCKS = ["wd_bias", "wd_fc", "wd_ab", "wd_out", "wd_comp", "wd_core", "wd_trim", TOP]
 
-# the reference, the trim and the core stand side by side from the left with
-# their top edges in line, and the joins run on Metal5 tracks in a channel
-# above all three, one track a net. the fold nodes run from the core's pair
-# of trunks to the trim's on two neighbouring tracks of one length
+# the reference and the core stand side by side from the left with their top
+# edges in line, and the trim lies over both with its trunks of fl and fr
+# straight over the core's, joined on two Metal4 bridges of one length. the
+# reference's and the core's other ports rise over the trim on Metal5 to a
+# channel above it, where the joins run on Metal5 tracks, one track a net,
+# and every port of the IP goes up Metal4 to a pin on the top edge
 SIDES = {"bias": "wd_bias", "trim": "wd_trim", "core": "wd_core"}
+BELOW = ["bias", "core"]
 JOINS = ["vdd", "vss", "ib", "pd", "pdb"]
 PAIR = ["fl", "fr"]
 PAIR_SIDES = ["trim", "core"]
@@ -28,11 +31,16 @@ WIDE_NETS = {"vdd", "vss"}
 
 # own pitches (um)
 BLOCK_GAP = 5.0
+TRIM_GAP = 0.5
 TRACK = 0.6
 TRACK_WIDE = 2.0              # the core's 2 um supply trunks, 4 mA at 2 mA/um
 TRACK_SPACE = 1.0
 CHANNEL_MARGIN = 1.5
 PIN_DEPTH = 1.0
+RISER_SPACE = 1.0             # Metal4 between two nets' risers over the trim
+RISER_MIN = 0.3               # a via4 with its Metal5 enclosure
+VIA4_HEIGHT = 0.4
+BRIDGE_OVERLAP = 0.5
 
 # layers named as the kit's LEF names them, and those an obstruction covers
 LEF_METALS = {METAL1: "Metal1", METAL2: "Metal2", METAL3: "Metal3", METAL4: "Metal4",
@@ -70,7 +78,7 @@ def read_cell(path, name, target):
                 raise SystemExit(f"whisper_drive.py: label {shape.text_string} of {name} "
                                  f"lies on no Metal4")
             trunk = max(under, key=lambda box: box.height())
-            ports[shape.text_string.lower()] = (point.x, trunk.width())
+            ports[shape.text_string.lower()] = (point.x, trunk.width(), point.y)
 
     # the child's own labels are dropped, so that only the top's pins name nets
     for index in cell.layout().layer_indexes():
@@ -120,13 +128,25 @@ def check_nets(cell_ports, instances, found):
 
 
 def check_pair(trunks):
-    """The pair's two tracks must be of one length, so the trim's trunks of
-    fl and fr must stand as far apart, and in the same order, as the core's."""
+    """The trim's trunks of fl and fr must stand exactly over the core's, so
+    that the two bridges are straight and of one length."""
     first, second = PAIR
-    spans = [abs(trunks["core"][net][0] - trunks["trim"][net][0]) for net in PAIR]
-    if abs(spans[0] - spans[1]) > 1e-6:
-        raise SystemExit(f"whisper_drive.py: the tracks of {first} and {second} would differ "
-                         f"in length ({spans[0]:.3f} and {spans[1]:.3f} um)")
+    for net in PAIR:
+        offset = trunks["trim"][net][0] - trunks["core"][net][0]
+        if abs(offset) > 1e-6:
+            raise SystemExit(f"whisper_drive.py: the trim's {net} stands {offset:.3f} um off the "
+                             f"core's, so the bridges of {first} and {second} would not be "
+                             f"straight")
+
+
+def check_risers(stubs):
+    """Metal4 over the trim's top edge: every pair of nets keeps its space."""
+    stubs = sorted(stubs, key=lambda stub: stub[1])
+    for index, (net, x, width) in enumerate(stubs):
+        for other, other_x, other_width in stubs[index + 1:]:
+            if other != net and other_x - x < (width + other_width) / 2 + RISER_SPACE - 1e-9:
+                raise SystemExit(f"whisper_drive.py: the Metal4 of {net} at {x:.3f} and of "
+                                 f"{other} at {other_x:.3f} over the trim are too close")
 
 
 def width(net):
@@ -142,53 +162,82 @@ def build(core_gds, bias_gds, trim_gds, gds_path, lef_path):
         cells[side], found[side], boxes[side] = read_cell(paths[side], block, ip.layout)
     check_nets(cell_ports, instances, found)
 
-    # placement: the whole IP from (0, 0), tops in line
+    # placement: the reference and the core from the left, tops in line, the
+    # trim over them with its fl over the core's, and the whole IP from (0, 0)
+    core_x = boxes["bias"].width() + BLOCK_GAP - boxes["core"].left
+    moves = {"bias": [-boxes["bias"].left, boxes["core"].top - boxes["bias"].top],
+             "core": [core_x, 0.0],
+             "trim": [found["core"]["fl"][0] + core_x - found["trim"]["fl"][0],
+                      boxes["core"].top + TRIM_GAP - boxes["trim"].bottom]}
+    left = min(boxes[side].left + moves[side][0] for side in SIDES)
+    bottom = min(boxes[side].bottom + moves[side][1] for side in SIDES)
     shifts = {}
-    left = 0.0
-    top_edge = boxes["core"].top
-    for side, box in boxes.items():
-        shifts[side] = [left - box.left, top_edge - box.top]
-        left += box.width() + BLOCK_GAP
-    bottom = min(boxes[side].bottom + shifts[side][1] for side in SIDES)
     for side in SIDES:
-        shifts[side][1] -= bottom
-        dx, dy = (snap(value) for value in shifts[side])
-        shifts[side] = (dx, dy)
-        ip.place(cells[side], db.DTrans(db.DVector(dx, dy)))
-    edge = snap(top_edge + shifts["core"][1])
-    trunks = {side: {net: (snap(x + shifts[side][0]), w) for net, (x, w) in found[side].items()}
+        shifts[side] = (snap(moves[side][0] - left), snap(moves[side][1] - bottom))
+        ip.place(cells[side], db.DTrans(db.DVector(*shifts[side])))
+    below = snap(boxes["core"].top + shifts["core"][1])
+    edge = snap(boxes["trim"].top + shifts["trim"][1])
+    trunks = {side: {net: (snap(x + shifts[side][0]), w)
+                     for net, (x, w, _) in found[side].items()}
               for side in SIDES}
     check_pair(trunks)
 
-    # channel tracks, widest first at the bottom, the pair last
-    nets = JOINS + PAIR
+    # fl and fr: straight bridges from the core's trunk tops to the trim's
+    # trunk bottoms, as wide as the core's trunks
+    for net in PAIR:
+        x, trunk = trunks["core"][net]
+        ip.box(METAL4, x - trunk / 2, below - BRIDGE_OVERLAP, x + trunk / 2,
+               below + TRIM_GAP + BRIDGE_OVERLAP)
+
+    # the other ports of the reference and the core rise over the trim on
+    # Metal5, from a via4 on their trunk's top to one over the trim's top edge
+    starts = {}
+    for side in BELOW:
+        for net, (x, trunk) in trunks[side].items():
+            if net in PAIR:
+                continue
+            riser = max(trunk, RISER_MIN)
+            low, high = below - VIA4_HEIGHT, edge + VIA4_HEIGHT
+            ip.via_array(VIA4, x, low + VIA4_HEIGHT / 2, trunk, VIA4_HEIGHT)
+            ip.box(METAL5, x - riser / 2, low, x + riser / 2, high)
+            ip.box(METAL4, x - riser / 2, high - VIA4_HEIGHT, x + riser / 2, high)
+            ip.via_array(VIA4, x, high - VIA4_HEIGHT / 2, riser, VIA4_HEIGHT)
+            starts[side, net] = high - VIA4_HEIGHT
+    for net, (x, trunk) in trunks["trim"].items():
+        if net not in PAIR:
+            starts["trim", net] = edge
+    check_risers([(net, trunks[side][net][0], max(trunks[side][net][1], RISER_MIN))
+                  for side, net in starts])
+
+    # channel tracks, widest first at the bottom
     tracks = {}
     y = edge + CHANNEL_MARGIN
-    for net in sorted(nets, key=lambda n: (-width(n), nets.index(n))):
+    for net in sorted(JOINS, key=lambda n: (-width(n), JOINS.index(n))):
         tracks[net] = snap(y + width(net) / 2)
         y += width(net) + TRACK_SPACE
     top = snap(y - TRACK_SPACE + CHANNEL_MARGIN + PIN_DEPTH)
 
     risers = []
-    for net in nets:
-        sides = SIDES if net in JOINS else PAIR_SIDES
-        ends = [trunks[side][net][0] for side in sides]
+    for net in JOINS:
+        ends = [trunks[side][net][0] for side in SIDES]
         ip.box(METAL5, min(ends) - width(net) / 2, tracks[net] - width(net) / 2,
                max(ends) + width(net) / 2, tracks[net] + width(net) / 2)
-        for side in sides:
+        for side in SIDES:
             x, trunk = trunks[side][net]
             ip.via_array(VIA4, x, tracks[net], trunk, width(net))
             if PINS.get(net) != side:
-                risers.append((x, trunk, tracks[net] + width(net) / 2))
+                risers.append((side, net, tracks[net] + width(net) / 2))
     pins = {}
     for net, side in PINS.items():
         x, trunk = trunks[side][net]
-        risers.append((x, trunk, top))
+        risers.append((side, net, top))
         pins[net] = (x - trunk / 2, top - PIN_DEPTH, x + trunk / 2, top)
         ip.box(METAL4_PIN, *pins[net])
         ip.label((METAL4, METAL4_LABEL), net, x, top - PIN_DEPTH / 2)
-    for x, trunk, high in risers:
-        ip.box(METAL4, x - trunk / 2, edge, x + trunk / 2, high)
+    for side, net, high in risers:
+        x, trunk = trunks[side][net]
+        half = max(trunk, RISER_MIN) / 2 if side in BELOW else trunk / 2
+        ip.box(METAL4, x - half, starts[side, net], x + half, high)
 
     ip.layout.write(gds_path)
     write_lef(ip, cell_ports[TOP], pins, lef_path)

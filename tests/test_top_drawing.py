@@ -67,13 +67,19 @@ def test_fold_pair_missing_from_the_trim_fails():
         top_drawing.check_nets(cell_ports, instances, found_ports())
 
 
-def test_fold_pair_of_two_lengths_fails():
+def test_fold_pair_off_the_core_fails():
     trunks = {"core": {"fl": (20.7, 0.3), "fr": (20.0, 0.3)},
-              "trim": {"fl": (10.0, 0.4), "fr": (8.0, 0.4)}}
-    with pytest.raises(SystemExit, match="the tracks of fl and fr would differ in length"):
+              "trim": {"fl": (20.7, 0.4), "fr": (20.1, 0.4)}}
+    with pytest.raises(SystemExit, match="the trim's fr stands 0.100 um off the core's"):
         top_drawing.check_pair(trunks)
-    trunks["trim"]["fr"] = (9.3, 0.4)
+    trunks["trim"]["fr"] = (20.0, 0.4)
     top_drawing.check_pair(trunks)
+
+
+def test_risers_over_the_trim_keep_apart():
+    top_drawing.check_risers([("inn", 10.0, 0.3), ("trim0", 11.7, 0.4), ("inn", 10.2, 0.3)])
+    with pytest.raises(SystemExit, match="the Metal4 of inn at 10.000 and of trim0 at 11.000"):
+        top_drawing.check_risers([("trim0", 11.0, 0.4), ("inn", 10.0, 0.3)])
 
 
 # the drawn ip and its lef
@@ -106,6 +112,17 @@ def test_pins_on_the_top_edge(drawn):
         assert sum(pin.contains(point) for point in texts.values()) == 1
 
 
+def test_trim_keeps_the_width_of_the_reference_and_the_core(drawn):
+    layout, cell, _, folder = drawn
+    widths = {}
+    for name in ("wd_bias", "wd_core"):
+        leaf = db.Layout()
+        leaf.read(str(folder / f"{name}.gds"))
+        widths[name] = leaf.top_cell().dbbox().width()
+    assert cell.dbbox().width() == pytest.approx(widths["wd_bias"] + top_drawing.BLOCK_GAP
+                                                 + widths["wd_core"])
+
+
 def test_children_carry_no_labels(drawn):
     layout, cell, *_ = drawn
     for child in cell.each_child_cell():
@@ -113,15 +130,23 @@ def test_children_carry_no_labels(drawn):
             assert not any(shape.is_text() for shape in layout.cell(child).shapes(index).each())
 
 
-def test_fold_pair_runs_on_neighbouring_tracks_of_one_length(drawn):
+def test_joins_run_on_one_track_a_net(drawn):
     layout, cell, *_ = drawn
-    tracks = sorted((shape.dbox for shape in cell.shapes(layout.find_layer(67, 0)).each()),
-                    key=lambda box: box.bottom)
-    assert len(tracks) == len(top_drawing.JOINS) + len(top_drawing.PAIR)
-    fl, fr = tracks[-2:]
-    assert fl.width() == pytest.approx(fr.width())
-    assert fr.left - fl.left == pytest.approx(fr.right - fl.right)
-    assert fr.bottom - fl.top == pytest.approx(top_drawing.TRACK_SPACE)
+    tracks = [shape.dbox for shape in cell.shapes(layout.find_layer(67, 0)).each()
+              if shape.dbox.width() > shape.dbox.height()]
+    assert len(tracks) == len(top_drawing.JOINS)
+
+
+def test_fold_pair_joins_on_straight_bridges_of_one_length(drawn):
+    layout, cell, *_ = drawn
+    length = top_drawing.TRIM_GAP + 2 * top_drawing.BRIDGE_OVERLAP
+    bridges = sorted((shape.dbox for shape in cell.shapes(layout.find_layer(50, 0)).each()
+                      if not shape.is_text() and shape.dbox.height() == pytest.approx(length)),
+                     key=lambda box: box.left)
+    assert len(bridges) == len(top_drawing.PAIR)
+    left, right = bridges
+    assert (left.bottom, left.top, left.width()) == (right.bottom, right.top, right.width())
+    assert right.center().x - left.center().x == pytest.approx(wd_trim.PAIR_PITCH)
 
 
 def test_core_pair_stands_at_the_trim_pitch(drawn):
