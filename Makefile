@@ -111,7 +111,7 @@ datasheet: $(STAMP)
 	@test -f $(IP_GDS) || { echo "datasheet: $(IP_GDS) is missing, run make layout first" >&2; exit 1; }
 	@test -f build/records/rules.txt || { echo "datasheet: build/records/rules.txt is missing, run make rules first" >&2; exit 1; }
 	python3 -m whisper_drive.datasheet $(RUNS) build/signoff/wd_core build/signoff/wd_bias build/signoff/whisper_drive_top build/records/large_loads/spec build/records build/records/rules.txt $(IP_GDS) doc/datasheet_figures.rst doc/datasheet_pins.rst doc/datasheet_trim.rst
-	python3 -m whisper_drive.results README.md signoff/whisper_drive.toml=$(RUNS)/values.csv signoff/wd_core.toml=build/signoff/wd_core/spec/values.csv signoff/wd_bias.toml=build/signoff/wd_bias/spec/values.csv signoff/whisper_drive_top.toml=build/signoff/whisper_drive_top/spec/values.csv
+	python3 -m whisper_drive.results README.md signoff/whisper_drive.toml=$(RUNS)/values.csv signoff/wd_core.toml=build/signoff/wd_core/spec/values.csv signoff/wd_bias.toml=build/signoff/wd_bias/spec/values.csv signoff/wd_trim.toml=build/signoff/wd_trim/spec/values.csv signoff/whisper_drive_top.toml=build/signoff/whisper_drive_top/spec/values.csv
 	python3 -m whisper_drive.plots $(RUNS) doc
 	python3 layout/picture.py $(GDS) doc/wd_core_layout.png
 	python3 layout/picture.py $(BIAS_GDS) doc/wd_bias_layout.png
