@@ -234,9 +234,9 @@ Layout
 
 .. figure:: whisper_drive_layout.png
 
-   The whole IP, whisper_drive, with the reference on the left, the trim in the middle and the core on the right (layout/picture.py from the GDS that layout/whisper_drive.py writes).
+   The whole IP, whisper_drive, with the reference on the left, the core on the right and the trim in a strip across both (layout/picture.py from the GDS that layout/whisper_drive.py writes).
 
-whisper_drive is one cell with its twelve pins on its top edge, on Metal4, and a LEF abstract written by the same script. The reference, the trim and the core are placed as instances with their top edges in line, and vdd, vss, ib, pd and pdb join on straight Metal5 tracks in a channel above all three. fl and fr run from the core's pair of trunks to the trim's on two neighbouring tracks of one length. The cell is DRC and LVS clean, and its LEF passes signoff's check, in run T. Its size is given under Physical in the table above, and its pins and boundary, from the GDS of run G, are below. Each pin is a Metal4 shape 1 um deep from the top edge, x and y give its centre, and the width is its extent along the edge.
+whisper_drive is one cell with its twelve pins on its top edge, on Metal4, and a LEF abstract written by the same script. The reference and the core are placed as instances with their top edges in line and the trim across both above them, and vdd, vss, ib, pd and pdb join on straight Metal5 tracks in a channel above the trim. fl and fr rise from the core's pair of trunks to the trim's on two straight Metal4 bridges of one length. The cell is DRC and LVS clean, and its LEF passes signoff's check, in run T. Its size is given under Physical in the table above, and its pins and boundary, from the GDS of run G, are below. Each pin is a Metal4 shape 1 um deep from the top edge, x and y give its centre, and the width is its extent along the edge.
 
 .. include:: datasheet_pins.rst
 
@@ -258,7 +258,7 @@ The reference is drawn by layout/wd_bias.py, and is DRC and LVS clean in run B. 
 
    The drawn offset trim, wd_trim (layout/picture.py from the GDS that layout/wd_trim.py writes).
 
-The trim is drawn by layout/wd_trim.py and signed off alone by signoff/wd_trim.toml. Its PMOS sources with their master and its NMOS sinks with theirs form two arrays of 4/5 um unit fingers, four rows and three, with a dummy finger at each end of every row. Bits 3 and 4 fill the outer rows of each array and share one centroid. The fifteen 145 um rhigh segments of the unit generator stand upright in one column beside the arrays. fl and fr run on neighbouring lanes of one length and leave on neighbouring trunks at the pitch of the core's pair.
+The trim is drawn by layout/wd_trim.py and signed off alone by signoff/wd_trim.toml (run U). Its NMOS sinks with their master and its PMOS sources with theirs form two arrays of 4/5 um unit fingers, three rows each, with a dummy finger at each end of every row. Bits 3 and 4 fill the outer rows of each array and share one centroid. The ten 217.5 um rhigh segments of the unit generator lie flat under the routing rows. fl and fr leave the bottom edge on neighbouring trunks at the pitch of the core's pair.
 
 The output path (out, vdd and vss from the output devices to their lanes) is drawn for the current limit. layout/rules.py counts the contacts and vias of each output unit and takes the narrowest metal of the path at the kit's current densities for 11 years at 105 C (process specification, section "Maximum Current Densities"). That figure is the largest continuous output current in the table, and the short-circuit rows hold the limited current under it.
 

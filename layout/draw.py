@@ -5,6 +5,8 @@ import tempfile
 
 import klayout.db as db
 
+import netlist
+
 KIT = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "klayout", "python")
 
 # layers
@@ -157,6 +159,22 @@ def lane_spans(straps, trunks):
     return spans
 
 
+def read_block(path, cell, script):
+    """The devices of one block's subcircuit by name, and its ports."""
+    try:
+        subckts = netlist.read([path])
+    except (OSError, netlist.NetlistError) as error:
+        raise SystemExit(f"{script}: {error}")
+    if cell not in subckts:
+        raise SystemExit(f"{script}: {path} has no subcircuit {cell}")
+    devices = {}
+    for device in subckts[cell].devices:
+        if device.name in devices:
+            raise SystemExit(f"{script}: {device.where}: {device.name} is defined twice")
+        devices[device.name] = device
+    return devices, list(subckts[cell].ports)
+
+
 def check_places(devices, placed, dummies, script):
     """placed lists (name, kind) for every piece of a drawing, dummies too.
     Every netlist device must be drawn exactly once as its own kind, every
@@ -263,7 +281,9 @@ class Drawing:
                             y + (row - (up - 1) / 2) * VIA_ARRAY_PITCH, VIA_SIZE)
 
     # transistors
-    def mos(self, name, kind, w, l, fingers, x, y, nets):
+    def mos_cell(self, name, kind, w, l, fingers):
+        """The kit's MOS PCell with its Activ box, gates, source and drain
+        strips and finger width, refused unless it drew what the netlist names."""
         cell = self.pcell("nmosHV" if kind == "n" else "pmosHV",
                           {"w": um(w), "l": um(l), "ng": fingers})
         activ = db.DBox()
@@ -275,6 +295,10 @@ class Drawing:
         if (abs(finger - w / fingers) > 0.005 or len(gates) != fingers
                 or len(strips) != fingers + 1):
             raise SystemExit(f"unexpected {kind}mos PCell for {name} w={w} l={l} ng={fingers}")
+        return cell, activ, gates, strips, finger
+
+    def mos(self, name, kind, w, l, fingers, x, y, nets):
+        cell, activ, gates, strips, finger = self.mos_cell(name, kind, w, l, fingers)
         dx, dy = x - activ.left, y - activ.bottom
         self.place(cell, db.DTrans(db.DVector(dx, dy)))
 
@@ -368,15 +392,6 @@ class Drawing:
         self.place(cell, trans)
         heads = sorted((head.transformed(trans) for head in self.shapes_of(cell, METAL1)),
                        key=lambda b: b.left)
-        return heads[0], heads[-1]
-
-    # one upright rhigh segment, body from y to y + length over x to x + w
-    def rhigh(self, length, w, x, y):
-        cell = self.pcell("rhigh", {"w": um(w), "l": um(length), "b": 0})
-        trans = db.DTrans(db.DVector(x, y))
-        self.place(cell, trans)
-        heads = sorted((head.transformed(trans) for head in self.shapes_of(cell, METAL1)),
-                       key=lambda b: b.bottom)
         return heads[0], heads[-1]
 
     def jumper(self, first, second):

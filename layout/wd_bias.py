@@ -3,10 +3,9 @@ import sys
 
 import klayout.db as db
 
-import netlist
 from draw import (LANE, LANE_SPACE, METAL1, METAL2, METAL3, METAL4, METAL4_LABEL, STRAP, TIE_GAP,
                   TIE_WIDTH, VIA2, VIA3, VIA_ENCLOSURE, VIA_SIZE, WELL_MARGIN, Drawing,
-                  chain_order, check_places, lane_spans, snap, um)
+                  chain_order, check_places, lane_spans, read_block, snap, um)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 NETLIST = os.path.join(ROOT, "ip", "wd_bias.spice")
@@ -113,18 +112,7 @@ def column_width(devices):
 
 
 def read_devices():
-    try:
-        subckts = netlist.read([NETLIST])
-    except (OSError, netlist.NetlistError) as error:
-        raise SystemExit(f"wd_bias.py: {error}")
-    if CELL not in subckts:
-        raise SystemExit(f"wd_bias.py: {NETLIST} has no subcircuit {CELL}")
-    devices = {}
-    for device in subckts[CELL].devices:
-        if device.name in devices:
-            raise SystemExit(f"wd_bias.py: {device.where}: {device.name} is defined twice")
-        devices[device.name] = device
-    return devices, list(subckts[CELL].ports)
+    return read_block(NETLIST, CELL, "wd_bias.py")
 
 
 def check_arrangement(devices):

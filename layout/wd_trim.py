@@ -3,12 +3,11 @@ import sys
 
 import klayout.db as db
 
-import netlist
-from draw import (ACTIV, CONT, CONT_SIZE, CONT_TO_ACTIV, GATE_END, GATPOLY, LANE,
-                  LANE_MIN_RUN, LANE_SPACE, M1_MIN_AREA, M1_MIN_AREA_PAD, M1_VIA_PAD, METAL1,
-                  METAL2, METAL3, METAL4, METAL4_LABEL, MN_MIN_AREA_PAD, NWELL, PIECE_GAP,
-                  POLY_OVER_CONT, STRAP, THICKGATEOX, TIE_WIDTH, VIA2, VIA3, VIA_ENCLOSURE,
-                  VIA_SIZE, Drawing, chain_order, check_places, piece, snap, um)
+from draw import (ACTIV, CONT, CONT_SIZE, CONT_TO_ACTIV, GATE_END, GATPOLY, LANE, LANE_MIN_RUN,
+                  LANE_SPACE, M1_MIN_AREA, M1_MIN_AREA_PAD, M1_VIA_PAD, METAL1, METAL2, METAL3,
+                  METAL4, METAL4_LABEL, MN_MIN_AREA_PAD, NWELL, PIECE_GAP, POLY_OVER_CONT, STRAP,
+                  THICKGATEOX, TIE_WIDTH, VIA2, VIA3, VIA_ENCLOSURE, VIA_SIZE, Drawing,
+                  chain_order, check_places, piece, read_block, snap, um)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 NETLIST = os.path.join(ROOT, "ip", "wd_trim.spice")
@@ -162,17 +161,7 @@ class Trim(Drawing):
     def device(self, name, x, y, side, channel, reach, align="tie"):
         name, kind, drain, gate, source, bulk, w, l, fingers = piece(self.devices, self.dummies,
                                                                      name)
-        cell = self.pcell("nmosHV" if kind == "n" else "pmosHV",
-                          {"w": um(w), "l": um(l), "ng": fingers})
-        activ = db.DBox()
-        for shape in self.shapes_of(cell, ACTIV):
-            activ += shape
-        gates = self.shapes_of(cell, GATPOLY)
-        strips = [s for s in self.shapes_of(cell, METAL1) if s.height() > 0.5 * activ.height()]
-        finger = snap(activ.height())
-        if (abs(finger - w / fingers) > 0.005 or len(gates) != fingers
-                or len(strips) != fingers + 1):
-            raise SystemExit(f"unexpected {kind}mos PCell for {name} w={w} l={l} ng={fingers}")
+        cell, activ, gates, strips, finger = self.mos_cell(name, kind, w, l, fingers)
         up = side == "up"
         if (align == "tie") == up:
             bottom = y
@@ -247,18 +236,7 @@ class Trim(Drawing):
 
 
 def read_devices():
-    try:
-        subckts = netlist.read([NETLIST])
-    except (OSError, netlist.NetlistError) as error:
-        raise SystemExit(f"wd_trim.py: {error}")
-    if CELL not in subckts:
-        raise SystemExit(f"wd_trim.py: {NETLIST} has no subcircuit {CELL}")
-    devices = {}
-    for device in subckts[CELL].devices:
-        if device.name in devices:
-            raise SystemExit(f"wd_trim.py: {device.where}: {device.name} is defined twice")
-        devices[device.name] = device
-    return devices, list(subckts[CELL].ports)
+    return read_block(NETLIST, CELL, "wd_trim.py")
 
 
 def steering_rows():

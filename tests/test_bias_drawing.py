@@ -1,10 +1,10 @@
 import copy
-import subprocess
 import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
+from conftest import drawn_shapes, run_on_garbled_netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.append(str(ROOT / "layout"))
@@ -85,17 +85,9 @@ def test_trunks_must_be_needed_and_apart(monkeypatch):
 
 
 def test_drawing_script_refuses_a_garbled_netlist(tmp_path):
-    (tmp_path / "layout").mkdir()
-    (tmp_path / "ip").mkdir()
-    for script in ("wd_bias.py", "netlist.py", "draw.py"):
-        (tmp_path / "layout" / script).write_text((ROOT / "layout" / script).read_text())
-    text = (ROOT / "ip" / "wd_bias.spice").read_text()
-    (tmp_path / "ip" / "wd_bias.spice").write_text(text.replace("xmn8c pg ng ns", "xmn8c pg ng"))
-    result = subprocess.run([sys.executable, str(tmp_path / "layout" / "wd_bias.py"),
-                             str(tmp_path / "out.gds")], capture_output=True, text=True, timeout=120)
+    result = run_on_garbled_netlist(tmp_path, "wd_bias.py", "wd_bias", "xmn8c pg ng ns", "xmn8c pg ng")
     assert result.returncode != 0
     assert "xmn8c has 3 nets" in result.stderr
-    assert not (tmp_path / "out.gds").exists()
 
 
 # the ports as the top cell will meet them
@@ -109,19 +101,11 @@ def drawn(tmp_path_factory):
     return layout, layout.top_cell()
 
 
-def shapes(layout, cell, spec):
-    index = layout.find_layer(*spec)
-    if index is None:
-        return []
-    return [found.shape().dbbox().transformed(found.dtrans())
-            for found in cell.begin_shapes_rec(index).each() if not found.shape().is_text()]
-
-
 def test_port_trunks_reach_the_top_edge(drawn):
     layout, cell = drawn
     top = cell.dbbox().top
-    metal4 = shapes(layout, cell, (50, 0))
-    assert not shapes(layout, cell, (67, 0))
+    metal4 = drawn_shapes(layout, cell, (50, 0))
+    assert not drawn_shapes(layout, cell, (67, 0))
     trunks = {}
     for spec in ((50, 0), (50, 25)):
         texts = [shape for shape in cell.shapes(layout.find_layer(*spec)).each() if shape.is_text()]

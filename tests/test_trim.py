@@ -138,15 +138,22 @@ def test_search_figures_of_known_points():
     assert figures["residual_temperature_mv"] == pytest.approx(0.30)
 
 
-def test_read_points_refuses_garbled_or_missing_points():
+def test_read_points_refuses_garbled_or_repeated_points():
     with pytest.raises(MeasureError):
         trim.read_points(SEARCH.replace("point hot 2 4 0.55 13.1", "point hot 2 4 x0.55 13.1"))
     with pytest.raises(MeasureError):
-        trim.read_points(SEARCH.replace("point hot 2 4 0.55 13.1\n", ""))
-    with pytest.raises(MeasureError):
-        trim.read_points(SEARCH.replace("point zero 0 0 -1.25 13.1\n", ""))
-    with pytest.raises(MeasureError):
         trim.read_points(SEARCH.replace("point window 2 2 0.07 13.1", "point window 2 2 nan 13.1"))
+    with pytest.raises(MeasureError):
+        trim.read_points(SEARCH + "point hot 2 4 0.55 13.1\n")
+
+
+def test_search_figures_refuse_missing_points():
+    with pytest.raises(MeasureError):
+        trim.search_figures(trim.read_points(SEARCH.replace("point hot 2 4 0.55 13.1\n", "")))
+    with pytest.raises(MeasureError):
+        trim.search_figures(trim.read_points(SEARCH.replace("point zero 0 0 -1.25 13.1\n", "")))
+    with pytest.raises(MeasureError):
+        trim.search_figures(trim.read_points(SEARCH.replace("point window 2 0 -0.59 13.1\n", "")))
 
 
 def test_sweep_points_keep_offset_and_supply_apart(tmp_path):
@@ -164,8 +171,22 @@ def test_sweep_points_keep_offset_and_supply_apart(tmp_path):
     assert vector(table, "offset")[-1] == pytest.approx(9.3)
 
 
-def test_deck_runs_one_operating_point_a_code_when_sweeping():
-    text = trim.deck("header.spice", "cells.spice", sweep=True)
-    assert "foreach code " + " ".join(str(code) for code in trim.CODES) in text
-    assert "dc vcode" not in text
-    assert "foreach code" not in trim.deck("header.spice", "cells.spice", sweep=False)
+def test_sweep_chunks_cover_every_code_once():
+    chunks = trim.sweep_chunks(4)
+    assert len(chunks) == 4
+    assert sorted(code for chunk in chunks for code in chunk) == list(trim.CODES)
+
+
+def test_decks_hold_their_codes_and_temperatures():
+    sweep = trim.sweep_deck("header.spice", "cells.spice", [-32, 5, 31])
+    assert "foreach code -32 5 31" in sweep
+    assert "set temp" not in sweep
+    ends = trim.ends_deck("header.spice", "cells.spice", -7)
+    assert "alter vcode dc = -7" in ends
+    assert ends.index("set temp = -40") < ends.index("point cold") < ends.index("set temp = 125")
+    search = trim.search_deck("header.spice", "cells.spice")
+    assert "alter vcode dc = 16" in search and "alter vcode dc = -16" in search
+    assert "foreach code" not in search
+    for text in (sweep, ends, search):
+        assert text.splitlines()[0].startswith("whisper_drive")
+        assert trim.FALLBACK in text

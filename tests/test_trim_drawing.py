@@ -1,10 +1,10 @@
 import copy
-import subprocess
 import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
+from conftest import drawn_shapes, run_on_garbled_netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.append(str(ROOT / "layout"))
@@ -219,17 +219,9 @@ def test_fold_pair_must_run_alike(routed):
 
 
 def test_drawing_script_refuses_a_garbled_netlist(tmp_path):
-    (tmp_path / "layout").mkdir()
-    (tmp_path / "ip").mkdir()
-    for script in ("wd_trim.py", "netlist.py", "draw.py"):
-        (tmp_path / "layout" / script).write_text((ROOT / "layout" / script).read_text())
-    text = (ROOT / "ip" / "wd_trim.spice").read_text()
-    (tmp_path / "ip" / "wd_trim.spice").write_text(text.replace("xrt7 rt6 rt7 vss", "xrt7 rt6 rt7"))
-    result = subprocess.run([sys.executable, str(tmp_path / "layout" / "wd_trim.py"),
-                             str(tmp_path / "out.gds")], capture_output=True, text=True, timeout=120)
+    result = run_on_garbled_netlist(tmp_path, "wd_trim.py", "wd_trim", "xrt7 rt6 rt7 vss", "xrt7 rt6 rt7")
     assert result.returncode != 0
     assert "xrt7 has 2 nets" in result.stderr
-    assert not (tmp_path / "out.gds").exists()
 
 
 # the drawn cell
@@ -241,14 +233,6 @@ def drawn(tmp_path_factory):
     layout = db.Layout()
     layout.read(str(path))
     return layout, layout.top_cell()
-
-
-def shapes(layout, cell, spec):
-    index = layout.find_layer(*spec)
-    if index is None:
-        return []
-    return [found.shape().dbbox().transformed(found.dtrans())
-            for found in cell.begin_shapes_rec(index).each() if not found.shape().is_text()]
 
 
 def test_fingers_gates_and_resistors_within_kit_limits(drawn):
@@ -269,7 +253,7 @@ def test_fingers_gates_and_resistors_within_kit_limits(drawn):
     dummies = sum(name in wd_trim.DUMMIES for name, _ in wd_trim.drawn_pieces())
     assert gates == dummies + sum(device.fingers for device in devices.values()
                                   if device.kind in ("nmos", "pmos"))
-    bodies = shapes(layout, cell, POLYRES)
+    bodies = drawn_shapes(layout, cell, POLYRES)
     assert len(bodies) == len(wd_trim.CHAIN)
     assert all(max(body.width(), body.height()) <= MAX_RESISTOR for body in bodies)
     assert sorted(round(body.width(), 3) for body in bodies) \
@@ -279,8 +263,8 @@ def test_fingers_gates_and_resistors_within_kit_limits(drawn):
 def test_port_trunks_reach_their_edges(drawn):
     layout, cell = drawn
     box = cell.dbbox()
-    metal4 = shapes(layout, cell, METAL4)
-    assert not shapes(layout, cell, METAL5)
+    metal4 = drawn_shapes(layout, cell, METAL4)
+    assert not drawn_shapes(layout, cell, METAL5)
     trunks = {}
     for spec in (METAL4, METAL4_LABEL):
         texts = [shape for shape in cell.shapes(layout.find_layer(*spec)).each() if shape.is_text()]

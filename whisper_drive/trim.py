@@ -16,9 +16,8 @@ SEARCH_SPAN = 16
 WINDOW = 5
 COLD = -40
 HOT = 125
-# the sweep and the search solve the same circuit, so their best offsets may
-# differ only by the solver's tolerance
-SEARCH_TOLERANCE_MV = 1e-3
+# single-threaded ngspice sessions that share the nominal run's sweep
+SWEEP_PROCESSES = 4
 
 POINT = re.compile(r"^point (sweep|zero|up|down|window|cold|hot) (\S+) (\S+) (\S+) (\S+)$")
 
@@ -61,9 +60,9 @@ def indented(lines):
     return ["  " + line for line in lines]
 
 
-def deck(header, netlist, sweep):
-    lines = [
-        "whisper_drive offset trim search",
+def circuit(title, header, netlist):
+    return [
+        title,
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT / 'ip' / 'whisper_drive.spice'}",
@@ -79,21 +78,36 @@ def deck(header, netlist, sweep):
         FALLBACK,
     ]
 
-    # every code, one operating point each, since a dc sweep of the code
-    # falls back to gmin stepping at every point and costs more
-    if sweep:
-        codes = " ".join(str(code) for code in CODES)
-        lines += [f"foreach code {codes}", "  alter vcode dc = $code",
-                  *indented(operating_point("sweep", "$code")), "end"]
 
-    # offset at code 0 and the slope over 32 codes about it
+def sweep_deck(header, netlist, codes):
+    """One operating point a code, since a dc sweep of the code falls back to
+    gmin stepping at every point and costs more."""
+    lines = circuit("whisper_drive offset trim sweep", header, netlist)
+    lines += [f"foreach code {' '.join(str(code) for code in codes)}",
+              "  alter vcode dc = $code",
+              *indented(operating_point("sweep", "$code")), "end", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ends_deck(header, netlist, code):
+    """One code at both ends of the temperature range."""
+    lines = circuit("whisper_drive offset trim over temperature", header, netlist)
+    lines.append(f"alter vcode dc = {code}")
+    for phase, temperature in (("cold", COLD), ("hot", HOT)):
+        lines += [f"set temp = {temperature}", *operating_point(phase, str(code))]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def search_deck(header, netlist):
+    """The search of a mismatch sample, in one session so that the sample
+    keeps its mismatch: the slope from codes 16 and -16, a window of codes
+    about the estimate, and the window at both ends of the temperature range."""
+    lines = circuit("whisper_drive offset trim search", header, netlist)
     for phase, code, name in (("zero", 0, "off0"), ("up", SEARCH_SPAN, "offup"),
                               ("down", -SEARCH_SPAN, "offdown")):
         lines += [f"alter vcode dc = {code}", *operating_point(phase, str(code)),
                   f'set {name} = "$&off"']
-
-    # a window of codes about the estimate, at the corner and at both ends of
-    # the temperature range
     lines += [
         f"let slope = ($offup - $offdown)/{2 * SEARCH_SPAN}",
         f"let first = floor((0 - $off0)/slope + 0.5) - {WINDOW // 2}",
@@ -120,26 +134,47 @@ def deck(header, netlist, sweep):
     return "\n".join(lines) + "\n"
 
 
-def run(folder, text):
-    """Run the deck, keeping ngspice's notes (stderr) apart from the printed points."""
-    (folder / "trim.sp").write_text(text)
-    with open(folder / "trim.log", "w") as log, open(folder / "trim.err", "w") as notes:
-        result = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, stdout=log,
+def start(folder, name, text):
+    (folder / f"{name}.sp").write_text(text)
+    with open(folder / f"{name}.log", "w") as log, open(folder / f"{name}.err", "w") as notes:
+        return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
                                 stderr=notes)
-    output = (folder / "trim.log").read_text(errors="replace")
-    messages = output + (folder / "trim.err").read_text(errors="replace")
-    if result.returncode != 0:
-        raise MeasureError(f"ngspice stopped with status {result.returncode}, see trim.log")
+
+
+def finish(folder, name, process):
+    """The printed output of a finished deck. ngspice's notes go to stderr and
+    could split a printed line, so they are kept in a file of their own."""
+    status = process.wait()
+    output = (folder / f"{name}.log").read_text(errors="replace")
+    messages = output + (folder / f"{name}.err").read_text(errors="replace")
+    if status != 0:
+        raise MeasureError(f"{name}: ngspice stopped with status {status}, see {name}.log")
     for marker in ("Error", "error:", "Simulation interrupted", "Timestep too small"):
         if marker in messages:
-            raise MeasureError(f"trim.log: {marker!r} in the ngspice output")
+            raise MeasureError(f"{name}.log: {marker!r} in the ngspice output")
     return output
+
+
+def run(folder, decks):
+    """Run named decks side by side, each a single-threaded ngspice, and join
+    their printed output in the order given."""
+    processes = [(name, start(folder, name, text)) for name, text in decks]
+    outputs = []
+    try:
+        for name, process in processes:
+            outputs.append(finish(folder, name, process))
+    finally:
+        for _, process in processes:
+            if process.poll() is None:
+                process.kill()
+    return "\n".join(outputs)
 
 
 # figures
 
 def read_points(output):
-    """The bench's points: {phase: {code: (offset_mv, supply_ua)}}."""
+    """The printed points: {phase: {code: offset_mv}}, and the sweep's supply
+    current under "supply"."""
     points = {}
     for line in output.splitlines():
         match = POINT.match(line.strip())
@@ -155,7 +190,15 @@ def read_points(output):
             raise MeasureError(f"unparsed point line: {line.strip()!r}") from None
         if not np.all(np.isfinite(values)):
             raise MeasureError(f"point {phase} {code}: a value is not finite")
+        if code in points.get(phase, {}):
+            raise MeasureError(f"point {phase} {code} printed twice")
         points.setdefault(phase, {})[code] = values
+    return {phase: {code: offset for code, (offset, _) in values.items()}
+            for phase, values in points.items()} | {
+        "supply": {code: supply for code, (_, supply) in points.get("sweep", {}).items()}}
+
+
+def check_search(points):
     for phase in ("zero", "up", "down"):
         if len(points.get(phase, {})) != 1:
             raise MeasureError(f"the search printed no single {phase} point")
@@ -165,9 +208,6 @@ def read_points(output):
     for phase in ("cold", "hot"):
         if set(points.get(phase, {})) != set(window):
             raise MeasureError(f"the {phase} points are not the window's codes")
-    return {phase: {code: offset for code, (offset, _) in values.items()}
-            for phase, values in points.items()} | {
-        "supply": {code: supply for code, (_, supply) in points.get("sweep", {}).items()}}
 
 
 def best_code(window):
@@ -190,18 +230,23 @@ def worst_magnitude(*values):
     return max(abs(value) for value in values)
 
 
-def search_figures(points):
-    window = points["window"]
-    code = best_code(window)
-    cold, hot = points["cold"][code], points["hot"][code]
+def residual_figures(offset0, code, residual, cold, hot):
     return {
-        "offset0_mv": points["zero"][0],
+        "offset0_mv": offset0,
         "code": code,
-        "residual_mv": abs(window[code]),
+        "residual_mv": abs(residual),
         "residual_cold_mv": abs(cold),
         "residual_hot_mv": abs(hot),
         "residual_temperature_mv": worst_magnitude(cold, hot),
     }
+
+
+def search_figures(points):
+    check_search(points)
+    window = points["window"]
+    code = best_code(window)
+    return residual_figures(points["zero"][0], code, window[code], points["cold"][code],
+                            points["hot"][code])
 
 
 def sweep_figures(codes, offset, supply):
@@ -233,35 +278,50 @@ def write_sweep(path, codes, offset, supply):
     Path(path).write_text("\n".join(rows) + "\n")
 
 
+def sweep_chunks(count=SWEEP_PROCESSES):
+    return [list(CODES[index::count]) for index in range(count)]
+
+
 def bench(folder):
     folder = Path(folder)
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
-    # a mismatch sample only searches, the nominal run also sweeps every code
-    sweep = not os.environ.get("SIGNOFF_SEED", "").strip()
-    output = run(folder, deck(header, netlist, sweep))
-    points = read_points(output)
-    results = search_figures(points)
 
-    lines = []
-    if sweep:
-        sweep_points = points.get("sweep", {})
-        codes = sorted(sweep_points)
-        offset = [sweep_points[code] for code in codes]
-        supply = [points["supply"][code] for code in codes]
-        figures = sweep_figures(codes, offset, supply)
-        write_sweep(folder / "sweep.dat", codes, offset, supply)
-        if results["residual_mv"] > figures["best_mv"] + SEARCH_TOLERANCE_MV:
-            raise MeasureError(f"the search stopped at code {results['code']} "
-                               f"({results['residual_mv']:.4f} mV), the sweep's best is code "
-                               f"{figures['best_code']} ({figures['best_mv']:.4f} mV)")
-        lines += [f"step_mv = {step:.6g}" for step in figures["steps_mv"]]
-        lines += [f"step_min_mv = {np.min(figures['steps_mv']):.6g}",
-                  f"step_max_mv = {np.max(figures['steps_mv']):.6g}",
-                  f"range_mv = {figures['range_mv']:.6g}"]
-        lines += [f"supply_ua = {value:.6g}" for value in figures["supply_ua"]]
-        lines += [f"supply0_ua = {figures['supply0_ua']:.6g}",
-                  f"extra_supply_ua = {max(figures['supply_ua']) - figures['supply0_ua']:.6g}"]
+    # a mismatch sample searches in one session, since a sample keeps its
+    # mismatch only within it
+    if os.environ.get("SIGNOFF_SEED", "").strip():
+        points = read_points(run(folder, [("search", search_deck(header, netlist))]))
+        results = search_figures(points)
+        print("\n".join(f"{name} = {value:.6g}" for name, value in results.items()))
+        return
+
+    # the nominal run sweeps every code, in several sessions at once, and
+    # takes the sweep's best code to both ends of the temperature range
+    decks = [(f"sweep{index}", sweep_deck(header, netlist, codes))
+             for index, codes in enumerate(sweep_chunks())]
+    points = read_points(run(folder, decks))
+    sweep_points = points.get("sweep", {})
+    codes = sorted(sweep_points)
+    offset = [sweep_points[code] for code in codes]
+    supply = [points["supply"][code] for code in codes]
+    figures = sweep_figures(codes, offset, supply)
+    write_sweep(folder / "sweep.dat", codes, offset, supply)
+
+    code = figures["best_code"]
+    ends = read_points(run(folder, [("ends", ends_deck(header, netlist, code))]))
+    for phase in ("cold", "hot"):
+        if set(ends.get(phase, {})) != {code}:
+            raise MeasureError(f"the run over temperature printed no {phase} point of code {code}")
+    results = residual_figures(sweep_points[0], code, sweep_points[code], ends["cold"][code],
+                               ends["hot"][code])
+
+    lines = [f"step_mv = {step:.6g}" for step in figures["steps_mv"]]
+    lines += [f"step_min_mv = {np.min(figures['steps_mv']):.6g}",
+              f"step_max_mv = {np.max(figures['steps_mv']):.6g}",
+              f"range_mv = {figures['range_mv']:.6g}"]
+    lines += [f"supply_ua = {value:.6g}" for value in figures["supply_ua"]]
+    lines += [f"supply0_ua = {figures['supply0_ua']:.6g}",
+              f"extra_supply_ua = {max(figures['supply_ua']) - figures['supply0_ua']:.6g}"]
     lines += [f"{name} = {value:.6g}" for name, value in results.items()]
     print("\n".join(lines))
 
@@ -269,9 +329,10 @@ def bench(folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m whisper_drive.trim",
-        description="The trim bench: at $SIGNOFF_CORNER, search the code of least offset and "
-                    "take the same code to -40 and 125 C; without a mismatch seed, also sweep "
-                    "every code for the steps, the range and the supply current.",
+        description="The trim bench: at $SIGNOFF_CORNER, find the code of least offset and "
+                    "take it to -40 and 125 C. A mismatch sample searches a window of codes; "
+                    "the nominal run sweeps every code for the steps, the range and the "
+                    "supply current.",
     )
     parser.parse_args(argv)
     try:

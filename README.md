@@ -48,9 +48,9 @@ layout/wd_core.py draws wd_core as one cell from the kit's PCells and writes its
 
 layout/wd_bias.py draws wd_bias the same way from ip/wd_bias.spice, with the placement and via helpers that the three scripts share in layout/draw.py. Its wiring is written out in two tables, the lanes of each channel (one track a net) and the place of each Metal4 trunk, and the script refuses a table that the netlist's straps contradict. The reference pair is a 3 x 3 common centroid of 20/2 um units, xmn1 in the middle and the eight units of xmn8 around it, with a dummy at each end of its three rows. The mirror's two rows interleave xmp1, xmp2 and xmpo in mirrored order (xmp1a xmp2a xmpoa, then xmpob xmp2b xmp1b), so that the three share one centroid. The four rppd segments stand upright in one column beside the tiers.
 
-layout/wd_trim.py draws wd_trim in the same style from ip/wd_trim.spice. The binary PMOS sources and their master xmtm form one array of four rows, and the NMOS sinks and xmtn another of three, both of 4 um by 5 um unit fingers with a dummy finger at each end of every row. The units of bits 3 and 4 fill the outer rows of each array, mirrored about its middle, so that both bits share one centroid, which the script checks. Bit 2 stands in the middle of an inner row beside the small bits, and the PMOS master fills the other inner row. The 24 steering switches share one tier, the four switches of fl and fr interleaved at its right end, and the inverters, clamps and the rest of the unit generator fill the top tier. The fifteen rhigh segments stand upright in one column left of the tiers. fl and fr run on neighbouring lanes of one length and leave on trunks 0.7 um apart, the pitch of the core's pair, which the script checks together with its lane and trunk tables.
+layout/wd_trim.py draws wd_trim in the same style from ip/wd_trim.spice, as a strip 239.3 um wide and 41.0 um high. The NMOS sinks with their master xmtn form an array on the left and the PMOS sources with xmtm and xmtq an array on the right, each of three rows of 4 um by 5 um unit fingers with a dummy finger at each end of every row. The units of bits 3 and 4 fill the outer rows of each array, mirrored about its middle, so that both bits share one centroid, which the script checks. The steering switches stand in a column between the arrays, one column a bit beside the fl and fr switches, and a row of inverters, clamps and the rest of the unit generator runs along the top edge. The ten 217.5 um rhigh segments lie flat, one under each routing row. fl and fr leave the strip's bottom edge on trunks 0.7 um apart, the pitch of the core's pair.
 
-The three leaves bring each port up a Metal4 trunk to their top edge. layout/whisper_drive.py places wd_bias, wd_trim and wd_core side by side from the left with their top edges in line, joins vdd, vss, ib, pd and pdb on straight Metal5 tracks in a channel above all three, joins fl and fr from the core's pair of trunks to the trim's on two neighbouring tracks of one length, and carries the twelve ports up Metal4 to pins on the top edge of whisper_drive. The trim stands next to the core because the core's fl and fr trunks lie near its left edge, which keeps the two tracks short. The same script writes the LEF abstract (build/lef/whisper_drive.lef, never committed) with the cell's size, the pins and an obstruction on every metal layer that the cell uses. The script reads the leaves' port labels and the top's netlist, and refuses a port that has no trunk, that the netlist joins to another net, or a pair of fold-node trunks that would give tracks of two lengths.
+The three leaves bring each port up a Metal4 trunk to their top edge. layout/whisper_drive.py places wd_bias beside wd_core with their top edges in line, lays wd_trim across both above them, and joins fl and fr on two straight Metal4 bridges of one length from the core's pair up to the trim's. The other ports of the reference and the core climb over the trim on Metal5, which the trim does not use, to a channel above it, where vdd, vss, ib, pd and pdb join on straight Metal5 tracks, and the twelve ports go up Metal4 to pins on the top edge of whisper_drive. The same script writes the LEF abstract (build/lef/whisper_drive.lef, never committed) with the cell's size, the pins and an obstruction on every metal layer that the cell uses. The script reads the leaves' port labels and the top's netlist, and refuses a port that has no trunk, that the netlist joins to another net, or a pair of fold-node trunks that would give bridges of two lengths.
 
 | Cell | Configuration | Checks |
 |---|---|---|
