@@ -136,7 +136,7 @@ Characteristics
 
 Every figure is given at the specification's three corners: tt_3v3_27c (typical, 3.3 V, 27 C), ss_3v0_m40c (slow MOS with worst-case passives, 3.0 V, -40 C) and ff_3v6_125c (fast MOS with best-case passives, 3.6 V, 125 C). Typ is the figure at tt_3v3_27c, and min and max are the least and the largest over the three corners, unless the conditions name one corner. Unless stated otherwise, the amplifier is a unity-gain buffer (inn tied to out) with inp driven at 1.2 V through 1 kOhm, en high and the trim at code 0.
 
-The source column says what was simulated. Extracted means the core (wd_fc, wd_ab, wd_out and wd_comp) and the reference (wd_bias) as their extracted layouts with capacitances, joined by the top's netlist, except in run T, where the whole IP is extracted as one cell. Schematic means every block as its schematic. Model means whisper_drive/model.py, with parameters from the model bench's simulations at the same corner. The limit column gives the specification's bar for its binding and stretch rows, the locked rows of the sign-off configuration beside them, and the project's own rows.
+The source column says what was simulated. Extracted means the core (wd_fc, wd_ab, wd_out and wd_comp), the reference (wd_bias) and the trim (wd_trim) as their extracted layouts with capacitances, joined by the top's netlist, except in run T, where the whole IP is extracted as one cell. Schematic means every block as its schematic. Model means whisper_drive/model.py, with parameters from the model bench's simulations at the same corner. The limit column gives the specification's bar for its binding and stretch rows, the locked rows of the sign-off configuration beside them, and the project's own rows.
 
 The runs are:
 
@@ -148,31 +148,32 @@ The runs are:
      - Command
      - Commit
    * - S
-     - ``signoff run signoff/whisper_drive.toml``, the models configuration, with the model bench
-     - 6427b57
+     - ``signoff run signoff/whisper_drive.toml``, the models configuration, with the model bench and the trim bench
+     - b242a8e
    * - C
      - ``signoff run signoff/wd_core.toml``, the drawn core alone
-     - 6427b57
+     - b242a8e
    * - B
      - ``signoff run signoff/wd_bias.toml``, the drawn reference alone
-     - 6427b57
+     - b242a8e
+   * - U
+     - ``signoff run signoff/wd_trim.toml``, the drawn trim alone
+     - b242a8e
    * - T
      - ``signoff run signoff/whisper_drive_top.toml``, the whole IP drawn as one cell
-     - 6427b57
+     - b242a8e
    * - L
      - ``make large_loads``
-     - e59a5e2
+     - b242a8e
    * - M
      - ``make mismatch``
-     - e59a5e2
+     - b242a8e
    * - R
      - ``make model_records``, on the model bench's folders of run S
-     - 6427b57
+     - b242a8e
    * - G
-     - ``make layout`` and ``make rules``, the GDS files and layout/rules.py on the drawn core, the reference and the whole IP
-     - 6427b57
-
-Between e59a5e2 and 6427b57 only the planted faults' patches changed, so runs L and M hold the circuits, benches and layout of the others.
+     - ``make layout`` and ``make rules``, the GDS files and layout/rules.py on the drawn core, the reference, the trim and the whole IP
+     - b242a8e
 
 .. include:: datasheet_figures.rst
 

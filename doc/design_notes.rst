@@ -309,19 +309,28 @@ Offset trim
 
 The trim word trim[5:0] moves the input offset by about a third of a millivolt a code. Each code moves a current into one fold node of the folded cascode and the same current out of the other, and that difference over gm1, the transconductance of one side of the input pair, is the correction referred to the input. A positive code sources its magnitude in half steps into fl from binary PMOS units and sinks as many half steps from fr through binary NMOS units, which raises the offset. A negative code does the same the other way round with the inverted bits and one unit more on each side (xmupx, xmunx), because the one's complement of a two's-complement code plus one is its magnitude. Code 0 sends no current to either fold node, and the trim pins drive only the gates of the steering switches and their inverters.
 
-gm1 is 18.1, 17.4 and 16.3 uS at -40, 27 and 125 C at tt (operating point of a schematic copy). ib grows with absolute temperature while the pair's gm/Id falls as 1/T and a little further as it nears moderate inversion at 125 C, so a unit copied from ib would give a step that follows absolute temperature, while the offset that it cancels is mostly threshold mismatch (design review, B2). The unit generator therefore sums two currents in the PMOS master xmtm. xmtf holds the gate voltage of xmtv, a 4/2 um device near 3 nA, across 6.4 MOhm of rhigh, and xmts adds a 1/75 copy of ib, which also starts the loop. The gate voltage falls by about 1.6 mV/K, faster than rhigh's resistance (-2300 ppm/K), so the first share falls with temperature, and the PTAT share lifts it back. The resistor is rhigh rather than rppd because the two shares balance only where the resistance times the PTAT share's current is near 0.45 V. At the 60 nA that the budget leaves, that is about 25,000 squares of rppd (260 Ohm/sq) but 4,700 of rhigh (1360 Ohm/sq), whose own negative temperature coefficient also takes part of the flattening.
+gm1 is 18.1, 17.4 and 16.3 uS at -40, 27 and 125 C at tt_3v3_27c (model bench, signoff run at b242a8e). ib grows with absolute temperature while the pair's gm/Id falls as 1/T and a little further as it nears moderate inversion at 125 C, so a unit copied from ib would give a step that follows absolute temperature, while the offset that it cancels is mostly threshold mismatch (design review, B2). The unit generator therefore sums two currents in the PMOS master xmtm. xmtf holds the gate voltage of xmtv, a 4/2 um device near 3 nA, across 6.4 MOhm of rhigh, and xmts adds a 1/75 copy of ib, which also starts the loop. The gate voltage falls by about 1.6 mV/K, faster than rhigh's resistance (-2300 ppm/K), so the first share falls with temperature, and the PTAT share lifts it back. In the same run the step reads 0.312, 0.333 and 0.317 mV at -40, 27 and 125 C at tt_3v3_27c, within 6 % of its value at 27 C, against 0.77 and 1.37 times that value for a unit copied from ib (ib over gm1 at the operating point of a schematic copy, design review, B2). The model's step, the unit current over gm1, lies within 0.7 uV of the transistors' at every corner and temperature. The resistor is rhigh rather than rppd because the two shares balance only where the resistance times the PTAT share's current is near 0.45 V. At the 60 nA that the budget leaves, that is about 25,000 squares of rppd (260 Ohm/sq) but 4,700 of rhigh (1360 Ohm/sq), whose own negative temperature coefficient also takes part of the flattening.
 
 Each half step is a 4/5 um finger. The masters (xmtm, xmtq, xmtn) have 8 um fingers, because matched fingers would need 24 of them in xmtm alone. In weak inversion a narrow-width threshold shift between two finger widths becomes a current ratio of exp(dVt / n UT), which moves with temperature. With 1 um unit fingers the NMOS ratio moved from 0.67 to 0.85 of its nominal from -40 to 125 C (schematic copy), and the step from 0.90 to 1.07 of its value at 27 C. At 4 um the ratio moves by about 3 %.
 
 One-sided correction moved the output stage's current
 -----------------------------------------------------
 
-The first trim sourced the whole correction into one fold node from PMOS units. The pair then split its current to balance the top mirror, both branch currents of the fold fell by half the correction, and so did the current of the floating class-AB pair, whose gate-source voltages set the output stage's quiescent current. At codes 31 and -32 the supply current was 13.77 uA against 13.12 uA at code 0 (a schematic copy at tt_3v3_27c), 0.65 uA against the trim's budget of 0.3 uA at any code. The trim now takes as much current out of the other fold node as it puts into one, so the branch currents keep their values and the supply current grows only by the sources' own current, 0.11 uA at the extreme codes (trim bench, extracted, {RUN_TRIM}).
+The first trim sourced the whole correction into one fold node from PMOS units. The pair then split its current to balance the top mirror, both branch currents of the fold fell by half the correction, and so did the current of the floating class-AB pair, whose gate-source voltages set the output stage's quiescent current. At codes 31 and -32 the supply current was 13.77 uA against 13.12 uA at code 0 (a schematic copy at tt_3v3_27c), 0.65 uA against the trim's budget of 0.3 uA at any code. The trim now takes as much current out of the other fold node as it puts into one, so the branch currents keep their values and the supply current grows only by the sources' own current, 0.11 uA at the extreme codes (trim bench, extracted, signoff run at b242a8e).
 
 The trim search
 ---------------
 
-Every operating point of the IP falls back to gmin stepping, since ngspice's Newton iteration does not converge from its starting point, and takes about 1.7 s here. The node that stops it was not traced. A sweep of all 64 codes therefore costs about 2.5 minutes a run. The trim bench sweeps every code only in the nominal run of each corner, for the steps, the range and the supply current. Each run, mismatch samples included, searches: it takes the slope from codes 16 and -16, simulates five codes about the estimate, and refuses a least offset on the window's edge unless that edge is an end of the code range. The nominal runs also check that the search found the sweep's best code. The same five codes are then run at -40 and 125 C, and the code of least offset at the corner carries its offsets there into residual_temperature_mv. A run keeps its mismatch across these analyses, since they run in one ngspice session.
+Every operating point of the IP falls back to gmin stepping, since ngspice's Newton iteration does not converge from its starting point. The node that stops it was not traced. The first trim bench swept the code with a dc sweep, which fell back to gmin stepping at every point as well, and then ran the search after it. Its nominal run at ss_3v0_m40c took more than 9 minutes, and the configuration 36 minutes in all (signoff run at 15ab734, 22 minutes of rows and 14 of faults). A sweep of the code by one operating point a code, each starting with gmin stepping (optran's first argument 0, which skips the failing Newton iteration), took 3.2 s a code against 8.5 s a point of the dc sweep on a copy of that run's deck at ss_3v0_m40c, with the same offsets within 5 uV. About one code in five still needs the 300 us transient fallback, about 20 s. The nominal run now sweeps every code in four single-threaded ngspice sessions at once and takes the sweep's best code to -40 and 125 C, and took 80 s at ss_3v0_m40c (signoff sim at b242a8e).
+
+A mismatch sample keeps its draws only within one ngspice session, so it searches in one: it takes the slope from codes 16 and -16, simulates five codes about the estimate, and refuses a least offset on the window's edge unless that edge is an end of the code range. The same five codes are then run at -40 and 125 C, and the code of least offset at the corner carries its offsets there into residual_temperature_mv.
+
+Drawing the trim
+----------------
+
+The first drawing of wd_trim stood its fifteen 145 um rhigh segments upright in one column beside nine tiers of devices, and the top cell placed it between the reference and the core. The cell was 109.1 x 162.8 um, most of it routing channels, and the whole IP grew from 47,392 to 70,828 um2 (+49 %). The trim is now a strip of 239.3 x 41.0 um across the reference and the core, with the rhigh chain split into ten 217.5 um segments that lie flat under its routing rows (ip/wd_trim.spice changed only in that split), and the IP is 242.58 x 236.815 um, 57,447 um2 (+21 %). fl and fr now rise from the core's pair to the trim on two straight Metal4 bridges of one length, and their wiring adds about 5 fF to each fold node of the core (68.70 and 70.74 fF in the whole IP against 63.96 and 65.75 fF in the core alone, signoff extract at 14acf2c, whose drawing b242a8e repeats exactly). With three rows an array, bit 2 cannot share the centroid of bits 3 and 4 without losing theirs, so it stands 15.4 um from it in the PMOS array (1.3 um in the NMOS one).
+
+Four slips of the drawing failed DRC, LVS or the script's own checks on the way. The script summed every Activ shape of a MOS PCell, which also draws small Activ squares at its strips, so a row's width came out too large and the switch tier shifted until a union of the shapes took its place. Both ends of the flat rhigh chain first sat at one x, and their straps shorted ta to vss, so LVS found no rhigh at all; the end vias now move along their rows, and the script checks them. Straps of one net a few tenths of a micron apart gave overlapping Via2 (V2.a) until they shared one via and a Metal2 bridge. Lanes of the lower channel joined the nearest trunk rather than their own cluster's. The planted faults crossed_power_down and pair_drain_swap no longer applied once their target scripts changed, and their patches were made again against the scripts as they stand.
 
 Records
 =======
@@ -428,12 +437,12 @@ Tenfold tolerances on the THD bench
 Mismatch, 100 samples
 ---------------------
 
-``make mismatch`` ran 100 samples at tt_3v3_27c at e59a5e2. On the schematic, the offset sigma is 1.62 mV, with samples from -2.63 to 6.37 mV. With both blocks extracted, the supply current has a sigma of 0.43 uA and samples from 12.21 to 14.44 uA, against the 16 uA limit (13.04 uA without mismatch). The 30-sample offset_sigma row reads 1.52 mV on the extracted blocks in the signoff run at 6427b57, against 1.19 mV at 769de81 and 1.39 mV at 7328c0d, when the drawn halves and units of the matched devices were still one netlist device each. The 30-sample figure moves this much with the netlist's devices and their order alone, as 200 further seeds showed on the earlier drawings (1.53 and 1.55 mV). The model gives 1.52 mV.
+``make mismatch`` ran 100 samples at tt_3v3_27c at b242a8e, with the trim at code 0. On the schematic, the offset sigma is 1.62 mV, with samples from -2.63 to 6.37 mV, as at e59a5e2 before the trim. With the three blocks extracted, the supply current has a sigma of 0.43 uA and samples from 12.31 to 14.54 uA, against the 16 uA limit (13.13 uA without mismatch, of which the trim's unit generator draws about 0.09 uA). The 30-sample offset_sigma row reads 1.52 mV on the extracted blocks in the signoff runs at 6427b57 and b242a8e, against 1.19 mV at 769de81 and 1.39 mV at 7328c0d, when the drawn halves and units of the matched devices were still one netlist device each. The 30-sample figure moves this much with the netlist's devices and their order alone, as 200 further seeds showed on the earlier drawings (1.53 and 1.55 mV). The model gives 1.52 mV.
 
 Large loads
 -----------
 
-``make large_loads`` runs the loop bench on the extracted blocks at 30 to 200 pF at the three corners. The phase margins at e59a5e2, nominal and worst of 10 mismatch samples:
+``make large_loads`` runs the loop bench on the extracted blocks at 30 to 200 pF at the three corners. The phase margins at b242a8e, with the trim drawn and at code 0, nominal and worst of 10 mismatch samples:
 
 .. list-table::
    :header-rows: 1
@@ -443,40 +452,47 @@ Large loads
      - ss_3v0_m40c (deg)
      - ff_3v6_125c (deg)
    * - 30 pF
-     - 66.8, 64.8
-     - 69.1, 66.8
-     - 63.8, 62.2
+     - 66.6, 64.7
+     - 69.0, 66.7
+     - 63.6, 62.0
    * - 50 pF
-     - 57.5, 55.4
-     - 60.2, 57.6
-     - 54.3, 52.6
+     - 57.4, 55.3
+     - 60.1, 57.5
+     - 54.2, 52.5
    * - 60 pF
-     - 54.0, 51.8
-     - 56.7, 54.0
-     - 50.7, 49.1
+     - 53.9, 51.7
+     - 56.6, 53.9
+     - 50.6, 49.0
    * - 70 pF
-     - 51.0, 48.8
-     - 53.6, 51.0
-     - 47.8, 46.1
+     - 50.8, 48.7
+     - 53.5, 50.9
+     - 47.6, 46.0
    * - 80 pF
-     - 48.3, 46.3
-     - 51.0, 48.4
-     - 45.2, 43.6
+     - 48.2, 46.1
+     - 50.9, 48.3
+     - 45.1, 43.5
    * - 100 pF
-     - 44.1, 42.1
-     - 46.6, 44.2
-     - 41.1, 39.6
+     - 44.0, 42.0
+     - 46.5, 44.1
+     - 41.0, 39.5
    * - 200 pF
-     - 32.3, 30.7
-     - 34.4, 32.4
-     - 30.0, 28.8
+     - 32.2, 30.7
+     - 34.3, 32.3
+     - 29.9, 28.7
 
-The margin holds 50 deg to 50 pF at every corner and in every sample, and nominally to 60 pF at every corner. It holds 45 deg to 70 pF at every corner and in every sample, and nominally to 80 pF. Each figure lies within 0.2 deg of the run at 769de81, when the reference was still a schematic. At 7328c0d the same run gave 50 deg to 60 pF and 45 deg to 80 pF in every sample, so the repairs cost 1.5 to 2 deg at each large load. signoff sim exits non-zero for this target, because the loads past 50 pF miss the 50 deg row.
+The margin holds 50 deg to 50 pF at every corner and in every sample, and nominally to 60 pF at every corner. It holds 45 deg to 70 pF at every corner and in every sample, and nominally to 80 pF. Each figure lies within 0.2 deg of the run at e59a5e2, before the trim, whose wires add about 5 fF to each fold node. At 7328c0d the same run gave 50 deg to 60 pF and 45 deg to 80 pF in every sample, so the repairs cost 1.5 to 2 deg at each large load. signoff sim exits non-zero for this target, because the loads past 50 pF miss the 50 deg row.
+
+Trim codes
+----------
+
+``make trim_records`` ran at b242a8e on the extracted blocks. At tt_3v3_27c the loop bench gave 130.94, 131.01 and 130.89 dB of open-loop gain at codes -32, 0 and 31 with 10 pF, and phase margins of 78.97, 79.37 and 78.96 deg (72.22, 72.55 and 72.21 deg with 20 pF), and at 3.96 V at -40 and 125 C the extreme codes stay within 0.15 dB and 0.5 deg of code 0. The thd bench gave -74.27, -74.31 and -74.31 dBc at the three codes. The extreme codes cost the loop about 0.4 deg and nothing measurable in THD, because the trim's currents leave the fold's branch currents as they are.
+
+The trim bench with the passives against the transistors (records/records.toml) gives a step of 0.4287 to 0.4344 mV and a range of 13.3 mV at ss_3v0_m40c_bcs, and 0.2295 to 0.2403 mV and 7.23 mV at ff_3v6_125c_wcs. Two steps of the second fall 0.5 uV under the 0.23 mV that the trim_step row holds at the specification's corners, which that crossing is not. The spread comes from the two resistors' corners: the unit follows rhigh, while gm1 follows the reference's rppd, and the kit moves rhigh by 25 % and rppd by 10 % between their corners. A step 3 % larger at 27 C would centre both crossings in the row's window. It was not drawn.
 
 The model's records
 -------------------
 
-``make model_records`` reads the model bench's folders of the signoff run and prints the model's THD against amplitude and frequency and its offset over 100,000 amplifiers drawn from the kit's Pelgrom coefficients. No transient is run for these figures. From the run at 6427b57, which gave the same figures as the run at 769de81, at 1 kHz the THD rises from -88.9 dBc at 0.05 V to -73.5 dBc at 1 V at tt_3v3_27c (-86.1 to -71.7 dBc at ss_3v0_m40c), and at 0.5 V it rises by about 20 dB a decade of frequency, from -94.8 dBc at 100 Hz to -54.9 dBc at 10 kHz, because the loop gain falls at that rate. The offset sigma is 1.52 mV at tt_3v3_27c, with shares of 0.92 mV from the input pair, 1.10 mV from the fold sinks and 0.51 mV from the top mirror, and 4.8 % of the drawn amplifiers lie beyond 3 mV.
+``make model_records`` reads the model bench's folders of the signoff run and prints the model's THD against amplitude and frequency and its offset over 100,000 amplifiers drawn from the kit's Pelgrom coefficients. No transient is run for these figures. From the run at b242a8e, which gave the same figures as the runs at 6427b57 and 769de81, at 1 kHz the THD rises from -88.9 dBc at 0.05 V to -73.5 dBc at 1 V at tt_3v3_27c (-86.1 to -71.7 dBc at ss_3v0_m40c), and at 0.5 V it rises by about 20 dB a decade of frequency, from -94.8 dBc at 100 Hz to -54.9 dBc at 10 kHz, because the loop gain falls at that rate. The offset sigma is 1.52 mV at tt_3v3_27c, with shares of 0.92 mV from the input pair, 1.10 mV from the fold sinks and 0.51 mV from the top mirror, and 4.8 % of the drawn amplifiers lie beyond 3 mV.
 
 The model's fault
 -----------------
@@ -515,12 +531,12 @@ tests/faults/half_stack_current.patch draws the two class-AB stack sources at ha
      - 75.9, 26.8
      - 71.8, 19.9
 
-signoff catches the fault with the phase_margin row, because the output stage's gm and with it the second pole fall. It still does at 6427b57, where the patch touches only wd_fc and the drawing follows it (faults in signoff run). The model follows the fault within 3 dB. At ff_3v6_125c its THD lies 3.0 dB under the transistors', because with 0.8 uA in the output devices the distortion is no longer small against the loop's correction.
+signoff catches the fault with the phase_margin row, because the output stage's gm and with it the second pole fall. It still does at b242a8e, where the patch touches only wd_fc and the drawing follows it (faults in signoff run). The model follows the fault within 3 dB. At ff_3v6_125c its THD lies 3.0 dB under the transistors', because with 0.8 uA in the output devices the distortion is no longer small against the loop's correction.
 
 Layout rules
 ------------
 
-``make rules`` measures the drawn core and the whole IP with layout/rules.py. The kit's DRC deck, which signoff runs, judges the same spacing rules, but it passes an N+ strip whose near end touches a tie region however far its other end lies (LU.b), and it misses the space between two wide lines, because the wide line's own edge shields its check (M1.e, Mn.e, Mn.f, TM2.bR). Both were shown on small test layouts run through the deck alone. The script measures the real figures, and on the core also the current that the output path carries at the kit's densities for 11 years at 105 C (process specification, section "Maximum Current Densities"). It traces out, vdd and vss from their labels through the vias, counts the contacts, Via1 and Via2 of the worst output unit and the narrowest Metal1 and Metal2 over its strips, each times the ten units, and adds the lanes, the trunks and the Via3 at each lane-trunk crossing. The whole IP holds the reference and the core, so its LU.b and spacing figures cover the reference too. The figures from ``make rules`` at 6427b57:
+``make rules`` measures the drawn core and the whole IP with layout/rules.py. The kit's DRC deck, which signoff runs, judges the same spacing rules, but it passes an N+ strip whose near end touches a tie region however far its other end lies (LU.b), and it misses the space between two wide lines, because the wide line's own edge shields its check (M1.e, Mn.e, Mn.f, TM2.bR). Both were shown on small test layouts run through the deck alone. The script measures the real figures, and on the core also the current that the output path carries at the kit's densities for 11 years at 105 C (process specification, section "Maximum Current Densities"). It traces out, vdd and vss from their labels through the vias, counts the contacts, Via1 and Via2 of the worst output unit and the narrowest Metal1 and Metal2 over its strips, each times the ten units, and adds the lanes, the trunks and the Via3 at each lane-trunk crossing. The whole IP holds the reference, the trim and the core, so its LU.b and spacing figures cover the reference and the trim too. The figures from ``make rules`` at b242a8e:
 
 .. list-table::
    :header-rows: 1
@@ -535,7 +551,7 @@ Layout rules
      - at most 20 um
    * - space beside a Metal1 line wider than 0.3 um, run above 1 um
      - no such space under 1.1 um
-     - no such space under 1.1 um
+     - 0.775 um, in the trim
      - at least 0.22 um
    * - the same on Metal2
      - 0.29 um
@@ -547,7 +563,7 @@ Layout rules
      - at least 0.24 um
    * - the same on Metal4
      - 0.44 um
-     - 0.44 um
+     - 0.30 um, in the trim
      - at least 0.24 um
    * - the same on Metal5
      - no such space under 1.2 um
@@ -568,4 +584,4 @@ Layout rules
 
 The short-circuit rows take 2.9 mA as their limit. Every other link of the path carries more: 4.0 mA in the 2 um lanes and trunks, 6.4 mA in the 16 Via3 of each lane-trunk crossing, and 8 mA or more in the units' Via2, straps, Via1 and contacts.
 
-The kit's own deck reports no DRC error in signoff's runs of signoff/wd_core.toml, signoff/wd_bias.toml and signoff/whisper_drive_top.toml at 6427b57.
+The kit's own deck reports no DRC error in signoff's runs of signoff/wd_core.toml, signoff/wd_bias.toml, signoff/wd_trim.toml and signoff/whisper_drive_top.toml at b242a8e.

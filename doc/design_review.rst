@@ -146,7 +146,7 @@ The architecture was reviewed before design work by working concrete cases throu
      - A trim step copied from ib follows absolute temperature while the offset that it cancels is nearly constant, so the range falls to 6.0 mV at -40 C and a code found at 27 C leaves a third of the offset at 125 C.
      - serious
      - The trim unit is the sum of a gate voltage across rhigh and a PTAT copy of ib, which follows gm1 within about 6 % from -40 to 125 C (Design notes, Offset trim), and the step is specified at every corner.
-     - trim_step and trim_range at the three corners, trim_residual and trim_residual_temperature over 10 samples at tt_3v3_27c ({TRIM_RUN}), and the model bench's step at -40, 27 and 125 C beside the transistors'.
+     - trim_step and trim_range at the three corners, trim_residual and trim_residual_temperature over 10 samples at tt_3v3_27c (signoff run at b242a8e), and the model bench's step at -40, 27 and 125 C beside the transistors'.
    * - B3
      - Asleep, the loop gain at 1 kHz falls by 10 to 12 dB and the 25 uA peak grows to 21 times the output quiescent current, so THD at 1 kHz lands near -48 to -55 dBc.
      - serious

@@ -43,7 +43,8 @@ def bit_sources():
 
 # ngspice's first Newton iteration from zero fails on this circuit and costs
 # more than the gmin stepping that follows, so the fallback starts with gmin
-# stepping (optran's first argument 0), which halves every operating point
+# stepping (optran's first argument 0), which halves the time of every
+# operating point
 FALLBACK = "optran 0 1 1 100n 300u 0"
 
 

@@ -46,7 +46,7 @@ layout/wd_core.py draws wd_core as one cell from the kit's PCells and writes its
 | D4, the floating NMOS and its replica | xd4a, four replica units and the two floating units interleaved, xd4b, with a dummy at each end, and their cascodes in a row of their own in the same order |
 | rppd | horizontal straight segments in series, each its own instance, at most 110 um each, with xrm3 and xrm4 side by side in one row |
 
-layout/wd_bias.py draws wd_bias the same way from ip/wd_bias.spice, with the placement and via helpers that the three scripts share in layout/draw.py. Its wiring is written out in two tables, the lanes of each channel (one track a net) and the place of each Metal4 trunk, and the script refuses a table that the netlist's straps contradict. The reference pair is a 3 x 3 common centroid of 20/2 um units, xmn1 in the middle and the eight units of xmn8 around it, with a dummy at each end of its three rows. The mirror's two rows interleave xmp1, xmp2 and xmpo in mirrored order (xmp1a xmp2a xmpoa, then xmpob xmp2b xmp1b), so that the three share one centroid. The four rppd segments stand upright in one column beside the tiers.
+layout/wd_bias.py draws wd_bias the same way from ip/wd_bias.spice, with the placement and via helpers that the drawing scripts share in layout/draw.py. Its wiring is written out in two tables, the lanes of each channel (one track a net) and the place of each Metal4 trunk, and the script refuses a table that the netlist's straps contradict. The reference pair is a 3 x 3 common centroid of 20/2 um units, xmn1 in the middle and the eight units of xmn8 around it, with a dummy at each end of its three rows. The mirror's two rows interleave xmp1, xmp2 and xmpo in mirrored order (xmp1a xmp2a xmpoa, then xmpob xmp2b xmp1b), so that the three share one centroid. The four rppd segments stand upright in one column beside the tiers.
 
 layout/wd_trim.py draws wd_trim in the same style from ip/wd_trim.spice, as a strip 239.3 um wide and 41.0 um high. The NMOS sinks with their master xmtn form an array on the left and the PMOS sources with xmtm and xmtq an array on the right, each of three rows of 4 um by 5 um unit fingers with a dummy finger at each end of every row. The units of bits 3 and 4 fill the outer rows of each array, mirrored about its middle, so that both bits share one centroid, which the script checks. The steering switches stand in a column between the arrays, one column a bit beside the fl and fr switches, and a row of inverters, clamps and the rest of the unit generator runs along the top edge. The ten 217.5 um rhigh segments lie flat, one under each routing row. fl and fr leave the strip's bottom edge on trunks 0.7 um apart, the pitch of the core's pair.
 
@@ -77,43 +77,49 @@ The twelve pins lie on the top edge of whisper_drive, on Metal4. inp, inn and ou
 
 ## Results
 
-The table below comes from one run of `signoff run` on each of the four configurations at commit 6427b57: signoff/whisper_drive.toml (the models configuration, with both blocks simulated as their extracted layouts), signoff/wd_core.toml (the drawn core alone, core_phase_margin), signoff/wd_bias.toml (the drawn reference alone, bias_current) and signoff/whisper_drive_top.toml (the whole IP extracted as one cell, startup_top). All four end in SIGNOFF PASS. A row without a figure at a corner is judged at the typical corner only.
+The table below comes from one run of `signoff run` on each of the five configurations at commit b242a8e: signoff/whisper_drive.toml (the models configuration, with the three blocks simulated as their extracted layouts), signoff/wd_core.toml (the drawn core alone, core_phase_margin), signoff/wd_bias.toml (the drawn reference alone, bias_current), signoff/wd_trim.toml (the drawn trim alone, trim_unit_current) and signoff/whisper_drive_top.toml (the whole IP extracted as one cell, startup_top). All five end in SIGNOFF PASS. A row without a figure at a corner is judged at the typical corner only. The trim rows are taken with the code that the trim bench finds, and every other row at code 0.
 
 <!-- results table: written by whisper_drive/results.py (make datasheet) from the runs named above; do not edit by hand -->
 
 | Row | Unit | Limit | Kind | tt_3v3_27c | ss_3v0_m40c | ff_3v6_125c |
 |---|---|---|---|---|---|---|
-| supply_current | uA | at most 16 | locked | 13.04 |  |  |
-| supply_current_mismatch | uA | at most 16 | locked | 13.47 |  |  |
+| supply_current | uA | at most 16 | locked | 13.13 |  |  |
+| supply_current_mismatch | uA | at most 16 | locked | 13.57 |  |  |
 | open_loop_gain | dB | at least 80 | locked | 131.0 | 131.0 | 124.1 |
-| phase_margin | deg | at least 50 | locked | 72.7 | 74.65 | 70.09 |
+| phase_margin | deg | at least 50 | locked | 72.55 | 74.52 | 69.93 |
 | source_shift | mV | at most 20 | locked | 0.0117 | 0.0082 | 0.1296 |
 | sink_shift | mV | at most 20 | locked | 0.0246 | 0.0243 | 0.0403 |
-| slew_rise | V/us | at least 0.1 | locked | 0.2001 | 0.1317 | 0.3142 |
-| slew_fall | V/us | at least 0.1 | locked | 0.2037 | 0.1334 | 0.3222 |
-| thd | dBc | at most -55 | locked | -74.31 | -71.67 | -77.08 |
+| slew_rise | V/us | at least 0.1 | locked | 0.2 | 0.1317 | 0.3141 |
+| slew_fall | V/us | at least 0.1 | locked | 0.2037 | 0.1334 | 0.3223 |
+| thd | dBc | at most -55 | locked | -74.31 | -71.67 | -77.07 |
 | thd_typical | dBc | at most -65 | stretch | -74.31 |  |  |
 | offset_sigma | mV | at most 2 | stretch | 1.521 |  |  |
 | function_typical | mV | at most 20 | locked | 0.0114 |  |  |
-| function | mV | at most 20 | locked | 0.0114 | 0.00838 | 0.124 |
-| startup | us | at most 100 | locked | 11.11 | 14.95 | 7.487 |
-| model_agreement | dB | at most 4 | locked | 0.4868 | 0.4662 | 0.5665 |
-| disabled_current | uA | at most 0.1 | own | 6.14e-06 | 1.94e-07 | 0.00631 |
-| reenable | us | at most 100 | own | 9.595 | 13.66 | 5.077 |
+| function | mV | at most 20 | locked | 0.0114 | 0.00839 | 0.1209 |
+| startup | us | at most 100 | locked | 11.12 | 14.97 | 7.49 |
+| model_agreement | dB | at most 4 | locked | 0.4872 | 0.4666 | 0.5681 |
+| disabled_current | uA | at most 0.1 | own | 1.57e-05 | 3.44e-06 | 0.0071 |
+| reenable | us | at most 100 | own | 9.606 | 13.68 | 5.083 |
 | gain_supply_edge | dB | at least 80 | own | 128.3 | 130.0 | 125.4 |
-| disable_time | us | at most 45 | own | 2.312 | 2.476 | 2.186 |
-| disabled_leakage | nA | at most 100 | own | 0.00535 | 0.0348 | 2.729 |
+| disable_time | us | at most 45 | own | 2.314 | 2.481 | 2.188 |
+| disabled_leakage | nA | at most 100 | own | 0.00535 | 0.000141 | 2.729 |
 | en_off_level | vdd | at least 0.3 | own | 0.344 | 0.366 | 0.318 |
-| en_on_level | vdd | at most 0.7 | own | 0.414 | 0.41 | 0.434 |
-| phase_margin_mismatch | deg | at least 50 | own | 71.03 | 72.73 | 68.72 |
+| en_on_level | vdd | at most 0.7 | own | 0.414 | 0.41 | 0.424 |
+| phase_margin_mismatch | deg | at least 50 | own | 70.89 | 72.6 | 68.56 |
 | source_shift_mismatch | mV | at most 20 | own | 0.0166 | 0.013 | 0.1898 |
 | sink_shift_mismatch | mV | at most 20 | own | 0.0327 | 0.0352 | 0.0485 |
 | short_source_current | mA | at most 2.9 | own | 0.8819 | 0.6251 | 1.282 |
 | short_sink_current | mA | at most 2.9 | own | 0.8842 | 0.6665 | 1.221 |
-| startup_overshoot | mV | at most 50 | own | 1.595 | 1.34 | 0.7803 |
-| core_phase_margin | deg | at least 50 | locked | 72.66 | 74.58 | 70.07 |
+| startup_overshoot | mV | at most 50 | own | 1.595 | 1.34 | 0.7845 |
+| trim_residual | mV | at most 0.25 | own | 0.1627 |  |  |
+| trim_residual_temperature | mV | at most 1 | own | 0.4313 |  |  |
+| trim_range | mV | at least 7 | own | 10.33 | 9.344 | 10.03 |
+| trim_step | mV | 0.23 to 0.5 | own | 0.3343 | 0.3028 | 0.3241 |
+| trim_supply_current | uA | at most 16 | own | 13.24 |  |  |
+| core_phase_margin | deg | at least 50 | locked | 72.64 | 74.56 | 70.05 |
 | bias_current | ratio | 0.8 to 1.25 | own | 1.006 | 0.9268 | 1.097 |
-| startup_top | us | at most 100 | own | 11.12 | 14.97 | 7.485 |
+| trim_unit_current | nA | 4 to 8 | own | 5.773 | 4.921 | 5.701 |
+| startup_top | us | at most 100 | own | 11.13 | 14.99 | 7.478 |
 
 <!-- end of results table -->
 
@@ -123,7 +129,7 @@ There is no logic in this IP. The enable path is a pair of sg13_hv inverters ins
 
 ## Model
 
-whisper_drive/model.py holds the equations of the amplifier's errors and noise, and whisper_drive/characterise.py is the model bench (`model` in signoff/whisper_drive.toml). At each corner the bench simulates the operating point, the output stage's DC transfer against load current and output level, the open-loop AC response on the thd bench's load, a .noise run and the thd bench's own transient, all on the same netlists as the other benches, and prints the model's figures beside the transistors' THD. The model's THD divides each harmonic of the output stage's gate drive by the loop gain at that harmonic's frequency, and model_agreement holds it within 4 dB of the transistors at every corner. The noise figures come from ngspice .noise. The datasheet gives the model's figures at the three corners with their run.
+whisper_drive/model.py holds the equations of the amplifier's errors and noise, and whisper_drive/characterise.py is the model bench (`model` in signoff/whisper_drive.toml). At each corner the bench simulates the operating point, the output stage's DC transfer against load current and output level, the open-loop AC response on the thd bench's load, a .noise run and the thd bench's own transient, all on the same netlists as the other benches, and prints the model's figures beside the transistors' THD. The model's THD divides each harmonic of the output stage's gate drive by the loop gain at that harmonic's frequency, and model_agreement holds it within 4 dB of the transistors at every corner. The noise figures come from ngspice .noise. For the trim, the bench measures the unit current on a second copy of wd_trim and gm1 at -40, 27 and 125 C, and gives the model's step, its unit current over gm1, and the residual that a code found at 27 C leaves of a planted 3 mV offset, beside the transistors' own. The datasheet gives the model's figures at the three corners with their run.
 
 ## Planted faults
 
@@ -150,7 +156,7 @@ Runs too long for CI or outside its corners are make targets, and doc/design_not
 | `make large_loads` | loop at 30 to 200 pF at the three corners, nominal and over 10 mismatch samples |
 | `make model_records` | the model's THD against amplitude and frequency and its offset over 100,000 drawn samples, from the model bench's folders of a finished run |
 | `make rules` | layout/rules.py on the drawn core (the largest distance from N+ outside NWell to a substrate tie, the space beside wide lines, and the current that the output path carries) into build/records/rules.txt, and on the reference, the trim and the whole IP (the first two) into build/records/rules_bias.txt, rules_trim.txt and rules_ip.txt |
-| `make datasheet` | the datasheet's tables (doc/datasheet_figures.rst, doc/datasheet_pins.rst), the results table of this README, the plots and the layout pictures, from finished runs of the four configurations, `make large_loads`, `make mismatch` and `make rules` |
+| `make datasheet` | the datasheet's tables (doc/datasheet_figures.rst, doc/datasheet_pins.rst, doc/datasheet_trim.rst), the results table of this README, the plots and the layout pictures, from finished runs of the five configurations, `make large_loads`, `make mismatch` and `make rules` |
 
 ## Use
 
