@@ -340,7 +340,7 @@ The runs below are too long for CI or lie outside its corners. Each is a make ta
 Crossings of the ranges
 -----------------------
 
-``make crossings`` runs startup (1 us ramp), drive, headroom (schematic), loop at 2 and 20 pF (with the 3.96 V runs of gain_supply_edge), and iq at each crossing and writes build/records/crossings/table.md. The crossings of passives against transistors use two corners of records/records.toml, which CI does not run. At e59a5e2, with both blocks extracted, every block works at every crossing. The supply current is judged at 3.3 V, 27 C and typical process only, and it reads 16.40 uA at tt and 125 C and 18.10 uA at ff, 3.0 V and 125 C, where the reference current has grown with absolute temperature. Every loop run gave a positive DC loop gain. The sense column is what the reference draws beyond three times ib (see Reference currents with the reference drawn), at most 0.060 uA at ff, 3.0 V and 125 C. records/crossings_summary.py writes the table below from build/records/crossings/table.md.
+``make crossings`` runs startup (1 us ramp), drive, headroom (schematic), loop at 2 and 20 pF (with the 3.96 V runs of gain_supply_edge), and iq at each crossing and writes build/records/crossings/table.md. The crossings of passives against transistors use two corners of records/records.toml, which CI does not run. At b242a8e, with the three blocks extracted and the trim at code 0, every block works at every crossing. The supply current is judged at 3.3 V, 27 C and typical process only, and it reads 16.48 uA at tt and 125 C and 18.19 uA at ff, 3.0 V and 125 C, where the reference current has grown with absolute temperature. Every loop run gave a positive DC loop gain. The sense column is what the reference draws beyond three times ib (see Reference currents with the reference drawn), at most 0.060 uA at ff, 3.0 V and 125 C. records/crossings_summary.py writes the table below from build/records/crossings/table.md.
 
 .. list-table::
    :header-rows: 1
@@ -358,7 +358,7 @@ Crossings of the ranges
      - 15.0
      - 0.041
      - 130.0
-     - 86.0 / 74.5
+     - 85.9 / 74.3
      - 0.024
      - 52 / 52
      - 2.8
@@ -367,65 +367,65 @@ Crossings of the ranges
      - 7.5
      - 0.060
      - 123.6
-     - 83.9 / 69.5
+     - 83.8 / 69.4
      - 0.131
      - 47 / -74
      - -6.0
-     - 18.10
+     - 18.19
    * - tt, 3.3 V, 125 C
      - 9.3
      - 0.055
      - 128.3
-     - 85.3 / 72.7
+     - 85.2 / 72.6
      - 0.055
      - 84 / -33
      - -5.8
-     - 16.40
+     - 16.48
    * - ss, 3.0 V, 125 C
      - 11.1
      - 0.049
      - 130.0
-     - 86.0 / 74.5
+     - 85.9 / 74.3
      - 0.033
      - 81 / 10
      - -6.2
-     - 14.58
+     - 14.66
    * - ff, 3.6 V, -40 C
      - 10.0
      - 0.051
      - 131.3
-     - 85.4 / 72.1
+     - 85.2 / 71.9
      - 0.023
      - 59 / 59
      - 4.1
-     - 12.43
+     - 12.55
    * - ss, 3.6 V, -40 C
      - 14.8
      - 0.042
      - 131.7
-     - 86.6 / 75.4
+     - 86.5 / 75.3
      - 0.022
      - 58 / 58
      - 3.3
-     - 9.91
+     - 9.99
    * - ss, 3.0 V, -40 C, bcs passives
-     - 10.5
+     - 10.6
      - 0.050
      - 128.1
-     - 84.3 / 70.4
+     - 84.2 / 70.2
      - 0.027
      - 49 / 48
      - 2.8
-     - 11.66
+     - 11.71
    * - ff, 3.6 V, 125 C, wcs passives
      - 10.8
      - 0.050
      - 127.9
-     - 86.2 / 74.7
+     - 86.1 / 74.6
      - 0.098
      - 34 / -72
      - -4.6
-     - 15.21
+     - 15.27
 
 The shift is the larger of the two drive shifts, the vds - vdsat the least over every signal-path device but the class-AB pair and its cascodes (headroom bench, schematic), and the supply current is from iq, all on the extracted core but the headroom.
 
