@@ -184,7 +184,7 @@ A release is judged by `signoff run --release` on each configuration, which allo
 
 The project needs ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Python 3 with numpy, scipy and pytest for the measurements and the model, matplotlib for the datasheet's plots, the klayout Python package (and psutil, which the kit's PCell library imports) for the layout, and signoff, the sign-off command installed on the machine (`signoff help`). signoff runs the benches at every corner and holds each figure to the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 
-.ci/run runs `make test`, which makes the virtual environment build/venv with those packages on first use, and prints signoff/pending. The whole of .ci/run took 22 min 34 s on 8 cores in a fresh clone of 1bd1e69 beside the shared folder, the Python environment included. The models configuration takes most of it (17 min of rows and 3 min of faults), and the trim bench's sweeps and searches most of that.
+.ci/run runs `make test`, which makes the virtual environment build/venv with those packages on first use, and prints signoff/pending. The whole of .ci/run took 22 min 34 s on 8 cores in a fresh clone of 1bd1e69 beside the shared folder, the Python environment included. The models configuration takes most of it (17 min of rows and 3 min of faults). Before the trim, the same run took 8 min 11 s in a fresh clone of 6ed27c2.
 
 ## Documents
 
