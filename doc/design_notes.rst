@@ -309,9 +309,9 @@ Offset trim
 
 The trim word trim[5:0] moves the input offset by about a third of a millivolt a code. Each code moves a current into one fold node of the folded cascode and the same current out of the other, and that difference over gm1, the transconductance of one side of the input pair, is the correction referred to the input. A positive code sources its magnitude in half steps into fl from binary PMOS units and sinks as many half steps from fr through binary NMOS units, which raises the offset. A negative code does the same the other way round with the inverted bits and one unit more on each side (xmupx, xmunx), because the one's complement of a two's-complement code plus one is its magnitude. Code 0 sends no current to either fold node, and the trim pins drive only the gates of the steering switches and their inverters.
 
-gm1 is 18.1, 17.4 and 16.3 uS at -40, 27 and 125 C at tt_3v3_27c (model bench, signoff run at b242a8e). ib grows with absolute temperature while the pair's gm/Id falls as 1/T and a little further as it nears moderate inversion at 125 C, so a unit copied from ib would give a step that follows absolute temperature, while the offset that it cancels is mostly threshold mismatch (design review, B2). The unit generator therefore sums two currents in the PMOS master xmtm. xmtf holds the gate voltage of xmtv, a 4/2 um device near 3 nA, across 6.4 MOhm of rhigh, and xmts adds a 1/75 copy of ib, which also starts the loop. The gate voltage falls by about 1.6 mV/K, faster than rhigh's resistance (-2300 ppm/K), so the first share falls with temperature, and the PTAT share lifts it back. In the same run the step reads 0.312, 0.333 and 0.317 mV at -40, 27 and 125 C at tt_3v3_27c, within 6 % of its value at 27 C, against 0.77 and 1.37 times that value for a unit copied from ib (ib over gm1 at the operating point of a schematic copy, design review, B2). The model's step, the unit current over gm1, lies within 0.7 uV of the transistors' at every corner and temperature. The resistor is rhigh rather than rppd because the two shares balance only where the resistance times the PTAT share's current is near 0.45 V. At the 60 nA that the budget leaves, that is about 25,000 squares of rppd (260 Ohm/sq) but 4,700 of rhigh (1360 Ohm/sq), whose own negative temperature coefficient also takes part of the flattening.
+gm1 is 18.1, 17.4 and 16.3 uS at -40, 27 and 125 C at tt_3v3_27c (model bench, signoff run at b242a8e). ib grows with absolute temperature while the pair's gm/Id falls as 1/T and a little further as it nears moderate inversion at 125 C, so a unit copied from ib would give a step that follows absolute temperature, while the offset that it cancels is mostly threshold mismatch (design review, B2). The unit generator therefore sums two currents in the PMOS master xmtm. xmtf holds the gate voltage of xmtv, a 4/2 um device near 3 nA, across 6.4 MOhm of rhigh, and xmts adds a narrow copy of ib (11 nA at 27 C), which also starts the loop. The gate voltage falls by about 1.6 mV/K, faster than rhigh's resistance (-2300 ppm/K), so the first share falls with temperature, and the PTAT share lifts it back. In the same run the step reads 0.312, 0.333 and 0.317 mV at -40, 27 and 125 C at tt_3v3_27c, within 6 % of its value at 27 C, against 0.77 and 1.37 times that value for a unit copied from ib (ib over gm1 at the operating point of a schematic copy, design review, B2). The model's step, the unit current over gm1, lies within 0.7 uV of the transistors' at every corner and temperature. The resistor is rhigh rather than rppd because the two shares balance only where the resistance times the PTAT share's current is near 0.45 V. At the 60 nA that the budget leaves, that is about 25,000 squares of rppd (260 Ohm/sq) but 4,700 of rhigh (1360 Ohm/sq), whose own negative temperature coefficient also takes part of the flattening.
 
-Each half step is a 4/5 um finger. The masters (xmtm, xmtq, xmtn) have 8 um fingers, because matched fingers would need 24 of them in xmtm alone. In weak inversion a narrow-width threshold shift between two finger widths becomes a current ratio of exp(dVt / n UT), which moves with temperature. With 1 um unit fingers the NMOS ratio moved from 0.67 to 0.85 of its nominal from -40 to 125 C (schematic copy), and the step from 0.90 to 1.07 of its value at 27 C. At 4 um the ratio moves by about 3 %.
+The comment beside xmts first called it a 1/75 copy of ib, the ratio of the widths, but at its 0.3 um width it carries 1/46 of ib (10.9 nA at tt_3v3_27c, 5.8 and 20.2 nA at ss_3v0_m40c and ff_3v6_125c, operating point of a schematic copy at code 31). The comment now gives the current. Each half step is a 4/5 um finger. The masters (xmtm, xmtq, xmtn) have 8 um fingers, because matched fingers would need 24 of them in xmtm alone. In weak inversion a narrow-width threshold shift between two finger widths becomes a current ratio of exp(dVt / n UT), which moves with temperature. With 1 um unit fingers the NMOS ratio moved from 0.67 to 0.85 of its nominal from -40 to 125 C (schematic copy), and the step from 0.90 to 1.07 of its value at 27 C. At 4 um the ratio moves by about 3 %.
 
 One-sided correction moved the output stage's current
 -----------------------------------------------------
@@ -322,6 +322,8 @@ The trim search
 ---------------
 
 Every operating point of the IP falls back to gmin stepping, since ngspice's Newton iteration does not converge from its starting point. The node that stops it was not traced. The first trim bench swept the code with a dc sweep, which fell back to gmin stepping at every point as well, and then ran the search after it. Its nominal run at ss_3v0_m40c took more than 9 minutes, and the configuration 36 minutes in all (signoff run at 15ab734, 22 minutes of rows and 14 of faults). A sweep of the code by one operating point a code, each starting with gmin stepping (optran's first argument 0, which skips the failing Newton iteration), took 3.2 s a code against 8.5 s a point of the dc sweep on a copy of that run's deck at ss_3v0_m40c, with the same offsets within 5 uV. About one code in five still needs the 300 us transient fallback, about 20 s. The nominal run now sweeps every code in four single-threaded ngspice sessions at once and takes the sweep's best code to -40 and 125 C, and took 80 s at ss_3v0_m40c (signoff sim at b242a8e).
+
+The first run of the new sweep stopped on an unparsed line, "point ho" followed by "Note: Starting dynamic gmin stepping". ngspice writes its notes to stderr, and with both streams in one log a note split a printed point. The trim bench and the model bench now keep stderr in a file of their own, parse only stdout, and still look for errors in both.
 
 A mismatch sample keeps its draws only within one ngspice session, so it searches in one: it takes the slope from codes 16 and -16, simulates five codes about the estimate, and refuses a least offset on the window's edge unless that edge is an end of the code range. The same five codes are then run at -40 and 125 C, and the code of least offset at the corner carries its offsets there into residual_temperature_mv.
 

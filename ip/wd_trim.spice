@@ -3,10 +3,10 @@
 .subckt wd_trim vdd vss ib pd pdb trim0 trim1 trim2 trim3 trim4 trim5 fl fr
 
 * unit generator
-* a 1/75 copy of the core's ib diode, 11 nA at 27 C, the ptat share and the
-* start-up of the loop
+* a 0.3 um copy of the core's ib diode, 11 nA at 27 C (1/46 of ib, 6 to 20 nA
+* at the corners), the ptat share and the start-up of the loop
 xmts tg ib vss vss sg13_hv_nmos w=0.3u l=7u
-* pmos master, 24 unit widths in 8 um fingers, for a half step of about 2.9 nA
+* pmos master, 24 unit widths in 8 um fingers, for a half step of 2.5 to 3.0 nA
 xmtm tg tg vdd vdd sg13_hv_pmos w=96u l=5u ng=12
 * bias of the gate-voltage device, one unit
 xmtb tb tg vdd vdd sg13_hv_pmos w=4u l=5u
@@ -33,8 +33,8 @@ xmtq tn tg vdd vdd sg13_hv_pmos w=32u l=5u ng=4
 xmtn tn tn vss vss sg13_hv_nmos w=32u l=5u ng=4
 
 * binary sources and sinks, a half step each, in 4 um by 5 um fingers that
-* match to 2.5 % (pmos) and 4.4 % (nmos) and keep the narrow-width shift of
-* the masters' ratio small over temperature.
+* match to about 2.5 % (pmos) and 4.4 % (nmos) at 27 C, and keep the
+* narrow-width shift of the masters' ratio small over temperature.
 * every code moves as much current out of one fold node as into the other,
 * so that the fold's branch currents and with them the output stage's
 * quiescent current stay as they are

@@ -30,3 +30,13 @@ def run_on_garbled_netlist(tmp_path, script, block, old, new):
     assert not (tmp_path / "out.gds").exists()
     return result
 
+
+def draw_and_read(tmp_path_factory, build, name):
+    """A drawing script's build() into a temp GDS, read back with its top cell."""
+    import klayout.db as db
+    path = tmp_path_factory.mktemp(name) / f"{name}.gds"
+    build(str(path))
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout, layout.top_cell()
+

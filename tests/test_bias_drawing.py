@@ -4,7 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 import pytest
-from conftest import drawn_shapes, run_on_garbled_netlist
+from conftest import draw_and_read, drawn_shapes, run_on_garbled_netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.append(str(ROOT / "layout"))
@@ -94,11 +94,7 @@ def test_drawing_script_refuses_a_garbled_netlist(tmp_path):
 
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
-    path = tmp_path_factory.mktemp("bias") / "wd_bias.gds"
-    wd_bias.build(str(path))
-    layout = db.Layout()
-    layout.read(str(path))
-    return layout, layout.top_cell()
+    return draw_and_read(tmp_path_factory, wd_bias.build, "wd_bias")
 
 
 def test_port_trunks_reach_the_top_edge(drawn):

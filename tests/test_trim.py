@@ -190,3 +190,11 @@ def test_decks_hold_their_codes_and_temperatures():
     for text in (sweep, ends, search):
         assert text.splitlines()[0].startswith("whisper_drive")
         assert trim.FALLBACK in text
+
+
+def test_follower_plants_its_offset_in_series_with_inp():
+    lines = trim.follower(0.003)
+    assert "vplant inp ext dc 0.003" in lines
+    assert "rsource source ext 1k" in lines
+    assert sum(line.startswith("btrim") for line in lines) == 6
+    assert "vplant inp ext dc 0" in trim.follower()

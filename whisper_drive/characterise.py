@@ -236,20 +236,6 @@ def deck_thd(header, netlist):
 
 # decks of the offset trim
 
-def trim_follower(plant):
-    """The buffer with its trim word from node code and a source in series with inp."""
-    return [
-        "vsupply vdd 0 {vdd}",
-        f"vsource source 0 {REST}",
-        "rsource source ext 1k",
-        f"vplant inp ext dc {plant:g}",
-        "vcode code 0 0",
-        *trim.bit_sources(),
-        "xdut vdd 0 vdd inp out out trim0 trim1 trim2 trim3 trim4 trim5 whisper_drive",
-        f".nodeset v(xdut.ib)=0.7 v(out)={REST}",
-    ]
-
-
 def echo(name, expression):
     return [f"let {name} = {expression}", f'echo "{name} = $&{name}"']
 
@@ -272,7 +258,7 @@ def deck_trim_step(header, netlist):
     """Unit current of a second trim and the IP's step at three temperatures,
     then the offset at code 0 with the plant in."""
     lines = ["whisper_drive model trim step"] + top_lines(header, netlist)
-    lines += trim_follower(0)
+    lines += trim.follower(0)
     word = ["vdd" if bit else "0" for bit in trim.bits(TRIM_UNIT_CODE)]
     lines += [
         "* second trim at code 31 on the IP's bias lines, whose ib is a gate only.",
@@ -306,7 +292,7 @@ def deck_trim_step(header, netlist):
 def deck_trim_window(header, netlist, codes):
     """The planted offset at each code of a window, at the search's temperature."""
     lines = ["whisper_drive model trim window"] + top_lines(header, netlist)
-    lines += trim_follower(TRIM_PLANT) + [TIGHT, ".control", trim.FALLBACK,
+    lines += trim.follower(TRIM_PLANT) + [TIGHT, ".control", trim.FALLBACK,
                                           f"set temp = {dict(TRIM_TEMPERATURES)[TRIM_SEARCH]}"]
     for index, code in enumerate(codes):
         lines += [f"alter vcode dc = {code}", "op"] + echo(f"window{index}", "v(out) - v(ext)")
@@ -317,7 +303,7 @@ def deck_trim_window(header, netlist, codes):
 def deck_trim_ends(header, netlist, code):
     """The planted offset left by one code at both ends of the temperature range."""
     lines = ["whisper_drive model trim residual over temperature"] + top_lines(header, netlist)
-    lines += trim_follower(TRIM_PLANT) + [TIGHT, ".control", trim.FALLBACK,
+    lines += trim.follower(TRIM_PLANT) + [TIGHT, ".control", trim.FALLBACK,
                                           f"alter vcode dc = {code}"]
     expected = []
     for name, temperature in TRIM_TEMPERATURES:

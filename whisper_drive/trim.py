@@ -61,19 +61,28 @@ def indented(lines):
     return ["  " + line for line in lines]
 
 
+def follower(plant=0.0):
+    """The buffer with its trim word from node code and a source of `plant`
+    volts in series with inp, which stands in for an input offset."""
+    return [
+        "vsupply vdd 0 {vdd}",
+        f"vsource source 0 {REST}",
+        "rsource source ext 1k",
+        f"vplant inp ext dc {plant:g}",
+        "vcode code 0 0",
+        *bit_sources(),
+        "xdut vdd 0 vdd inp out out trim0 trim1 trim2 trim3 trim4 trim5 whisper_drive",
+        f".nodeset v(xdut.ib)=0.7 v(out)={REST}",
+    ]
+
+
 def circuit(title, header, netlist):
     return [
         title,
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT / 'ip' / 'whisper_drive.spice'}",
-        "vsupply vdd 0 {vdd}",
-        f"vsource source 0 {REST}",
-        "rsource source inp 1k",
-        "vcode code 0 0",
-        *bit_sources(),
-        "xdut vdd 0 vdd inp out out trim0 trim1 trim2 trim3 trim4 trim5 whisper_drive",
-        f".nodeset v(xdut.ib)=0.7 v(out)={REST}",
+        *follower(),
         ".control",
         "set num_threads=1",
         FALLBACK,

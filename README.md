@@ -77,7 +77,7 @@ The twelve pins lie on the top edge of whisper_drive, on Metal4. inp, inn and ou
 
 ## Results
 
-The table below comes from one run of `signoff run` on each of the five configurations at commit b242a8e: signoff/whisper_drive.toml (the models configuration, with the three blocks simulated as their extracted layouts), signoff/wd_core.toml (the drawn core alone, core_phase_margin), signoff/wd_bias.toml (the drawn reference alone, bias_current), signoff/wd_trim.toml (the drawn trim alone, trim_unit_current) and signoff/whisper_drive_top.toml (the whole IP extracted as one cell, startup_top). All five end in SIGNOFF PASS. A row without a figure at a corner is judged at the typical corner only. The trim rows are taken with the code that the trim bench finds, and every other row at code 0.
+The table below comes from one run of `signoff run` on each of the five configurations at commit b242a8e: signoff/whisper_drive.toml (the models configuration, with the three blocks simulated as their extracted layouts), signoff/wd_core.toml (the drawn core alone, core_phase_margin), signoff/wd_bias.toml (the drawn reference alone, bias_current), signoff/wd_trim.toml (the drawn trim alone, trim_unit_current) and signoff/whisper_drive_top.toml (the whole IP extracted as one cell, startup_top). All five end in SIGNOFF PASS, and the run of .ci/run in a fresh clone of 1bd1e69 gave the same figures. A row without a figure at a corner is judged at the typical corner only. The trim rows are taken with the code that the trim bench finds, and every other row at code 0.
 
 <!-- results table: written by whisper_drive/results.py (make datasheet) from the runs named above; do not edit by hand -->
 
