@@ -119,7 +119,7 @@ Operating conditions
      -
      - 0.3 vdd
      - V
-     - off. The highest level at which the amplifier is still wholly off is given under Enable input.
+     - off. The disabled figures hold with en at vss. Between vss and 0.3 vdd the amplifier stays off, but the first enable inverter conducts, so the supply current is then no longer leakage. The highest level at which the amplifier is still wholly off is given under Enable input.
    * - en, high
      - 0.7 vdd
      -
@@ -181,6 +181,8 @@ Offset trim
 -----------
 
 The trim word trim[5:0] moves the input offset in steps of about 0.33 mV from code -32 to code 31. A code moves its number of half units into one fold node and as many out of the other (into fl for positive codes), so each step of the code changes the current between fl and fr by one unit (about 5.8 nA at 27 C, typical). gm1, the transconductance of one side of the input pair (about 17.4 uS), refers it to the input. The unit generator makes the unit follow gm1 over temperature, so a code found at 27 C still cancels most of the offset at -40 and 125 C. The offset moves up with the code, so a positive offset needs a negative code.
+
+The unit generator starts after the amplifier, and until it runs the code's correction is missing. After power-up or enable the offset therefore reaches its trimmed value later than the start-up time and the settling after a second enable, which are given until out is within 20 mV of inp. The generator's loop (xmtf, xmtv and the rhigh string) has a second operating point with almost no current, at which the code moves almost nothing: a DC operating point can find it, and a transient from power-up or enable leaves it.
 
 The trim bench searches the code of least offset at 27 C and takes it to -40 and 125 C, over 10 mismatch samples at tt_3v3_27c, and sweeps every code at each corner for the steps, the range and the supply current. The model bench measures the unit current on a second copy of wd_trim at code 31, biased from the IP and held at its fold-node voltages, and gm1 from the operating point. It plants 3 mV in series with inp, takes the model's code at 27 C and the transistors' own best code from five codes about it, and gives the residual of that code at -40 and 125 C beside the model's.
 
@@ -272,4 +274,4 @@ Notes
 - A short of out to either rail is held at the current limit, which follows the bias current and so grows with temperature (the short-circuit rows). The limit draws no current while the output stays below it.
 - For a reference buffer, the rms noise over 0.1 Hz to 100 kHz is the figure to budget, because flicker noise dominates the low frequencies (noise plot, run S).
 - The largest loads for 50 and 45 deg of phase margin are given in the table (run L). Larger loads need an isolating resistor at the output.
-- en is a CMOS input and must be driven rail to rail. Held between its low and high levels it turns the amplifier partly on, and the supply current can reach hundreds of microamperes. With en low, out is in high impedance (Output leakage, disabled) and the supply current is leakage.
+- en is a CMOS input and must be driven rail to rail. Held between its low and high levels it turns the amplifier partly on, and the supply current can reach hundreds of microamperes. With en at vss, out is in high impedance (Output leakage, disabled) and the supply current is leakage.
