@@ -334,6 +334,11 @@ The first drawing of wd_trim stood its fifteen 145 um rhigh segments upright in 
 
 Four slips of the drawing failed DRC, LVS or the script's own checks on the way. The script summed every Activ shape of a MOS PCell, which also draws small Activ squares at its strips, so a row's width came out too large and the switch tier shifted until a union of the shapes took its place. Both ends of the flat rhigh chain first sat at one x, and their straps shorted ta to vss, so LVS found no rhigh at all; the end vias now move along their rows, and the script checks them. Straps of one net a few tenths of a micron apart gave overlapping Via2 (V2.a) until they shared one via and a Metal2 bridge. Lanes of the lower channel joined the nearest trunk rather than their own cluster's. The planted faults crossed_power_down and pair_drain_swap no longer applied once their target scripts changed, and their patches were made again against the scripts as they stand.
 
+The model bench's time-out
+--------------------------
+
+The model bench runs its decks one after another at each corner, and signoff gives a command bench 30 minutes by default. In a whole .ci/run in a fresh clone of 4a4d71f, on 8 cores at 2.0 GHz, it finished tt_3v3_27c in 29.6 minutes and had not finished ss_3v0_m40c or ff_3v6_125c after 30, so model_agreement had no value at two corners and the models configuration failed. On that machine one operating point of the IP costs about twice as long as on the machine of the earlier runs: the nominal trim sweep's deck at ss_3v0_m40c, 16 codes each by gmin stepping alone, took 107 s by itself, 6.7 s a code against the 3.2 s given under The trim search, and 142 to 155 s each with eight copies at once. The model bench at ss_3v0_m40c alone took 22.7 minutes (signoff sim of model at 4a4d71f with the change below). The bench now has 60 minutes (minutes in signoff/whisper_drive.toml). No deck, figure or limit changed.
+
 Records
 =======
 
