@@ -337,7 +337,7 @@ Four slips of the drawing failed DRC, LVS or the script's own checks on the way.
 The model bench's time-out
 --------------------------
 
-The model bench runs its decks one after another at each corner, and signoff gives a command bench 30 minutes by default. In a whole .ci/run in a fresh clone of 4a4d71f, on 8 cores at 2.0 GHz, it finished tt_3v3_27c in 29.6 minutes and had not finished ss_3v0_m40c or ff_3v6_125c after 30, so model_agreement had no value at two corners and the models configuration failed. On that machine one operating point of the IP costs about twice as long as on the machine of the earlier runs: the nominal trim sweep's deck at ss_3v0_m40c, 16 codes each by gmin stepping alone, took 107 s by itself, 6.7 s a code against the 3.2 s given under The trim search, and 142 to 155 s each with eight copies at once. The model bench at ss_3v0_m40c alone took 22.7 minutes (signoff sim of model at 4a4d71f with the change below). The bench now has 60 minutes (minutes in signoff/whisper_drive.toml). No deck, figure or limit changed.
+The model bench runs its decks one after another at each corner, and signoff gives a command bench 30 minutes by default. In a whole .ci/run in a fresh clone of 4a4d71f, on 8 cores at 2.0 GHz, it finished tt_3v3_27c in 29.6 minutes, ss_3v0_m40c ran out of the 30, and ff_3v6_125c gave no value either: its last file, written 28.6 minutes after its start, shows it in trim_window, the third of its four trim decks. model_agreement had no value at those two corners, and the models configuration failed. On that machine one operating point of the IP costs about twice as long as on the machine of the earlier runs: the nominal trim sweep's deck at ss_3v0_m40c, 16 codes each by gmin stepping alone, took 107 s by itself, 6.7 s a code against the 3.2 s given under The trim search, and 142 to 155 s each with eight copies at once. The model bench at ss_3v0_m40c alone took 22.7 minutes (signoff sim of model at 4a4d71f with the change below). The bench now has 60 minutes (minutes in signoff/whisper_drive.toml). No deck, figure or limit changed. In the .ci/run in a fresh clone of 6d78440 on the same machine, it took 29.7, 30.3 and 38.0 minutes at the three corners, every configuration ended in SIGNOFF PASS, and the README's results table came out unchanged.
 
 Records
 =======

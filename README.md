@@ -77,7 +77,7 @@ The twelve pins lie on the top edge of whisper_drive, on Metal4. inp, inn and ou
 
 ## Results
 
-The table below comes from one run of `signoff run` on each of the five configurations at commit b242a8e: signoff/whisper_drive.toml (the models configuration, with the three blocks simulated as their extracted layouts), signoff/wd_core.toml (the drawn core alone, core_phase_margin), signoff/wd_bias.toml (the drawn reference alone, bias_current), signoff/wd_trim.toml (the drawn trim alone, trim_unit_current) and signoff/whisper_drive_top.toml (the whole IP extracted as one cell, startup_top). All five end in SIGNOFF PASS. The run of .ci/run in a fresh clone of 0b21929 gave the same figures, except single trim residual samples that moved by at most 1.2 uV, with the largest unchanged. A row without a figure at a corner is judged at the typical corner only. The trim rows are taken with the code that the trim bench finds, and every other row at code 0.
+The table below comes from one run of `signoff run` on each of the five configurations at commit b242a8e: signoff/whisper_drive.toml (the models configuration, with the three blocks simulated as their extracted layouts), signoff/wd_core.toml (the drawn core alone, core_phase_margin), signoff/wd_bias.toml (the drawn reference alone, bias_current), signoff/wd_trim.toml (the drawn trim alone, trim_unit_current) and signoff/whisper_drive_top.toml (the whole IP extracted as one cell, startup_top). All five end in SIGNOFF PASS. The run of .ci/run in a fresh clone of 0b21929 gave the same figures, except single trim residual samples that moved by at most 1.2 uV, with the largest unchanged, and the run in a fresh clone of 6d78440 gave the table below unchanged. A row without a figure at a corner is judged at the typical corner only. The trim rows are taken with the code that the trim bench finds, and every other row at code 0.
 
 <!-- results table: written by whisper_drive/results.py (make datasheet) from the runs named above; do not edit by hand -->
 
@@ -184,7 +184,7 @@ A release is judged by `signoff run --release` on each configuration, which allo
 
 The project needs ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Python 3 with numpy, scipy and pytest for the measurements and the model, matplotlib for the datasheet's plots, the klayout Python package (and psutil, which the kit's PCell library imports) for the layout, and signoff, the sign-off command installed on the machine (`signoff help`). signoff runs the benches at every corner and holds each figure to the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 
-.ci/run runs `make test`, which makes the virtual environment build/venv with those packages on first use, and prints signoff/pending. The whole of .ci/run took 21 min 12 s on 8 cores in a fresh clone of 0b21929 beside the shared folder, run from a plain shell with an empty HOME, the Python environment included. The models configuration takes most of it (17 min of rows and 3 min of faults). Before the trim, the same run took 8 min 11 s in a fresh clone of 6ed27c2.
+.ci/run runs `make test`, which makes the virtual environment build/venv with those packages on first use, and prints signoff/pending. The whole of .ci/run took 61 min 55 s in a fresh clone of 6d78440 beside the shared folder, on 8 cores at 2.0 GHz, run from a plain shell with an empty HOME, the Python environment included. The models configuration takes most of it (50 min of rows and 8 min of faults), and its model bench takes 30 to 38 min a corner there, within the 60 minutes that signoff/whisper_drive.toml gives it. The earlier runs, where a code of the trim sweep took about half as long (design notes, The model bench's time-out), took 21 min 12 s in a fresh clone of 0b21929, and 8 min 11 s before the trim in a fresh clone of 6ed27c2.
 
 ## Documents
 
