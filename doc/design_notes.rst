@@ -337,7 +337,12 @@ Four slips of the drawing failed DRC, LVS or the script's own checks on the way.
 The model bench's time-out
 --------------------------
 
-The model bench runs its decks one after another at each corner, and signoff gives a command bench 30 minutes by default. In a whole .ci/run in a fresh clone of 4a4d71f, on 8 cores at 2.0 GHz, it finished tt_3v3_27c in 29.6 minutes, ss_3v0_m40c ran out of the 30, and ff_3v6_125c gave no value either: its last file, written 28.6 minutes after its start, shows it in trim_window, the third of its four trim decks. model_agreement had no value at those two corners, and the models configuration failed. On that machine one operating point of the IP costs about twice as long as on the machine of the earlier runs: the nominal trim sweep's deck at ss_3v0_m40c, 16 codes each by gmin stepping alone, took 107 s by itself, 6.7 s a code against the 3.2 s given under The trim search, and 142 to 155 s each with eight copies at once. The model bench at ss_3v0_m40c alone took 22.7 minutes (signoff sim of model at 4a4d71f with the change below). The bench now has 60 minutes (minutes in signoff/whisper_drive.toml). No deck, figure or limit changed. In the .ci/run in a fresh clone of 6d78440 on the same machine, it took 29.7, 30.3 and 38.0 minutes at the three corners, every configuration ended in SIGNOFF PASS, and the README's results table came out unchanged.
+The model bench runs its decks one after another at each corner, and signoff gives a command bench 30 minutes by default. In a whole .ci/run in a fresh clone of 4a4d71f, on 8 cores at 2.0 GHz, it finished tt_3v3_27c in 29.6 minutes, ss_3v0_m40c ran out of the 30, and ff_3v6_125c gave no value either: its last file, written 28.6 minutes after its start, shows it in trim_window, the third of its four trim decks. model_agreement had no value at those two corners, and the models configuration failed. On that machine one operating point of the IP costs about twice as long as on the machine of the earlier runs: the nominal trim sweep's deck at ss_3v0_m40c, 16 codes each by gmin stepping alone, took 107 s by itself, 6.7 s a code against the 3.2 s given under The trim search, and 142 to 155 s each with eight copies at once. The model bench at ss_3v0_m40c alone took 22.7 minutes (signoff sim of model at 4a4d71f with the change below). The bench now has 60 minutes (minutes in signoff/whisper_drive.toml). No deck, figure or limit changed. The time goes to a few slow operating points and to the thd transient: at ff_3v6_125c in the passing run below, trim_step took 14.7 minutes, because 3 of its 10 operating points, which already start with gmin stepping, failed gmin and source stepping and fell back to the 300 us transient, and thd took 10.2 minutes. Why those points fail both steppings was not traced. In the .ci/run in a fresh clone of 6d78440 on the same machine, it took 29.7, 30.3 and 38.0 minutes at the three corners, every configuration ended in SIGNOFF PASS, and the README's results table came out unchanged.
+
+Floating pair comment against its operating point
+--------------------------------------------------
+
+The comment beside the floating pair xmabp still said that its widths were set for 4.8 uA in the output. Since the fingers were split for the PCell limits (see Devices over the kit's PCell limits), the output carries 4.65 uA at tt_3v3_27c, and 3.44 and 6.56 uA at ss_3v0_m40c and ff_3v6_125c, while xmabp and the two xmabn units still split the branch evenly (0.665 and 0.661 uA at tt_3v3_27c). These figures come from one schematic operating point of whisper_drive at the three corners at code 0, and at tt_3v3_27c at codes 31 and -32, printing every MOS device's current, vds - vdsat and vgs - vth at 408d1c5. The comment now gives these currents. The other comments' currents, ratios and regions agree with it within about 10 % (the cascode bias xmpcn, half a pmos unit and 0.25 uA in its comment, carries 0.272 uA at tt_3v3_27c). The gm/Id and vdsat figures in the comments and the output devices' gate voltages at 125 uA were not printed, so they were not checked.
 
 Records
 =======

@@ -4,8 +4,10 @@
 
 * floating pair
 * l of 2 um or more holds dibl low. widths set from a typical operating point
-* at out = 1.2 V for 4.8 uA in the output and an even split of the branch, so
-* that the replica can be two of xmabn
+* at out = 1.2 V for an even split of the branch, so that the replica can be
+* two of xmabn. xmabp and the two xmabn units carry 0.665 and 0.661 uA and the
+* output 4.65 uA at tt_3v3_27c, the output 3.44 and 6.56 uA at ss_3v0_m40c and
+* ff_3v6_125c (schematic operating point)
 xmabp b iabp a a sg13_hv_pmos w=4.9u l=2u ng=1
 
 * the cascode takes the supply's share of a - b, which reaches 3 V at 3.96 V,

@@ -184,7 +184,7 @@ A release is judged by `signoff run --release` on each configuration, which allo
 
 The project needs ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Python 3 with numpy, scipy and pytest for the measurements and the model, matplotlib for the datasheet's plots, the klayout Python package (and psutil, which the kit's PCell library imports) for the layout, and signoff, the sign-off command installed on the machine (`signoff help`). signoff runs the benches at every corner and holds each figure to the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 
-.ci/run runs `make test`, which makes the virtual environment build/venv with those packages on first use, and prints signoff/pending. The whole of .ci/run took 61 min 55 s in a fresh clone of 6d78440 beside the shared folder, on 8 cores at 2.0 GHz, run from a plain shell with an empty HOME, the Python environment included. The models configuration takes most of it (50 min of rows and 8 min of faults), and its model bench takes 30 to 38 min a corner there, within the 60 minutes that signoff/whisper_drive.toml gives it. The earlier runs, where a code of the trim sweep took about half as long (design notes, The model bench's time-out), took 21 min 12 s in a fresh clone of 0b21929, and 8 min 11 s before the trim in a fresh clone of 6ed27c2.
+.ci/run runs `make test`, which makes the virtual environment build/venv with those packages on first use, and prints signoff/pending. The whole of .ci/run took 61 min 55 s in a fresh clone of 6d78440 beside the shared folder, on 8 cores at 2.0 GHz, run from a plain shell with an empty HOME, the Python environment included. The models configuration takes most of it (50 min of rows and 8 min of faults), and its model bench takes 29.7 to 38.0 min a corner there, within the 60 minutes that signoff/whisper_drive.toml gives it. The earlier runs, where a code of the trim sweep took about half as long (design notes, The model bench's time-out), took 21 min 12 s in a fresh clone of 0b21929, and 8 min 11 s before the trim in a fresh clone of 6ed27c2.
 
 ## Documents
 
